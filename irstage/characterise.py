@@ -1,0 +1,353 @@
+import math
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from irstage import cells, logic, model, spec
+from irstage.index import LOAD_MIN, SLEW_MIN
+from irstage.ngspice import Chunk, fill, number, run_chunks, template
+
+GMIN = 1e-12
+MARGIN = 0.2              # volts added beyond the probed overshoot
+INSIDE_SAMPLES = 17       # samples from ground to the supply, rails included
+RAMP_TIME = 50e-12        # one charge line, rail to rail of the table
+RAMP_STEP = 0.05e-12
+HOLD_TIME = 5e-12
+PROBE_STEP = 0.05e-12
+PROBE_SETTLE = 300e-12
+
+
+def node(net):
+    return "n_" + net.replace(".", "_").replace("#", "_").lower()
+
+
+def rail_node(rail):
+    return rail.lower()
+
+
+def rail_voltage(rail, vdd):
+    return vdd if cells.RAILS[rail] == "supply" else 0.0
+
+
+# range probe
+
+def probe_cases(cell):
+    """single-input edges with sensitising side states, and sensitised pairs together"""
+    cases = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            for state, _sense in logic.side_states(cell.name, cell.inputs, output, pin):
+                for edge in ("rise", "fall"):
+                    cases.append(({pin: edge}, state))
+        expression = logic.function(cell.name, output)
+        for first, second in zip(cell.inputs, cell.inputs[1:]):
+            others = [name for name in cell.inputs if name not in (first, second)]
+            for levels in np.ndindex(*([2] * len(others))):
+                state = dict(zip(others, (int(level) for level in levels)))
+                low = logic.evaluate(expression, {**state, first: 0, second: 0})
+                high = logic.evaluate(expression, {**state, first: 1, second: 1})
+                if low != high:
+                    for edge in ("rise", "fall"):
+                        cases.append(({first: edge, second: edge}, state))
+    unique = []
+    for case in cases:
+        if case not in unique:
+            unique.append(case)
+    return unique
+
+
+def probe_chunk(cell, corner):
+    vdd = corner.vdd
+    ramp = SLEW_MIN / 0.6
+    start = 20e-12
+    stop = start + ramp + PROBE_SETTLE
+    pins = " ".join(node(pin) if pin not in cells.RAILS else rail_node(pin) for pin in cell.pins)
+    sources = [f"v_{rail.lower()} {rail_node(rail)} 0 {number(rail_voltage(rail, vdd))}"
+               for rail in cell.rails]
+    sources += [f"v_{pin.lower()} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    loads = [f"c_{pin.lower()} {node(pin)} 0 {number(LOAD_MIN)}" for pin in cell.outputs]
+    probes = [f"v({node(pin)})" for pin in cell.outputs]
+    probes += [f"v(xdut.{net.lower()})" for net in cell.inner]
+    cases = probe_cases(cell)
+    lines = []
+    for switching, state in cases:
+        for pin in cell.inputs:
+            if pin in switching:
+                first, last = (0.0, vdd) if switching[pin] == "rise" else (vdd, 0.0)
+                points = [0, first, start, first, start + ramp, last, 1, last]
+            else:
+                level = vdd * state[pin]
+                points = [0, level, 1, level]
+            lines.append(f"alter @v_{pin.lower()}[pwl] = [ {' '.join(number(p) for p in points)} ]")
+        lines.append(f"tran {number(PROBE_STEP)} {number(stop)} 0 {number(PROBE_STEP)}")
+        lines.append(f"linearize {' '.join(probes)}")
+        lines.append(f"wrdata probe.txt {' '.join(probes)}")
+        lines.append("destroy all")
+    rows = len(cases) * (round(stop / PROBE_STEP) + 1)
+    deck = fill(template("probe.sp"), cell=cell.name, corner=corner.name,
+                models=spec.model_library(), process=corner.process, temp=number(corner.temp),
+                gmin=number(GMIN), netlist=Path(cell.path).resolve(), pins=pins,
+                sources="\n".join(sources), loads="\n".join(loads), cases="\n".join(lines))
+    return Chunk(f"{cell.name}.probe", deck, {"probe.txt": (rows, 1 + len(probes))}), cases
+
+
+def probe_extremes(cell, data, cases):
+    ports = list(cell.outputs) + list(cell.inner)
+    values = data[:, 1:]
+    lowest = {port: float(values[:, k].min()) for k, port in enumerate(ports)}
+    highest = {port: float(values[:, k].max()) for k, port in enumerate(ports)}
+    return lowest, highest
+
+
+# grids
+
+def channel_axis(vdd, lower, upper, inside):
+    step = vdd / (inside - 1)
+    below = max(2, math.ceil(-lower / step - 1e-9))
+    above = max(2, math.ceil((upper - vdd) / step - 1e-9))
+    below += below % 2
+    above += above % 2
+    return np.arange(-below, inside - 1 + above + 1) * step
+
+
+def gate_axis(vdd, channel, inside):
+    inner = np.linspace(0.0, vdd, inside)
+    return np.concatenate(([channel[0]], inner, [channel[-1]]))
+
+
+def coarse(axis, vdd):
+    """every second inside sample, keeping the rails and both ends"""
+    keep = [0, len(axis) - 1]
+    zero = int(np.argmin(abs(axis)))
+    supply = int(np.argmin(abs(axis - vdd)))
+    keep += list(range(zero, supply + 1, 2)) + [supply]
+    keep += [k for k in range(len(axis)) if (axis[k] < 0 or axis[k] > vdd) and (k - zero) % 2 == 0]
+    return axis[sorted(set(keep))]
+
+
+def group_axes(group, vdd, lower, upper, inside):
+    channel = channel_axis(vdd, lower, upper, inside)
+    axes = []
+    for terminal in group.terminals:
+        axes.append(gate_axis(vdd, channel, inside) if terminal == group.gate else channel.copy())
+    return axes
+
+
+# group decks
+
+def group_chunk(cell, group, corner, axes):
+    vdd = corner.vdd
+    if group.gate in group.channel:
+        raise ValueError(f"{cell.name} {group.name}: a gate tied to its channel is not supported")
+    devices = []
+    for number_, device in enumerate(group.devices):
+        terminals = []
+        for net in (device.drain, device.gate, device.source, device.body):
+            terminals.append(rail_node(net) if net in cells.RAILS else node(net))
+        extra = " ".join(f"{key}={number(value)}" for key, value in device.params.items())
+        devices.append(f"x{number_} {' '.join(terminals)} {device.model} "
+                       f"w={number(device.w)} l={number(device.l)} {extra}".rstrip())
+    names = [f"v_{node(t)}" for t in group.terminals] + [f"v_{rail_node(r)}" for r in group.rails]
+    sources = [f"v_{node(t)} {node(t)} 0 dc 0 pwl(0 0 1 0)" for t in group.terminals]
+    sources += [f"v_{rail_node(r)} {rail_node(r)} 0 {number(rail_voltage(r, vdd))}"
+                for r in group.rails]
+    currents = " ".join(f"i({name})" for name in names)
+    count = len(group.terminals)
+
+    # dc current
+    dc = []
+    swept = list(range(count))[1:][::-1] if count > 1 else [0]
+    looped = [k for k in range(count) if k not in swept]
+    sweep = " ".join(f"v_{node(group.terminals[k])} {number(axes[k][0])} {number(axes[k][-1])} "
+                     f"{number(axes[k][1] - axes[k][0])}" for k in swept)
+    if looped:
+        gate = looped[0]
+        dc.append(f"foreach value {' '.join(number(v) for v in axes[gate])}")
+        dc.append(f"  alter v_{node(group.terminals[gate])} dc = $value")
+        dc.append(f"  dc {sweep}")
+        dc.append(f"  wrdata dc.txt {currents}")
+        dc.append("  destroy all")
+        dc.append("end")
+    else:
+        dc += [f"dc {sweep}", f"wrdata dc.txt {currents}", "destroy all"]
+    dc_rows = int(np.prod([len(a) for a in axes]))
+
+    # charge lines
+    charge_axes = [coarse(axis, vdd) for axis in axes]
+    charge_axes[-1] = axes[-1].copy()
+    lines = charge_lines(axes, charge_axes)
+    charge = []
+    for ramped, held in lines:
+        for k, terminal in enumerate(group.terminals):
+            source = f"v_{node(terminal)}"
+            if k == ramped:
+                points = ramp_points(axes[k])
+            else:
+                points = [0, held[k], 1, held[k]]
+            charge.append(f"alter @{source}[pwl] = [ {' '.join(number(p) for p in points)} ]")
+            # the transient starts from the dc value, not from the waveform's first point
+            charge.append(f"alter {source} dc = {number(points[1])}")
+        stop = 2 * HOLD_TIME + 2 * RAMP_TIME
+        charge.append(f"tran {number(RAMP_STEP)} {number(stop)} 0 {number(RAMP_STEP)}")
+        charge.append(f"linearize {currents}")
+        charge.append(f"wrdata charge.txt {currents}")
+        charge.append("destroy all")
+    line_rows = round((2 * HOLD_TIME + 2 * RAMP_TIME) / RAMP_STEP) + 1
+    deck = fill(template("group.sp"), group=group.name, cell=cell.name, corner=corner.name,
+                models=spec.model_library(), process=corner.process, temp=number(corner.temp),
+                gmin=number(GMIN), devices="\n".join(devices), sources="\n".join(sources),
+                dc="\n".join(dc), charge="\n".join(charge))
+    columns = 1 + len(names)
+    outputs = {"dc.txt": (dc_rows, columns), "charge.txt": (len(lines) * line_rows, columns)}
+    return Chunk(f"{cell.name}.{group.name}", deck, outputs), charge_axes, lines, swept, looped
+
+
+def ramp_padding(axis):
+    return float(np.min(np.diff(axis)))
+
+
+def ramp_points(axis):
+    low = axis[0] - ramp_padding(axis)
+    high = axis[-1] + ramp_padding(axis)
+    return [0, low, HOLD_TIME, low, HOLD_TIME + RAMP_TIME, high,
+            HOLD_TIME + 2 * RAMP_TIME, low, 1, low]
+
+
+def anchor(axis):
+    return int(np.argmin(abs(axis)))
+
+
+def charge_lines(axes, charge_axes):
+    """lines along the last axis at every held point, then one family along each earlier axis
+    with the later axes at their zero sample, down to a single line along the first axis"""
+    count = len(axes)
+    lines = []
+    for ramped in range(count - 1, -1, -1):
+        held_axes = [charge_axes[k] for k in range(ramped)]
+        for held in np.ndindex(*[len(a) for a in held_axes]):
+            values = [held_axes[k][held[k]] for k in range(ramped)]
+            values.append(None)
+            values += [0.0] * (count - ramped - 1)
+            lines.append((ramped, values))
+    return lines
+
+
+# assembling tables
+
+def dc_tables(data, axes, swept, looped, names):
+    shape = [len(axes[k]) for k in looped] + [len(axes[k]) for k in swept[::-1]]
+    order = looped + swept[::-1]
+    tables = {}
+    for column, name in enumerate(names, start=1):
+        # ngspice sources report current into their positive node; the group takes the opposite
+        values = -data[:, column].reshape(shape)
+        tables[name] = np.transpose(values, np.argsort(order))
+    if looped:
+        scale = data[:, 0].reshape(shape)
+        check = np.transpose(scale, np.argsort(order))
+        expected = np.broadcast_to(axes[swept[0]].reshape(
+            [-1 if k == swept[0] else 1 for k in range(len(axes))]), check.shape)
+        if not np.allclose(check, expected, atol=1e-9):
+            raise ValueError("dc sweep order differs from the axes")
+    return tables
+
+
+def line_charge(block, axis):
+    """charge along one ramped line from the up and down halves of its current"""
+    steps = round(RAMP_TIME / RAMP_STEP)
+    begin = round(HOLD_TIME / RAMP_STEP)
+    up = block[begin:begin + steps + 1]
+    down = block[begin + steps:begin + 2 * steps + 1][::-1]
+    low = axis[0] - ramp_padding(axis)
+    high = axis[-1] + ramp_padding(axis)
+    volts = np.linspace(low, high, steps + 1)
+    # current into the group is minus the source current; half the up-down gap is C dV/dt
+    displacement = -(up - down) / 2.0
+    slope = (high - low) / RAMP_TIME
+    density = displacement / slope
+    cumulative = np.concatenate([np.zeros((1, density.shape[1])),
+                                 np.cumsum((density[1:] + density[:-1]) / 2 * np.diff(volts)[:, None],
+                                           axis=0)])
+    return np.stack([np.interp(axis, volts, cumulative[:, k]) for k in range(density.shape[1])], axis=1)
+
+
+def charge_tables(data, axes, charge_axes, lines, names):
+    line_rows = round((2 * HOLD_TIME + 2 * RAMP_TIME) / RAMP_STEP) + 1
+    blocks = data[:, 1:].reshape(len(lines), line_rows, len(names))
+    count = len(axes)
+    shape = [len(a) for a in charge_axes]
+    partial = {}
+    for number_, (ramped, held) in enumerate(lines):
+        along = charge_axes[ramped]
+        values = line_charge(blocks[number_], along)
+        values = values - values[anchor(along)]
+        partial[(ramped, tuple(v for v in held[:ramped]))] = values
+    tables = {name: np.zeros(shape) for name in names}
+    for index in np.ndindex(*shape):
+        total = np.zeros(len(names))
+        for ramped in range(count):
+            key = tuple(charge_axes[k][index[k]] for k in range(ramped))
+            values = partial[(ramped, key)]
+            if ramped == count - 1:
+                total += values[index[ramped]]
+            else:
+                total += values[index[ramped]]
+        for column, name in enumerate(names):
+            tables[name][index] = total[column]
+    return tables
+
+
+# one cell
+
+def characterise(cell_name, corner_name, build="build", jobs=None, inside=INSIDE_SAMPLES,
+                 netlist=None, log=print):
+    corner = spec.corner(corner_name)
+    netlist = Path(netlist or Path("cells") / "sky130" / f"{cell_name}.spice")
+    cell = cells.read_cell(netlist, cell_name)
+    build = Path(build)
+    runs = build / corner.name / "runs"
+    started = time.monotonic()
+
+    chunk, cases = probe_chunk(cell, corner)
+    data = run_chunks([chunk], runs, jobs)[chunk.name]["probe.txt"]
+    lowest, highest = probe_extremes(cell, data, cases)
+    lower = min(0.0, min(lowest.values())) - MARGIN
+    upper = max(corner.vdd, max(highest.values())) + MARGIN
+    log(f"{cell.name} {corner.name}: probed {lower + MARGIN:.3f} V to {upper - MARGIN:.3f} V "
+        f"over {len(cases)} edges, table range {lower:.3f} V to {upper:.3f} V")
+
+    plans = {}
+    chunks = []
+    for group in cell.groups:
+        axes = group_axes(group, corner.vdd, lower, upper, inside)
+        chunk, charge_axes, lines, swept, looped = group_chunk(cell, group, corner, axes)
+        plans[chunk.name] = (group, axes, charge_axes, lines, swept, looped)
+        chunks.append(chunk)
+    results = run_chunks(chunks, runs, jobs)
+
+    groups = []
+    points = 0
+    line_count = 0
+    for name, (group, axes, charge_axes, lines, swept, looped) in plans.items():
+        names = list(group.terminals) + list(group.rails)
+        current = dc_tables(results[name]["dc.txt"], axes, swept, looped, names)
+        charge = charge_tables(results[name]["charge.txt"], axes, charge_axes, lines, names)
+        groups.append(model.GroupTable(group.name, list(group.terminals), list(group.rails),
+                                       axes, current, charge_axes, charge,
+                                       [device.name for device in group.devices]))
+        points += int(np.prod([len(a) for a in axes]))
+        line_count += len(lines)
+    elapsed = time.monotonic() - started
+    result = model.Model(cell.name, corner.name, corner.vdd, corner.temp, list(cell.inputs),
+                         list(cell.outputs), list(cell.inner), list(cell.rails), groups,
+                         model.netlist_hash(netlist), (lower, upper),
+                         {"inside": inside, "dc_points": points, "charge_lines": line_count,
+                          "probe": {"lowest": lowest, "highest": highest},
+                          "seconds": round(elapsed, 1), "jobs": jobs or os.cpu_count()})
+    path = build / corner.name / "mcsm" / f"{cell.name}.npz"
+    model.save(result, path)
+    log(f"{cell.name} {corner.name}: {len(groups)} groups, {points} dc points, "
+        f"{line_count} charge lines, {elapsed:.1f} s")
+    return result

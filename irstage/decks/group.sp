@@ -1,0 +1,18 @@
+* irstage device group {group} of {cell} at {corner}, every terminal held by a source
+.lib "{models}" {process}
+.temp {temp}
+.option gmin={gmin} reltol=3e-5 abstol=1e-12 vntol=1e-7 method=gear
+* devices of the group
+{devices}
+* terminal and rail sources
+{sources}
+.control
+set wr_singlescale
+set appendwrite
+* dc current: the last two axes swept, the gate axis looped
+{dc}
+* charge lines, ramped up and down
+{charge}
+quit
+.endc
+.end

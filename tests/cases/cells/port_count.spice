@@ -1,0 +1,14 @@
+* stage instances with one node too few and one node too many
+
+.subckt inv_stage A Y VGND VNB VPB VPWR
+xp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+.subckt few A VGND VNB VPB VPWR Y
+xinv A Y VGND VNB VPB inv_stage
+.ends
+
+.subckt many A VGND VNB VPB VPWR Y
+xinv A Y VGND VNB VPB VPWR VPWR inv_stage
+.ends

@@ -1,0 +1,7 @@
+* a poly resistor among the transistors
+
+.subckt bad A VGND VNB VPB VPWR Y
+xp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xr Y VGND sky130_fd_pr__res_generic_po w=0.48 l=0.045
+.ends

@@ -1,0 +1,10 @@
+* the stage name is misspelt in the instance
+
+.subckt inv_stage A Y VGND VNB VPB VPWR
+xp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+.subckt bad A VGND VNB VPB VPWR Y
+xinv A Y VGND VNB VPB VPWR inv_stag
+.ends
