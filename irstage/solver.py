@@ -132,14 +132,15 @@ class Circuit:
         capacitance = np.zeros((size, count, count))
         for instance in self.instances:
             for terminals, current_table, charge_table in instance.groups:
-                index = [self.nodes.index(instance.nodes[t]) for t in terminals]
+                index = np.array([self.nodes.index(instance.nodes[t]) for t in terminals])
+                rows, columns = index[:, None], index[None, :]
                 points = volts[:, index]
                 value, gradient = current_table.evaluate(points)
                 current[:, index] += value
-                conductance[:, np.ix_(index, index)[0], np.ix_(index, index)[1]] += gradient
+                conductance[:, rows, columns] += gradient
                 value, gradient = charge_table.evaluate(points)
                 charge[:, index] += value
-                capacitance[:, np.ix_(index, index)[0], np.ix_(index, index)[1]] += gradient
+                capacitance[:, rows, columns] += gradient
         for a, b, ohms in self.resistors:
             g = 1.0 / ohms[members]
             stamp(current, conductance, a, b, g, volts)
@@ -199,11 +200,14 @@ def solve_dc(circuit, guess, t=0.0, members=None):
     raise SolverError(f"dc operating point did not converge, last update {np.abs(update).max():.3g} V")
 
 
-def transient(circuit, initial, vdd, stop=None):
-    """BDF2 from a dc state, started by one backward Euler step; initial is the dc solution"""
+def transient(circuit, initial, vdd, stop=None, watch=None):
+    """BDF2 from a dc state, started by one backward Euler step; initial is the dc solution.
+    A member ends once its sources are quiet and the watched nodes have settled."""
     batch = circuit.batch
     count = len(circuit.nodes)
     unknown = np.array([k for k in range(count) if k not in circuit.sources])
+    watched = (np.array([circuit.nodes.index(name) for name in watch]) if watch is not None
+               else unknown)
     members = np.arange(batch)
     quiet = circuit.quiet_after(members)
     stop = np.full(batch, np.inf) if stop is None else np.broadcast_to(stop, (batch,)).copy()
@@ -244,19 +248,23 @@ def transient(circuit, initial, vdd, stop=None):
         for index, value in circuit.source_values(t_next, live).items():
             volts[:, index] = value
         converged = np.zeros(len(live), dtype=bool)
+        pending = np.arange(len(live))
         for _ in range(NEWTON_ITERATIONS):
-            current, conductance, charge, capacitance = circuit.evaluate(volts, live)
-            flow = current + a0[:, None] * charge + a1[:, None] * charge_now[live] + a2[:, None] * charge_before[live]
-            jacobian = conductance + a0[:, None, None] * capacitance
+            who = live[pending]
+            current, conductance, charge, capacitance = circuit.evaluate(volts[pending], who)
+            flow = (current + a0[pending, None] * charge + a1[pending, None] * charge_now[who]
+                    + a2[pending, None] * charge_before[who])
+            jacobian = conductance + a0[pending, None, None] * capacitance
             residual = flow[:, unknown]
             matrix = jacobian[:, unknown[:, None], unknown[None, :]]
             update = np.linalg.solve(matrix, -residual[..., None])[..., 0]
             largest = np.abs(update).max(axis=1)
             update *= np.minimum(1.0, NEWTON_LIMIT / np.maximum(largest, 1e-30))[:, None]
-            update[converged] = 0.0
-            volts[:, unknown] += update
-            converged |= largest < NEWTON_TOLERANCE
-            if np.all(converged):
+            volts[pending[:, None], unknown[None, :]] += update
+            done = largest < NEWTON_TOLERANCE
+            converged[pending[done]] = True
+            pending = pending[~done]
+            if len(pending) == 0:
                 break
         _, _, charge, _ = circuit.evaluate(volts, live)
 
@@ -292,7 +300,7 @@ def transient(circuit, initial, vdd, stop=None):
             grow = np.minimum(2.0, 0.9 * (LTE_TOLERANCE / np.maximum(error[accept], 1e-30)) ** (1 / 3))
             grow = np.minimum(grow, 0.9 * limit / np.maximum(moved[accept], 1e-30))
             step[taken] = np.clip(h_taken * grow, 1e-18, LARGEST_STEP)
-            rate = moved[accept] / h_taken
+            rate = np.abs(volts[accept][:, watched] - volts_before[taken][:, watched]).max(axis=1) / h_taken
             done = (t[taken] >= stop[taken]) | ((t[taken] >= quiet[taken]) & (rate < SETTLED_RATE))
             active[taken[done]] = False
     return Result(list(circuit.nodes), times, record, counts)

@@ -60,23 +60,28 @@ class Table:
         if points.ndim == 0 or points.shape[-1] != count:
             raise TableError(f"{self.label}: points need {count} coordinates")
         batch = points.shape[:-1]
-        indices, fractions, widths = self.locate(points)
-        pad = (slice(None),) * len(batch) + (None,) * len(self.extra)
-        value = np.zeros(batch + self.extra)
-        gradient = np.zeros(batch + self.extra + (count,))
-        for corner in range(1 << count):
-            bits = [(corner >> k) & 1 for k in range(count)]
-            entry = self.values[tuple(indices[k] + bits[k] for k in range(count))]
-            weights = [fractions[k] if bits[k] else 1.0 - fractions[k] for k in range(count)]
-            product = np.ones(batch)
-            for weight in weights:
-                product = product * weight
-            value += entry * product[pad]
-            for k in range(count):
-                others = np.ones(batch)
-                for j in range(count):
-                    if j != k:
-                        others = others * weights[j]
-                slope = (others if bits[k] else -others) / widths[k]
-                gradient[..., k] += entry * slope[pad]
-        return value, gradient
+        flat_points = points.reshape(-1, count)
+        indices, fractions, widths = self.locate(flat_points)
+        if not hasattr(self, "_flat"):
+            grid = self.values.shape[:count]
+            strides = np.array([int(np.prod(grid[k + 1:])) for k in range(count)])
+            self._bits = np.array([[(corner >> k) & 1 for k in range(count)]
+                                   for corner in range(1 << count)])
+            self._offsets = self._bits @ strides
+            self._strides = strides
+            self._flat = self.values.reshape((-1,) + self.extra)
+        base = sum(indices[k] * self._strides[k] for k in range(count))
+        entries = self._flat[base[:, None] + self._offsets[None, :]]
+        fraction = np.stack(fractions, axis=-1)[:, None, :]
+        factors = np.where(self._bits[None, :, :] == 1, fraction, 1.0 - fraction)
+        weights = factors.prod(axis=-1)
+        slopes = np.where(self._bits == 1, 1.0, -1.0)[None, :, :] / np.stack(widths, axis=-1)[:, None, :]
+        partial = np.empty_like(factors)
+        for k in range(count):
+            others = np.delete(factors, k, axis=-1).prod(axis=-1)
+            partial[..., k] = others * slopes[..., k]
+        pad = (None,) * len(self.extra)
+        value = (entries * weights[(slice(None), slice(None)) + pad]).sum(axis=1)
+        gradient = np.einsum("bc...,bck->b...k", entries, partial)
+        return (value.reshape(batch + self.extra),
+                gradient.reshape(batch + self.extra + (count,)))

@@ -57,51 +57,80 @@ def ramp_source(start, end, ramp, offset=0.0):
     return times, volts
 
 
-def measure_edge(model, output, pin, state, input_rising, slews, loads, thresholds):
-    """one input edge with the side inputs held, over every slew and load pair"""
+@dataclass(frozen=True)
+class Case:
+    pin: str
+    state: dict
+    input_rising: bool
+
+
+def measure_edges(model, output, cases, slews, loads, thresholds):
+    """input edges with the side inputs held, every case over every slew and load pair,
+    solved as one batch"""
     vdd = model.vdd
-    pairs = [(slew, load) for slew in slews for load in loads]
-    batch = len(pairs)
-    slew_values = np.array([p[0] for p in pairs])
-    load_values = np.array([p[1] for p in pairs])
     expression = logic.function(model.cell, output)
-    before = logic.evaluate(expression, {**state, pin: 0 if input_rising else 1})
-    after = logic.evaluate(expression, {**state, pin: 1 if input_rising else 0})
-    if before == after:
-        raise SolverError(f"{model.cell}: {pin} does not switch {output} with {state}")
-    output_rising = after > before
+    members = [(case, slew, load) for case in cases for slew in slews for load in loads]
+    batch = len(members)
+    slew_values = np.array([member[1] for member in members])
+    load_values = np.array([member[2] for member in members])
+    ramp = np.array([thresholds.ramp_time(slew, case.input_rising) for case, slew, _ in members])
 
     circuit = Circuit(batch)
     circuit.add_instance("x", model, {port: port for port in model.ports})
     circuit.add_capacitor(output, "0", load_values)
-    ramp = thresholds.ramp_time(slew_values, input_rising)
-    start, end = (0.0, vdd) if input_rising else (vdd, 0.0)
-    times, volts = ramp_source(start, end, ramp)
-    circuit.add_source(pin, times, volts)
-    for side, level in state.items():
-        circuit.add_source(side, np.zeros((batch, 1)), np.full((batch, 1), vdd * level))
+    guesses = []
+    rising_outputs = []
+    for pin in model.inputs:
+        start = np.zeros(batch)
+        end = np.zeros(batch)
+        for number, (case, _, _) in enumerate(members):
+            if pin == case.pin:
+                start[number], end[number] = (0.0, vdd) if case.input_rising else (vdd, 0.0)
+            elif pin in case.state:
+                start[number] = end[number] = vdd * case.state[pin]
+            else:
+                raise SolverError(f"{model.cell}: case for {case.pin} leaves {pin} unset")
+        times, volts = ramp_source(start, end, ramp)
+        circuit.add_source(pin, times, volts)
+    for case, _, _ in members:
+        before = logic.evaluate(expression, {**case.state, case.pin: 0 if case.input_rising else 1})
+        after = logic.evaluate(expression, {**case.state, case.pin: 1 if case.input_rising else 0})
+        if before == after:
+            raise SolverError(f"{model.cell}: {case.pin} does not switch {output} with {case.state}")
+        rising_outputs.append(after > before)
+        guess = initial_guess(model, {**case.state, case.pin: 0 if case.input_rising else 1}, vdd,
+                              {output: before})
+        guesses.append([guess.get(node, vdd / 2) for node in circuit.nodes])
+    initial = solve_dc(circuit, np.array(guesses))
+    result = transient(circuit, initial, vdd, watch=[output])
 
-    guess = initial_guess(model, {**state, pin: 0 if input_rising else 1}, vdd, {output: before})
-    vector = np.array([[guess.get(node, vdd / 2) for node in circuit.nodes]] * batch)
-    initial = solve_dc(circuit, vector)
-    result = transient(circuit, initial, vdd)
-
-    threshold_in = thresholds.input_rise if input_rising else thresholds.input_fall
-    fraction = threshold_in / 100.0 if input_rising else 1.0 - threshold_in / 100.0
-    input_time = fraction * ramp
-    threshold_out = thresholds.output_rise if output_rising else thresholds.output_fall
-    lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if output_rising
-                    else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
     delay = np.zeros(batch)
     transition = np.zeros(batch)
-    for member in range(batch):
-        t, v = result.waveform(member, output)
-        delay[member] = crossing(t, v, vdd * threshold_out / 100.0, output_rising) - input_time[member]
-        low_time = crossing(t, v, vdd * lower / 100.0, output_rising)
-        high_time = crossing(t, v, vdd * upper / 100.0, output_rising)
-        transition[member] = abs(high_time - low_time) / thresholds.derate
-    shape = (len(slews), len(loads))
-    return Edge(delay.reshape(shape), transition.reshape(shape), output_rising), result
+    for number, (case, _, _) in enumerate(members):
+        rising = rising_outputs[number]
+        threshold_in = thresholds.input_rise if case.input_rising else thresholds.input_fall
+        fraction = threshold_in / 100.0 if case.input_rising else 1.0 - threshold_in / 100.0
+        threshold_out = thresholds.output_rise if rising else thresholds.output_fall
+        lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if rising
+                        else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
+        t, v = result.waveform(number, output)
+        delay[number] = crossing(t, v, vdd * threshold_out / 100.0, rising) - fraction * ramp[number]
+        low_time = crossing(t, v, vdd * lower / 100.0, rising)
+        high_time = crossing(t, v, vdd * upper / 100.0, rising)
+        transition[number] = abs(high_time - low_time) / thresholds.derate
+    shape = (len(cases), len(slews), len(loads))
+    edges = []
+    for number, case in enumerate(cases):
+        first = number * len(slews) * len(loads)
+        edges.append(Edge(delay.reshape(shape)[number], transition.reshape(shape)[number],
+                          rising_outputs[first]))
+    return edges, result
+
+
+def measure_edge(model, output, pin, state, input_rising, slews, loads, thresholds):
+    edges, result = measure_edges(model, output, [Case(pin, state, input_rising)], slews, loads,
+                                  thresholds)
+    return edges[0], result
 
 
 def pin_charge(model, pin, state, vdd):

@@ -1,0 +1,40 @@
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CORNERS := tt
+CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1
+
+.PHONY: lib models check test signoff plots clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+models: $(VENV)/installed
+	for corner in $(CORNERS); do \
+	  $(PY) -m irstage characterise --corner $$corner --jobs $(JOBS) $(CELLS) || exit 1; \
+	done
+
+lib: models
+	for corner in $(CORNERS); do \
+	  $(PY) -m irstage liberty --corner $$corner --jobs $(JOBS) $(CELLS) || exit 1; \
+	done
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q
+
+check: lib
+	$(PY) -m pytest -q -m ngspice
+
+signoff: lib
+	signoff run signoff/irstage.toml
+
+plots:
+	@echo "plots are not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

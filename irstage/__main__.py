@@ -1,0 +1,5 @@
+import sys
+
+from irstage.cli import main
+
+sys.exit(main())
