@@ -137,7 +137,7 @@ def group_axes(group, vdd, lower, upper, inside):
 
 # group decks
 
-def group_chunk(cell, group, corner, axes):
+def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with_dc=True):
     vdd = corner.vdd
     if group.gate in group.channel:
         raise ValueError(f"{cell.name} {group.name}: a gate tied to its channel is not supported")
@@ -162,7 +162,9 @@ def group_chunk(cell, group, corner, axes):
     looped = [k for k in range(count) if k not in swept]
     sweep = " ".join(f"v_{node(group.terminals[k])} {number(axes[k][0])} {number(axes[k][-1])} "
                      f"{number(axes[k][1] - axes[k][0])}" for k in swept)
-    if looped:
+    if not with_dc:
+        pass
+    elif looped:
         gate = looped[0]
         dc.append(f"foreach value {' '.join(number(v) for v in axes[gate])}")
         dc.append(f"  alter v_{node(group.terminals[gate])} dc = $value")
@@ -177,30 +179,34 @@ def group_chunk(cell, group, corner, axes):
     # charge lines
     charge_axes = [coarse(axis, vdd) for axis in axes]
     charge_axes[-1] = axes[-1].copy()
-    lines = charge_lines(axes, charge_axes)
+    if lines is None:
+        lines = charge_lines(axes, charge_axes)
     charge = []
     for ramped, held in lines:
         for k, terminal in enumerate(group.terminals):
             source = f"v_{node(terminal)}"
             if k == ramped:
-                points = ramp_points(axes[k])
+                points = ramp_points(axes[k], ramp_time)
             else:
                 points = [0, held[k], 1, held[k]]
             charge.append(f"alter @{source}[pwl] = [ {' '.join(number(p) for p in points)} ]")
             # the transient starts from the dc value, not from the waveform's first point
             charge.append(f"alter {source} dc = {number(points[1])}")
-        stop = 2 * HOLD_TIME + 2 * RAMP_TIME
-        charge.append(f"tran {number(RAMP_STEP)} {number(stop)} 0 {number(RAMP_STEP)}")
+        stop = 2 * HOLD_TIME + 2 * ramp_time
+        step = ramp_time * RAMP_STEP / RAMP_TIME
+        charge.append(f"tran {number(step)} {number(stop)} 0 {number(step)}")
         charge.append(f"linearize {currents}")
         charge.append(f"wrdata charge.txt {currents}")
         charge.append("destroy all")
-    line_rows = round((2 * HOLD_TIME + 2 * RAMP_TIME) / RAMP_STEP) + 1
+    line_rows = line_length(ramp_time)
     deck = fill(template("group.sp"), group=group.name, cell=cell.name, corner=corner.name,
                 models=spec.model_library(), process=corner.process, temp=number(corner.temp),
                 gmin=number(GMIN), devices="\n".join(devices), sources="\n".join(sources),
                 dc="\n".join(dc), charge="\n".join(charge))
     columns = 1 + len(names)
-    outputs = {"dc.txt": (dc_rows, columns), "charge.txt": (len(lines) * line_rows, columns)}
+    outputs = {"charge.txt": (len(lines) * line_rows, columns)}
+    if with_dc:
+        outputs["dc.txt"] = (dc_rows, columns)
     return Chunk(f"{cell.name}.{group.name}", deck, outputs), charge_axes, lines, swept, looped
 
 
@@ -208,11 +214,17 @@ def ramp_padding(axis):
     return float(np.min(np.diff(axis)))
 
 
-def ramp_points(axis):
+def ramp_points(axis, ramp_time=RAMP_TIME):
     low = axis[0] - ramp_padding(axis)
     high = axis[-1] + ramp_padding(axis)
-    return [0, low, HOLD_TIME, low, HOLD_TIME + RAMP_TIME, high,
-            HOLD_TIME + 2 * RAMP_TIME, low, 1, low]
+    return [0, low, HOLD_TIME, low, HOLD_TIME + ramp_time, high,
+            HOLD_TIME + 2 * ramp_time, low, 1, low]
+
+
+def line_length(ramp_time):
+    # every line holds, ramps up, ramps down and holds, at RAMP_STEP per RAMP_TIME
+    step = ramp_time * RAMP_STEP / RAMP_TIME
+    return round((2 * HOLD_TIME + 2 * ramp_time) / step) + 1
 
 
 def anchor(axis):
@@ -254,10 +266,11 @@ def dc_tables(data, axes, swept, looped, names):
     return tables
 
 
-def line_charge(block, axis):
+def line_charge(block, axis, ramp_time=RAMP_TIME):
     """charge along one ramped line from the up and down halves of its current"""
-    steps = round(RAMP_TIME / RAMP_STEP)
-    begin = round(HOLD_TIME / RAMP_STEP)
+    step = ramp_time * RAMP_STEP / RAMP_TIME
+    steps = round(ramp_time / step)
+    begin = round(HOLD_TIME / step)
     up = block[begin:begin + steps + 1]
     down = block[begin + steps:begin + 2 * steps + 1][::-1]
     low = axis[0] - ramp_padding(axis)
@@ -265,7 +278,7 @@ def line_charge(block, axis):
     volts = np.linspace(low, high, steps + 1)
     # current into the group is minus the source current; half the up-down gap is C dV/dt
     displacement = -(up - down) / 2.0
-    slope = (high - low) / RAMP_TIME
+    slope = (high - low) / ramp_time
     density = displacement / slope
     cumulative = np.concatenate([np.zeros((1, density.shape[1])),
                                  np.cumsum((density[1:] + density[:-1]) / 2 * np.diff(volts)[:, None],
@@ -274,7 +287,7 @@ def line_charge(block, axis):
 
 
 def charge_tables(data, axes, charge_axes, lines, names):
-    line_rows = round((2 * HOLD_TIME + 2 * RAMP_TIME) / RAMP_STEP) + 1
+    line_rows = line_length(RAMP_TIME)
     blocks = data[:, 1:].reshape(len(lines), line_rows, len(names))
     count = len(axes)
     shape = [len(a) for a in charge_axes]
@@ -289,11 +302,7 @@ def charge_tables(data, axes, charge_axes, lines, names):
         total = np.zeros(len(names))
         for ramped in range(count):
             key = tuple(charge_axes[k][index[k]] for k in range(ramped))
-            values = partial[(ramped, key)]
-            if ramped == count - 1:
-                total += values[index[ramped]]
-            else:
-                total += values[index[ramped]]
+            total += partial[(ramped, key)][index[ramped]]
         for column, name in enumerate(names):
             tables[name][index] = total[column]
     return tables

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from irstage import cells, characterise, spec
+from irstage.ngspice import run_chunks
+
+pytestmark = pytest.mark.ngspice
+
+
+def test_axes_hold_rails_and_overshoot(tt_models):
+    for cell_model in tt_models.values():
+        vdd = cell_model.vdd
+        lower, upper = cell_model.range
+        probe = cell_model.samples["probe"]
+        assert lower <= min(probe["lowest"].values()) - characterise.MARGIN + 1e-12
+        assert upper >= max(probe["highest"].values()) + characterise.MARGIN - 1e-12
+        for group in cell_model.groups:
+            for terminal, axis in zip(group.terminals, group.axes):
+                assert np.any(np.isclose(axis, 0.0, atol=1e-12)), (group.name, terminal)
+                assert np.any(np.isclose(axis, vdd, atol=1e-12)), (group.name, terminal)
+                assert axis[0] <= lower + 1e-12 and axis[-1] >= upper - 1e-12
+                beyond = min((axis < -1e-12).sum(), (axis > vdd + 1e-12).sum())
+                assert beyond >= (1 if terminal in cell_model.inputs else 2)
+
+
+def test_two_input_overshoot_in_range(tt_models):
+    # both nand2_1 inputs switching together drive Y and the stack node furthest
+    nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
+    probe = nand2.samples["probe"]
+    assert max(probe["highest"].values()) > 2.45
+    assert min(probe["lowest"].values()) < -0.6
+    lower, upper = nand2.range
+    assert lower < -0.8 and upper > 2.65
+
+
+def test_dc_table_against_cell_operating_point(tt_models, tmp_path):
+    """the summed group currents at a grid point equal an ngspice operating point of the cell"""
+    from irstage.ngspice import Chunk, number
+    nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
+    corner = spec.corner("tt")
+    point = {"A": 1.8, "B": 1.8, "Y": 0.9, "xnand.sn": 0.225}
+    total = {"Y": 0.0, "xnand.sn": 0.0}
+    for group in nand2.groups:
+        index = []
+        for terminal, axis in zip(group.terminals, group.axes):
+            found = np.nonzero(np.isclose(axis, point[terminal], atol=1e-9))[0]
+            assert len(found) == 1, (group.name, terminal)
+            index.append(found[0])
+        for terminal in total:
+            if terminal in group.terminals:
+                total[terminal] += group.current[terminal][tuple(index)]
+    deck = f"""* second simulation of nand2_1 with every node held
+.lib "{spec.model_library()}" tt
+.temp 25
+.include "{(characterise.Path('cells/sky130/sky130_fd_sc_hd__nand2_1.spice')).resolve()}"
+xdut a b 0 0 vdd vdd y sky130_fd_sc_hd__nand2_1
+vdd vdd 0 1.8
+va a 0 1.8
+vb b 0 1.8
+vy y 0 0.9
+vsn xdut.xnand.sn 0 0.225
+.control
+set wr_singlescale
+op
+wrdata op.txt i(vy) i(vsn)
+quit
+.endc
+.end
+"""
+    result = run_chunks([Chunk("op", deck, {"op.txt": (1, 3)})], tmp_path)["op"]["op.txt"]
+    assert total["Y"] == pytest.approx(-result[0, 1], rel=2e-3)
+    assert total["xnand.sn"] == pytest.approx(-result[0, 2], rel=2e-3)
+
+
+def test_charge_line_independent_of_ramp_speed(tmp_path):
+    """a line ramped in T and in 4T gives the same charge within 0.5%"""
+    corner = spec.corner("tt")
+    cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
+    group = next(g for g in cell.groups if len(g.terminals) == 3)
+    axes = characterise.group_axes(group, corner.vdd, -0.93, 2.75, characterise.INSIDE_SAMPLES)
+    lines = [(2, [1.8, 0.9, None]), (2, [0.9, 0.0, None]), (1, [1.8, None, 0.0]), (0, [None, 0.0, 0.0])]
+    names = list(group.terminals) + list(group.rails)
+    swings = []
+    for factor in (1, 4):
+        ramp = characterise.RAMP_TIME * factor
+        chunk, *_ = characterise.group_chunk(cell, group, corner, axes, ramp_time=ramp,
+                                             lines=lines, with_dc=False)
+        chunk.name = f"line{factor}"
+        data = run_chunks([chunk], tmp_path)[chunk.name]["charge.txt"]
+        rows = characterise.line_length(ramp)
+        blocks = data[:, 1:].reshape(len(lines), rows, len(names))
+        swings.append([characterise.line_charge(block, axes[ramped], ramp)
+                       for block, (ramped, _) in zip(blocks, lines)])
+    for fast, slow in zip(*swings):
+        scale = np.abs(slow).max()
+        assert scale > 0
+        assert np.abs(fast - slow).max() <= 0.005 * scale

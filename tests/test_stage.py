@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from irstage import index, spec
+from irstage.library import arc_cases, largest_load
+from irstage.reference import transistor_arcs
+from irstage.solver import Circuit, solve_dc, transient
+from irstage.tables import OutOfTable
+from irstage.timing import Thresholds, measure_edges
+
+pytestmark = pytest.mark.ngspice
+
+
+def test_fastest_slew_smallest_load_stays_in_table(tt_models):
+    thresholds = Thresholds()
+    for cell_model in tt_models.values():
+        for output in cell_model.outputs:
+            cases = [case for case, _ in arc_cases(cell_model, output)]
+            edges, result = measure_edges(cell_model, output, cases, [index.SLEW_MIN],
+                                          [index.LOAD_MIN], thresholds)
+            assert all(edge.delay[0, 0] > 0 for edge in edges)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_both_nand2_inputs_together_stay_in_table(tt_models, rising):
+    nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
+    vdd = nand2.vdd
+    circuit = Circuit(1)
+    circuit.add_instance("x", nand2, {port: port for port in nand2.ports})
+    circuit.add_capacitor("Y", "0", index.LOAD_MIN)
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    ramp = index.SLEW_MIN / 0.6
+    for pin in ("A", "B"):
+        circuit.add_source(pin, [[0.0, ramp]], [[start, end]])
+    guess = np.array([[vdd if rising else 0.0, vdd / 2, vdd / 2, vdd / 2][:len(circuit.nodes)]])
+    guess = np.array([[{"A": start, "B": start, "Y": vdd if rising else 0.0}.get(n, vdd / 2)
+                       for n in circuit.nodes]])
+    result = transient(circuit, solve_dc(circuit, guess), vdd, watch=["Y"])
+    t, v = result.waveform(0, "Y")
+    assert (v[-1] < 0.1 * vdd) if rising else (v[-1] > 0.9 * vdd)
+
+
+def test_input_past_the_table_raises_with_port_and_voltage(tt_models):
+    inv = tt_models["sky130_fd_sc_hd__inv_4"]
+    high = inv.groups[0].axes[0][-1]
+    circuit = Circuit(1)
+    circuit.add_instance("x", inv, {port: port for port in inv.ports})
+    circuit.add_capacitor("Y", "0", 1e-15)
+    circuit.add_source("A", [[0.0, 10e-12]], [[0.0, high + 0.01]])
+    initial = solve_dc(circuit, np.array([[1.8 if n == "Y" else 0.0 for n in circuit.nodes]]))
+    with pytest.raises(OutOfTable, match=r"A at 2\.\d+ V is outside"):
+        transient(circuit, initial, inv.vdd)
+
+
+def test_nand2_b_input_against_transistor_level(tt_models, tmp_path):
+    """the stacked input, off every Liberty index point"""
+    nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
+    thresholds = Thresholds()
+    percent = spec.limit("stage", "transistor_pct")
+    floor = spec.limit("stage", "transistor_ps") * 1e-12
+    points = [(23e-12, 2.4e-15, 400e-12), (230e-12, 17e-15, 1500e-12), (700e-12, 40e-15, 3000e-12)]
+    loads = index.loads(largest_load(nand2, thresholds))
+    for slew, load, _ in points:
+        assert np.abs(index.slews() / slew - 1).min() > 0.05
+        assert np.abs(loads / load - 1).min() > 0.05
+    cases = []
+    for rising in (True, False):
+        for slew, load, stop in points:
+            cases.append(("B", {"A": 1}, rising, slew, load, stop))
+    reference = transistor_arcs("sky130_fd_sc_hd__nand2_1", "tt", "Y", cases, thresholds, tmp_path)
+    from irstage.timing import Case
+    for number, (pin, state, rising, slew, load, _) in enumerate(cases):
+        edges, _ = measure_edges(nand2, "Y", [Case(pin, state, rising)], [slew], [load], thresholds)
+        for got, want in zip((edges[0].delay[0, 0], edges[0].transition[0, 0]), reference[number]):
+            assert abs(got - want) <= max(percent / 100 * abs(want), floor), (number, got, want)
