@@ -1,0 +1,38 @@
+import re
+from pathlib import Path
+
+# accuracy gates never stand on the pending list: signoff's arcs and reference checks and the
+# plan's own gates, named by these key parts
+GATE_PARTS = {"arcs", "reference", "kit-median", "unseen-points", "timed-paths"}
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./@!&-]+){1,2}$")
+
+
+class PendingError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2 or not KEY.match(fields[0]):
+            raise PendingError(f"{path}:{number}: a row is a key and a reason: {line.strip()[:80]}")
+        rows.append((fields[0], fields[1].strip()))
+    keys = [key for key, _ in rows]
+    if len(set(keys)) != len(keys):
+        raise PendingError(f"{path}: a key repeats")
+    return rows
+
+
+def gate_rows(rows):
+    found = []
+    for key, reason in rows:
+        parts = set(key.split(":")) | {part for piece in key.split(":") for part in piece.split("/")}
+        if parts & GATE_PARTS:
+            found.append(key)
+    return found

@@ -1,0 +1,51 @@
+import tomllib
+
+import pytest
+
+from irstage import pending
+
+
+def test_no_accuracy_gate_is_pending():
+    rows = pending.read("signoff/pending")
+    assert rows
+    assert pending.gate_rows(rows) == []
+
+
+def test_pending_cells_are_library_cells():
+    with open("signoff/irstage.toml", "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    for key, _ in pending.read("signoff/pending"):
+        if key.startswith("irstage:liberty:") and key.count("/") == 2:
+            assert key.split(":")[2].split("/")[0] in cells
+
+
+@pytest.mark.parametrize("key", [
+    "irstage:arcs:sky130_fd_sc_hd__nand2_1/tt/delay/B-Y@A/fall",
+    "irstage:reference",
+    "irstage:reference:tt/plain",
+    "plan:gate:kit-median",
+    "plan:gate:unseen-points",
+    "plan:datasheet:timed-paths",
+])
+def test_gate_rows_are_found(key):
+    assert pending.gate_rows([(key, "missed")]) == [key]
+
+
+def test_part_rows_are_not_gates():
+    rows = [("irstage:liberty:ss/present", "not built"), ("plan:liberty:ccs", "not built")]
+    assert pending.gate_rows(rows) == []
+
+
+def test_garbled_and_missing(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("irstage:liberty:ss/present\n")
+    with pytest.raises(pending.PendingError, match="key and a reason"):
+        pending.read(path)
+    path.write_text("no key here at all\n")
+    with pytest.raises(pending.PendingError):
+        pending.read(path)
+    path.write_text("plan:a:b first\nplan:a:b second\n")
+    with pytest.raises(pending.PendingError, match="repeats"):
+        pending.read(path)
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.read(tmp_path / "absent")

@@ -1,0 +1,43 @@
+# irstage
+
+irstage characterises sky130A standard cells as multi-port current source models (MCSM), times a cell driving its load with its own solver, and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from the project's own ngspice runs on the kit's device models (libs.tech/combined) and the project's own cell netlists in cells/sky130. The method follows "A Multi-port Current Source Model for Multiple Input Switching Effects in CMOS Library Cells" (Amin et al., DAC 2006).
+
+The current release builds sky130_fd_sc_hd__inv_4 and sky130_fd_sc_hd__nand2_1 at the tt corner (tt_025C_1v80). What the plan holds and is not built yet stands in signoff/pending, one row each.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine. The first builds the models and the tt library, the second runs the tests:
+
+    make lib
+    make test
+
+`make lib` makes a virtual environment in .venv (Python 3.11, with numpy, scipy, liberty-parser, matplotlib and pytest from PyPI), characterises each cell in ngspice into build/tt/mcsm, and writes build/tt/irstage_tt.lib. `make signoff` runs the sign-off on what was built.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 | the package and its tests |
+| ngspice 45 | characterisation and the transistor-level comparisons |
+| OpenSTA (sta) | reading the written Liberty in the tests |
+| Yosys | reading the written Liberty in the tests |
+| signoff | the project's sign-off |
+| the sky130A kit in $PDK_ROOT | device models, the kit's cell netlists, Liberty headers and LEF |
+
+`signoff` is a tool the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Layout
+
+| path | contents |
+|---|---|
+| irstage/ | the package: cells, ngspice runner, characterise, model files, tables, solver, timing, Liberty writer, command line |
+| irstage/decks/ | SPICE deck templates |
+| cells/sky130/ | the project's cell netlists |
+| tcl/ | OpenSTA scripts |
+| spec/limits.toml | the specification's bounds (locked) |
+| signoff/ | irstage.toml, irstage.limits.toml (locked) and pending |
+| tests/ | unit tests, cases/ (own inputs), fixtures/, faults/ |
+| doc/ | reference manual and the design review table |
+| reports/ | short reports, each naming the run that made it |
+
+The reference manual is doc/index.rst.
