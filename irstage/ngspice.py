@@ -17,7 +17,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FAILURE = re.compile(
     r"^\s*error\b|timestep too small|simulation\(s\) aborted|singular matrix"
     r"|gmin stepping failed|source stepping failed|no such vector|no convergence"
-    r"|unknown (subckt|model|parameter)|could not find|can't find",
+    r"|unknown (subckt|model|parameter)|could not find|can't find|no such command"
+    r"|is not a valid .*line|, ignored",
     re.IGNORECASE | re.MULTILINE)
 
 

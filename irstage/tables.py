@@ -20,6 +20,8 @@ class Table:
         self.values = np.asarray(values, dtype=float)
         self.names = list(names) if names is not None else [f"axis{k}" for k in range(len(axes))]
         self.label = label
+        if len(self.names) != len(self.axes):
+            raise TableError(f"{label}: {len(self.names)} names for {len(self.axes)} axes")
         grid = tuple(len(axis) for axis in self.axes)
         if self.values.shape[:len(grid)] != grid:
             raise TableError(f"{label}: values of shape {self.values.shape} do not fit the axes {grid}")
@@ -41,8 +43,8 @@ class Table:
             outside = ~((column >= axis[0]) & (column <= axis[-1]))
             if np.any(outside):
                 bad = column[outside].flat[0]
-                raise OutOfTable(f"{self.label}: {self.names[k]} at {bad:.6g} V is outside "
-                                 f"{axis[0]:.6g} V to {axis[-1]:.6g} V")
+                raise OutOfTable(f"{self.label}: {self.names[k]} at {bad:.9g} V is outside "
+                                 f"{axis[0]:.9g} V to {axis[-1]:.9g} V")
             index = np.clip(np.searchsorted(axis, column, side="right") - 1, 0, len(axis) - 2)
             width = axis[index + 1] - axis[index]
             indices.append(index)

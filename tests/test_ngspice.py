@@ -67,8 +67,6 @@ def test_deck_error_names_deck(tmp_path, name, message):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="FAILURE does not match ngspice's 'no such command available', "
-                                       "so an unknown .control command passes silently")
 def test_unknown_command_raises(tmp_path):
     chunk = Chunk("command", deck("unknown_command.sp"), {"divider.txt": (1, 2)})
     with pytest.raises(SpiceError):
@@ -76,8 +74,6 @@ def test_unknown_command_raises(tmp_path):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="FAILURE does not match ngspice's 'is not a valid ... instance "
-                                       "line, ignored' warning, so a dropped element gives wrong numbers")
 def test_ignored_element_line_raises(tmp_path):
     chunk = Chunk("ignored", deck("ignored_line.sp"), {"divider.txt": (1, 2)})
     with pytest.raises(SpiceError):

@@ -314,8 +314,6 @@ def test_single_sample_axis_refused():
         Table([[0.9], Y], np.zeros((1, len(Y))), NAMES_2D, "single sample")
 
 
-@pytest.mark.xfail(strict=True, reason="Table does not check that names has one entry per axis; "
-                                       "zip() then skips the checks of the later axes")
 def test_names_count_must_match_axes():
     with pytest.raises(TableError):
         Table([X, Y[::-1]], np.zeros((len(X), len(Y))), ["A"], "short names")

@@ -1,0 +1,104 @@
+Design review table
+===================
+
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - inv_4 at tt, 5 ps ramp into 0.5 fF, drives Y to 2.38 V and -0.56 V, outside a table that stops near the rails, so the solver leaves the table at the first index point.
+     - critical
+     - Every axis extends to the range found by a transistor-level probe at the fastest index slew and the smallest index load, plus 0.2 V. Channel axes carry at least two samples beyond each rail and gate axes one. Leaving the table raises an error that names the port and the voltage.
+     - tests/test_stage.py (every arc of both cells at 5 ps and 0.5 fF; an input driven past the table raises), tests/test_characterise.py (axes hold the probed range), tests/test_tables.py (points just past each end raise). ss and ff: pending rows irstage:liberty:ss/present and irstage:liberty:ff/present.
+   * - R2
+     - inv_4 leakage with A low read from the interpolated supply table gives -52 pA against 7.7 pA from ngspice.
+     - high
+     - Ground and the supply are samples of every axis. Leakage is to come from one ngspice operating point per when state, so the Liberty carries no leakage until then.
+     - tests/test_characterise.py (rails on every axis). Leakage: pending row plan:characterisation:leakage.
+   * - R3
+     - Charge lines of 5-D stages at 13 samples need about 31,000 lines per stage and corner, and many ngspice processes each pay the model loading.
+     - high
+     - Groups of at most three terminals, lines along the last axis at every held point of a charge grid that keeps every second inside sample, one family along each earlier axis, and one ngspice process per group for its DC sweep and all its lines.
+     - tests/test_characterise.py (a line ramped in T and in 4T agrees within 0.5%), reports/ci-times.md (point and line counts and wall time on two cores).
+   * - R4
+     - 13 uniform samples give 2.06% (inv_4) and 2.10% (nand2_1) of peak current at ff, over the 2% bound.
+     - medium
+     - Every group starts at 17 inside samples. Counts per group from measured error wait for the current check.
+     - Pending rows plan:characterisation:sample-counts and plan:characterisation:current-check.
+   * - R5
+     - One a22oi_1 instance exported as tent-weighted slices is 1,690 table3D instances, and eight playback cases take 10 minutes.
+     - high
+     - Not built yet. Every group table is at most 3-D, so each becomes one table3D instance.
+     - Pending row plan:stage:playback.
+   * - R6
+     - nand2_1 with both inputs falling and B ahead by the cell delay gives a delay from A of 0 to 4 ps, below what a 1% bound can resolve.
+     - medium
+     - Not built yet. Delay is to be measured from the controlling input.
+     - Pending row plan:stage:mis-offsets.
+   * - R7
+     - Icarus keeps the specify defaults for COND entries, rejects INTERCONNECT without -ginterconnect and reads a 1 ps TIMESCALE wrongly.
+     - high
+     - Not built yet.
+     - Pending rows plan:datasheet:sdf and plan:datasheet:icarus.
+   * - R8
+     - ABC's default mapper fails with status B on a library without a buffer while Yosys exits 0.
+     - high
+     - Not built yet. The mapping is to use the classic script.
+     - Pending row plan:datasheet:yosys.
+   * - R9
+     - A CCS vector with its time index doubled and its values halved keeps its charge, so a charge check alone passes it.
+     - medium
+     - Not built yet.
+     - Pending rows plan:liberty:ccs and plan:faults:ccs_time_doubled.
+   * - R10
+     - einvp_1 with TE low and 5 fF on Z sits where leakage leaves it, so neither enable nor disable arc crosses a threshold.
+     - high
+     - Not built yet. Enable arcs start at the opposite rail, disable arcs use a pull to the opposite rail (see R17).
+     - Pending row irstage:liberty:sky130_fd_sc_hd__einvp_1/tt/present.
+   * - R11
+     - A sign flip planted in shared case code moves the solver, playback and transistor deck alike, so nothing fails.
+     - medium
+     - Not built yet.
+     - Pending row plan:faults:mis_offset_flipped.
+   * - R12
+     - Reversing the vout axis array makes it descend, so every point raises and the fault is counted as a crash.
+     - medium
+     - A descending axis is refused as garbled input when a table is made. The planted fault itself is not built yet.
+     - tests/test_tables.py (descending and repeated axes refused). Pending row plan:faults:nand2_vout_reversed.
+   * - R13
+     - A pin-only nand2_1 model puts the delays from B, next to ground, 5 to 12% fast.
+     - critical
+     - The stack node is a port of the model, and each port's current and charge are sums of device-group tables of at most 3-D.
+     - tests/test_stage.py (B rising and falling against transistor-level ngspice at three slew and load points off the Liberty index, 5% or 2 ps), signoff arcs on both cells.
+   * - R14
+     - nand2_1 with A and B switching together in 5 ps into 0.5 fF reaches 2.545 V on Y and -0.733 V on the stack node, beyond a range probed with single-input edges.
+     - high
+     - The probe also switches every sensitised pair of inputs together on both edges and records the inner ports.
+     - tests/test_characterise.py (the probed range of nand2_1 holds the two-input overshoot), tests/test_stage.py (both inputs together at 5 ps and 0.5 fF stay in the table).
+   * - R15
+     - Ramping nand2_1's Y with the stack node unheld gives a charge that depends on the ramp speed (2.916 fC at 100 ps, 3.014 fC at 1.6 ns).
+     - medium
+     - Every terminal of a group is held by a source during its charge lines. The pin-only model is to be built from the group tables in Python.
+     - tests/test_characterise.py (T against 4T within 0.5%). Pin-only model: pending row plan:study:alternatives.
+   * - R16
+     - The plan quoted 0.6% where the prototype gave -1.40% and +1.46%.
+     - low
+     - Figures in the documents name the run that made them.
+     - reports/ci-times.md and reports/einvp-disable-study.md name their runs.
+   * - R17
+     - einvp_1 at tt with TE high and a 5 kOhm pull to the opposite rail settles Z at 0.992 V (A high) and 0.305 V (A low), so a point 10% of the supply from the rail is passed before TE moves, and a point 10% from the settled level comes up to 677 ps before TE's 50% crossing at a 1.5 ns slew, while the driver still carries 76% of its current.
+     - high
+     - The disable arc is to start from the DC-settled output and end when the current at the Z pin has fallen to 10% of its enabled value, in the solver and the transistor run alike. That end point measured +14.5 ps to +389 ps after TE's crossing. The pull resistance must be chosen with the cell, because 5 kOhm moves the enabled level past half the supply.
+     - reports/einvp-disable-study.md. Pending row irstage:liberty:sky130_fd_sc_hd__einvp_1/tt/present.
+   * - R18
+     - Sample counts set from the error at the committed unseen points, and then gated on the same points, must pass by construction and leave other points unreported.
+     - medium
+     - Sample counts are to be chosen on a separate development draw, and the committed gate draw only passes or fails. A new gate draw is made if a gate draw ever shapes a grid.
+     - Pending row plan:characterisation:current-check.
