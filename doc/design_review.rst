@@ -102,3 +102,8 @@ Each finding of the plan's design review is listed with the case that fails with
      - medium
      - Sample counts are to be chosen on a separate development draw, and the committed gate draw only passes or fails. A new gate draw is made if a gate draw ever shapes a grid.
      - Pending row plan:characterisation:current-check.
+   * - R19
+     - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing away from the table, which was assembled through the stack node at 0 V. The same line in 50 ps and in 200 ps agrees to 0.1%, so the device charges themselves are not exactly path independent. Measured once on 2026-12-19 with the line of the covering test.
+     - low
+     - None yet, because the cause (the body resistance network of the kit's models or their charge partition) is not isolated. The charge tables answer to the pin-capacitance bound of the specification, and the assembly reproduces a line on its own path within 0.1%.
+     - tests/test_characterise.py (a line off the assembly's path within the pin-capacitance bound, and a line on it within 0.1%).
