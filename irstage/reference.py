@@ -33,7 +33,7 @@ def arc_chunk(cell, corner, output, cases, name):
         for other in cell.outputs:
             lines.append(f"alter c_{other.lower()} = {number(load if other == output else 1e-15)}")
         step = stop / STEPS
-        lines.append(f"tran {number(step / 4)} {number(stop)} 0 {number(step / 4)}")
+        lines.append(f"tran {number(step)} {number(stop)} 0 {number(step)}")
         lines.append(f"linearize v({node(pin)}) v({node(output)})")
         lines.append(f"wrdata case{number_}.txt v({node(pin)}) v({node(output)})")
         lines.append("destroy all")

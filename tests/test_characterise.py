@@ -80,13 +80,18 @@ def test_charge_line_independent_of_ramp_speed(tmp_path):
     axes = characterise.group_axes(group, corner.vdd, -0.93, 2.75, characterise.INSIDE_SAMPLES)
     lines = [(2, [1.8, 0.9, None]), (2, [0.9, 0.0, None]), (1, [1.8, None, 0.0]), (0, [None, 0.0, 0.0])]
     names = list(group.terminals) + list(group.rails)
+    chunks = []
+    for factor in (1, 4):
+        chunk, *_ = characterise.group_chunk(cell, group, corner, axes,
+                                             ramp_time=characterise.RAMP_TIME * factor,
+                                             lines=lines, with_dc=False)
+        chunk.name = f"line{factor}"
+        chunks.append(chunk)
+    results = run_chunks(chunks, tmp_path)
     swings = []
     for factor in (1, 4):
         ramp = characterise.RAMP_TIME * factor
-        chunk, *_ = characterise.group_chunk(cell, group, corner, axes, ramp_time=ramp,
-                                             lines=lines, with_dc=False)
-        chunk.name = f"line{factor}"
-        data = run_chunks([chunk], tmp_path)[chunk.name]["charge.txt"]
+        data = results[f"line{factor}"]["charge.txt"]
         rows = characterise.line_length(ramp)
         blocks = data[:, 1:].reshape(len(lines), rows, len(names))
         swings.append([characterise.line_charge(block, axes[ramped], ramp)

@@ -6,7 +6,7 @@ from irstage.library import arc_cases, largest_load
 from irstage.reference import transistor_arcs
 from irstage.solver import Circuit, solve_dc, transient
 from irstage.tables import OutOfTable
-from irstage.timing import Thresholds, measure_edges
+from irstage.timing import Case, Thresholds, measure_edges
 
 pytestmark = pytest.mark.ngspice
 
@@ -68,8 +68,12 @@ def test_nand2_b_input_against_transistor_level(tt_models, tmp_path):
         for slew, load, stop in points:
             cases.append(("B", {"A": 1}, rising, slew, load, stop))
     reference = transistor_arcs("sky130_fd_sc_hd__nand2_1", "tt", "Y", cases, thresholds, tmp_path)
-    from irstage.timing import Case
-    for number, (pin, state, rising, slew, load, _) in enumerate(cases):
-        edges, _ = measure_edges(nand2, "Y", [Case(pin, state, rising)], [slew], [load], thresholds)
-        for got, want in zip((edges[0].delay[0, 0], edges[0].transition[0, 0]), reference[number]):
+    slews = [slew for slew, _, _ in points]
+    loads = [load for _, load, _ in points]
+    edges, _ = measure_edges(nand2, "Y", [Case("B", {"A": 1}, rising) for rising in (True, False)],
+                             slews, loads, thresholds)
+    for number, (_, _, rising, slew, load, _) in enumerate(cases):
+        edge = edges[0 if rising else 1]
+        k = slews.index(slew)
+        for got, want in zip((edge.delay[k, k], edge.transition[k, k]), reference[number]):
             assert abs(got - want) <= max(percent / 100 * abs(want), floor), (number, got, want)
