@@ -6,6 +6,7 @@ from irstage import cells, logic, spec
 from irstage.characterise import GMIN, node, rail_node, rail_voltage
 from irstage.ngspice import Chunk, fill, number, run_chunks, template
 from irstage.solver import crossing
+from irstage.timing import input_crossing, measure
 
 STEPS = 4000
 
@@ -64,17 +65,12 @@ def transistor_arcs(cell_name, corner_name, output, cases, thresholds, run_dir, 
         t, v_out = table[:, 0], table[:, 2]
         before = logic.evaluate(expression, {**state, pin: 0 if rising else 1})
         after = logic.evaluate(expression, {**state, pin: 1 if rising else 0})
-        out_rising = after > before
+        delay, transition = measure(t, v_out, vdd, thresholds, rising, after > before, ramp)
+        # the deck's own input must cross where the solver's stimulus does
         threshold_in = thresholds.input_rise if rising else thresholds.input_fall
-        input_time = (threshold_in / 100.0 if rising else 1 - threshold_in / 100.0) * ramp
-        threshold_out = thresholds.output_rise if out_rising else thresholds.output_fall
-        lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if out_rising
-                        else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
-        delay = crossing(t, v_out, vdd * threshold_out / 100.0, out_rising) - input_time
-        transition = abs(crossing(t, v_out, vdd * upper / 100.0, out_rising)
-                         - crossing(t, v_out, vdd * lower / 100.0, out_rising)) / thresholds.derate
-        measured_in = crossing(t, table[:, 1], vdd * threshold_in / 100.0, rising)
-        if abs(measured_in - input_time) > max(1e-3 * ramp, 0.05e-12):
-            raise ValueError(f"input crossed at {measured_in:.4g} s, expected {input_time:.4g} s")
+        expected = input_crossing(thresholds, rising, ramp)
+        measured = crossing(t, table[:, 1], vdd * threshold_in / 100.0, rising)
+        if abs(measured - expected) > max(1e-3 * ramp, 0.05e-12):
+            raise ValueError(f"{pin} crossed at {measured:.4g} s in ngspice, expected {expected:.4g} s")
         results.append((delay, transition))
     return np.array(results)

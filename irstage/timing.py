@@ -57,6 +57,24 @@ def ramp_source(start, end, ramp, offset=0.0):
     return times, volts
 
 
+def input_crossing(thresholds, input_rising, ramp):
+    """time of the input threshold on a rail-to-rail ramp that starts at zero"""
+    threshold = thresholds.input_rise if input_rising else thresholds.input_fall
+    return (threshold / 100.0 if input_rising else 1.0 - threshold / 100.0) * ramp
+
+
+def measure(times, volts, vdd, thresholds, input_rising, output_rising, ramp):
+    """delay from the input threshold and transition between the slew thresholds"""
+    threshold = thresholds.output_rise if output_rising else thresholds.output_fall
+    lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if output_rising
+                    else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
+    delay = (crossing(times, volts, vdd * threshold / 100.0, output_rising)
+             - input_crossing(thresholds, input_rising, ramp))
+    low = crossing(times, volts, vdd * lower / 100.0, output_rising)
+    high = crossing(times, volts, vdd * upper / 100.0, output_rising)
+    return delay, abs(high - low) / thresholds.derate
+
+
 @dataclass(frozen=True)
 class Case:
     pin: str
@@ -107,17 +125,9 @@ def measure_edges(model, output, cases, slews, loads, thresholds):
     delay = np.zeros(batch)
     transition = np.zeros(batch)
     for number, (case, _, _) in enumerate(members):
-        rising = rising_outputs[number]
-        threshold_in = thresholds.input_rise if case.input_rising else thresholds.input_fall
-        fraction = threshold_in / 100.0 if case.input_rising else 1.0 - threshold_in / 100.0
-        threshold_out = thresholds.output_rise if rising else thresholds.output_fall
-        lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if rising
-                        else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
         t, v = result.waveform(number, output)
-        delay[number] = crossing(t, v, vdd * threshold_out / 100.0, rising) - fraction * ramp[number]
-        low_time = crossing(t, v, vdd * lower / 100.0, rising)
-        high_time = crossing(t, v, vdd * upper / 100.0, rising)
-        transition[number] = abs(high_time - low_time) / thresholds.derate
+        delay[number], transition[number] = measure(t, v, vdd, thresholds, case.input_rising,
+                                                    rising_outputs[number], ramp[number])
     shape = (len(cases), len(slews), len(loads))
     edges = []
     for number, case in enumerate(cases):

@@ -102,29 +102,33 @@ def test_charge_line_independent_of_ramp_speed(tmp_path):
         assert np.abs(fast - slow).max() <= 0.005 * scale
 
 
-def test_assembled_charge_against_a_line_off_its_path(tt_models, tmp_path):
-    """charge differences read from the assembled table against a ramp along a line that the
-    assembly never used (the middle axis at a stack node of 0.9 V, not at 0 V); the device
-    charges are not exactly path independent, and the charge tables answer to the pin
-    capacitance bound"""
+def line_against_table(tt_models, tmp_path, gate, stack):
+    """a line along Y of nand2_1's three-terminal group, and the same differences from its table"""
     corner = spec.corner("tt")
     nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
     cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
     group = next(g for g in cell.groups if len(g.terminals) == 3)
     table = next(g for g in nand2.groups if g.name == group.name)
     axes = [np.asarray(axis) for axis in table.axes]
-    chunk, *_ = characterise.group_chunk(cell, group, corner, axes, lines=[(1, [1.8, None, 0.9])],
-                                         with_dc=False)
+    chunk, *_ = characterise.group_chunk(cell, group, corner, axes,
+                                         lines=[(1, [gate, None, stack])], with_dc=False)
     data = run_chunks([chunk], tmp_path)[chunk.name]["charge.txt"]
-    names = list(group.terminals) + list(group.rails)
-    along = table.charge_axes[1]
-    line = characterise.line_charge(data[:, 1:], along)
-    a = int(np.argmin(abs(table.charge_axes[0] - 1.8)))
-    s = int(np.argmin(abs(table.charge_axes[2] - 0.9)))
-    bound = spec.limit("characterisation", "pin_capacitance_pct") / 100
-    for column, name in enumerate(names[:3]):
+    line = characterise.line_charge(data[:, 1:], table.charge_axes[1])
+    a = int(np.argmin(abs(table.charge_axes[0] - gate)))
+    s = int(np.argmin(abs(table.charge_axes[2] - stack)))
+    pairs = {}
+    for column, name in enumerate(group.terminals):
         from_table = table.charge[name][a, :, s] - table.charge[name][a, 0, s]
-        from_line = line[:, column] - line[0, column]
+        pairs[name] = (from_table, line[:, column] - line[0, column])
+    return pairs
+
+
+def test_assembled_charge_against_a_line_off_its_path(tt_models, tmp_path):
+    """charge differences read from the assembled table against a ramp along a line that the
+    assembly never used (the stack node at 0.9 V, not at 0 V); the device charges are not
+    exactly path independent, and the charge tables answer to the pin capacitance bound"""
+    bound = spec.limit("characterisation", "pin_capacitance_pct") / 100
+    for name, (from_table, from_line) in line_against_table(tt_models, tmp_path, 1.8, 0.9).items():
         scale = np.abs(from_line).max()
         assert scale > 1e-16
         assert np.abs(from_table - from_line).max() <= bound * scale, name
@@ -132,19 +136,5 @@ def test_assembled_charge_against_a_line_off_its_path(tt_models, tmp_path):
 
 def test_assembled_charge_along_its_own_path(tt_models, tmp_path):
     """a line on the assembly's own path (stack node at 0 V) reproduces the table"""
-    corner = spec.corner("tt")
-    nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
-    cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
-    group = next(g for g in cell.groups if len(g.terminals) == 3)
-    table = next(g for g in nand2.groups if g.name == group.name)
-    axes = [np.asarray(axis) for axis in table.axes]
-    chunk, *_ = characterise.group_chunk(cell, group, corner, axes, lines=[(1, [0.9, None, 0.0])],
-                                         with_dc=False)
-    data = run_chunks([chunk], tmp_path)[chunk.name]["charge.txt"]
-    line = characterise.line_charge(data[:, 1:], table.charge_axes[1])
-    a = int(np.argmin(abs(table.charge_axes[0] - 0.9)))
-    s = int(np.argmin(abs(table.charge_axes[2])))
-    for column, name in enumerate(group.terminals):
-        from_table = table.charge[name][a, :, s] - table.charge[name][a, 0, s]
-        from_line = line[:, column] - line[0, column]
+    for name, (from_table, from_line) in line_against_table(tt_models, tmp_path, 0.9, 0.0).items():
         assert np.abs(from_table - from_line).max() <= 1e-3 * np.abs(from_line).max(), name
