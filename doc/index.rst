@@ -216,7 +216,7 @@ The delay runs from the input's threshold crossing, taken from the ramp, to the 
 
 ``pin_charge(model, pin, state, vdd)`` settles the model with the pin at ground and at the supply, the other inputs held, and returns the difference of the pin charge between the two.
 
-``transistor_arcs(cell_name, corner_name, output, cases, thresholds, run_dir, netlist=None, jobs=None)`` measures the same delays and slews in ngspice on the project's netlist, with the same ramps, the load on the named output and 1 fF on any other, at a fixed step of 1/16000 of the stop time. It also measures the input crossing in the deck and fails when it lies further from the computed time than the larger of 0.1% of the ramp and 0.05 ps. A test compares the solver with it on the B input of nand2_1 at three slew and load points at least 5% away from every index point, within the ``[stage]`` transistor bound of spec/limits.toml (5% or 2 ps, whichever is larger).
+``transistor_arcs(cell_name, corner_name, output, cases, thresholds, run_dir, netlist=None, jobs=None)`` measures the same delays and slews in ngspice on the project's netlist, with the same ramps, the load on the named output and 1 fF on any other, at a fixed step of 1/4000 of the stop time. It also measures the input crossing in the deck and fails when it lies further from the computed time than the larger of 0.1% of the ramp and 0.05 ps. A test compares the solver with it on the B input of nand2_1 at three slew and load points at least 5% away from every index point, within the ``[stage]`` transistor bound of spec/limits.toml (5% or 2 ps, whichever is larger).
 
 Liberty
 -------
