@@ -12,9 +12,9 @@ from irstage.ngspice import Chunk, fill, number, run_chunks, template
 GMIN = 1e-12
 MARGIN = 0.2              # volts added beyond the probed overshoot
 INSIDE_SAMPLES = 17       # samples from ground to the supply, rails included
-RAMP_TIME = 50e-12        # one charge line, rail to rail of the table
-RAMP_STEP = 0.05e-12
-HOLD_TIME = 5e-12
+RAMP_TIME = 400e-12       # one charge line, rail to rail of the table
+RAMP_STEPS = 1000          # time steps a ramp, whatever its length
+HOLD_STEPS = 100           # steps held before and after the ramps
 PROBE_STEP = 0.05e-12
 PROBE_SETTLE = 300e-12
 
@@ -112,11 +112,6 @@ def channel_axis(vdd, lower, upper, inside):
     return np.arange(-below, inside - 1 + above + 1) * step
 
 
-def gate_axis(vdd, channel, inside):
-    inner = np.linspace(0.0, vdd, inside)
-    return np.concatenate(([channel[0]], inner, [channel[-1]]))
-
-
 def coarse(axis, vdd):
     """every second inside sample, keeping the rails and both ends"""
     keep = [0, len(axis) - 1]
@@ -128,11 +123,9 @@ def coarse(axis, vdd):
 
 
 def group_axes(group, vdd, lower, upper, inside):
-    channel = channel_axis(vdd, lower, upper, inside)
-    axes = []
-    for terminal in group.terminals:
-        axes.append(gate_axis(vdd, channel, inside) if terminal == group.gate else channel.copy())
-    return axes
+    # gate axes take the channel step beyond the rails too: one sample there missed the
+    # current of an overshooting gate by 2.4% of peak
+    return [channel_axis(vdd, lower, upper, inside) for _ in group.terminals]
 
 
 # group decks
@@ -186,14 +179,14 @@ def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with
         for k, terminal in enumerate(group.terminals):
             source = f"v_{node(terminal)}"
             if k == ramped:
-                points = ramp_points(axes[k], ramp_time)
+                points = ramp_points(charge_axes[k], ramp_time)
             else:
                 points = [0, held[k], 1, held[k]]
             charge.append(f"alter @{source}[pwl] = [ {' '.join(number(p) for p in points)} ]")
             # the transient starts from the dc value, not from the waveform's first point
             charge.append(f"alter {source} dc = {number(points[1])}")
-        stop = 2 * HOLD_TIME + 2 * ramp_time
-        step = ramp_time * RAMP_STEP / RAMP_TIME
+        step = ramp_time / RAMP_STEPS
+        stop = (2 * HOLD_STEPS + 2 * RAMP_STEPS) * step
         charge.append(f"tran {number(step)} {number(stop)} 0 {number(step)}")
         charge.append(f"linearize {currents}")
         charge.append(f"wrdata charge.txt {currents}")
@@ -217,14 +210,12 @@ def ramp_padding(axis):
 def ramp_points(axis, ramp_time=RAMP_TIME):
     low = axis[0] - ramp_padding(axis)
     high = axis[-1] + ramp_padding(axis)
-    return [0, low, HOLD_TIME, low, HOLD_TIME + ramp_time, high,
-            HOLD_TIME + 2 * ramp_time, low, 1, low]
+    hold = HOLD_STEPS * ramp_time / RAMP_STEPS
+    return [0, low, hold, low, hold + ramp_time, high, hold + 2 * ramp_time, low, 1, low]
 
 
 def line_length(ramp_time):
-    # every line holds, ramps up, ramps down and holds, at RAMP_STEP per RAMP_TIME
-    step = ramp_time * RAMP_STEP / RAMP_TIME
-    return round((2 * HOLD_TIME + 2 * ramp_time) / step) + 1
+    return 2 * HOLD_STEPS + 2 * RAMP_STEPS + 1
 
 
 def anchor(axis):
@@ -268,9 +259,8 @@ def dc_tables(data, axes, swept, looped, names):
 
 def line_charge(block, axis, ramp_time=RAMP_TIME):
     """charge along one ramped line from the up and down halves of its current"""
-    step = ramp_time * RAMP_STEP / RAMP_TIME
-    steps = round(ramp_time / step)
-    begin = round(HOLD_TIME / step)
+    steps = RAMP_STEPS
+    begin = HOLD_STEPS
     up = block[begin:begin + steps + 1]
     down = block[begin + steps:begin + 2 * steps + 1][::-1]
     low = axis[0] - ramp_padding(axis)

@@ -2,8 +2,6 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from irstage import index, liberty, logic, model, spec
 from irstage.timing import Case, Thresholds, measure_edges, pin_charge
 
@@ -33,12 +31,17 @@ def largest_load(cell_model, thresholds):
 
 
 def pin_capacitance(cell_model, pin):
-    others = [name for name in cell_model.inputs if name != pin]
-    charges = []
-    for levels in np.ndindex(*([2] * len(others))):
-        state = dict(zip(others, (int(level) for level in levels)))
-        charges.append(pin_charge(cell_model, pin, state, cell_model.vdd))
-    return float(np.mean(charges)) / cell_model.vdd
+    """largest settled charge over the swing, in the side states where the pin switches an
+    output, so the Miller charge is in and no floating inner node is"""
+    states = []
+    for output in cell_model.outputs:
+        for state, _sense in logic.side_states(cell_model.cell, cell_model.inputs, output, pin):
+            if state not in states:
+                states.append(state)
+    if not states:
+        raise ValueError(f"{cell_model.cell}: {pin} switches no output")
+    charges = [pin_charge(cell_model, pin, state, cell_model.vdd) for state in states]
+    return max(charges) / cell_model.vdd
 
 
 def cell_view(cell_model, thresholds, area, slews):

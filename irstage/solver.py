@@ -12,7 +12,8 @@ STEP_VOLTS = 0.01         # largest node move per step, as a share of the supply
 LARGEST_STEP = 10e-12
 FIRST_STEP = 0.05e-12
 MAX_STEPS = 6000
-SETTLED_RATE = 1e6        # volts per second on every node once the sources stop
+SETTLED_RATE = 1e6        # volts per second on every watched node once the sources stop
+SETTLED_STEPS = 3
 
 
 class SolverError(Exception):
@@ -225,6 +226,7 @@ def transient(circuit, initial, vdd, stop=None, watch=None):
     _, _, charge_now, _ = circuit.evaluate(volts_now, members)
     charge_before = charge_now.copy()
     halvings = np.zeros(batch, dtype=int)
+    calm = np.zeros(batch, dtype=int)
     active = np.ones(batch, dtype=bool)
     limit = STEP_VOLTS * vdd
 
@@ -300,8 +302,12 @@ def transient(circuit, initial, vdd, stop=None, watch=None):
             grow = np.minimum(2.0, 0.9 * (LTE_TOLERANCE / np.maximum(error[accept], 1e-30)) ** (1 / 3))
             grow = np.minimum(grow, 0.9 * limit / np.maximum(moved[accept], 1e-30))
             step[taken] = np.clip(h_taken * grow, 1e-18, LARGEST_STEP)
+            # a turning point also moves slowly for one step, so settling needs several long,
+            # slow steps in a row
             rate = np.abs(volts[accept][:, watched] - volts_before[taken][:, watched]).max(axis=1) / h_taken
-            done = (t[taken] >= stop[taken]) | ((t[taken] >= quiet[taken]) & (rate < SETTLED_RATE))
+            slow = (t[taken] >= quiet[taken]) & (rate < SETTLED_RATE) & (h_taken >= LARGEST_STEP / 2)
+            calm[taken] = np.where(slow, calm[taken] + 1, 0)
+            done = (t[taken] >= stop[taken]) | (calm[taken] >= SETTLED_STEPS)
             active[taken[done]] = False
     return Result(list(circuit.nodes), times, record, counts)
 

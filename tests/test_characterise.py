@@ -72,19 +72,24 @@ quit
     assert total["xnand.sn"] == pytest.approx(-result[0, 2], rel=2e-3)
 
 
-def test_charge_line_independent_of_ramp_speed(tmp_path):
-    """a line ramped in T and in 4T gives the same charge within 0.5%"""
+@pytest.mark.parametrize("group_name, lines", [
+    ("n_A_Y_xnand.sn", [(2, [1.8, 0.9, None]), (2, [0.9, 0.0, None]), (2, [-0.9, -0.9, None]),
+                        (1, [1.8, None, 0.0]), (0, [None, 0.0, 0.0])]),
+    # the pull-up with its gate on and the output ramped was the slowest line to converge
+    ("p_A_VPWR_Y", [(1, [0.0, None]), (1, [-0.9, None]), (1, [1.8, None]), (0, [None, 0.0])]),
+])
+def test_charge_line_independent_of_ramp_speed(tmp_path, group_name, lines):
+    """a line ramped in T and in 4T gives the same charge within 0.5%, every terminal apart"""
     corner = spec.corner("tt")
     cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
-    group = next(g for g in cell.groups if len(g.terminals) == 3)
+    group = next(g for g in cell.groups if g.name == group_name)
     axes = characterise.group_axes(group, corner.vdd, -0.93, 2.75, characterise.INSIDE_SAMPLES)
-    lines = [(2, [1.8, 0.9, None]), (2, [0.9, 0.0, None]), (1, [1.8, None, 0.0]), (0, [None, 0.0, 0.0])]
     names = list(group.terminals) + list(group.rails)
     chunks = []
     for factor in (1, 4):
-        chunk, *_ = characterise.group_chunk(cell, group, corner, axes,
-                                             ramp_time=characterise.RAMP_TIME * factor,
-                                             lines=lines, with_dc=False)
+        chunk, charge_axes, *_ = characterise.group_chunk(cell, group, corner, axes,
+                                                          ramp_time=characterise.RAMP_TIME * factor,
+                                                          lines=lines, with_dc=False)
         chunk.name = f"line{factor}"
         chunks.append(chunk)
     results = run_chunks(chunks, tmp_path)
@@ -94,12 +99,13 @@ def test_charge_line_independent_of_ramp_speed(tmp_path):
         data = results[f"line{factor}"]["charge.txt"]
         rows = characterise.line_length(ramp)
         blocks = data[:, 1:].reshape(len(lines), rows, len(names))
-        swings.append([characterise.line_charge(block, axes[ramped], ramp)
+        swings.append([characterise.line_charge(block, charge_axes[ramped], ramp)
                        for block, (ramped, _) in zip(blocks, lines)])
     for fast, slow in zip(*swings):
-        scale = np.abs(slow).max()
-        assert scale > 0
-        assert np.abs(fast - slow).max() <= 0.005 * scale
+        for column, name in enumerate(names):
+            scale = np.abs(slow[:, column]).max()
+            assert scale > 0, name
+            assert np.abs(fast[:, column] - slow[:, column]).max() <= 0.005 * scale, name
 
 
 def line_against_table(tt_models, tmp_path, gate, stack):
@@ -138,3 +144,49 @@ def test_assembled_charge_along_its_own_path(tt_models, tmp_path):
     """a line on the assembly's own path (stack node at 0 V) reproduces the table"""
     for name, (from_table, from_line) in line_against_table(tt_models, tmp_path, 0.9, 0.0).items():
         assert np.abs(from_table - from_line).max() <= 1e-3 * np.abs(from_line).max(), name
+
+
+@pytest.mark.parametrize("cell, pin, state", [
+    ("sky130_fd_sc_hd__inv_4", "A", {}),
+    ("sky130_fd_sc_hd__nand2_1", "A", {"B": 1}),
+    ("sky130_fd_sc_hd__nand2_1", "B", {"A": 1}),
+])
+def test_pin_charge_against_a_cell_transient(tt_models, tmp_path, cell, pin, state):
+    """charge into an input over its swing, settled model against the integrated pin current of
+    the whole cell in ngspice, a second simulation that shares no table"""
+    from irstage.ngspice import Chunk
+    from irstage.timing import pin_charge
+    cell_model = tt_models[cell]
+    vdd = cell_model.vdd
+    netlist = (characterise.Path("cells/sky130") / f"{cell}.spice").resolve()
+    pins = {"sky130_fd_sc_hd__inv_4": "a 0 0 vdd vdd y", "sky130_fd_sc_hd__nand2_1": "a b 0 0 vdd vdd y"}
+    sources = []
+    for name in cell_model.inputs:
+        if name == pin:
+            sources.append(f"v{name.lower()} {name.lower()} 0 dc 0 pwl(0 0 1n 0 3n {vdd})")
+        else:
+            sources.append(f"v{name.lower()} {name.lower()} 0 {vdd * state[name]}")
+    deck = f"""* pin charge of {cell} {pin} from the integrated source current
+.lib "{spec.model_library()}" tt
+.temp 25
+.option gmin=1e-12 reltol=1e-5 method=gear
+.include "{netlist}"
+xdut {pins[cell]} {cell}
+vdd vdd 0 {vdd}
+{chr(10).join(sources)}
+.control
+set wr_singlescale
+tran 1p 20n 0 2p
+let charge = integ(-i(v{pin.lower()}))
+wrdata charge.txt charge[length(charge) - 1]
+quit
+.endc
+.end
+"""
+    chunk = Chunk("pin", deck, {"charge.txt": (None, 2)})
+    simulated = run_chunks([chunk], tmp_path)["pin"]["charge.txt"][-1, 1]
+    model_charge = pin_charge(cell_model, pin, state, vdd)
+    percent = spec.limit("characterisation", "pin_capacitance_pct")
+    floor = spec.limit("characterisation", "pin_capacitance_ff") * 1e-15 * vdd
+    assert simulated > 0
+    assert abs(model_charge - simulated) <= max(percent / 100 * simulated, floor)

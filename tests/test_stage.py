@@ -77,3 +77,16 @@ def test_nand2_b_input_against_transistor_level(tt_models, tmp_path):
         k = slews.index(slew)
         for got, want in zip((edge.delay[k, k], edge.transition[k, k]), reference[number]):
             assert abs(got - want) <= max(percent / 100 * abs(want), floor), (number, got, want)
+
+
+def test_runs_end_after_the_output_settles(tt_models):
+    """at 5 ps the output of nand2_1 first bumps up and turns; no member may stop at the turn"""
+    nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
+    thresholds = Thresholds()
+    loads = index.loads(largest_load(nand2, thresholds))
+    edges, result = measure_edges(nand2, "Y", [Case("B", {"A": 1}, True)], [index.SLEW_MIN],
+                                  loads, thresholds)
+    for member in range(len(loads)):
+        _, volts = result.waveform(member, "Y")
+        assert volts.max() > nand2.vdd
+        assert abs(volts[-1]) < 0.02 * nand2.vdd
