@@ -103,7 +103,47 @@ Each finding of the plan's design review is listed with the case that fails with
      - Sample counts are to be chosen on a separate development draw, and the committed gate draw only passes or fails. A new gate draw is made if a gate draw ever shapes a grid.
      - Pending row plan:characterisation:current-check.
    * - R19
-     - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing away from the table, which was assembled through the stack node at 0 V. The same line in 50 ps and in 200 ps agrees to 0.1%, so the device charges themselves are not exactly path independent. Measured once on 2026-12-19 with the line of the covering test.
+     - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing and 3.8% of the stack node's away from the table, which was assembled through the stack node at 0 V. The same check line ramped in 100 ps and in 1.6 ns gives the same difference, so it is not a rate effect, and the difference builds up where the stack node or Y is beyond the rails. The gate charge of the same devices is path independent within 0.01% in ngspice. Measured on 2026-12-19 with the line of the covering test, after the fix of R26.
      - low
-     - None yet, because the cause (the body resistance network of the kit's models or their charge partition) is not isolated. The charge tables answer to the pin-capacitance bound of the specification, and the assembly reproduces a line on its own path within 0.1%.
+     - None yet, because the cause is not isolated. The charge tables answer to the pin-capacitance bound of the specification, and the assembly reproduces a line on its own path within 0.1%.
      - tests/test_characterise.py (a line off the assembly's path within the pin-capacitance bound, and a line on it within 0.1%).
+   * - R20
+     - nand2_1 pin A at tt: the mean over side states of the settled charge over the swing, about 1.74 fF, is 15% below the 2.056 fF seen whenever A switches Y (B high). With B low the stack node floats, and its DC state is one that leakage reaches only after microseconds.
+     - medium
+     - The pin capacitance is the largest settled charge over the swing among the side states in which the pin switches an output, so the Miller charge is in and no floating inner node is. Rise and fall carry the same value, because the settled charge of a state function does not depend on the direction. Rise and fall over a real input ramp, which differ by the Miller charge that arrives after the edge, are left to the pin-capacitance check.
+     - tests/test_characterise.py (pin charge of inv_4 A and of nand2_1 A and B against the integrated pin current of the whole cell in ngspice), signoff arcs (capacitance). Rise and fall apart: pending row plan:characterisation:pin-capacitance.
+   * - R21
+     - einvp_1 with 5 kOhm and 5 fF on Z: the 10% point of the total current at Z comes 4 to 12 ps after the 10% point of the driver's channel current (17.7 ps against 10.7 ps at a 10 ps TE slew), so a solver that used one and a transistor run that used the other would miss 5% or 2 ps.
+     - medium
+     - Not built yet. The end point is the total current at the Z pin, the table current plus the charge derivative at Z in the solver and the current of a 0 V source at Z in the transistor run, and the one-point comparison is made at a 10 ps TE slew, where the two definitions lie furthest apart.
+     - Pending row irstage:liberty:sky130_fd_sc_hd__einvp_1/tt/present.
+   * - R22
+     - An nfet_01v8 of 0.65/0.15 at tt with 0.9 V on its drain and its gate overshooting to 2.326 V: interpolating between gate samples at 1.8 V and 2.745 V is off by 7.0 uA, 2.4% of its 296 uA peak, while inside the rails the worst is 0.44%.
+     - medium
+     - Gate axes take the channel step beyond the rails too, so every axis of a group is the same uniform axis. nand2_1 went from 28,120 to 54,760 DC points (wall times in reports/ci-times.md).
+     - tests/test_characterise.py (axes hold the rails and the probed range). Points beyond the rails in the current check: pending row plan:characterisation:current-check.
+   * - R23
+     - Charge lines of 50 ps: a line of nand2_1's pull-up with its gate on and Y ramped differed by 2.0% between T and 4T and by 2.4% from a line eight times slower, so the 0.5% test passed only on the lines it happened to pick.
+     - low
+     - Lines ramp in 400 ps with 1000 steps each way, which costs the same steps as before. Over 20 lines of nand2_1's four groups ramped in 400 ps, 800 ps, 1.6 ns and 3.2 ns on 2026-12-19, the worst difference between T and 4T was 0.22% and from the slowest line 0.25%. The test now covers the pull-up lines and compares every terminal apart.
+     - tests/test_characterise.py (T against 4T on lines of both kinds of group).
+   * - R24
+     - A largest load found at tt and used at ss would give nand2_1 a 1.81 ns output slew and inv_4 1.77 ns, over the 1.5 ns limit.
+     - low
+     - The largest load is found for each cell from its model at the corner being written, and a table over the limit fails the build.
+     - irstage.library.cell_view (the build fails on an output slew over the limit). ss and ff: pending rows irstage:liberty:ss/present and irstage:liberty:ff/present.
+   * - R25
+     - nand2_1 with A high and B low: the DC state of the model puts the stack node at 1.443 V against 1.409 V in ngspice, because the subthreshold currents are interpolated between 0.1125 V samples. Forced at transistor level, that start moves B rising delays by 0.05 to 0.22 ps (at most 0.49%).
+     - low
+     - None yet, because the effect is within the bounds. The leakage operating points, once built, can give the start state of the inner ports.
+     - tests/test_stage.py (B input against transistor level). Pending row plan:characterisation:leakage.
+   * - R26
+     - inv_4 pin A at tt: the charge tables gave 7.86 fF over the swing, and the integrated gate current of the cell in ngspice 8.22 fF. Lines along every axis but the last ramp over the full axis but were read as if they ramped over the thinned charge axis, whose padding is twice as wide, so their voltages were misplaced.
+     - high
+     - A line ramps over the axis it is read on. The tables now give 8.224 fF, and nand2_1 2.056 fF (A) and 2.024 fF (B).
+     - tests/test_characterise.py (pin charge against a cell transient; the earlier line tests shared the fault and could not show it).
+   * - R27
+     - nand2_1, B rising in 5 ps with A high, solved as one batch over all index loads: one member stopped at the top of the Miller bump, where the output moves slowly for one step, so its output never crossed 50% and the Liberty build failed.
+     - high
+     - A member ends only after three steps in a row that are slow and at least half the largest step long.
+     - tests/test_stage.py (every member of that batch ends with the output settled at ground).

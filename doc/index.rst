@@ -112,7 +112,7 @@ Each output and each inner port is recorded. The table range runs from the lower
 Grids
 ~~~~~
 
-Ground and the supply are samples of each axis, and 17 samples span them evenly (spacing Vdd/16). A channel axis (drain or source) continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. A gate axis holds the 17 inside samples and one sample beyond each rail, placed at the ends of the channel axis. The solver never extrapolates, and a voltage outside the table range stops it with an error.
+Ground and the supply are samples of each axis, and 17 samples span them evenly (spacing Vdd/16). Every axis continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak. The solver never extrapolates, and a voltage outside the table range stops it with an error.
 
 DC current
 ~~~~~~~~~~
@@ -122,7 +122,7 @@ Each terminal and rail of the group is driven by a voltage source, and the devic
 Charge lines
 ~~~~~~~~~~~~
 
-A charge line ramps one terminal along its axis while the others are held. The ramp starts one grid spacing below the axis and ends one spacing above it, so the end samples lie away from the turning points. It holds for 5 ps, rises in 50 ps, falls in 50 ps and holds for 5 ps. The transient starts from the DC point of the first value, and the output is linearised to a 0.05 ps step so that the rising and falling samples sit at equal voltages.
+A charge line ramps one terminal along its charge axis while the others are held. The ramp starts one spacing of that axis below it and ends one spacing above it, so the end samples lie away from the turning points. It holds for 100 steps, rises in 400 ps, falls in 400 ps and holds for 100 steps, with 1000 steps a ramp. Lines of 50 ps differed by up to 2% from slower ones, and the difference shrinks as the ramp slows, so at 400 ps two lines four times apart in speed agree within 0.25%. The transient starts from the DC point of the first value, and the output is linearised to the step so that the rising and falling samples sit at equal voltages.
 
 BSIM4 charges are quasi-static, so at equal voltage the DC current cancels between the two halves of the ramp, and half the difference of rising and falling current is the displacement current. Dividing it by the ramp rate gives dQ/dV, which is integrated over voltage by the trapezoid rule and read at the axis samples, for each terminal and rail.
 
@@ -131,7 +131,7 @@ The charge grid keeps the last axis whole and thins the earlier axes to the ends
 1. Lines along the last axis, at each point of the thinned grid of the earlier axes.
 2. For each earlier axis, from the second last to the first, lines along it at each thinned point of the axes before it, with the later axes at 0 V.
 
-Each line is taken relative to its sample nearest 0 V, and the charge at a grid point is the sum of one line per axis, so each charge table is zero with all terminals at 0 V. A test ramps lines of the three-axis nand2_1 group in 50 ps and in 200 ps and requires the same charge within 0.5% of the largest charge on the line.
+Each line is taken relative to its sample nearest 0 V, and the charge at a grid point is the sum of one line per axis, so each charge table is zero with all terminals at 0 V. Tests ramp lines of nand2_1's groups in T and in 4T and require the same charge within 0.5% for every terminal, and compare the pin charge of the settled model with the integrated pin current of the whole cell in ngspice.
 
 ngspice runs
 ~~~~~~~~~~~~
@@ -183,7 +183,7 @@ A ``Circuit`` holds cell instances, resistors, grounded or floating capacitors a
 
 Each node that no source drives obeys KCL. The current into the elements at a node is the sum of the group currents, the resistor currents and the time derivative of the group and capacitor charges. Integration uses BDF2 with variable steps, and the first step is backward Euler. Each step is solved by Newton iteration on the node voltages with the exact Jacobian of the tables, the conductance matrix plus the BDF2 coefficient times the capacitance matrix. The Newton start is a linear extrapolation of the last two points.
 
-A step is accepted when Newton converges, the local truncation error is within its tolerance and no node moves more than 1.5 times the step move limit. The error estimate is a third of the largest difference between the solved and the extrapolated voltages, and it is not checked on the first step. A rejected step is halved. After acceptance the step is multiplied by the least of 2, 0.9 (tolerance / error)^(1/3) and 0.9 times the move limit over the node move, kept below the largest step, and cut at each source breakpoint. A member ends when it passes its stop time, or when its sources have reached their last points and each watched node changes more slowly than the settling rate over the last step. Without a watch list, all solved nodes are watched.
+A step is accepted when Newton converges, the local truncation error is within its tolerance and no node moves more than 1.5 times the step move limit. The error estimate is a third of the largest difference between the solved and the extrapolated voltages, and it is not checked on the first step. A rejected step is halved. After acceptance the step is multiplied by the least of 2, 0.9 (tolerance / error)^(1/3) and 0.9 times the move limit over the node move, kept below the largest step, and cut at each source breakpoint. A member ends when it passes its stop time, or when its sources have reached their last points and each watched node has changed more slowly than the settling rate over three steps in a row, each at least half the largest step. One slow step is not enough, because a node also moves slowly at the top of a Miller bump. Without a watch list, all solved nodes are watched.
 
 ``solve_dc(circuit, guess, t=0.0)`` gives the operating point by Newton iteration with the same tables, at most 200 iterations, each update scaled to at most 0.2 V, converged when the largest update is below 1e-9 V. Both analyses add gmin from each node to ground.
 
@@ -201,6 +201,7 @@ STEP_VOLTS          0.01          step move limit as a share of the supply
 HALVINGS            40            successive halvings before the run fails
 MAX_STEPS           6000          time points stored per member, past which the run fails
 SETTLED_RATE        1e6 V/s       settling rate of watched nodes
+SETTLED_STEPS       3             slow steps in a row that end a run
 =================== ============= =========================================================
 
 ``SolverError`` is raised when Newton fails at the operating point, when the step is halved too often (naming the member and time), and when the stored points run out.
@@ -240,7 +241,7 @@ slew     14      geometric from 5 ps to 1.5 ns, shared by all cells
 load     13      geometric from 0.5 fF to the largest load of the cell
 ======== ======= ======================================================
 
-The largest load of a cell follows from a 1.5 ns limit on the output slew. All arc cases are solved at the fastest index slew into a 50 fF trial load, and the largest load is 0.9 times the trial load times the ratio of the limit to the slowest output slew, on the assumption that output slew grows in proportion to load. After the full tables are solved, a cell whose output slew passes the limit by more than 0.1% fails the build. The ``delay_template`` carries the loads of the first cell, and each table states its own ``index_1`` and ``index_2``.
+The largest load of a cell follows from a 1.5 ns limit on the output slew, from the cell's model at the corner being written. All arc cases are solved at the fastest index slew into a 50 fF trial load, and the largest load is 0.9 times the trial load times the ratio of the limit to the slowest output slew, on the assumption that output slew grows in proportion to load. After the full tables are solved, a cell whose output slew passes the limit by more than 0.1% fails the build. The ``delay_template`` carries the loads of the first cell, and each table states its own ``index_1`` and ``index_2``.
 
 Arcs and pins
 ~~~~~~~~~~~~~
@@ -258,7 +259,7 @@ VGND        ``pg_type`` primary_ground, ``related_bias_pin`` VNB
 VPB, VNB    ``pg_type`` nwell and pwell, ``physical_connection`` device_layer
 =========== ===================================================================================
 
-The pin capacitance is the mean, over all states of the other inputs, of the settled charge change from ``pin_charge`` divided by the supply. The writer refuses non-finite values, tables of the wrong shape, negative transitions, indices that are not strictly ascending or start below zero, and unknown directions, senses or supply pin types. Negative delays are written as they are. Index and table values are written in the header's units with 10 significant digits.
+The pin capacitance is the largest settled charge change from ``pin_charge`` among the side states in which the pin switches an output, divided by the supply. Those states hold the Miller charge and leave no inner node floating. Rise and fall carry the same value, because the settled charge does not depend on the direction. The writer refuses non-finite values, tables of the wrong shape, negative transitions, indices that are not strictly ascending or start below zero, and unknown directions, senses or supply pin types. Negative delays are written as they are. Index and table values are written in the header's units with 10 significant digits.
 
 Sign-off and CI
 ---------------
