@@ -73,9 +73,11 @@ def _cell_gradient(table, point):
 
 # value and gradient by hand
 
-def test_bilinear_by_hand(table_2d):
-    x, y = 0.8, 0.55
-    x0, x1, y0, y1 = 0.5, 1.2, 0.4, 0.9
+@pytest.mark.parametrize("x, y, x0, x1, y0, y1", [
+    (0.8, 0.55, 0.5, 1.2, 0.4, 0.9),
+    (1.65, 1.35, 1.2, 1.8, 0.9, 1.8),    # last interval of both axes
+])
+def test_bilinear_by_hand(table_2d, x, y, x0, x1, y0, y1):
     f00, f01 = quadratic(x0, y0), quadratic(x0, y1)
     f10, f11 = quadratic(x1, y0), quadratic(x1, y1)
     u = (x - x0) / (x1 - x0)
@@ -90,23 +92,6 @@ def test_bilinear_by_hand(table_2d):
     assert gradient == pytest.approx([slope_x, slope_y], rel=1e-13)
     # x^2 is not multilinear, so the table must differ from the function here
     assert abs(value - quadratic(x, y)) > 1e-3
-
-
-def test_bilinear_by_hand_last_interval(table_2d):
-    x, y = 1.65, 1.35
-    x0, x1, y0, y1 = 1.2, 1.8, 0.9, 1.8
-    f00, f01 = quadratic(x0, y0), quadratic(x0, y1)
-    f10, f11 = quadratic(x1, y0), quadratic(x1, y1)
-    u = (x - x0) / (x1 - x0)
-    v = (y - y0) / (y1 - y0)
-    expected = (1 - u) * (1 - v) * f00 + u * (1 - v) * f10 + (1 - u) * v * f01 + u * v * f11
-    slope_x = ((1 - v) * (f10 - f00) + v * (f11 - f01)) / (x1 - x0)
-    slope_y = ((1 - u) * (f01 - f00) + u * (f11 - f10)) / (y1 - y0)
-
-    value, gradient = table_2d.evaluate([x, y])
-
-    assert value == pytest.approx(expected, rel=1e-13)
-    assert gradient == pytest.approx([slope_x, slope_y], rel=1e-13)
 
 
 # against scipy
