@@ -147,3 +147,8 @@ Each finding of the plan's design review is listed with the case that fails with
      - high
      - A member ends only after three steps in a row that are slow and at least half the largest step long.
      - tests/test_stage.py (every member of that batch ends with the output settled at ground).
+   * - R28
+     - inv_4 at tt with 14 geometric slews: at 1.23 ns, between the index slews of 967 ps and 1.5 ns, and 12.3 fF, the delay interpolated from the table missed the solver's own delay by 2.7 ps against an allowance of 2.1 ps (5% of 42.6 ps). Signoff's single point between index points per table did not fall there.
+     - medium
+     - Each cell's index is refined until linear interpolation at the middle of every slew interval, load interval and grid cell stays within half the arc bound, against the solver. inv_4 now has 16 slews and 18 loads, and its worst centre is at 0.43 of the bound.
+     - tests/test_library.py (refinement just inside and just past the share, either case or table, a load bow, a kink that never converges, a value that is not finite).

@@ -237,11 +237,13 @@ Index
 ======== ======= ======================================================
 index    points  spacing
 ======== ======= ======================================================
-slew     14      geometric from 5 ps to 1.5 ns, shared by all cells
-load     13      geometric from 0.5 fF to the largest load of the cell
+slew     14      geometric from 5 ps to 1.5 ns to start with
+load     13      geometric from 0.5 fF to the largest load of the cell to start with
 ======== ======= ======================================================
 
-The largest load of a cell follows from a 1.5 ns limit on the output slew, from the cell's model at the corner being written. All arc cases are solved at the fastest index slew into a 50 fF trial load, and the largest load is 0.9 times the trial load times the ratio of the limit to the slowest output slew, on the assumption that output slew grows in proportion to load. After the full tables are solved, a cell whose output slew passes the limit by more than 0.1% fails the build. The ``delay_template`` carries the loads of the first cell, and each table states its own ``index_1`` and ``index_2``.
+The largest load of a cell follows from a 1.5 ns limit on the output slew, from the cell's model at the corner being written. All arc cases are solved at the fastest index slew into a 50 fF trial load, and the largest load is 0.9 times the trial load times the ratio of the limit to the slowest output slew, on the assumption that output slew grows in proportion to load. After the full tables are solved, a cell whose output slew passes the limit by more than 0.1% fails the build.
+
+Each cell's index is then refined where linear interpolation between index points would miss. Every case is solved at the middle of every slew interval, of every load interval and of every grid cell, and the difference from the mean of the neighbouring table entries is taken as a share of the sign-off's arc bound (5% or 2 ps, from signoff/irstage.limits.toml). Where a share passes 0.5, the middle of that slew or load interval becomes an index point, a cell's centre counting against the direction whose edges miss more, and the check runs again on the new points, at most four rounds. The other half of the bound is left to the model. Solved points are kept, so a round solves only what is new. An index that still misses after four rounds, or a solved value that is not finite, fails the build. Each table states its own ``index_1`` and ``index_2``, and the ``delay_template`` carries the starting slews and the first cell's loads.
 
 Arcs and pins
 ~~~~~~~~~~~~~

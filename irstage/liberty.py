@@ -105,6 +105,7 @@ class CellView:
     pins: list[Pin]
     pg_pins: dict
     loads: object = None         # farads; None takes the library's load index
+    slews: object = None         # seconds; None takes the library's slew index
 
 
 # units
@@ -617,8 +618,9 @@ def write_library(path, name: str, header: Header, slews, loads, cells: list[Cel
 
     for cell in cells:
         # a cell may carry its own load index, up to its own largest load
-        own = loads if cell.loads is None else _index(cell.loads, f"cell {cell.name} load")
-        _cell(out, cell, header, slews, own, header.driver_waveform)
+        own_loads = loads if cell.loads is None else _index(cell.loads, f"cell {cell.name} load")
+        own_slews = slews if cell.slews is None else _index(cell.slews, f"cell {cell.name} slew")
+        _cell(out, cell, header, own_slews, own_loads, header.driver_waveform)
     out.close()
 
     Path(path).write_text("\n".join(out.lines) + "\n", encoding="utf-8")

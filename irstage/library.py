@@ -2,11 +2,16 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from irstage import index, liberty, logic, model, spec
-from irstage.timing import Case, Thresholds, measure_edges, pin_charge
+from irstage.timing import Case, Edge, Thresholds, measure_edges, measure_members, pin_charge
 
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 TRIAL_LOAD = 50e-15
+# linear interpolation between index points may take half the arc bound; the model the rest
+REFINE_SHARE = 0.5
+REFINE_ROUNDS = 4
 
 
 def arc_cases(cell_model, output):
@@ -44,16 +49,96 @@ def pin_capacitance(cell_model, pin):
     return max(charges) / cell_model.vdd
 
 
+class Index:
+    """slew and load index of one output, refined until linear interpolation between index
+    points stays within a share of the sign-off's arc bound"""
+
+    def __init__(self, cell_model, output, cases, thresholds):
+        self.cell_model = cell_model
+        self.output = output
+        self.cases = cases
+        self.thresholds = thresholds
+        self.solved = {}
+
+    def solve(self, pairs):
+        members = [(number, slew, load) for number in range(len(self.cases)) for slew, load in pairs
+                   if (number, slew, load) not in self.solved]
+        if not members:
+            return
+        delay, transition, rising, _ = measure_members(
+            self.cell_model, self.output,
+            [(self.cases[number], slew, load) for number, slew, load in members], self.thresholds)
+        if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(transition))):
+            raise ValueError(f"{self.cell_model.cell}: a solved delay or transition is not finite")
+        for k, key in enumerate(members):
+            self.solved[key] = (delay[k], transition[k], bool(rising[k]))
+
+    def table(self, number, slews, loads, column):
+        return np.array([[self.solved[(number, slew, load)][column] for load in loads]
+                         for slew in slews])
+
+    def errors(self, number, slews, loads, column, percent, floor):
+        """interpolation error as a share of the arc bound at the middle of every slew interval,
+        every load interval and every grid cell"""
+        grid = self.table(number, slews, loads, column)
+        slew_middles = (slews[1:] + slews[:-1]) / 2
+        load_middles = (loads[1:] + loads[:-1]) / 2
+        estimates = ((grid[1:] + grid[:-1]) / 2, (grid[:, 1:] + grid[:, :-1]) / 2,
+                     (grid[1:, 1:] + grid[1:, :-1] + grid[:-1, 1:] + grid[:-1, :-1]) / 4)
+        actuals = (self.table(number, slew_middles, loads, column),
+                   self.table(number, slews, load_middles, column),
+                   self.table(number, slew_middles, load_middles, column))
+        return [np.abs(estimate - actual) / np.maximum(percent / 100 * np.abs(actual), floor)
+                for estimate, actual in zip(estimates, actuals)]
+
+    def refine(self, slews, loads):
+        percent, floor = spec.arc_limits()
+        for _ in range(REFINE_ROUNDS):
+            slew_middles = (slews[1:] + slews[:-1]) / 2
+            load_middles = (loads[1:] + loads[:-1]) / 2
+            every_slew = np.concatenate([slews, slew_middles])
+            every_load = np.concatenate([loads, load_middles])
+            self.solve([(s, l) for s in every_slew for l in every_load])
+            along_slews = np.zeros(len(slew_middles))
+            along_loads = np.zeros(len(load_middles))
+            for number in range(len(self.cases)):
+                for column in (0, 1):
+                    slew_error, load_error, centre_error = self.errors(number, slews, loads, column,
+                                                                       percent, floor)
+                    # a cell's centre is charged to the direction whose edges miss more
+                    slew_side = np.maximum(slew_error[:, :-1], slew_error[:, 1:])
+                    load_side = np.maximum(load_error[:-1, :], load_error[1:, :])
+                    by_slew = np.where(slew_side >= load_side, centre_error, 0.0)
+                    by_load = np.where(slew_side >= load_side, 0.0, centre_error)
+                    along_slews = np.maximum.reduce([along_slews, slew_error.max(axis=1),
+                                                     by_slew.max(axis=1)])
+                    along_loads = np.maximum.reduce([along_loads, load_error.max(axis=0),
+                                                     by_load.max(axis=0)])
+            worst = max(along_slews.max(), along_loads.max())
+            if worst <= REFINE_SHARE:
+                return slews, loads, worst
+            slews = np.sort(np.concatenate([slews, slew_middles[along_slews > REFINE_SHARE]]))
+            loads = np.sort(np.concatenate([loads, load_middles[along_loads > REFINE_SHARE]]))
+        raise ValueError(f"{self.cell_model.cell}: index still misses linear interpolation by "
+                         f"{worst:.2f} of the arc bound after {REFINE_ROUNDS} rounds")
+
+
 def cell_view(cell_model, thresholds, area, slews):
     largest = largest_load(cell_model, thresholds)
     loads = index.loads(largest)
     pins = []
     worst_transition = 0.0
     arcs = {}
+    if len(cell_model.outputs) != 1:
+        raise ValueError(f"{cell_model.cell}: one output per cell is supported")
     for output in cell_model.outputs:
         cases = arc_cases(cell_model, output)
-        edges, _ = measure_edges(cell_model, output, [case for case, _ in cases], slews, loads,
-                                 thresholds)
+        grid = Index(cell_model, output, [case for case, _ in cases], thresholds)
+        slews, loads, interpolation = grid.refine(slews, loads)
+        edges = []
+        for number in range(len(cases)):
+            edges.append(Edge(grid.table(number, slews, loads, 0), grid.table(number, slews, loads, 1),
+                              grid.solved[(number, slews[0], loads[0])][2]))
         arcs[output] = []
         for (case, sense), edge in zip(cases, edges):
             key = (case.pin, tuple(sorted(case.state.items())))
@@ -75,9 +160,10 @@ def cell_view(cell_model, thresholds, area, slews):
     for output in cell_model.outputs:
         pins.append(liberty.Pin(output, "output", function=logic.function(cell_model.cell, output),
                                 arcs=[arc for _, arc in arcs[output]]))
-    note = (f"{cell_model.cell} {cell_model.corner}: loads to {largest * 1e15:.1f} fF, "
-            f"largest output slew {worst_transition * 1e12:.0f} ps")
-    return liberty.CellView(cell_model.cell, area, pins, dict(PG_PINS), loads), note
+    note = (f"{cell_model.cell} {cell_model.corner}: {len(slews)} slews, {len(loads)} loads to "
+            f"{largest * 1e15:.1f} fF, largest output slew {worst_transition * 1e12:.0f} ps, "
+            f"interpolation within {interpolation:.2f} of the arc bound")
+    return liberty.CellView(cell_model.cell, area, pins, dict(PG_PINS), loads, slews), note
 
 
 def _view(arguments):

@@ -50,6 +50,15 @@ def limit(section, key, path=None):
     return float(value)
 
 
+def arc_limits(path=None):
+    """the sign-off's bound on a Liberty delay or slew against ngspice: percent and seconds"""
+    data = _read_toml(path or ROOT / "signoff" / "irstage.limits.toml")
+    try:
+        return float(data["limits"]["arc_error_pct"]), float(data["limits"]["arc_error_ps"]) * 1e-12
+    except KeyError as error:
+        raise SpecError(f"signoff/irstage.limits.toml has no [limits] {error}") from None
+
+
 def corners(path=None):
     data = _read_toml(path or ROOT / "signoff" / "irstage.limits.toml")
     found = {}

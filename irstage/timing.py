@@ -82,14 +82,11 @@ class Case:
     input_rising: bool
 
 
-def measure_edges(model, output, cases, slews, loads, thresholds):
-    """input edges with the side inputs held, every case over every slew and load pair,
-    solved as one batch"""
+def measure_members(model, output, members, thresholds):
+    """delay, transition and output edge of each (case, slew, load), solved as one batch"""
     vdd = model.vdd
     expression = logic.function(model.cell, output)
-    members = [(case, slew, load) for case in cases for slew in slews for load in loads]
     batch = len(members)
-    slew_values = np.array([member[1] for member in members])
     load_values = np.array([member[2] for member in members])
     ramp = np.array([thresholds.ramp_time(slew, case.input_rising) for case, slew, _ in members])
 
@@ -128,12 +125,20 @@ def measure_edges(model, output, cases, slews, loads, thresholds):
         t, v = result.waveform(number, output)
         delay[number], transition[number] = measure(t, v, vdd, thresholds, case.input_rising,
                                                     rising_outputs[number], ramp[number])
+    return delay, transition, np.array(rising_outputs), result
+
+
+def measure_edges(model, output, cases, slews, loads, thresholds):
+    """input edges with the side inputs held, every case over every slew and load pair,
+    solved as one batch"""
+    members = [(case, slew, load) for case in cases for slew in slews for load in loads]
+    delay, transition, rising, result = measure_members(model, output, members, thresholds)
     shape = (len(cases), len(slews), len(loads))
     edges = []
     for number, case in enumerate(cases):
         first = number * len(slews) * len(loads)
         edges.append(Edge(delay.reshape(shape)[number], transition.reshape(shape)[number],
-                          rising_outputs[first]))
+                          bool(rising[first])))
     return edges, result
 
 
