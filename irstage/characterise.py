@@ -93,7 +93,7 @@ def probe_chunk(cell, corner):
     return Chunk(f"{cell.name}.probe", deck, {"probe.txt": (rows, 1 + len(probes))}), cases
 
 
-def probe_extremes(cell, data, cases):
+def probe_extremes(cell, data):
     ports = list(cell.outputs) + list(cell.inner)
     values = data[:, 1:]
     lowest = {port: float(values[:, k].min()) for k, port in enumerate(ports)}
@@ -311,7 +311,7 @@ def characterise(cell_name, corner_name, build="build", jobs=None, inside=INSIDE
 
     chunk, cases = probe_chunk(cell, corner)
     data = run_chunks([chunk], runs, jobs)[chunk.name]["probe.txt"]
-    lowest, highest = probe_extremes(cell, data, cases)
+    lowest, highest = probe_extremes(cell, data)
     lower = min(0.0, min(lowest.values())) - MARGIN
     upper = max(corner.vdd, max(highest.values())) + MARGIN
     log(f"{cell.name} {corner.name}: probed {lower + MARGIN:.3f} V to {upper - MARGIN:.3f} V "
