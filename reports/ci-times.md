@@ -1,6 +1,6 @@
 # CI times on two cores
 
-The figures come from one run of .ci/run on 2026-12-19, on a clean clone of commit f304e67 with a copy of the shared folder beside it, an empty HOME, and `taskset -c 0,1`, so every step saw two cores (`nproc` gave 2, and make passed `--jobs 2`). The machine had 8 cores in all, and other work ran on the other six.
+The figures come from one run of .ci/run on 2026-12-19, on a clean clone of commit f304e67 with a copy of the shared folder beside it, an empty HOME, and `taskset -c 0,1`, so every step saw two cores (`nproc` gave 2, and make passed `--jobs 2`). The machine had 8 cores in all.
 
 ## Steps
 
