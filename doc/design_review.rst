@@ -103,9 +103,9 @@ Each finding of the plan's design review is listed with the case that fails with
      - Sample counts are to be chosen on a separate development draw, and the committed gate draw only passes or fails. A new gate draw is made if a gate draw ever shapes a grid.
      - Pending row plan:characterisation:current-check.
    * - R19
-     - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing and 3.8% of the stack node's away from the table, which was assembled through the stack node at 0 V. The same check line ramped in 100 ps and in 1.6 ns gives the same difference, so it is not a rate effect, and the difference builds up where the stack node or Y is beyond the rails. The gate charge of the same devices is path independent within 0.01% in ngspice. Measured on 2026-12-19 with the line of the covering test, after the fix of R26.
+     - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing and 3.8% of the stack node's away from the table, which was assembled through the stack node at 0 V. With A at 0 V, a loop of four lines with Y from -1.125 V to -0.45 V and the stack node from 0 V to 0.9 V closes with 0.0045 fC on Y (1.9% of the 0.24 fC line), the same at reltol 3e-5 and 1e-7 and with 400 ps and 1.6 ns ramps. The charges of the kit's devices are therefore not path independent where the drain junction is forward biased, and the method adds nothing measurable. The gate charge is path independent within 0.01%. Measured on 2026-12-19 with the lines of the covering test and of that loop.
      - low
-     - None yet, because the cause is not isolated. The charge tables answer to the pin-capacitance bound of the specification, and the assembly reproduces a line on its own path within 0.1%.
+     - None, because the fault lies in the device model beyond the rails. The charge tables answer to the pin-capacitance bound of the specification, and the assembly reproduces a line on its own path within 0.1%.
      - tests/test_characterise.py (a line off the assembly's path within the pin-capacitance bound, and a line on it within 0.1%).
    * - R20
      - nand2_1 pin A at tt: the mean over side states of the settled charge over the swing, about 1.74 fF, is 15% below the 2.056 fF seen whenever A switches Y (B high). With B low the stack node floats, and its DC state is one that leakage reaches only after microseconds.
