@@ -103,7 +103,7 @@ Each finding of the plan's design review is listed with the case that fails with
      - Sample counts are to be chosen on a separate development draw, and the committed gate draw only passes or fails. A new gate draw is made if a gate draw ever shapes a grid.
      - Pending row plan:characterisation:current-check.
    * - R19
-     - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing and 3.8% of the stack node's away from the table, which was assembled through the stack node at 0 V. With A at 0 V, a loop of four lines with Y from -1.125 V to -0.45 V and the stack node from 0 V to 0.9 V closes with 0.0045 fC on Y (1.9% of the 0.24 fC line), the same at reltol 3e-5 and 1e-7 and with 400 ps and 1.6 ns ramps. The charges of the kit's devices are therefore not path independent where the drain junction is forward biased, and the method adds nothing measurable. The gate charge is path independent within 0.01%. Measured on 2026-12-19 with the lines of the covering test and of that loop.
+     - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing and 3.8% of the stack node's away from the table, which was assembled through the stack node at 0 V. With A at 0 V, a loop of four lines with Y from -1.125 V to -0.45 V and the stack node from 0 V to 0.9 V closes with 0.0045 fC on Y (1.9% of the 0.24 fC line). Each of its lines gives the same charge at reltol 3e-5 and 1e-7, and the lines along the stack node also with 400 ps and 1.6 ns ramps. The charges of the kit's devices are therefore not path independent where the drain junction is forward biased, and the method adds nothing measurable. The gate charge is path independent within 0.01%. Measured on 2026-12-19 with the lines of the covering test and of that loop.
      - low
      - None, because the fault lies in the device model beyond the rails. The charge tables answer to the pin-capacitance bound of the specification, and the assembly reproduces a line on its own path within 0.1%.
      - tests/test_characterise.py (a line off the assembly's path within the pin-capacitance bound, and a line on it within 0.1%).
