@@ -102,7 +102,7 @@ Characterisation
 Range probe
 ~~~~~~~~~~~
 
-The probe is a transistor-level transient of the whole cell at the fastest index slew, with the smallest index load on each output. Each switching input ramps from rail to rail in the fastest slew divided by 0.6, starting at 20 ps, and the run continues 300 ps past the ramp at a fixed 0.05 ps step. The factor 0.6 is fixed here and does not follow the header's slew thresholds. The cases are:
+The probe is a transistor-level transient of the whole cell at the fastest index slew, with the smallest index load on each output. Each switching input ramps from rail to rail in the time that the kit header's slew thresholds give the fastest slew, starting at 20 ps, and the run continues 300 ps past the ramp at a fixed 0.05 ps step. The cases are:
 
 * Each input alone, rising and falling, under each side state that makes it switch an output.
 * Each pair of neighbouring inputs in pin order switching together in the same direction, under each state of the other inputs for which the pair switches the output.

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import cells, logic, model, spec
+from irstage import cells, liberty, logic, model, spec
 from irstage.index import LOAD_MIN, SLEW_MIN
 from irstage.ngspice import Chunk, fill, number, run_chunks, template
+from irstage.timing import Thresholds
 
 GMIN = 1e-12
 MARGIN = 0.2              # volts added beyond the probed overshoot
@@ -15,6 +16,7 @@ INSIDE_SAMPLES = 17       # samples from ground to the supply, rails included
 RAMP_TIME = 400e-12       # one charge line, rail to rail of the table
 RAMP_STEPS = 1000          # time steps a ramp, whatever its length
 HOLD_STEPS = 100           # steps held before and after the ramps
+LINE_ROWS = 2 * HOLD_STEPS + 2 * RAMP_STEPS + 1
 PROBE_STEP = 0.05e-12
 PROBE_SETTLE = 300e-12
 
@@ -29,6 +31,14 @@ def rail_node(rail):
 
 def rail_voltage(rail, vdd):
     return vdd if cells.RAILS[rail] == "supply" else 0.0
+
+
+def cell_instance(cell, vdd):
+    """the cell's port list for an instance, and a source on each of its rails"""
+    pins = " ".join(rail_node(pin) if pin in cells.RAILS else node(pin) for pin in cell.pins)
+    rails = [f"v_{rail.lower()} {rail_node(rail)} 0 {number(rail_voltage(rail, vdd))}"
+             for rail in cell.rails]
+    return pins, rails
 
 
 # range probe
@@ -60,12 +70,14 @@ def probe_cases(cell):
 
 def probe_chunk(cell, corner):
     vdd = corner.vdd
-    ramp = SLEW_MIN / 0.6
+    header = liberty.read_header(spec.kit_liberty(corner.name))
+    thresholds = Thresholds.from_header(header.thresholds)
+    rise = thresholds.ramp_time(SLEW_MIN, True)
+    fall = thresholds.ramp_time(SLEW_MIN, False)
+    ramp = max(rise, fall)
     start = 20e-12
     stop = start + ramp + PROBE_SETTLE
-    pins = " ".join(node(pin) if pin not in cells.RAILS else rail_node(pin) for pin in cell.pins)
-    sources = [f"v_{rail.lower()} {rail_node(rail)} 0 {number(rail_voltage(rail, vdd))}"
-               for rail in cell.rails]
+    pins, sources = cell_instance(cell, vdd)
     sources += [f"v_{pin.lower()} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     loads = [f"c_{pin.lower()} {node(pin)} 0 {number(LOAD_MIN)}" for pin in cell.outputs]
     probes = [f"v({node(pin)})" for pin in cell.outputs]
@@ -75,8 +87,9 @@ def probe_chunk(cell, corner):
     for switching, state in cases:
         for pin in cell.inputs:
             if pin in switching:
-                first, last = (0.0, vdd) if switching[pin] == "rise" else (vdd, 0.0)
-                points = [0, first, start, first, start + ramp, last, 1, last]
+                rising = switching[pin] == "rise"
+                first, last = (0.0, vdd) if rising else (vdd, 0.0)
+                points = [0, first, start, first, start + (rise if rising else fall), last, 1, last]
             else:
                 level = vdd * state[pin]
                 points = [0, level, 1, level]
@@ -155,9 +168,7 @@ def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with
     looped = [k for k in range(count) if k not in swept]
     sweep = " ".join(f"v_{node(group.terminals[k])} {number(axes[k][0])} {number(axes[k][-1])} "
                      f"{number(axes[k][1] - axes[k][0])}" for k in swept)
-    if not with_dc:
-        pass
-    elif looped:
+    if with_dc and looped:
         gate = looped[0]
         dc.append(f"foreach value {' '.join(number(v) for v in axes[gate])}")
         dc.append(f"  alter v_{node(group.terminals[gate])} dc = $value")
@@ -165,7 +176,7 @@ def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with
         dc.append(f"  wrdata dc.txt {currents}")
         dc.append("  destroy all")
         dc.append("end")
-    else:
+    elif with_dc:
         dc += [f"dc {sweep}", f"wrdata dc.txt {currents}", "destroy all"]
     dc_rows = int(np.prod([len(a) for a in axes]))
 
@@ -191,13 +202,12 @@ def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with
         charge.append(f"linearize {currents}")
         charge.append(f"wrdata charge.txt {currents}")
         charge.append("destroy all")
-    line_rows = line_length(ramp_time)
     deck = fill(template("group.sp"), group=group.name, cell=cell.name, corner=corner.name,
                 models=spec.model_library(), process=corner.process, temp=number(corner.temp),
                 gmin=number(GMIN), devices="\n".join(devices), sources="\n".join(sources),
                 dc="\n".join(dc), charge="\n".join(charge))
     columns = 1 + len(names)
-    outputs = {"charge.txt": (len(lines) * line_rows, columns)}
+    outputs = {"charge.txt": (len(lines) * LINE_ROWS, columns)}
     if with_dc:
         outputs["dc.txt"] = (dc_rows, columns)
     return Chunk(f"{cell.name}.{group.name}", deck, outputs), charge_axes, lines, swept, looped
@@ -213,9 +223,6 @@ def ramp_points(axis, ramp_time=RAMP_TIME):
     hold = HOLD_STEPS * ramp_time / RAMP_STEPS
     return [0, low, hold, low, hold + ramp_time, high, hold + 2 * ramp_time, low, 1, low]
 
-
-def line_length(ramp_time):
-    return 2 * HOLD_STEPS + 2 * RAMP_STEPS + 1
 
 
 def anchor(axis):
@@ -277,8 +284,7 @@ def line_charge(block, axis, ramp_time=RAMP_TIME):
 
 
 def charge_tables(data, axes, charge_axes, lines, names):
-    line_rows = line_length(RAMP_TIME)
-    blocks = data[:, 1:].reshape(len(lines), line_rows, len(names))
+    blocks = data[:, 1:].reshape(len(lines), LINE_ROWS, len(names))
     count = len(axes)
     shape = [len(a) for a in charge_axes]
     partial = {}

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from irstage import cells, logic, spec
-from irstage.characterise import GMIN, node, rail_node, rail_voltage
+from irstage.characterise import GMIN, cell_instance, node
 from irstage.ngspice import Chunk, fill, number, run_chunks, template
 from irstage.solver import crossing
 from irstage.timing import input_crossing, measure
@@ -14,9 +14,7 @@ STEPS = 4000
 def arc_chunk(cell, corner, output, cases, name):
     """cases: (pin, state, input_rising, slew, load, ramp, stop) each; one transient per case"""
     vdd = corner.vdd
-    pins = " ".join(rail_node(pin) if pin in cells.RAILS else node(pin) for pin in cell.pins)
-    sources = [f"v_{rail.lower()} {rail_node(rail)} 0 {number(rail_voltage(rail, vdd))}"
-               for rail in cell.rails]
+    pins, sources = cell_instance(cell, vdd)
     sources += [f"v_{pin.lower()} {node(pin)} 0 dc 0 pwl(0 0 1 0)" for pin in cell.inputs]
     loads = [f"c_{pin.lower()} {node(pin)} 0 1f" for pin in cell.outputs]
     lines = []

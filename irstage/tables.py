@@ -34,6 +34,14 @@ class Table:
         if not np.all(np.isfinite(self.values)):
             raise TableError(f"{label}: values hold a non-finite entry")
 
+        # flat offsets of the 2^n corners of a grid cell
+        count = len(self.axes)
+        self._strides = np.array([int(np.prod(grid[k + 1:])) for k in range(count)])
+        self._bits = np.array([[(corner >> k) & 1 for k in range(count)]
+                               for corner in range(1 << count)])
+        self._offsets = self._bits @ self._strides
+        self._flat = self.values.reshape((-1,) + self.extra)
+
     def locate(self, points):
         indices = []
         fractions = []
@@ -64,14 +72,6 @@ class Table:
         batch = points.shape[:-1]
         flat_points = points.reshape(-1, count)
         indices, fractions, widths = self.locate(flat_points)
-        if not hasattr(self, "_flat"):
-            grid = self.values.shape[:count]
-            strides = np.array([int(np.prod(grid[k + 1:])) for k in range(count)])
-            self._bits = np.array([[(corner >> k) & 1 for k in range(count)]
-                                   for corner in range(1 << count)])
-            self._offsets = self._bits @ strides
-            self._strides = strides
-            self._flat = self.values.reshape((-1,) + self.extra)
         base = sum(indices[k] * self._strides[k] for k in range(count))
         entries = self._flat[base[:, None] + self._offsets[None, :]]
         fraction = np.stack(fractions, axis=-1)[:, None, :]

@@ -50,10 +50,9 @@ def initial_guess(model, state, vdd, output_levels):
     return guess
 
 
-def ramp_source(start, end, ramp, offset=0.0):
-    times = np.stack([np.zeros_like(ramp), np.full_like(ramp, offset), offset + ramp], axis=1)
-    volts = np.stack([np.full_like(ramp, start), np.full_like(ramp, start), np.full_like(ramp, end)],
-                     axis=1)
+def ramp_source(start, end, ramp):
+    times = np.stack([np.zeros_like(ramp), ramp], axis=1)
+    volts = np.stack([np.full_like(ramp, start), np.full_like(ramp, end)], axis=1)
     return times, volts
 
 
@@ -140,12 +139,6 @@ def measure_edges(model, output, cases, slews, loads, thresholds):
         edges.append(Edge(delay.reshape(shape)[number], transition.reshape(shape)[number],
                           bool(rising[first])))
     return edges, result
-
-
-def measure_edge(model, output, pin, state, input_rising, slews, loads, thresholds):
-    edges, result = measure_edges(model, output, [Case(pin, state, input_rising)], slews, loads,
-                                  thresholds)
-    return edges[0], result
 
 
 def pin_charge(model, pin, state, vdd):

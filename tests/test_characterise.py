@@ -97,8 +97,7 @@ def test_charge_line_independent_of_ramp_speed(tmp_path, group_name, lines):
     for factor in (1, 4):
         ramp = characterise.RAMP_TIME * factor
         data = results[f"line{factor}"]["charge.txt"]
-        rows = characterise.line_length(ramp)
-        blocks = data[:, 1:].reshape(len(lines), rows, len(names))
+        blocks = data[:, 1:].reshape(len(lines), characterise.LINE_ROWS, len(names))
         swings.append([characterise.line_charge(block, charge_axes[ramped], ramp)
                        for block, (ramped, _) in zip(blocks, lines)])
     for fast, slow in zip(*swings):
