@@ -1,7 +1,7 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-JOBS ?= $(shell nproc)
+JOBS ?=
 CORNERS := tt
 CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1
 
@@ -15,12 +15,12 @@ $(VENV)/installed: pyproject.toml
 
 models: $(VENV)/installed
 	for corner in $(CORNERS); do \
-	  $(PY) -m irstage characterise --corner $$corner --jobs $(JOBS) $(CELLS) || exit 1; \
+	  $(PY) -m irstage characterise --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
 	done
 
 lib: models
 	for corner in $(CORNERS); do \
-	  $(PY) -m irstage liberty --corner $$corner --jobs $(JOBS) $(CELLS) || exit 1; \
+	  $(PY) -m irstage liberty --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
 	done
 
 test: $(VENV)/installed

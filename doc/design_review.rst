@@ -1,7 +1,9 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, and R34 onwards from the review of the first landing and the work that followed it.
+
+The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +17,12 @@ Each finding of the plan's design review is listed with the case that fails with
    * - R1
      - inv_4 at tt, 5 ps ramp into 0.5 fF, drives Y to 2.38 V and -0.56 V, outside a table that stops near the rails, so the solver leaves the table at the first index point.
      - critical
-     - Every axis extends to the range found by a transistor-level probe at the fastest index slew and the smallest index load, plus 0.2 V. Channel axes carry at least two samples beyond each rail and gate axes one. Leaving the table raises an error that names the port and the voltage.
-     - tests/test_stage.py (every arc of both cells at 5 ps and 0.5 fF; an input driven past the table raises), tests/test_characterise.py (axes hold the probed range), tests/test_tables.py (points just past each end raise). ss and ff: pending rows irstage:liberty:ss/present and irstage:liberty:ff/present.
+     - Every axis extends to the range found by a transistor-level probe at the fastest index slew and the smallest index load, plus 0.2 V, with at least two samples beyond each rail on every axis, gate axes included (R22). Leaving the table raises an error that names the port and the voltage. The probe of the tt build on 2026-12-20 found 2.376 V and -0.558 V for inv_4 (model file of that build).
+     - tests/test_stage.py (every arc of both cells at 5 ps and 0.5 fF; an input driven past the table raises), tests/test_characterise.py (axes hold the probed range and the base samples), tests/test_tables.py (points just past each end raise). ss and ff: pending rows irstage:liberty:ss/present and irstage:liberty:ff/present.
    * - R2
      - inv_4 leakage with A low read from the interpolated supply table gives -52 pA against 7.7 pA from ngspice.
      - high
-     - Ground and the supply are samples of every axis. Leakage is to come from one ngspice operating point per when state, so the Liberty carries no leakage until then.
+     - Ground and the supply are samples of every axis, the refined ones included. Leakage is to come from one ngspice operating point per when state, so the Liberty carries no leakage until then.
      - tests/test_characterise.py (rails on every axis). Leakage: pending row plan:characterisation:leakage.
    * - R3
      - Charge lines of 5-D stages at 13 samples need about 31,000 lines per stage and corner, and many ngspice processes each pay the model loading.
@@ -30,7 +32,7 @@ Each finding of the plan's design review is listed with the case that fails with
    * - R4
      - 13 uniform samples give 2.06% (inv_4) and 2.10% (nand2_1) of peak current at ff, over the 2% bound.
      - medium
-     - Every group starts at 17 inside samples. Counts per group from measured error wait for the current check.
+     - Every group starts at 17 inside samples, and refinement inserts samples where measured interpolation error along ngspice lines asks for them (R34). The base count from the unseen-point error waits for the current check. irstage has no ff models yet, so the ff figure is not reproduced here.
      - Pending rows plan:characterisation:sample-counts and plan:characterisation:current-check.
    * - R5
      - One a22oi_1 instance exported as tent-weighted slices is 1,690 table3D instances, and eight playback cases take 10 minutes.
@@ -76,7 +78,7 @@ Each finding of the plan's design review is listed with the case that fails with
      - A pin-only nand2_1 model puts the delays from B, next to ground, 5 to 12% fast.
      - critical
      - The stack node is a port of the model, and each port's current and charge are sums of device-group tables of at most 3-D.
-     - tests/test_stage.py (B rising and falling against transistor-level ngspice at three slew and load points off the Liberty index, 5% or 2 ps), signoff arcs on both cells.
+     - tests/test_stage.py (B rising and falling against transistor-level ngspice at three slew and load points off the Liberty index, and every arc near the four outermost index cells, 5% or 2 ps), signoff arcs on both cells.
    * - R14
      - nand2_1 with A and B switching together in 5 ps into 0.5 fF reaches 2.545 V on Y and -0.733 V on the stack node, beyond a range probed with single-input edges.
      - high
@@ -113,14 +115,14 @@ Each finding of the plan's design review is listed with the case that fails with
      - The pin capacitance is the largest settled charge over the swing among the side states in which the pin switches an output, so the Miller charge is in and no floating inner node is. Rise and fall carry the same value, because the settled charge of a state function does not depend on the direction. Rise and fall over a real input ramp, which differ by the Miller charge that arrives after the edge, are left to the pin-capacitance check.
      - tests/test_characterise.py (pin charge of inv_4 A and of nand2_1 A and B against the integrated pin current of the whole cell in ngspice), signoff arcs (capacitance). Rise and fall apart: pending row plan:characterisation:pin-capacitance.
    * - R21
-     - einvp_1 with 5 kOhm and 5 fF on Z: the 10% point of the total current at Z comes 4 to 12 ps after the 10% point of the driver's channel current (17.7 ps against 10.7 ps at a 10 ps TE slew), so a solver that used one and a transistor run that used the other would miss 5% or 2 ps.
+     - einvp_1 with 5 kOhm and 5 fF on Z: the 10% point of the total current at Z comes 4 to 12 ps after the 10% point of the driver's channel current (16.9 ps against 10.5 ps at a 10 ps TE slew, reports/einvp-disable-study.md), so a solver that used one and a transistor run that used the other would miss 5% or 2 ps.
      - medium
      - Not built yet. The end point is the total current at the Z pin, the table current plus the charge derivative at Z in the solver and the current of a 0 V source at Z in the transistor run, and the one-point comparison is made at a 10 ps TE slew, where the two definitions lie furthest apart.
      - Pending row irstage:liberty:sky130_fd_sc_hd__einvp_1/tt/present.
    * - R22
-     - An nfet_01v8 of 0.65/0.15 at tt with 0.9 V on its drain and its gate overshooting to 2.326 V: interpolating between gate samples at 1.8 V and 2.745 V is off by 7.0 uA, 2.4% of its 296 uA peak, while inside the rails the worst is 0.44%.
+     - An nfet_01v8 of 0.65/0.15 at tt with 0.9 V on its drain and its gate overshooting to 2.326 V: interpolating between gate samples at 1.8 V and 2.745 V is off by 7.0 uA, 2.4% of its 296 uA peak, while inside the rails the worst is 0.44% (review run).
      - medium
-     - Gate axes take the channel step beyond the rails too, so every axis of a group is the same uniform axis. nand2_1 went from 28,120 to 54,760 DC points (wall times in reports/ci-times.md).
+     - Gate axes take the channel step beyond the rails too, so every axis of a group is the same uniform axis. nand2_1 went from 28,120 to 54,760 DC points (model files before and after commit ba94dea).
      - tests/test_characterise.py (axes hold the rails and the probed range). Points beyond the rails in the current check: pending row plan:characterisation:current-check.
    * - R23
      - Charge lines of 50 ps: a line of nand2_1's pull-up with its gate on and Y ramped differed by 2.0% between T and 4T and by 2.4% from a line eight times slower, so the 0.5% test passed only on the lines it happened to pick.
@@ -128,27 +130,67 @@ Each finding of the plan's design review is listed with the case that fails with
      - Lines ramp in 400 ps with 1000 steps each way, which costs the same steps as before. Over 20 lines of nand2_1's four groups ramped in 400 ps, 800 ps, 1.6 ns and 3.2 ns on 2026-12-19, the worst difference between T and 4T was 0.22% and from the slowest line 0.25%. The test now covers the pull-up lines and compares every terminal apart.
      - tests/test_characterise.py (T against 4T on lines of both kinds of group).
    * - R24
-     - A largest load found at tt and used at ss would give nand2_1 a 1.81 ns output slew and inv_4 1.77 ns, over the 1.5 ns limit.
+     - A largest load found at tt and used at ss would give nand2_1 a 1.81 ns output slew and inv_4 1.77 ns, over the 1.5 ns limit (review run with ss models made for the review, which irstage does not build yet).
      - low
      - The largest load is found for each cell from its model at the corner being written, and a table over the limit fails the build.
      - irstage.library.cell_view (the build fails on an output slew over the limit). ss and ff: pending rows irstage:liberty:ss/present and irstage:liberty:ff/present.
    * - R25
-     - nand2_1 with A high and B low: the DC state of the model puts the stack node at 1.443 V against 1.409 V in ngspice, because the subthreshold currents are interpolated between 0.1125 V samples. Forced at transistor level, that start moves B rising delays by 0.05 to 0.22 ps (at most 0.49%).
+     - nand2_1 with A high and B low: the DC state of the model puts the stack node at 1.443 V against 1.409 V in ngspice, because the subthreshold currents are interpolated between 0.1125 V samples. Forced at transistor level, that start moves B rising delays by 0.05 to 0.22 ps (at most 0.49%) (review run).
      - low
      - None yet, because the effect is within the bounds. The leakage operating points, once built, can give the start state of the inner ports.
      - tests/test_stage.py (B input against transistor level). Pending row plan:characterisation:leakage.
    * - R26
      - inv_4 pin A at tt: the charge tables gave 7.86 fF over the swing, and the integrated gate current of the cell in ngspice 8.22 fF. Lines along every axis but the last ramp over the full axis but were read as if they ramped over the thinned charge axis, whose padding is twice as wide, so their voltages were misplaced.
      - high
-     - A line ramps over the axis it is read on. The tables now give 8.224 fF, and nand2_1 2.056 fF (A) and 2.024 fF (B).
-     - tests/test_characterise.py (pin charge against a cell transient; the earlier line tests shared the fault and could not show it).
+     - A line ramps over the axis it is read on. The 7.86 fF came from the build before commit ba94dea. The tt models of 2026-12-20 give 8.224 fF against 8.226 fF from the cell transient, and nand2_1 2.056 fF against 2.056 fF (A) and 2.024 fF against 2.022 fF (B) (tests/test_reference.py, written Liberty values).
+     - tests/test_characterise.py (pin charge against a cell transient; the earlier line tests shared the fault and could not show it), tests/test_reference.py (the written capacitance of every input pin).
    * - R27
      - nand2_1, B rising in 5 ps with A high, solved as one batch over all index loads: one member stopped at the top of the Miller bump, where the output moves slowly for one step, so its output never crossed 50% and the Liberty build failed.
      - high
      - A member ends only after three steps in a row that are slow and at least half the largest step long.
      - tests/test_stage.py (every member of that batch ends with the output settled at ground).
    * - R28
-     - inv_4 at tt with 14 geometric slews: at 1.23 ns, between the index slews of 967 ps and 1.5 ns, and 12.3 fF, the delay interpolated from the table missed the solver's own delay by 2.7 ps against an allowance of 2.1 ps (5% of 42.6 ps). Signoff's single point between index points per table did not fall there.
+     - inv_4 at tt with 14 geometric slews: at 1.23 ns, between the index slews of 967 ps and 1.5 ns, and 12.3 fF, the delay interpolated from the table missed the solver's own delay by 2.7 ps against an allowance of 2.1 ps (5% of 42.6 ps), in the build before commit f304e67. Signoff's single point between index points per table did not fall there.
      - medium
-     - Each cell's index is refined until linear interpolation at the middle of every slew interval, load interval and grid cell stays within half the arc bound, against the solver. inv_4 now has 16 slews and 18 loads, and its worst centre is at 0.43 of the bound.
+     - Each cell's index is refined until linear interpolation at the middle of every slew interval, load interval and grid cell stays within half the arc bound, against the solver. In the tt build of 2026-12-20 inv_4 has 16 slews and 17 loads, with its worst centre at 0.43 of the bound, and nand2_1 15 slews and 13 loads at 0.50 (lines printed by irstage liberty).
      - tests/test_library.py (refinement just inside and just past the share, either case or table, a load bow, a kink that never converges, a value that is not finite).
+   * - R29
+     - OpenSTA's ccs_ceff times the NLDM tables unless the net is a pi model with resistance, and its CCS path stops with "VDD not defined" because the kit's voltage maps name no VDD, so a report_checks stand-in would compare the solver with its own NLDM values.
+     - high
+     - Not built yet. The library is to carry voltage_map (VDD, supply), report_dcalc is to run on a SPEF net inside the table ranges, and a test is to require the delay to change when the CCS groups are stripped.
+     - Pending rows plan:liberty:ccs and plan:liberty:dcalc.
+   * - R30
+     - At the slowest index slew the 2 ps floor allows 1.44 mV of input shift at tt, while nand2_1 A rising missed by about 8.8 mV, and no check had a bound that would change the grid.
+     - high
+     - The quasi-static check has the stage bound at the slowest ramp as its bound, and the stage test puts its corner points inside the outermost index cells. The cause and its fix are in R34.
+     - tests/test_quasistatic.py, tests/test_stage.py (every arc near the four outermost index cells).
+   * - R31
+     - At 19 ms a member, six cells' 52 arc cases at about 675 first-round points take 339 s a corner on two cores against a 120 s line.
+     - high
+     - Not built yet.
+     - Pending row plan:solver:speed.
+   * - R32
+     - The solver keeps every node of every member over up to 6,000 steps, so a22oi_1's 16,200 members would need about 1.6 GiB with one node.
+     - medium
+     - Not built yet.
+     - Pending row plan:solver:memory.
+   * - R33
+     - ABC skips three-state cells and refuses fewer than three function classes while returning 0, so a library of inv_4, nand2_1 and einvp_1 would skip the mapping silently.
+     - medium
+     - ABC's refusal of fewer than three classes is a failure in the test that has yosys-abc read the written library. The mapping test is not built yet and starts with the third cell.
+     - tests/test_liberty.py (a two-class library fails the ABC check). Pending row plan:datasheet:yosys.
+   * - R34
+     - nand2_1 A rising with B high at tt, 1.4 ns into 0.6 fF: the solver gave -26.78 ps against -15.21 ps from the transistor run, and the Liberty at 1.5 ns and 0.5 fF -39.63 ps against -27.42 ps (review at commit ac12e2b). Falling inputs stayed within the bound. Cause: linear interpolation along the 0.1125 V gate step overestimates a device's current between samples near its threshold, where the current is most convex (inv_4's pull-down with Y at 0.9 V read 34% high at the middle of 0.675 to 0.7875 V, review run), and a slow rising edge crosses 50% with the input 50 to 100 mV past the switching point, where both devices read high. Measured here with the base axes alone (refinement off in a copy, 2026-12-20): the quasi-static check gave 4.27 mV for inv_4 A, 8.33 mV for nand2_1 A and 4.29 mV for nand2_1 B against 1.44 to 3.27 mV, and at 1435.6 ps into 0.52 fF the solver gave -33.43 ps against -21.65 ps for nand2_1 A, -11.19 ps against -4.56 ps for B and -84.47 ps against -79.49 ps for inv_4 A (tests/test_quasistatic.py and tests/test_stage.py).
+     - high
+     - Every current axis is refined inside the rails from measured error: refinement lines in ngspice sweep each terminal at an eighth of the base step, and a base interval is halved while linear interpolation along any line misses by more than 0.3 mV times the group's largest slope. Non-uniform axes are swept through sample maps. Linear interpolation stays the method and no bound changed. With the refined tt models of 2026-12-20 the quasi-static errors are 0.79, 0.89 and 0.78 mV, the worst of the 30 corner points of both cells is nand2_1 A rising at 1435.6 ps into 0.52 fF (-22.53 ps against -21.65 ps, 0.44 of the bound), and the Liberty at 1.5 ns and 0.5 fF gives -28.35 ps against -27.41 ps for nand2_1 A and -85.88 ps against -85.77 ps for inv_4 A. nand2_1's DC grid grew from 54,760 to 287,720 points with the charge lines unchanged (wall times in reports/ci-times.md).
+     - tests/test_quasistatic.py (output current referred to the input, 150 mV either side of the switching point), tests/test_stage.py (every arc near the four outermost index cells and near the middle), tests/test_refinement.py (the halving rule by hand, just inside and just past the tolerance, the worst line in either order), tests/test_characterise.py (the axes built).
+   * - R35
+     - Tests that passed with their fix undone (review at commit ac12e2b): the axes test passed with gate axes of the old shape; the tests reused a built model whenever the netlist hash matched, so a sign flip in the DC assembly passed two model tests; the written pin capacitance was never compared with ngspice, and signoff compares it only within a factor of 1.35; max_capacitance had no check; and the transistor runs were measured with the solver's own timing code, so measuring 10 to 90% inside it still passed the B-input test.
+     - high
+     - The axes test asserts the axes the code builds (base samples, refinement only inside the rails on the fine step, the counts recorded). Model files carry a hash of the characterisation code and deck templates, and a model is reused only when both hashes match. The written capacitance of every input pin is compared with the integrated ngspice pin current over the swing, 5% or 0.1 fF. The slowest arc at 5 ps into the largest load gives 1295.9 ps in the solver and 1295.6 ps in ngspice for inv_4, and 1326.3 and 1326.1 ps for nand2_1, within the 1.5 ns limit and above 80% of it (tests/test_reference.py, 2026-12-20). The transistor runs are measured by ngspice ``meas`` statements, and a hand calculation on piecewise-linear waveforms with unequal thresholds and a derate of 0.5 checks both measurements.
+     - tests/test_characterise.py, tests/test_model.py (reuse rule), tests/test_reference.py (written pin capacitance, max_capacitance), tests/test_timing.py (hand calculation through timing.measure and through ngspice), each tried once with its fix undone in a copy.
+   * - R36
+     - yosys-abc stopped on an assertion in its Liberty reader (sclLiberty.c:1255, Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)) because the one delay_template had 14 by 18 points while the inv_4 tables had 16 by 18 and the nand2_1 tables 15 by 13 (review at commit ac12e2b).
+     - high
+     - One lu_table_template per distinct pair of indices, with the tables' own indices.
+     - tests/test_liberty.py (yosys-abc reads a four-cell library with three index sizes; a library with a shared template fails the same check on the assertion).

@@ -46,10 +46,10 @@ option          default         meaning
 =============== =============== ===============================================
 ``--corner``    required        corner name from the table above
 ``--build``     build           build folder
-``--jobs``      number of CPUs  parallel ngspice processes or Liberty workers
+``--jobs``      CPUs allowed    parallel ngspice processes or Liberty workers; the default is the number of CPUs in the process's affinity mask, so taskset is honoured
 =============== =============== ===============================================
 
-An ngspice failure ends the command with one line on stderr and exit status 1. Any other error ends it with the Python traceback.
+The corner, the cell netlists (found under cells/sky130 of the package's checkout, whatever the working folder), the kit and the write access to the build folders are checked before any run. A failure of the project's own checks, of ngspice or of a file ends the command with one line on stderr naming the file or key, and exit status 1. Ctrl-C stops the ngspice processes and the Liberty workers, starts no further chunk, and ends with exit status 130. ``liberty`` prints one line per cell as it ends. ``--help`` lists every option with its default, the known corners and the known cells.
 
 Cells
 -----
@@ -112,12 +112,16 @@ Each output and each inner port is recorded. The table range runs from the lower
 Grids
 ~~~~~
 
-Ground and the supply are samples of each axis, and 17 samples span them evenly (spacing Vdd/16). Every axis continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak. The solver never extrapolates, and a voltage outside the table range stops it with an error.
+Each current axis starts from a base axis. Ground and the supply are samples of it, and 17 samples span them evenly (spacing Vdd/16). The base axis continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak. The solver never extrapolates, and a voltage outside the table range stops it with an error.
+
+Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at an eighth of the base step, with the other terminals held at every base sample inside the rails. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.3 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the samples inserted on each axis are kept in the model file. The refinement lines run in the same pool as the range probe, on which they do not depend.
+
+The current axes of nand2_1 at tt carry 27 to 31 inserted samples on its stacked three-terminal group and 15 to 20 on each two-terminal group, and its DC grid grew from 54,760 to 287,720 points, with the charge lines unchanged (counts from the model files of the tt build on 2026-12-20).
 
 DC current
 ~~~~~~~~~~
 
-Each terminal and rail of the group is driven by a voltage source, and the devices are placed directly in the deck with their parameters. One ``.dc`` statement sweeps the axes after the first, the last axis innermost. A ``foreach`` loop steps the first axis (the gate) by altering its source. The currents of all terminal and rail sources are written, and their sign is reversed so that the tables hold current into the group. The sample order of the file is checked against the axes when it is read.
+Each terminal and rail of the group is driven by a voltage source, and the devices are placed directly in the deck with their parameters. Refined axes are not evenly spaced, which a ``.dc`` sweep cannot step, so each terminal source is in series with a sample map: a B source whose voltage is ``pwl`` of an index source, mapping index k to sample k of the axis and index -1 to 0 V. One ``.dc`` statement sweeps the index sources of the axes after the first, the last axis innermost, in steps of one. A ``foreach`` loop steps the first axis (the gate) by altering its own source. Outside the DC sweep every index sits at -1, so the charge lines drive the terminals through their own sources alone. The currents of all terminal and rail sources are written with the terminal voltages, and the current signs are reversed so that the tables hold current into the group. Every written terminal voltage is checked against its grid sample when the file is read, which catches a wrong sweep order or a wrong map.
 
 Charge lines
 ~~~~~~~~~~~~
@@ -126,7 +130,7 @@ A charge line ramps one terminal along its charge axis while the others are held
 
 BSIM4 charges are quasi-static, so at equal voltage the DC current cancels between the two halves of the ramp, and half the difference of rising and falling current is the displacement current. Dividing it by the ramp rate gives dQ/dV, which is integrated over voltage by the trapezoid rule and read at the axis samples, for each terminal and rail.
 
-The charge grid keeps the last axis whole and thins the earlier axes to the ends, ground, the supply and every second sample counted from ground. The lines are:
+The charge grid is built from the base axes, not the refined ones, because capacitance varies far more smoothly than current. It keeps the last base axis whole and thins the earlier axes to the ends, ground, the supply and every second sample counted from ground. The lines are:
 
 1. Lines along the last axis, at each point of the thinned grid of the earlier axes.
 2. For each earlier axis, from the second last to the first, lines along it at each thinned point of the axes before it, with the later axes at 0 V.
@@ -148,9 +152,9 @@ arc.sp       ``reltol=1e-5``                              transistor-level refer
 
 Each run folder holds a ``.spiceinit`` with ``ngbehavior=hsa`` and ``ng_nomodcheck``, the mode that the kit's spinit sets for the combined models, and ``num_threads=1``. ``OMP_NUM_THREADS`` is also set to 1, because parallel runs come from the process pool. ``wr_singlescale`` writes one time column, and ``appendwrite`` lets the lines and loop passes of a chunk append to one file.
 
-A chunk is one ngspice process in batch mode. The probe of a cell is one chunk and each group is one chunk, named CELL.probe and CELL.GROUP. Chunks run in a pool of ``--jobs`` workers, each in a folder under build/CORNER/runs that is deleted and rewritten on each run. A folder keeps deck.sp, the ngspice log ngspice.out and the text outputs (probe.txt, dc.txt, charge.txt).
+A chunk is one ngspice process in batch mode. The probe of a cell is one chunk, each group's refinement lines are one chunk, and each group's DC sweep and charge lines are one chunk, named CELL.probe, CELL.GROUP.refine and CELL.GROUP. Chunks run in a pool of ``--jobs`` workers, each in a folder under build/CORNER/runs that is deleted and rewritten on each run. A folder keeps deck.sp, the ngspice log ngspice.out and the text outputs (probe.txt, dc.txt, charge.txt).
 
-A run fails with ``SpiceError`` naming the deck when ngspice is missing or exits non-zero, when its log holds a known failure message, or when an output file is missing, has a different row or column count from the one planned, or holds a non-numeric or non-finite value. The failure messages include errors, timestep too small, singular matrix, failed gmin or source stepping, no convergence, unknown subcircuits, models, parameters or commands, and element lines that ngspice ignored, since ngspice exits 0 after many of them. No value is ever filled in for a failed run, and no model file is written.
+A run fails with ``SpiceError`` naming the deck when ngspice is missing, when its log holds a known failure message (which is read before the exit status, so the first error line of the log is reported), when it exits non-zero (reporting the last lines of the log), or when an output file is missing, has a different row or column count from the one planned, or holds a non-numeric or non-finite value. The failure messages include errors, timestep too small, singular matrix, failed gmin or source stepping, no convergence, unknown subcircuits, models, parameters or commands, and element lines that ngspice ignored, since ngspice exits 0 after many of them. No value is ever filled in for a failed run, and no model file is written.
 
 Model file
 ~~~~~~~~~~
@@ -160,14 +164,14 @@ The model of a cell is saved as build/CORNER/mcsm/CELL.npz, a NumPy archive with
 =================== ===============================================================================
 entry               contents
 =================== ===============================================================================
-``header``          JSON text as a byte array, with the format name ``irstage-mcsm-1``, cell, corner, supply, temperature, inputs, outputs, inner ports, rails, groups (name, terminals, rails, devices, table names), netlist hash, table range, sample record and irstage version
+``header``          JSON text as a byte array, with the format name ``irstage-mcsm-2``, cell, corner, supply, temperature, inputs, outputs, inner ports, rails, groups (name, terminals, rails, devices, table names), netlist hash, code hash, table range, sample record and irstage version
 ``gN_axisK``        axis K of the current grid of group N (V)
 ``gN_qaxisK``       axis K of the charge grid of group N (V)
 ``gN_I_NAME``       DC current into group N at terminal or rail NAME (A)
 ``gN_Q_NAME``       charge of group N at terminal or rail NAME (C)
 =================== ===============================================================================
 
-The netlist hash is the first 16 hex digits of the SHA-256 of the netlist file. The sample record holds the inside sample count, the DC point and charge line counts, the probed extremes per port, the wall time and the job count. ``load(path)`` raises ``ModelError`` on a missing file, a file that is not an archive, another format name or a missing entry.
+The netlist hash is the first 16 hex digits of the SHA-256 of the netlist file. The code hash is the same over the characterisation code (cells.py, characterise.py, model.py, ngspice.py) and the deck templates, so a model built by other code is known as such. The sample record holds the inside sample count, the samples inserted per group and axis, the DC point and charge line counts, the probed extremes per port, the wall time and the job count. ``load(path)`` raises ``ModelError`` on a missing file, a file that is not an archive, another format name or a missing entry. ``reusable(path, netlist)`` returns a model only when both hashes match, which is the rule by which the tests reuse a built model.
 
 Interpolation
 -------------
@@ -217,12 +221,21 @@ The delay runs from the input's threshold crossing, taken from the ramp, to the 
 
 ``pin_charge(model, pin, state, vdd)`` settles the model with the pin at ground and at the supply, the other inputs held, and returns the difference of the pin charge between the two.
 
-``transistor_arcs(cell_name, corner_name, output, cases, thresholds, run_dir, netlist=None, jobs=None)`` measures the same delays and slews in ngspice on the project's netlist, with the same ramps, the load on the named output and 1 fF on any other, at a fixed step of 1/4000 of the stop time. It also measures the input crossing in the deck and fails when it lies further from the computed time than the larger of 0.1% of the ramp and 0.05 ps. A test compares the solver with it on the B input of nand2_1 at three slew and load points at least 5% away from every index point, within the ``[stage]`` transistor bound of spec/limits.toml (5% or 2 ps, whichever is larger).
+``transistor_arcs(cell_name, corner_name, output, cases, thresholds, run_dir, netlist=None, jobs=None)`` measures the same delays and slews in ngspice on the project's netlist, with the same ramps, the load on the named output and 1 fF on any other, at a fixed step of 1/4000 of the stop time. The measurement is ngspice's own: ``meas tran`` statements in the deck's control block take the input's last threshold crossing, the delay from it to the output's last crossing of its threshold, and the time between the output's last crossings of the slew thresholds, and append one row per case to measured.txt. The transition is divided by the derate in Python. Nothing of the solver's measurement code is shared, so a fault there shows as a difference. A measurement that fails names its case, and the run gives no number. The input crossing is checked against the computed time and fails when it lies further away than the larger of 0.1% of the ramp and 0.05 ps.
+
+The tests compare the solver with it within the ``[stage]`` transistor bound of spec/limits.toml (5% or 2 ps, whichever is larger): on the B input of nand2_1 at three slew and load points at least 5% away from every index point, and on every arc of both cells a tenth of the way (in log) into each of the four outermost cells of the starting index and near the middle of the range, more than 2% from every index point and every midpoint that refinement may add.
+
+Quasi-static check
+~~~~~~~~~~~~~~~~~~
+
+A slow input into a light load moves the output along the DC transfer curve, so the delay there rests on the DC current tables. ``irstage.quasistatic`` holds the output at half the supply and sweeps each switching input, in each side state, 150 mV either side of its switching point (the input at which the output current changes sign, found by a coarse ngspice sweep from rail to rail) in 2 mV steps. The model's output current comes from a DC solve with the inner ports settled, and ngspice's from a ``.dc`` of the whole cell (deck transfer.sp, reltol 1e-6). The error is referred to the input: the current difference divided by the model's slope in input voltage. The bound is what the stage bound allows at the slowest index slew, the larger of 2 ps and 5% of the solver's delay at 1.5 ns and 0.5 fF times the ramp rate, taken over both input edges (1.44 mV at tt where the 2 ps floor decides). The switching point itself is no test, because it lies next to a gate sample where the interpolation error is zero.
+
+On the tt models of 2026-12-20 (tests/test_quasistatic.py) the worst errors were 0.79 mV for inv_4 A, 0.89 mV for nand2_1 A and 0.78 mV for nand2_1 B. With the refinement switched off in a copy of the code (the base axes alone) the same test gave 4.27, 8.33 and 4.29 mV and failed.
 
 Liberty
 -------
 
-``build(corner_name, cell_names, build_dir="build", jobs=1)`` reads each model, checks that its supply is the corner's, solves the cells in a pool of up to ``--jobs`` worker processes and writes build/CORNER/irstage_CORNER.lib with the library name irstage_CORNER.
+``build(corner_name, cell_names, build_dir="build", jobs=1)`` reads each model, checks that its supply is the corner's and that its netlist hash is that of the cell's netlist, checks that the output folder is writable, solves the cells in a pool of up to ``--jobs`` worker processes and writes build/CORNER/irstage_CORNER.lib with the library name irstage_CORNER. Each cell's line is printed as it ends, and the library keeps the cells in the order given. The first failing cell or a Ctrl-C stops the pool.
 
 Header and area
 ~~~~~~~~~~~~~~~
@@ -243,7 +256,7 @@ load     13      geometric from 0.5 fF to the largest load of the cell to start 
 
 The largest load of a cell follows from a 1.5 ns limit on the output slew, from the cell's model at the corner being written. All arc cases are solved at the fastest index slew into a 50 fF trial load, and the largest load is 0.9 times the trial load times the ratio of the limit to the slowest output slew, on the assumption that output slew grows in proportion to load. After the full tables are solved, a cell whose output slew passes the limit by more than 0.1% fails the build.
 
-Each cell's index is then refined where linear interpolation between index points would miss. Every case is solved at the middle of every slew interval, of every load interval and of every grid cell, and the difference from the mean of the neighbouring table entries is taken as a share of the sign-off's arc bound (5% or 2 ps, from signoff/irstage.limits.toml). Where a share passes 0.5, the middle of that slew or load interval becomes an index point, a cell's centre counting against the direction whose edges miss more, and the check runs again on the new points, at most four rounds. The other half of the bound is left to the model. Solved points are kept, so a round solves only what is new. An index that still misses after four rounds, or a solved value that is not finite, fails the build. Each table states its own ``index_1`` and ``index_2``, and the ``delay_template`` carries the starting slews and the first cell's loads.
+Each cell's index is then refined where linear interpolation between index points would miss. Every case is solved at the middle of every slew interval, of every load interval and of every grid cell, and the difference from the mean of the neighbouring table entries is taken as a share of the sign-off's arc bound (5% or 2 ps, from signoff/irstage.limits.toml). Where a share passes 0.5, the middle of that slew or load interval becomes an index point, a cell's centre counting against the direction whose edges miss more, and the check runs again on the new points, at most four rounds. The other half of the bound is left to the model. Solved points are kept, so a round solves only what is new. An index that still misses after four rounds, or a solved value that is not finite, fails the build. Each table states its own ``index_1`` and ``index_2``, and each distinct pair of indices has its own ``lu_table_template`` with those indices, named by its size (``delay_template_16x17``, with a suffix where two pairs share a size). ABC's Liberty reader stops on an assertion (sclLiberty.c, ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)``) when a table's index length differs from its template's, and a test has yosys-abc read the written library.
 
 Arcs and pins
 ~~~~~~~~~~~~~
@@ -282,18 +295,18 @@ make target       action
 ``clean``         removes build
 ================= ===============================================================
 
-The targets that run Python first make the virtual environment .venv with Python 3.11 and install the package into it. ``JOBS`` sets the worker count and defaults to the CPU count.
+The targets that run Python first make the virtual environment .venv with Python 3.11 and install the package into it. ``JOBS`` sets the worker count; when it is empty the command's own default applies, the CPUs in the process's affinity mask.
 
 .ci/run works from a clean state and fails on the first error.
 
 ==== ===============================================================================
 step action
 ==== ===============================================================================
-1    set ``PDK_ROOT`` and ``PDK`` if unset, check for ngspice, sta, yosys, signoff, make and python3.11, try apt-get for make, ngspice and yosys when one is missing, and stop if any is still missing
+1    set ``PDK_ROOT`` and ``PDK`` if unset, check for ngspice, sta, yosys, yosys-abc, signoff, make and python3.11, try apt-get for make, ngspice and yosys when one is missing, and stop if any is still missing
 2    check that the kit exists, then remove .venv and build
 3    ``make .venv/installed``, ``make lib`` and ``make test``, each timed
 4    print signoff/pending
 5    run ``signoff run signoff/irstage.toml``, print the step times, and fail unless the last line is SIGNOFF PASS or SIGNOFF OPEN
 ==== ===============================================================================
 
-The tests that run ngspice are marked ``ngspice`` and need the kit. They reuse the tt models in build when the stored netlist hash matches the netlist, and otherwise characterise both cells in a temporary folder. The Liberty tests write small libraries with the kit header and have OpenSTA and Yosys read them. OpenSTA runs tcl/read_lib.tcl, which fails on any warning.
+The tests that run ngspice are marked ``ngspice`` and need the kit. They reuse the tt models in build only when both the stored netlist hash and the stored code hash match, and otherwise characterise both cells in a temporary folder. The Liberty tests write small libraries with the kit header and have OpenSTA, Yosys and yosys-abc read them. OpenSTA runs tcl/read_lib.tcl, which fails on any warning, and the ABC test fails on an assertion, a non-zero exit, a file it cannot open, or its refusal of a library with fewer than three cell classes.

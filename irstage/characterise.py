@@ -1,5 +1,4 @@
 import math
-import os
 import time
 from pathlib import Path
 
@@ -8,17 +7,23 @@ import numpy as np
 from irstage import cells, liberty, logic, model, spec
 from irstage.index import LOAD_MIN, SLEW_MIN
 from irstage.ngspice import Chunk, fill, number, run_chunks, template
+from irstage.solver import GMIN
 from irstage.timing import Thresholds
 
-GMIN = 1e-12
 MARGIN = 0.2              # volts added beyond the probed overshoot
 INSIDE_SAMPLES = 17       # samples from ground to the supply, rails included
+FINE = 8                  # finest current step inside the rails, as a share of the base step
+REFINE_VOLTS = 0.15e-3    # interpolation error allowed on a line, over the group's largest slope
 RAMP_TIME = 400e-12       # one charge line, rail to rail of the table
 RAMP_STEPS = 1000          # time steps a ramp, whatever its length
 HOLD_STEPS = 100           # steps held before and after the ramps
 LINE_ROWS = 2 * HOLD_STEPS + 2 * RAMP_STEPS + 1
 PROBE_STEP = 0.05e-12
 PROBE_SETTLE = 300e-12
+
+
+class CharacteriseError(ValueError):
+    pass
 
 
 def node(net):
@@ -135,18 +140,127 @@ def coarse(axis, vdd):
     return axis[sorted(set(keep))]
 
 
-def group_axes(group, vdd, lower, upper, inside):
+def group_axes(group, vdd, lower, upper, inside, inserted=None):
+    """the base axis of every terminal, with the samples that refinement inserted inside
+    the rails"""
     # gate axes take the channel step beyond the rails too: one sample there missed the
     # current of an overshooting gate by 2.4% of peak
-    return [channel_axis(vdd, lower, upper, inside) for _ in group.terminals]
+    base = channel_axis(vdd, lower, upper, inside)
+    inserted = inserted or [[] for _ in group.terminals]
+    return [np.unique(np.concatenate([base, np.asarray(extra, float)])) for extra in inserted]
+
+
+# refinement of the current axes
+
+def fine_axis(vdd, inside):
+    return np.linspace(0.0, vdd, (inside - 1) * FINE + 1)
+
+
+def refine_lines(group, vdd, inside):
+    """for each terminal, lines along it at the fine step with the other terminals held at
+    every base sample inside the rails"""
+    base = np.linspace(0.0, vdd, inside)
+    count = len(group.terminals)
+    lines = []
+    for along in range(count):
+        held = [k for k in range(count) if k != along]
+        lines.append((along, held, [len(base)] * len(held)))
+    return base, lines
+
+
+def refine_chunk(cell, group, corner, inside):
+    vdd = corner.vdd
+    base, lines = refine_lines(group, vdd, inside)
+    fine = fine_axis(vdd, inside)
+    step = fine[1] - fine[0]
+    source = [f"v_{node(t)}" for t in group.terminals]
+    currents = " ".join(f"i({name})" for name in terminal_sources(group))
+    text = []
+    outputs = {}
+    for along, held, sizes in lines:
+        sweep = f"{source[along]} 0 {number(vdd)} {number(step)}"
+        name = f"refine{along}.txt"
+        if not held:
+            text += [f"dc {sweep}", f"wrdata {name} {currents}", "destroy all"]
+        elif len(held) == 1:
+            text += [f"dc {sweep} {source[held[0]]} 0 {number(vdd)} {number(base[1])}",
+                     f"wrdata {name} {currents}", "destroy all"]
+        else:
+            text.append(f"foreach value {' '.join(number(v) for v in base)}")
+            text.append(f"  alter {source[held[0]]} dc = $value")
+            text.append(f"  dc {sweep} {source[held[1]]} 0 {number(vdd)} {number(base[1])}")
+            text.append(f"  wrdata {name} {currents}")
+            text.append("  destroy all")
+            text.append("end")
+        outputs[name] = (len(fine) * int(np.prod(sizes)), 1 + len(terminal_sources(group)))
+    deck = group_deck(cell, group, corner, dc="\n".join(text), charge="")
+    return Chunk(f"{cell.name}.{group.name}.refine", deck, outputs)
+
+
+def line_errors(fine, values, chosen):
+    """largest linear-interpolation error of each interval between chosen fine samples,
+    over every line; values has the fine samples on its last axis"""
+    errors = np.zeros(len(chosen) - 1)
+    for k, (left, right) in enumerate(zip(chosen[:-1], chosen[1:])):
+        if right - left < 2:
+            continue
+        inside = np.arange(left + 1, right)
+        share = (fine[inside] - fine[left]) / (fine[right] - fine[left])
+        estimate = (values[..., left, None] * (1 - share) + values[..., right, None] * share)
+        errors[k] = np.abs(estimate - values[..., inside]).max()
+    return errors
+
+
+def refined_samples(fine, values, tolerance):
+    """fine samples to insert so that linear interpolation along every line stays within the
+    tolerance; intervals are halved, so inserted samples sit on the fine step"""
+    chosen = list(range(0, len(fine), FINE))
+    while True:
+        errors = line_errors(fine, values, chosen)
+        split = [k for k, error in enumerate(errors)
+                 if error > tolerance and chosen[k + 1] - chosen[k] >= 2]
+        if not split:
+            break
+        for k in reversed(split):
+            chosen.insert(k + 1, (chosen[k] + chosen[k + 1]) // 2)
+    base = set(range(0, len(fine), FINE))
+    return fine[[index for index in chosen if index not in base]]
+
+
+def refinement(group, vdd, inside, results):
+    """samples to insert on each terminal axis, from the refinement lines of ngspice"""
+    base, lines = refine_lines(group, vdd, inside)
+    fine = fine_axis(vdd, inside)
+    width = len(terminal_sources(group))
+    shaped = []
+    for along, held, sizes in lines:
+        data = results[f"refine{along}.txt"]
+        # ngspice sources report current into their positive node; the group takes the opposite
+        currents = -data[:, 1:].reshape(sizes + [len(fine), width])
+        if not np.allclose(data[:len(fine), 0], fine, atol=1e-9):
+            raise CharacteriseError(f"{group.name}: refinement sweep order differs from the fine axis")
+        shaped.append(np.moveaxis(currents, -1, 0))
+    slopes = [np.abs(np.diff(values, axis=-1)).max() / (fine[1] - fine[0]) for values in shaped]
+    largest = max(slopes)
+    if not largest > 0:
+        raise CharacteriseError(f"{group.name}: no current flows on any refinement line")
+    tolerance = REFINE_VOLTS * largest
+    inserted = []
+    for values in shaped:
+        inserted.append(refined_samples(fine, values, tolerance))
+    return inserted
 
 
 # group decks
 
-def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with_dc=True):
+def terminal_sources(group):
+    return [f"v_{node(t)}" for t in group.terminals] + [f"v_{rail_node(r)}" for r in group.rails]
+
+
+def group_deck(cell, group, corner, dc, charge, axes=None):
     vdd = corner.vdd
     if group.gate in group.channel:
-        raise ValueError(f"{cell.name} {group.name}: a gate tied to its channel is not supported")
+        raise CharacteriseError(f"{cell.name} {group.name}: a gate tied to its channel is not supported")
     devices = []
     for number_, device in enumerate(group.devices):
         terminals = []
@@ -155,34 +269,65 @@ def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with
         extra = " ".join(f"{key}={number(value)}" for key, value in device.params.items())
         devices.append(f"x{number_} {' '.join(terminals)} {device.model} "
                        f"w={number(device.w)} l={number(device.l)} {extra}".rstrip())
-    names = [f"v_{node(t)}" for t in group.terminals] + [f"v_{rail_node(r)}" for r in group.rails]
-    sources = [f"v_{node(t)} {node(t)} 0 dc 0 pwl(0 0 1 0)" for t in group.terminals]
+    # each terminal is held by a source in series with a sample map, a voltage that is a
+    # piecewise-linear function of an index source; index -1 maps to 0 V
+    sources = []
+    for t in group.terminals:
+        sources.append(f"v_{node(t)} {node(t)} m_{node(t)} dc 0 pwl(0 0 1 0)")
+        sources.append(f"v_index_{node(t)} index_{node(t)} 0 dc -1")
     sources += [f"v_{rail_node(r)} {rail_node(r)} 0 {number(rail_voltage(r, vdd))}"
                 for r in group.rails]
+    return fill(template("group.sp"), group=group.name, cell=cell.name, corner=corner.name,
+                models=spec.model_library(), process=corner.process, temp=number(corner.temp),
+                gmin=number(GMIN), devices="\n".join(devices), sources="\n".join(sources),
+                maps="\n".join(sample_maps(group, axes)), dc=dc, charge=charge)
+
+
+def sample_maps(group, axes):
+    maps = []
+    for k, t in enumerate(group.terminals):
+        pairs = [(-1, 0.0)] + (list(enumerate(axes[k])) if axes is not None else [(0, 0.0)])
+        points = ", ".join(f"{index}, {number(value)}" for index, value in pairs)
+        maps.append(f"b_{node(t)} m_{node(t)} 0 v = pwl(v(index_{node(t)}), {points})")
+    return maps
+
+
+def charge_grid(base, vdd, count):
+    """charge axes from the base axis: every second inside sample on the held axes, the
+    whole base axis on the last"""
+    axes = [coarse(base, vdd) for _ in range(count)]
+    axes[-1] = base.copy()
+    return axes
+
+
+def group_chunk(cell, group, corner, axes, charge_axes, ramp_time=RAMP_TIME, lines=None,
+                with_dc=True):
+    vdd = corner.vdd
+    names = terminal_sources(group)
     currents = " ".join(f"i({name})" for name in names)
+    volts = " ".join(f"v({node(t)})" for t in group.terminals)
     count = len(group.terminals)
 
-    # dc current
+    # dc current: the axes after the first are swept through their sample maps, and the
+    # first is looped on its own source
     dc = []
     swept = list(range(count))[1:][::-1] if count > 1 else [0]
     looped = [k for k in range(count) if k not in swept]
-    sweep = " ".join(f"v_{node(group.terminals[k])} {number(axes[k][0])} {number(axes[k][-1])} "
-                     f"{number(axes[k][1] - axes[k][0])}" for k in swept)
+    sweep = " ".join(f"v_index_{node(group.terminals[k])} 0 {len(axes[k]) - 1} 1" for k in swept)
     if with_dc and looped:
         gate = looped[0]
         dc.append(f"foreach value {' '.join(number(v) for v in axes[gate])}")
         dc.append(f"  alter v_{node(group.terminals[gate])} dc = $value")
         dc.append(f"  dc {sweep}")
-        dc.append(f"  wrdata dc.txt {currents}")
+        dc.append(f"  wrdata dc.txt {currents} {volts}")
         dc.append("  destroy all")
         dc.append("end")
+        dc.append(f"alter v_{node(group.terminals[gate])} dc = 0")
     elif with_dc:
-        dc += [f"dc {sweep}", f"wrdata dc.txt {currents}", "destroy all"]
+        dc += [f"dc {sweep}", f"wrdata dc.txt {currents} {volts}", "destroy all"]
     dc_rows = int(np.prod([len(a) for a in axes]))
 
     # charge lines
-    charge_axes = [coarse(axis, vdd) for axis in axes]
-    charge_axes[-1] = axes[-1].copy()
     if lines is None:
         lines = charge_lines(axes, charge_axes)
     charge = []
@@ -202,14 +347,12 @@ def group_chunk(cell, group, corner, axes, ramp_time=RAMP_TIME, lines=None, with
         charge.append(f"linearize {currents}")
         charge.append(f"wrdata charge.txt {currents}")
         charge.append("destroy all")
-    deck = fill(template("group.sp"), group=group.name, cell=cell.name, corner=corner.name,
-                models=spec.model_library(), process=corner.process, temp=number(corner.temp),
-                gmin=number(GMIN), devices="\n".join(devices), sources="\n".join(sources),
-                dc="\n".join(dc), charge="\n".join(charge))
+    deck = group_deck(cell, group, corner, "\n".join(dc), "\n".join(charge),
+                      axes if with_dc else None)
     columns = 1 + len(names)
     outputs = {"charge.txt": (len(lines) * LINE_ROWS, columns)}
     if with_dc:
-        outputs["dc.txt"] = (dc_rows, columns)
+        outputs["dc.txt"] = (dc_rows, columns + count)
     return Chunk(f"{cell.name}.{group.name}", deck, outputs), charge_axes, lines, swept, looped
 
 
@@ -249,18 +392,21 @@ def charge_lines(axes, charge_axes):
 def dc_tables(data, axes, swept, looped, names):
     shape = [len(axes[k]) for k in looped] + [len(axes[k]) for k in swept[::-1]]
     order = looped + swept[::-1]
+    if data.shape[1] != 1 + len(names) + len(axes):
+        raise CharacteriseError(f"dc table has {data.shape[1]} columns, expected {1 + len(names) + len(axes)}")
     tables = {}
     for column, name in enumerate(names, start=1):
         # ngspice sources report current into their positive node; the group takes the opposite
         values = -data[:, column].reshape(shape)
         tables[name] = np.transpose(values, np.argsort(order))
-    if looped:
-        scale = data[:, 0].reshape(shape)
-        check = np.transpose(scale, np.argsort(order))
-        expected = np.broadcast_to(axes[swept[0]].reshape(
-            [-1 if k == swept[0] else 1 for k in range(len(axes))]), check.shape)
-        if not np.allclose(check, expected, atol=1e-9):
-            raise ValueError("dc sweep order differs from the axes")
+
+    # every terminal must sit on its grid sample
+    for k, axis in enumerate(axes):
+        volts = np.transpose(data[:, 1 + len(names) + k].reshape(shape), np.argsort(order))
+        expected = np.broadcast_to(axis.reshape([-1 if j == k else 1 for j in range(len(axes))]),
+                                   volts.shape)
+        if not np.allclose(volts, expected, atol=1e-9):
+            raise CharacteriseError("dc sweep order differs from the axes")
     return tables
 
 
@@ -309,15 +455,17 @@ def charge_tables(data, axes, charge_axes, lines, names):
 def characterise(cell_name, corner_name, build="build", jobs=None, inside=INSIDE_SAMPLES,
                  netlist=None, log=print):
     corner = spec.corner(corner_name)
-    netlist = Path(netlist or Path("cells") / "sky130" / f"{cell_name}.spice")
+    netlist = Path(netlist) if netlist else spec.netlist_path(cell_name)
     cell = cells.read_cell(netlist, cell_name)
     build = Path(build)
     runs = build / corner.name / "runs"
     started = time.monotonic()
 
+    # the range probe and the refinement lines need each other's results nowhere
     chunk, cases = probe_chunk(cell, corner)
-    data = run_chunks([chunk], runs, jobs)[chunk.name]["probe.txt"]
-    lowest, highest = probe_extremes(cell, data)
+    refines = {group.name: refine_chunk(cell, group, corner, inside) for group in cell.groups}
+    found = run_chunks([chunk] + list(refines.values()), runs, jobs)
+    lowest, highest = probe_extremes(cell, found[chunk.name]["probe.txt"])
     lower = min(0.0, min(lowest.values())) - MARGIN
     upper = max(corner.vdd, max(highest.values())) + MARGIN
     log(f"{cell.name} {corner.name}: probed {lower + MARGIN:.3f} V to {upper - MARGIN:.3f} V "
@@ -325,9 +473,14 @@ def characterise(cell_name, corner_name, build="build", jobs=None, inside=INSIDE
 
     plans = {}
     chunks = []
+    inserted = {}
     for group in cell.groups:
-        axes = group_axes(group, corner.vdd, lower, upper, inside)
-        chunk, charge_axes, lines, swept, looped = group_chunk(cell, group, corner, axes)
+        inserted[group.name] = refinement(group, corner.vdd, inside, found[refines[group.name].name])
+        axes = group_axes(group, corner.vdd, lower, upper, inside, inserted[group.name])
+        base = channel_axis(corner.vdd, lower, upper, inside)
+        charge_axes = charge_grid(base, corner.vdd, len(group.terminals))
+        chunk, charge_axes, lines, swept, looped = group_chunk(cell, group, corner, axes,
+                                                               charge_axes)
         plans[chunk.name] = (group, axes, charge_axes, lines, swept, looped)
         chunks.append(chunk)
     results = run_chunks(chunks, runs, jobs)
@@ -347,10 +500,12 @@ def characterise(cell_name, corner_name, build="build", jobs=None, inside=INSIDE
     elapsed = time.monotonic() - started
     result = model.Model(cell.name, corner.name, corner.vdd, corner.temp, list(cell.inputs),
                          list(cell.outputs), list(cell.inner), list(cell.rails), groups,
-                         model.netlist_hash(netlist), (lower, upper),
+                         model.netlist_hash(netlist), model.code_hash(), (lower, upper),
                          {"inside": inside, "dc_points": points, "charge_lines": line_count,
+                          "inserted": {name: [len(extra) for extra in values]
+                                       for name, values in inserted.items()},
                           "probe": {"lowest": lowest, "highest": highest},
-                          "seconds": round(elapsed, 1), "jobs": jobs or os.cpu_count()})
+                          "seconds": round(elapsed, 1), "jobs": jobs or spec.default_jobs()})
     path = build / corner.name / "mcsm" / f"{cell.name}.npz"
     model.save(result, path)
     log(f"{cell.name} {corner.name}: {len(groups)} groups, {points} dc points, "

@@ -83,7 +83,6 @@ class Arc:
     when: str | None
     sdf_cond: str | None
     tables: dict
-    timing_type: str | None = None
 
 
 @dataclass
@@ -94,7 +93,6 @@ class Pin:
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     function: str | None = None
-    three_state: str | None = None
     arcs: list[Arc] = field(default_factory=list)
 
 
@@ -501,7 +499,7 @@ def _pg_roles(cell, header):
     return roles
 
 
-def _cell(out, cell, header, slews, loads, waveform):
+def _cell(out, cell, header, slews, loads, template, waveform):
     where = f"cell {cell.name}"
     area = float(cell.area)
     if not math.isfinite(area) or area <= 0:
@@ -545,8 +543,6 @@ def _cell(out, cell, header, slews, loads, waveform):
                 out.attribute(name, _num(value / header.cap_unit_f))
         if pin.function is not None:
             out.attribute("function", _quoted(pin.function, f"{here} function"))
-        if pin.three_state is not None:
-            out.attribute("three_state", _quoted(pin.three_state, f"{here} three_state"))
         out.attribute("related_power_pin", _quoted(roles["primary_power"], here))
         out.attribute("related_ground_pin", _quoted(roles["primary_ground"], here))
 
@@ -569,7 +565,7 @@ def _cell(out, cell, header, slews, loads, waveform):
             out.open("timing")
             out.attribute("related_pin", _quoted(arc.related_pin, label))
             out.attribute("timing_sense", arc.timing_sense)
-            out.attribute("timing_type", _quoted(arc.timing_type or "combinational", label))
+            out.attribute("timing_type", "combinational")
             if arc.when is not None:
                 out.attribute("when", _quoted(arc.when, f"{label} when"))
             if arc.sdf_cond is not None:
@@ -578,7 +574,7 @@ def _cell(out, cell, header, slews, loads, waveform):
                 if name not in arc.tables:
                     continue
                 rows = _table(name, arc.tables[name], label, shape, header.time_unit_s)
-                out.open(name, '"delay_template"')
+                out.open(name, _quoted(template, label))
                 out.line(f'index_1 ("{index_1}");')
                 out.line(f'index_2 ("{index_2}");')
                 out.array("values", rows)
@@ -606,21 +602,36 @@ def write_library(path, name: str, header: Header, slews, loads, cells: list[Cel
     out.open("library", _quoted(name, "library name"))
     _library_attributes(out, header)
 
-    # templates
-    out.open("lu_table_template", '"delay_template"')
-    out.attribute("variable_1", "input_net_transition")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.line(f'index_1 ("{_row(slews, header.time_unit_s)}");')
-    out.line(f'index_2 ("{_row(loads, header.cap_unit_f)}");')
-    out.close()
+    # a cell may carry its own index, up to its own largest load
+    indices = []
+    for cell in cells:
+        own_slews = slews if cell.slews is None else _index(cell.slews, f"cell {cell.name} slew")
+        own_loads = loads if cell.loads is None else _index(cell.loads, f"cell {cell.name} load")
+        written = (_row(own_slews, header.time_unit_s), _row(own_loads, header.cap_unit_f))
+        indices.append((own_slews, own_loads, written))
+
+    # ABC's reader stops on an assertion when a table's index length differs from its
+    # template's, so every distinct index pair as written gets a template of its own
+    templates = {}
+    sizes = {}
+    for own_slews, own_loads, written in indices:
+        if written in templates:
+            continue
+        size = f"{len(own_slews)}x{len(own_loads)}"
+        sizes[size] = sizes.get(size, 0) + 1
+        templates[written] = f"delay_template_{size}" + (f"_{sizes[size]}" if sizes[size] > 1 else "")
+    for (index_1, index_2), template in templates.items():
+        out.open("lu_table_template", _quoted(template, "template"))
+        out.attribute("variable_1", "input_net_transition")
+        out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f'index_1 ("{index_1}");')
+        out.line(f'index_2 ("{index_2}");')
+        out.close()
     if header.driver_waveform is not None:
         _driver_waveform_groups(out, header.driver_waveform)
 
-    for cell in cells:
-        # a cell may carry its own load index, up to its own largest load
-        own_loads = loads if cell.loads is None else _index(cell.loads, f"cell {cell.name} load")
-        own_slews = slews if cell.slews is None else _index(cell.slews, f"cell {cell.name} slew")
-        _cell(out, cell, header, own_slews, own_loads, header.driver_waveform)
+    for cell, (own_slews, own_loads, written) in zip(cells, indices):
+        _cell(out, cell, header, own_slews, own_loads, templates[written], header.driver_waveform)
     out.close()
 
     Path(path).write_text("\n".join(out.lines) + "\n", encoding="utf-8")

@@ -1,5 +1,6 @@
+import multiprocessing
+import signal
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,10 @@ TRIAL_LOAD = 50e-15
 # linear interpolation between index points may take half the arc bound; the model the rest
 REFINE_SHARE = 0.5
 REFINE_ROUNDS = 4
+
+
+class LibraryError(ValueError):
+    pass
 
 
 def arc_cases(cell_model, output):
@@ -44,7 +49,7 @@ def pin_capacitance(cell_model, pin):
             if state not in states:
                 states.append(state)
     if not states:
-        raise ValueError(f"{cell_model.cell}: {pin} switches no output")
+        raise LibraryError(f"{cell_model.cell}: {pin} switches no output")
     charges = [pin_charge(cell_model, pin, state, cell_model.vdd) for state in states]
     return max(charges) / cell_model.vdd
 
@@ -69,7 +74,7 @@ class Index:
             self.cell_model, self.output,
             [(self.cases[number], slew, load) for number, slew, load in members], self.thresholds)
         if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(transition))):
-            raise ValueError(f"{self.cell_model.cell}: a solved delay or transition is not finite")
+            raise LibraryError(f"{self.cell_model.cell}: a solved delay or transition is not finite")
         for k, key in enumerate(members):
             self.solved[key] = (delay[k], transition[k], bool(rising[k]))
 
@@ -119,18 +124,21 @@ class Index:
                 return slews, loads, worst
             slews = np.sort(np.concatenate([slews, slew_middles[along_slews > REFINE_SHARE]]))
             loads = np.sort(np.concatenate([loads, load_middles[along_loads > REFINE_SHARE]]))
-        raise ValueError(f"{self.cell_model.cell}: index still misses linear interpolation by "
+        raise LibraryError(f"{self.cell_model.cell}: index still misses linear interpolation by "
                          f"{worst:.2f} of the arc bound after {REFINE_ROUNDS} rounds")
 
 
 def cell_view(cell_model, thresholds, area, slews):
     largest = largest_load(cell_model, thresholds)
-    loads = index.loads(largest)
+    try:
+        loads = index.loads(largest)
+    except ValueError as error:
+        raise LibraryError(f"{cell_model.cell}: {error}") from None
     pins = []
     worst_transition = 0.0
     arcs = {}
     if len(cell_model.outputs) != 1:
-        raise ValueError(f"{cell_model.cell}: one output per cell is supported")
+        raise LibraryError(f"{cell_model.cell}: one output per cell is supported")
     for output in cell_model.outputs:
         cases = arc_cases(cell_model, output)
         grid = Index(cell_model, output, [case for case, _ in cases], thresholds)
@@ -152,7 +160,7 @@ def cell_view(cell_model, thresholds, area, slews):
             found[1].tables[f"{kind}_transition"] = edge.transition
             worst_transition = max(worst_transition, float(edge.transition.max()))
     if worst_transition > index.OUTPUT_SLEW_MAX * 1.001:
-        raise ValueError(f"{cell_model.cell}: output slew {worst_transition * 1e12:.1f} ps "
+        raise LibraryError(f"{cell_model.cell}: output slew {worst_transition * 1e12:.1f} ps "
                          f"passes the {index.OUTPUT_SLEW_MAX * 1e12:.0f} ps limit")
     for pin in cell_model.inputs:
         capacitance = pin_capacitance(cell_model, pin)
@@ -167,33 +175,59 @@ def cell_view(cell_model, thresholds, area, slews):
 
 
 def _view(arguments):
-    path, thresholds, area, slews = arguments
+    position, path, thresholds, area, slews = arguments
     started = time.monotonic()
     view, note = cell_view(model.load(path), thresholds, area, slews)
-    return view, f"{note}, {time.monotonic() - started:.0f} s"
+    return position, view, f"{note}, {time.monotonic() - started:.0f} s"
 
 
-def build(corner_name, cell_names, build_dir="build", jobs=1, log=print):
+def _ignore_interrupt():
+    # the parent takes Ctrl-C and terminates the workers itself
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def checked_model(path, cell_name, corner):
+    netlist = spec.netlist_path(cell_name)
+    cell_model = model.load(path)
+    expected = model.netlist_hash(netlist)
+    if cell_model.netlist_hash != expected:
+        raise model.ModelError(f"{path} was characterised from another {netlist} (hash "
+                               f"{cell_model.netlist_hash}, now {expected}), so {cell_name} "
+                               f"must be characterised again")
+    if abs(cell_model.vdd - corner.vdd) > 1e-9:
+        raise model.ModelError(f"{path}: model at {cell_model.vdd} V, corner {corner.name} "
+                               f"at {corner.vdd} V")
+    return cell_model
+
+
+def build(corner_name, cell_names, build_dir="build", jobs=None, log=print):
+    if not cell_names:
+        raise liberty.LibertyError("no cells given")
+    if len(set(cell_names)) != len(cell_names):
+        raise liberty.LibertyError(f"a cell is given twice: {' '.join(cell_names)}")
     corner = spec.corner(corner_name)
+    folder = spec.writable_folder(Path(build_dir) / corner.name)
     header = liberty.read_header(spec.kit_liberty(corner.name))
     thresholds = Thresholds.from_header(header.thresholds)
     slews = index.slews()
+    lef = spec.kit_lef()
     started = time.monotonic()
     work = []
-    for name in cell_names:
-        path = Path(build_dir) / corner.name / "mcsm" / f"{name}.npz"
-        cell_model = model.load(path)
-        if abs(cell_model.vdd - corner.vdd) > 1e-9:
-            raise ValueError(f"{name}: model at {cell_model.vdd} V, corner at {corner.vdd} V")
-        work.append((path, thresholds, liberty.cell_area(name, spec.kit_lef()), slews))
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(_view, work))
-    views = []
-    for view, note in results:
-        log(note)
-        views.append(view)
-    path = Path(build_dir) / corner.name / f"irstage_{corner.name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
+    for position, name in enumerate(cell_names):
+        path = folder / "mcsm" / f"{name}.npz"
+        checked_model(path, name, corner)
+        work.append((position, path, thresholds, liberty.cell_area(name, lef), slews))
+
+    # notes come as each cell ends, the library keeps the order given
+    workers = max(1, min(jobs or spec.default_jobs(), len(work)))
+    log(f"{corner.name}: solving {len(work)} cells on {workers} workers")
+    views = [None] * len(work)
+    with multiprocessing.Pool(workers, initializer=_ignore_interrupt) as pool:
+        for count, (position, view, note) in enumerate(pool.imap_unordered(_view, work), 1):
+            log(f"[{count}/{len(work)}] {note}")
+            views[position] = view
+
+    path = folder / f"irstage_{corner.name}.lib"
     liberty.write_library(path, f"irstage_{corner.name}", header, slews, views[0].loads, views,
                           f"written by irstage from its own MCSM solver runs, corner {corner.name}")
     log(f"{path}: {len(views)} cells in {time.monotonic() - started:.0f} s")

@@ -1,7 +1,7 @@
 import itertools
 import re
 
-# Liberty functions of the planned cells; three_state gives the disable condition
+# Liberty functions of the library cells
 FUNCTIONS = {
     "sky130_fd_sc_hd__inv_4": {"Y": "!A"},
     "sky130_fd_sc_hd__nand2_1": {"Y": "!(A&B)"},
@@ -10,7 +10,6 @@ FUNCTIONS = {
     "sky130_fd_sc_hd__mux2i_1": {"Y": "!(A0&!S | A1&S)"},
     "sky130_fd_sc_hd__einvp_1": {"Z": "!A"},
 }
-THREE_STATE = {"sky130_fd_sc_hd__einvp_1": {"Z": "!TE"}}
 
 
 class LogicError(Exception):

@@ -7,7 +7,10 @@ import numpy as np
 
 from irstage import __version__
 
-FORMAT = "irstage-mcsm-1"
+FORMAT = "irstage-mcsm-2"
+PACKAGE = Path(__file__).resolve().parent
+# the code and deck templates that decide a model's tables
+CODE = ("cells.py", "characterise.py", "model.py", "ngspice.py")
 
 
 class ModelError(Exception):
@@ -38,6 +41,7 @@ class Model:
     rails: list
     groups: list
     netlist_hash: str
+    code_hash: str
     range: tuple
     samples: dict
     version: str = __version__
@@ -49,6 +53,25 @@ class Model:
 
 def netlist_hash(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def code_hash():
+    paths = [PACKAGE / name for name in CODE] + list((PACKAGE / "decks").glob("*.sp"))
+    digest = hashlib.sha256()
+    for path in sorted(paths, key=lambda path: path.relative_to(PACKAGE).as_posix()):
+        digest.update(hashlib.sha256(path.read_bytes()).digest())
+    return digest.hexdigest()[:16]
+
+
+def reusable(path, netlist):
+    """the model at path if it was built from this netlist by this code, else None"""
+    try:
+        found = load(path)
+    except ModelError:
+        return None
+    if found.netlist_hash != netlist_hash(netlist) or found.code_hash != code_hash():
+        return None
+    return found
 
 
 def save(model, path):
@@ -73,7 +96,8 @@ def save(model, path):
               "vdd": model.vdd, "temp": model.temp, "inputs": list(model.inputs),
               "outputs": list(model.outputs), "inner": list(model.inner),
               "rails": list(model.rails), "groups": groups,
-              "netlist_hash": model.netlist_hash, "range": list(model.range),
+              "netlist_hash": model.netlist_hash, "code_hash": model.code_hash,
+              "range": list(model.range),
               "samples": model.samples, "version": model.version}
     arrays["header"] = np.frombuffer(json.dumps(header).encode(), dtype=np.uint8)
     temporary = path.with_suffix(".tmp.npz")
@@ -106,7 +130,7 @@ def load(path):
                                      current, charge_axes, charge, entry.get("devices", [])))
         model = Model(header["cell"], header["corner"], header["vdd"], header["temp"],
                       header["inputs"], header["outputs"], header["inner"], header["rails"],
-                      groups, header["netlist_hash"], tuple(header["range"]),
+                      groups, header["netlist_hash"], header["code_hash"], tuple(header["range"]),
                       header["samples"], header["version"])
     except KeyError as error:
         raise ModelError(f"{path}: missing entry {error}") from None

@@ -2,11 +2,14 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from irstage import spec
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -15,7 +18,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice reports many failures on the log and still exits 0
 FAILURE = re.compile(
-    r"^\s*error\b|timestep too small|simulation\(s\) aborted|singular matrix"
+    r"^[ \t]*error\b|timestep too small|simulation\(s\) aborted|singular matrix"
     r"|gmin stepping failed|source stepping failed|no such vector|no convergence"
     r"|unknown (subckt|model|parameter)|could not find|can't find|no such command"
     r"|is not a valid .*line|, ignored",
@@ -79,39 +82,127 @@ def read_table(path, rows, columns, deck):
     return np.array(data, dtype=float).reshape(len(data), columns)
 
 
-def run_chunk(chunk, run_dir, ngspice="ngspice"):
+def failure(log):
+    """the first line of a log that reports a failure, or None"""
+    match = FAILURE.search(log)
+    if match is None:
+        return None
+    lines = log[log.rfind("\n", 0, match.start()) + 1:].splitlines()
+    text = lines[0].strip()
+
+    # "Error on line 4 or its substitute:" names the culprit on the next line
+    if text.endswith(":"):
+        following = next((line.strip() for line in lines[1:] if line.strip()), "")
+        text = f"{text} {following}".rstrip()
+    return text
+
+
+def log_tail(log, count=3):
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    return " | ".join(lines[-count:])
+
+
+class Runs:
+    """ngspice processes of one set of chunks, so they can all be killed at once"""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = set()
+        self.stopped = False
+
+    def start(self, command, folder, environment):
+        with self.lock:
+            if self.stopped:
+                return None
+            process = subprocess.Popen(command, cwd=folder, env=environment, text=True,
+                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+            self.processes.add(process)
+            return process
+
+    def finish(self, process):
+        with self.lock:
+            self.processes.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                process.kill()
+
+
+def run_chunk(chunk, run_dir, ngspice="ngspice", runs=None):
+    runs = runs or Runs()
     folder = Path(run_dir) / chunk.name
+    deck = folder / "deck.sp"
+    if runs.stopped:
+        raise SpiceError(f"{deck}: not started, the run was stopped")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    deck = folder / "deck.sp"
     deck.write_text(chunk.deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
     try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+        process = runs.start([ngspice, "-b", "deck.sp"], folder, environment)
     except FileNotFoundError:
         raise SpiceError(f"{deck}: {ngspice} not found") from None
-    log = result.stdout + result.stderr
+    if process is None:
+        raise SpiceError(f"{deck}: not started, the run was stopped")
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        runs.finish(process)
+    if runs.stopped:
+        raise SpiceError(f"{deck}: stopped")
+
+    # ngspice reports many failures on the log alone, and the log names the cause of a bad exit
+    log = stdout + stderr
     (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited {result.returncode}")
-    failure = FAILURE.search(log)
-    if failure:
-        line = log[failure.start():].splitlines()[0].strip()
-        raise SpiceError(f"{deck}: {line}")
+    found = failure(log)
+    if found:
+        raise SpiceError(f"{deck}: {found}")
+    if process.returncode != 0:
+        tail = log_tail(log)
+        raise SpiceError(f"{deck}: ngspice exited {process.returncode}"
+                         + (f": {tail}" if tail else " with an empty log"))
+
     tables = {}
     for name, (rows, columns) in chunk.outputs.items():
         tables[name] = read_table(folder / name, rows, columns, deck)
     return tables
 
 
+def _run_or_stop(chunk, run_dir, ngspice, runs):
+    # a failing chunk stops the rest at once, before its thread takes the next chunk
+    try:
+        return run_chunk(chunk, run_dir, ngspice, runs)
+    except BaseException:
+        runs.stop()
+        raise
+
+
 def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice"):
     names = [chunk.name for chunk in chunks]
     if len(set(names)) != len(names):
         raise SpiceError("chunk names repeat")
-    jobs = max(1, jobs or os.cpu_count() or 1)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {chunk.name: pool.submit(run_chunk, chunk, run_dir, ngspice) for chunk in chunks}
-        return {name: future.result() for name, future in futures.items()}
+    jobs = max(1, jobs or spec.default_jobs())
+    runs = Runs()
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = {chunk.name: pool.submit(_run_or_stop, chunk, run_dir, ngspice, runs)
+                   for chunk in chunks}
+        for future in as_completed(futures.values()):
+            future.result()
+    except BaseException:
+        # an interrupt starts no further chunk and kills the running ones
+        runs.stop()
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    finally:
+        pool.shutdown(wait=True)
+    return {name: future.result() for name, future in futures.items()}

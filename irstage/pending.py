@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 # accuracy gates never stand on the pending list: signoff's arcs and reference checks and the
-# plan's own gates, named by these key parts
+# project's own gates, named by these key parts
 GATE_PARTS = {"arcs", "reference", "kit-median", "unseen-points", "timed-paths"}
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./@!&-]+){1,2}$")
 

@@ -183,11 +183,13 @@ class Result:
 def solve_dc(circuit, guess, t=0.0, members=None):
     """operating point of the solved nodes with the sources at time t"""
     members = np.arange(circuit.batch) if members is None else members
-    unknown = np.array([k for k in range(len(circuit.nodes)) if k not in circuit.sources])
+    unknown = np.array([k for k in range(len(circuit.nodes)) if k not in circuit.sources], dtype=int)
     volts = np.array(guess, dtype=float)[members].copy()
     times = np.full(len(members), t)
     for index, value in circuit.source_values(times, members).items():
         volts[:, index] = value
+    if len(unknown) == 0:
+        return volts
     for _ in range(200):
         current, conductance, _, _ = circuit.evaluate(volts, members)
         residual = current[:, unknown]
@@ -206,7 +208,7 @@ def transient(circuit, initial, vdd, stop=None, watch=None):
     A member ends once its sources are quiet and the watched nodes have settled."""
     batch = circuit.batch
     count = len(circuit.nodes)
-    unknown = np.array([k for k in range(count) if k not in circuit.sources])
+    unknown = np.array([k for k in range(count) if k not in circuit.sources], dtype=int)
     watched = (np.array([circuit.nodes.index(name) for name in watch]) if watch is not None
                else unknown)
     members = np.arange(batch)

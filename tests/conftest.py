@@ -16,17 +16,17 @@ def project_root(monkeypatch):
 
 @pytest.fixture(scope="session")
 def tt_models(tmp_path_factory):
-    """tt models of both cells: the build's when it matches the netlist, else made here"""
+    """tt models of both cells: the build's when its netlist and code hashes match, else made
+    here"""
     models = {}
     for cell in CELLS:
         netlist = ROOT / "cells" / "sky130" / f"{cell}.spice"
-        built = ROOT / "build" / "tt" / "mcsm" / f"{cell}.npz"
-        if built.is_file():
-            found = model.load(built)
-            if found.netlist_hash == model.netlist_hash(netlist):
-                models[cell] = found
-                continue
+        found = model.reusable(ROOT / "build" / "tt" / "mcsm" / f"{cell}.npz", netlist)
+        if found is not None:
+            models[cell] = found
+            continue
         folder = tmp_path_factory.mktemp("models")
         models[cell] = characterise.characterise(cell, "tt", build=folder, netlist=netlist,
-                                                 jobs=os.cpu_count(), log=lambda text: None)
+                                                 jobs=len(os.sched_getaffinity(0)),
+                                                 log=lambda text: None)
     return models

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from irstage import cells
 from irstage.cells import (
     RAILS,
     KitError,
@@ -137,6 +138,21 @@ def test_width_rounding(tmp_path, width, equal):
     path = tmp_path / "inv_4.spice"
     path.write_text(text.replace(line, line.replace("w=0.65", f"w={width}")))
     assert (compare_with_kit(read_cell(path, INV4), kit_cell(INV4)) == []) == equal
+
+
+@pytest.mark.parametrize("cell, own, steps", [
+    (NAND2, True, 1),
+    ("sky130_fd_sc_hd__mux2i_1", False, 5),
+])
+def test_match_step_limit(monkeypatch, cell, own, steps):
+    # every inner net here finds its match at the first candidate, one step each
+    kit = kit_cell(cell)
+    compared = own_cell(cell) if own else kit
+    monkeypatch.setattr(cells, "MATCH_STEPS", steps)
+    assert compare_with_kit(compared, kit) == []
+    monkeypatch.setattr(cells, "MATCH_STEPS", steps - 1)
+    assert compare_with_kit(compared, kit) == [
+        f"connectivity: no match of inner nets found within {steps - 1} steps"]
 
 
 def test_pin_differences():

@@ -7,20 +7,51 @@ from irstage.ngspice import run_chunks
 pytestmark = pytest.mark.ngspice
 
 
-def test_axes_hold_rails_and_overshoot(tt_models):
+def test_axes_are_the_base_step_with_refinement_inside_the_rails(tt_models):
     for cell_model in tt_models.values():
         vdd = cell_model.vdd
         lower, upper = cell_model.range
         probe = cell_model.samples["probe"]
         assert lower <= min(probe["lowest"].values()) - characterise.MARGIN + 1e-12
         assert upper >= max(probe["highest"].values()) + characterise.MARGIN - 1e-12
+        base = characterise.channel_axis(vdd, lower, upper, characterise.INSIDE_SAMPLES)
+        step = vdd / (characterise.INSIDE_SAMPLES - 1)
+        fine = step / characterise.FINE
         for group in cell_model.groups:
-            for terminal, axis in zip(group.terminals, group.axes):
-                assert np.any(np.isclose(axis, 0.0, atol=1e-12)), (group.name, terminal)
-                assert np.any(np.isclose(axis, vdd, atol=1e-12)), (group.name, terminal)
+            inserted = cell_model.samples["inserted"][group.name]
+            for terminal, axis, count in zip(group.terminals, group.axes, inserted):
+                # every base sample, gate axes included, and nothing else outside the rails
+                assert np.all(np.isin(np.round(base / fine), np.round(axis / fine)))
+                extra = np.setdiff1d(np.round(axis / fine), np.round(base / fine)) * fine
+                assert len(extra) == count, (group.name, terminal)
+                assert np.all((extra > 0) & (extra < vdd)), (group.name, terminal)
+                assert np.allclose(np.round(axis / fine) * fine, axis, atol=1e-9)
                 assert axis[0] <= lower + 1e-12 and axis[-1] >= upper - 1e-12
+                assert axis[0] == base[0] and axis[-1] == base[-1]
                 beyond = min((axis < -1e-12).sum(), (axis > vdd + 1e-12).sum())
-                assert beyond >= (1 if terminal in cell_model.inputs else 2)
+                assert beyond >= 2
+            # the gate axis is refined near the threshold, where the current bends most
+            gate = group.axes[0]
+            near = gate[(gate > 0.3) & (gate < 1.5)]
+            assert np.min(np.diff(near)) <= step / 2 + 1e-9, group.name
+
+
+def test_axes_are_those_the_refinement_lines_ask_for(tt_models, tmp_path):
+    """the refinement of one group run afresh in ngspice gives the model's axes exactly"""
+    nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
+    corner = spec.corner("tt")
+    cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
+    group = next(g for g in cell.groups if g.name == "n_B_VGND_xnand.sn")
+    chunk = characterise.refine_chunk(cell, group, corner, characterise.INSIDE_SAMPLES)
+    found = run_chunks([chunk], tmp_path)[chunk.name]
+    inserted = characterise.refinement(group, corner.vdd, characterise.INSIDE_SAMPLES, found)
+    lower, upper = nand2.range
+    axes = characterise.group_axes(group, corner.vdd, lower, upper, characterise.INSIDE_SAMPLES,
+                                   inserted)
+    table = next(g for g in nand2.groups if g.name == group.name)
+    assert all(len(samples) > 0 for samples in inserted)
+    for built, expected in zip(table.axes, axes):
+        assert np.array_equal(built, expected)
 
 
 def test_two_input_overshoot_in_range(tt_models):
@@ -35,9 +66,8 @@ def test_two_input_overshoot_in_range(tt_models):
 
 def test_dc_table_against_cell_operating_point(tt_models, tmp_path):
     """the summed group currents at a grid point equal an ngspice operating point of the cell"""
-    from irstage.ngspice import Chunk, number
+    from irstage.ngspice import Chunk
     nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
-    corner = spec.corner("tt")
     point = {"A": 1.8, "B": 1.8, "Y": 0.9, "xnand.sn": 0.225}
     total = {"Y": 0.0, "xnand.sn": 0.0}
     for group in nand2.groups:
@@ -84,12 +114,13 @@ def test_charge_line_independent_of_ramp_speed(tmp_path, group_name, lines):
     cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
     group = next(g for g in cell.groups if g.name == group_name)
     axes = characterise.group_axes(group, corner.vdd, -0.93, 2.75, characterise.INSIDE_SAMPLES)
+    charge_axes = characterise.charge_grid(axes[0], corner.vdd, len(axes))
     names = list(group.terminals) + list(group.rails)
     chunks = []
     for factor in (1, 4):
-        chunk, charge_axes, *_ = characterise.group_chunk(cell, group, corner, axes,
-                                                          ramp_time=characterise.RAMP_TIME * factor,
-                                                          lines=lines, with_dc=False)
+        chunk, *_ = characterise.group_chunk(cell, group, corner, axes, charge_axes,
+                                             ramp_time=characterise.RAMP_TIME * factor,
+                                             lines=lines, with_dc=False)
         chunk.name = f"line{factor}"
         chunks.append(chunk)
     results = run_chunks(chunks, tmp_path)
@@ -115,7 +146,7 @@ def line_against_table(tt_models, tmp_path, gate, stack):
     group = next(g for g in cell.groups if len(g.terminals) == 3)
     table = next(g for g in nand2.groups if g.name == group.name)
     axes = [np.asarray(axis) for axis in table.axes]
-    chunk, *_ = characterise.group_chunk(cell, group, corner, axes,
+    chunk, *_ = characterise.group_chunk(cell, group, corner, axes, table.charge_axes,
                                          lines=[(1, [gate, None, stack])], with_dc=False)
     data = run_chunks([chunk], tmp_path)[chunk.name]["charge.txt"]
     line = characterise.line_charge(data[:, 1:], table.charge_axes[1])

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -30,9 +31,9 @@ def small_header():
     return read_header(CASES / "small_header.lib")
 
 
-def _tables(base):
+def _tables(base, shape=(len(SLEWS), len(LOADS))):
     # every entry differs, and its row and column can be read back from it
-    rows, columns = np.indices((len(SLEWS), len(LOADS)))
+    rows, columns = np.indices(shape)
     tables = {}
     for number, name in enumerate(TABLE_NAMES):
         tables[name] = (base + 1000 * number + 10 * rows + columns + 1) * 1e-12
@@ -63,6 +64,25 @@ def _cells():
         pg_pins=dict(PG_PINS),
     )
     return [inverter, nand]
+
+
+def _sized_cells():
+    """three function classes on indices of three sizes, and a second inverter whose index has
+    the size of the first one's but other values"""
+    def cell(name, function, inputs, slews, loads, base):
+        shape = (len(slews), len(loads))
+        arcs = [Arc(pin, "negative_unate", None, None, _tables(base + 100 * number, shape))
+                for number, pin in enumerate(inputs)]
+        pins = [Pin(pin, "input", capacitance=1.5e-15) for pin in inputs]
+        return CellView(name, 2.5, pins + [Pin("Y", "output", function=function, arcs=arcs)],
+                        dict(PG_PINS), np.array(loads), np.array(slews))
+
+    return [
+        cell("irstage_sized_inv", "!A", ["A"], SLEWS, LOADS, 0),
+        cell("irstage_sized_nand2", "!(A&B)", ["A", "B"], SLEWS[:3], [*LOADS, 16e-15], 10000),
+        cell("irstage_sized_nor2", "!(A|B)", ["A", "B"], [*SLEWS, 640e-12], LOADS[:2], 20000),
+        cell("irstage_sized_inv_2", "!A", ["A"], SLEWS * 1.5, LOADS * 2, 30000),
+    ]
 
 
 def _write(path, header, cells=None, slews=SLEWS, loads=LOADS):
@@ -102,8 +122,8 @@ def test_kit_header(kit_header):
 
 
 def test_own_header_units(small_header):
-    assert small_header.time_unit_s == pytest.approx(1e-12)
-    assert small_header.cap_unit_f == pytest.approx(1e-15)
+    assert small_header.time_unit_s == pytest.approx(1e-12, abs=0)
+    assert small_header.cap_unit_f == pytest.approx(1e-15, abs=0)
     assert small_header.voltage_map["VPWR"] == pytest.approx(1.5)
     assert small_header.operating_conditions["typical"]["voltage"] == pytest.approx(1.5)
     assert small_header.thresholds["slew_lower_threshold_pct_rise"] == 30.0
@@ -230,6 +250,38 @@ def test_written_tables_read_back(tmp_path, kit_header):
                             assert values[i][j] == pytest.approx(arc.tables[name][i, j] / 1e-9, rel=1e-9)
 
 
+def test_one_template_per_written_index(tmp_path, kit_header):
+    cells = _sized_cells() + _cells()[:1]
+    library = parse_liberty(_write(tmp_path / "sized.lib", kit_header, cells).read_text())
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        name = group.args[0].value
+        if name != kit_header.driver_waveform.template:
+            templates[name] = (_numbers(group["index_1"][0]), _numbers(group["index_2"][0]))
+
+    # the plain inverter takes the library index, which equals the first cell's own
+    assert sorted(templates) == ["delay_template_3x4", "delay_template_4x3",
+                                 "delay_template_4x3_2", "delay_template_5x2"]
+    expected = {"irstage_sized_inv": "delay_template_4x3", "irstage_sized_nand2": "delay_template_3x4",
+                "irstage_sized_nor2": "delay_template_5x2", "irstage_sized_inv_2": "delay_template_4x3_2"}
+    for cell in cells:
+        group = library.get_group("cell", cell.name)
+        for pin in cell.pins:
+            for timing in group.get_group("pin", pin.name).get_groups("timing"):
+                for name in TABLE_NAMES:
+                    table = timing.get_group(name)
+                    template = table.args[0].value
+                    assert template == expected.get(cell.name, "delay_template_4x3")
+                    index_1 = _numbers(table["index_1"][0])
+                    index_2 = _numbers(table["index_2"][0])
+                    assert (index_1, index_2) == templates[template]
+                    assert _values(table).shape == (len(index_1), len(index_2))
+                    own_slews = SLEWS if cell.slews is None else cell.slews
+                    own_loads = LOADS if cell.loads is None else cell.loads
+                    assert index_1 == pytest.approx(own_slews / 1e-9, rel=1e-9)
+                    assert index_2 == pytest.approx(own_loads / 1e-12, rel=1e-9)
+
+
 def test_unit_conversion_examples(tmp_path, kit_header, small_header):
     cells = _cells()[:1]
     cells[0].pins[1].arcs[0].tables["cell_rise"][0, 0] = 1e-12
@@ -279,6 +331,16 @@ def test_opensta_reads_written_library(tmp_path, request, monkeypatch, which):
     assert "read 2 cells" in output
 
 
+def test_opensta_reads_indices_of_several_sizes(tmp_path, monkeypatch, kit_header):
+    path = _write(tmp_path / "sized.lib", kit_header, _sized_cells())
+    monkeypatch.setenv("LIBERTY_FILE", str(path))
+    result = _sta(str(READ_LIB))
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "read 4 cells" in output
+
+
 def test_opensta_script_fails_on_warning(tmp_path):
     wrapper = tmp_path / "wrapper.tcl"
     wrapper.write_text(f"set liberty_file {{{CASES / 'warning.lib'}}}\nsource {{{READ_LIB}}}\n")
@@ -301,6 +363,59 @@ def test_yosys_reads_written_library(tmp_path, kit_header):
     result = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {path}"],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def _abc(path):
+    abc = shutil.which("yosys-abc")
+    if abc is None:
+        pytest.fail("yosys-abc is not on PATH")
+    result = subprocess.run([abc, "-c", f"read_lib -w {path}"], capture_output=True, text=True,
+                            timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def _abc_problems(code, output, cells):
+    # ABC returns 0 on a missing file and on a library of too few cell classes
+    problems = [f"exit {code}"] if code != 0 else []
+    problems += [line.strip() for line in output.splitlines()
+                 if "Assertion" in line or "cannot be used" in line or "Cannot open" in line]
+    if not re.search(rf"has {cells} cells \(0 skipped", output):
+        problems.append(f"no report of {cells} cells read")
+    return problems
+
+
+@pytest.mark.parametrize("which", ["kit_header", "small_header"])
+def test_abc_reads_written_library(tmp_path, request, which):
+    path = _write(tmp_path / "sized.lib", request.getfixturevalue(which), _sized_cells())
+    code, output = _abc(path)
+    assert _abc_problems(code, output, 4) == [], output
+
+
+def test_abc_check_fails_on_a_shared_template(tmp_path, kit_header):
+    # every table pointed at one template, as the library was written before
+    text = _write(tmp_path / "sized.lib", kit_header, _sized_cells()).read_text()
+    shared = re.sub(r'^(\s*(?:cell|rise|fall)_\w+ \()"delay_template_\w+"', r'\1"delay_template_4x3"',
+                    text, flags=re.M)
+    assert shared != text
+    path = tmp_path / "shared.lib"
+    path.write_text(shared)
+    code, output = _abc(path)
+    problems = _abc_problems(code, output, 4)
+    assert code != 0
+    assert any("Assertion" in problem for problem in problems), output
+
+
+def test_abc_check_fails_on_two_cell_classes(tmp_path, kit_header):
+    code, output = _abc(_write(tmp_path / "two.lib", kit_header, _sized_cells()[:2]))
+    assert code == 0
+    assert _abc_problems(code, output, 2) == ["Library with only 2 cell classes cannot be used."]
+
+
+def test_abc_check_fails_on_a_missing_file(tmp_path):
+    code, output = _abc(tmp_path / "absent.lib")
+    problems = _abc_problems(code, output, 4)
+    assert "no report of 4 cells read" in problems
+    assert any("Cannot open" in problem for problem in problems), output
 
 
 # refusals

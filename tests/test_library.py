@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from irstage import library
-from irstage.timing import Case
+from irstage import index, library, model
+from irstage.timing import Case, Edge
 
+ROOT = Path(__file__).resolve().parent.parent
 SLEWS = np.array([1e-10, 2e-10, 3e-10])
 LOADS = np.array([1e-15, 2e-15])
 CASES = [Case("A", {}, True), Case("A", {}, False)]
@@ -49,14 +52,14 @@ def test_linear_tables_keep_their_index(monkeypatch):
 
 
 def test_bow_just_inside_the_share_keeps_the_index(monkeypatch):
-    slews, loads, worst = refine(monkeypatch, bowed(3.9e-12), flat)
+    slews, _, worst = refine(monkeypatch, bowed(3.9e-12), flat)
     assert np.array_equal(slews, SLEWS)
     assert worst == pytest.approx(3.9 / 4 / 2, rel=1e-6)
 
 
 def test_bow_just_past_the_share_halves_the_slew_intervals(monkeypatch):
     slews, loads, worst = refine(monkeypatch, bowed(4.1e-12), flat)
-    assert np.allclose(slews, [1e-10, 1.5e-10, 2e-10, 2.5e-10, 3e-10])
+    assert np.allclose(slews, [1e-10, 1.5e-10, 2e-10, 2.5e-10, 3e-10], rtol=1e-12, atol=0)
     assert np.array_equal(loads, LOADS)
     assert worst == pytest.approx(4.1 / 16 / 2, rel=1e-6)
 
@@ -77,7 +80,7 @@ def test_bow_in_load_refines_loads_only(monkeypatch):
     monkeypatch.setattr(library, "measure_members", fake_measure(value, flat))
     slews, refined, _ = library.Index(FakeModel(), "Y", CASES, None).refine(SLEWS, loads)
     assert np.array_equal(slews, SLEWS)
-    assert np.allclose(refined, [1e-15, 1.5e-15, 2e-15, 2.5e-15, 3e-15])
+    assert np.allclose(refined, [1e-15, 1.5e-15, 2e-15, 2.5e-15, 3e-15], rtol=1e-12, atol=0)
 
 
 def test_kink_that_never_converges_fails(monkeypatch):
@@ -93,3 +96,146 @@ def test_missing_value_fails(monkeypatch, bad):
         return bad if slew > 2.5e-10 else flat(number, slew, load)
     with pytest.raises(ValueError, match="not finite"):
         refine(monkeypatch, flat, broken)
+
+
+# centre of a grid cell
+
+@pytest.mark.parametrize("slew_bow, load_bow, slew_count, load_count", [
+    (3e-12, 2e-12, 5, 2),
+    (2e-12, 3e-12, 3, 3),
+])
+def test_centre_error_goes_to_the_direction_that_misses_more(monkeypatch, slew_bow, load_bow,
+                                                              slew_count, load_count):
+    # edges miss by a quarter of their bow (0.75 and 0.5 ps, inside half the 2 ps floor) and
+    # the centre by both quarters (1.25 ps, past it), so the centre alone refines the index
+    def value(number, slew, load):
+        return (flat(number, slew, load) + slew_bow * (slew / 1e-10) ** 2
+                + load_bow * (load / 1e-15) ** 2)
+    slews, loads, _ = refine(monkeypatch, value, flat)
+    assert (len(slews), len(loads)) == (slew_count, load_count)
+
+
+# picks over cases and states
+
+class TwoInputModel:
+    cell = "sky130_fd_sc_hd__nand2_1"
+    inputs = ["A", "B"]
+    outputs = ["Y"]
+    vdd = 1.8
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_largest_load_takes_the_slowest_case(monkeypatch, worst):
+    transitions = [100e-12, 150e-12, 200e-12, 250e-12]
+    transitions[worst], transitions[-1] = transitions[-1], transitions[worst]
+
+    def measure(cell_model, output, cases, slews, loads, thresholds):
+        assert len(cases) == 4 and list(slews) == [index.SLEW_MIN]
+        assert list(loads) == [library.TRIAL_LOAD]
+        return [Edge(np.zeros((1, 1)), np.full((1, 1), t), True) for t in transitions], None
+    monkeypatch.setattr(library, "measure_edges", measure)
+    expected = 0.9 * library.TRIAL_LOAD * index.OUTPUT_SLEW_MAX / 250e-12
+    assert library.largest_load(TwoInputModel(), None) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+class AndOrModel:
+    cell = "sky130_fd_sc_hd__a22oi_1"
+    inputs = ["A1", "A2", "B1", "B2"]
+    outputs = ["Y"]
+    vdd = 1.8
+
+
+@pytest.mark.parametrize("largest", range(3))
+def test_pin_capacitance_takes_the_largest_state(monkeypatch, largest):
+    # A1 switches Y in three side states: A2 high and B1 & B2 not both high
+    charges = [2.0e-15, 2.5e-15, 3.0e-15]
+    charges[largest], charges[-1] = charges[-1], charges[largest]
+    seen = []
+
+    def charge(cell_model, pin, state, vdd):
+        seen.append(state)
+        return charges[len(seen) - 1] * vdd
+    monkeypatch.setattr(library, "pin_charge", charge)
+    assert library.pin_capacitance(AndOrModel(), "A1") == pytest.approx(3.0e-15, rel=1e-12, abs=0)
+    assert len(seen) == 3 and all(state["A2"] == 1 for state in seen)
+
+
+def test_pin_that_switches_nothing_refused():
+    class ThreeState:
+        cell = "sky130_fd_sc_hd__einvp_1"
+        inputs = ["A", "TE"]
+        outputs = ["Z"]
+        vdd = 1.8
+    with pytest.raises(ValueError, match="TE switches no output"):
+        library.pin_capacitance(ThreeState(), "TE")
+
+
+# output slew limit of a view
+
+class InverterModel:
+    cell = "sky130_fd_sc_hd__inv_4"
+    corner = "tt"
+    inputs = ["A"]
+    outputs = ["Y"]
+    vdd = 1.8
+
+
+def view_with(monkeypatch, peaks):
+    """cell_view on a fake solver whose transition grows bilinearly in slew and load, so the
+    index stays as it is, and peaks at the last slew and load at peaks[case]"""
+    slews = np.array([5e-12, 50e-12, 500e-12])
+    largest = 10e-15
+
+    def measure(cell_model, output, members, thresholds):
+        delay = np.full(len(members), 20e-12)
+        transition = np.array([0.5e-9 + (peaks[CASES.index(case)] - 0.5e-9)
+                               * slew / slews[-1] * load / largest
+                               for case, slew, load in members])
+        rising = np.array([not case.input_rising for case, _, _ in members])
+        return delay, transition, rising, None
+    monkeypatch.setattr(library, "measure_members", measure)
+    monkeypatch.setattr(library, "largest_load", lambda cell_model, thresholds: largest)
+    monkeypatch.setattr(library, "pin_capacitance", lambda cell_model, pin: 2e-15)
+    return library.cell_view(InverterModel(), None, 6.256, slews)
+
+
+@pytest.mark.parametrize("peaks", [(1.0001, 0.9), (0.9, 1.0001)])
+def test_output_slew_just_past_the_limit_refused(monkeypatch, peaks):
+    limit = index.OUTPUT_SLEW_MAX * 1.001
+    with pytest.raises(ValueError, match="passes the 1500 ps limit"):
+        view_with(monkeypatch, [peak * limit for peak in peaks])
+
+
+def test_output_slew_just_inside_the_limit_written(monkeypatch):
+    limit = index.OUTPUT_SLEW_MAX * 1.001
+    view, note = view_with(monkeypatch, [0.9999 * limit, 0.9 * limit])
+    arc = view.pins[-1].arcs[0]
+    assert arc.tables["fall_transition"].max() == pytest.approx(0.9999 * limit, rel=1e-9, abs=0)
+    assert arc.tables["rise_transition"].max() == pytest.approx(0.9 * limit, rel=1e-9, abs=0)
+    assert "largest output slew 1501 ps" in note
+
+
+# supply of a model
+
+class Reached(Exception):
+    pass
+
+
+@pytest.mark.parametrize("offset, refused", [(1.01e-9, True), (-1.01e-9, True),
+                                             (0.99e-9, False), (-0.99e-9, False)])
+def test_model_supply_against_the_corner(monkeypatch, tmp_path, offset, refused):
+    netlist = ROOT / "cells" / "sky130" / "sky130_fd_sc_hd__inv_4.spice"
+
+    def load(path):
+        found = InverterModel()
+        found.vdd = 1.8 + offset
+        found.netlist_hash = model.netlist_hash(netlist)
+        return found
+
+    def area(cell, lef):
+        raise Reached(cell)
+    monkeypatch.setattr(library.model, "load", load)
+    monkeypatch.setattr(library.liberty, "cell_area", area)
+    expected = ((ValueError, model.ModelError), "model at") if refused else (Reached, "inv_4")
+    with pytest.raises(expected[0], match=expected[1]):
+        library.build("tt", ["sky130_fd_sc_hd__inv_4"], build_dir=tmp_path, log=lambda text: None)

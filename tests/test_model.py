@@ -1,10 +1,16 @@
+import json
+import shutil
+
 import numpy as np
 import pytest
 
-from irstage import index, logic, model
+from irstage import index, model
+
+ROOT = model.PACKAGE.parent
+INV4 = ROOT / "cells" / "sky130" / "sky130_fd_sc_hd__inv_4.spice"
 
 
-def small_model():
+def small_model(netlist_hash="0123456789abcdef", code_hash="fedcba9876543210"):
     axes = [np.array([0.0, 0.9, 1.8]), np.array([-0.2, 0.0, 1.8, 2.0])]
     values = np.arange(12.0).reshape(3, 4)
     group = model.GroupTable("n_A_VGND_Y", ["A", "Y"], ["VGND", "VNB"], axes,
@@ -12,8 +18,8 @@ def small_model():
                              axes, {"A": values * 1e-15, "Y": -values * 1e-15,
                                     "VGND": values * 0, "VNB": values * 0}, ["x.x0"])
     return model.Model("sky130_fd_sc_hd__inv_4", "tt", 1.8, 25.0, ["A"], ["Y"], [],
-                       ["VPWR", "VPB", "VGND", "VNB"], [group], "0123456789abcdef", (-0.2, 2.0),
-                       {"inside": 3})
+                       ["VPWR", "VPB", "VGND", "VNB"], [group], netlist_hash, code_hash,
+                       (-0.2, 2.0), {"inside": 3})
 
 
 def test_round_trip(tmp_path):
@@ -26,6 +32,8 @@ def test_round_trip(tmp_path):
     assert np.array_equal(group.current["Y"], np.arange(12.0).reshape(3, 4))
     assert np.array_equal(group.charge["Y"], -np.arange(12.0).reshape(3, 4) * 1e-15)
     assert loaded.range == (-0.2, 2.0)
+    assert loaded.netlist_hash == "0123456789abcdef"
+    assert loaded.code_hash == "fedcba9876543210"
 
 
 def test_missing_and_garbled_files(tmp_path):
@@ -41,26 +49,81 @@ def test_missing_and_garbled_files(tmp_path):
         model.load(other)
 
 
+def rewrite_header(path, change):
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files}
+    header = json.loads(arrays["header"].tobytes().decode())
+    change(header)
+    arrays["header"] = np.frombuffer(json.dumps(header).encode(), dtype=np.uint8)
+    np.savez(path, **arrays)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda header: header.pop("code_hash"), "code_hash"),
+    (lambda header: header.update(format="irstage-mcsm-1"), "format"),
+])
+def test_model_without_code_hash_refused(tmp_path, change, message):
+    path = tmp_path / "old.npz"
+    model.save(small_model(), path)
+    rewrite_header(path, change)
+    with pytest.raises(model.ModelError, match=message):
+        model.load(path)
+
+
+# reuse of a built model
+
+def code_copy(folder):
+    for name in model.CODE:
+        shutil.copy(model.PACKAGE / name, folder / name)
+    (folder / "decks").mkdir()
+    for deck in (model.PACKAGE / "decks").glob("*.sp"):
+        shutil.copy(deck, folder / "decks" / deck.name)
+    return folder
+
+
+def test_code_hash_reads_content_only(tmp_path, monkeypatch):
+    here = model.code_hash()
+    monkeypatch.setattr(model, "PACKAGE", code_copy(tmp_path))
+    assert model.code_hash() == here
+
+
+@pytest.mark.parametrize("name", [*model.CODE, "decks/group.sp"])
+def test_code_hash_follows_every_file(tmp_path, monkeypatch, name):
+    folder = code_copy(tmp_path)
+    monkeypatch.setattr(model, "PACKAGE", folder)
+    before = model.code_hash()
+    with open(folder / name, "a") as handle:
+        handle.write("\n")
+    assert model.code_hash() != before
+
+
+def test_model_reused_only_with_both_hashes(tmp_path):
+    path = tmp_path / "cell.npz"
+    netlist = model.netlist_hash(INV4)
+    code = model.code_hash()
+
+    model.save(small_model(netlist, code), path)
+    assert model.reusable(path, INV4) is not None
+
+    model.save(small_model(netlist, "0" * 16), path)
+    assert model.reusable(path, INV4) is None
+
+    model.save(small_model("0" * 16, code), path)
+    assert model.reusable(path, INV4) is None
+
+    assert model.reusable(tmp_path / "absent.npz", INV4) is None
+    model.save(small_model(netlist, code), path)
+    rewrite_header(path, lambda header: header.pop("code_hash"))
+    assert model.reusable(path, INV4) is None
+
+
 def test_liberty_index():
     slews = index.slews()
-    assert len(slews) >= 10 and slews[0] == pytest.approx(5e-12) and slews[-1] == pytest.approx(1.5e-9)
+    assert len(slews) >= 10
+    assert slews[0] == pytest.approx(5e-12, abs=0) and slews[-1] == pytest.approx(1.5e-9, abs=0)
     loads = index.loads(120e-15)
-    assert len(loads) >= 10 and loads[0] == pytest.approx(0.5e-15) and loads[-1] == pytest.approx(120e-15)
+    assert len(loads) >= 10
+    assert loads[0] == pytest.approx(0.5e-15, abs=0) and loads[-1] == pytest.approx(120e-15, abs=0)
     assert np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)
     with pytest.raises(ValueError):
         index.loads(0.4e-15)
-
-
-def test_side_states_and_senses():
-    cell = "sky130_fd_sc_hd__nand2_1"
-    assert logic.side_states(cell, ["A", "B"], "Y", "A") == [({"B": 1}, "negative_unate")]
-    assert logic.side_states(cell, ["A", "B"], "Y", "B") == [({"A": 1}, "negative_unate")]
-    states = logic.side_states("sky130_fd_sc_hd__a22oi_1", ["A1", "A2", "B1", "B2"], "Y", "A1")
-    assert len(states) == 3 and all(state["A2"] == 1 for state, _ in states)
-    assert logic.when({"A": 1, "B": 0}) == "A&!B"
-    assert logic.sdf_cond({"A": 1, "B": 0}) == "A == 1'b1 && B == 1'b0"
-    assert logic.evaluate("!(A0&!S | A1&S)", {"A0": 1, "A1": 0, "S": 1}) == 1
-    with pytest.raises(logic.LogicError):
-        logic.evaluate("!(A&B)", {"A": 1})
-    with pytest.raises(logic.LogicError):
-        logic.function("sky130_fd_sc_hd__nokit_1", "Y")

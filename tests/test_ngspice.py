@@ -1,10 +1,17 @@
+import os
 import shutil
+import signal
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from irstage.ngspice import Chunk, SpiceError, fill, read_table, run_chunk, run_chunks, template
+from irstage import ngspice
+from irstage.ngspice import (Chunk, SpiceError, failure, fill, log_tail, read_table, run_chunk,
+                             run_chunks, template)
 
 CASES = Path(__file__).resolve().parent / "cases" / "ngspice"
 
@@ -23,6 +30,32 @@ def divider_chunk(name="divider", rows=5, columns=3):
 
 def deck_path(run_dir, name):
     return str(Path(run_dir) / name / "deck.sp")
+
+
+def long_chunk(name):
+    return Chunk(name, deck("long_transient.sp"), {"long.txt": (4001, 2)})
+
+
+def live_ngspice(folder):
+    """ids of ngspice processes, zombies aside, whose working folder lies under folder"""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() != "ngspice":
+                continue
+            state = (entry / "stat").read_text().rsplit(")", 1)[1].split()[0]
+            working = Path(os.readlink(entry / "cwd"))
+        except OSError:
+            continue
+        if state != "Z" and working.is_relative_to(folder):
+            found.append(int(entry.name))
+    return found
+
+
+def untouched(folder):
+    return not (folder / "ngspice.out").exists() and not (folder / "long.txt").exists()
 
 
 # ngspice runs
@@ -53,7 +86,7 @@ def test_operating_point(tmp_path):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name, message", [
-    ("unknown_element.sp", "exited"),
+    ("unknown_element.sp", "Error on line 4 or its substitute: q1 mid 0"),
     ("unknown_vector.sp", "no such vector"),
     ("bad_expression.sp", "Error: RHS"),
 ])
@@ -64,6 +97,21 @@ def test_deck_error_names_deck(tmp_path, name, message):
         run_chunk(chunk, tmp_path)
 
     assert deck_path(tmp_path, "broken") in str(error.value)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, message", [
+    ("timestep_too_small.sp", r"TRAN:  Timestep too small; time = 1e-09"),
+    ("singular_matrix.sp", "Warning: singular matrix:  check node v1#branch"),
+    ("gmin_stepping.sp", "Warning: Dynamic gmin stepping failed"),
+    ("unknown_model.sp", "can't find model 'god_diode'"),
+    ("unknown_subckt.sp", "Error: unknown subckt: x1 mid 0 laod"),
+])
+def test_failure_pattern_from_a_real_run(tmp_path, name, message):
+    with pytest.raises(SpiceError, match=message) as error:
+        run_chunk(Chunk("failing", deck(name), {"divider.txt": (1, 2)}), tmp_path)
+    assert "exited" not in str(error.value)
+    assert (tmp_path / "failing" / "ngspice.out").is_file()
 
 
 @pytest.mark.ngspice
@@ -123,7 +171,124 @@ def test_run_chunks_passes_failure_on(tmp_path):
         run_chunks([divider_chunk(), broken], tmp_path, jobs=2)
 
 
+@pytest.mark.ngspice
+def test_interrupt_kills_running_chunks_and_starts_no_more(tmp_path):
+    chunks = [long_chunk(f"long{number}") for number in range(4)]
+    seen = []
+    interrupted = []
+
+    # the signal goes out only while both first chunks run, so it lands inside run_chunks
+    def interrupt():
+        deadline = time.monotonic() + 30
+        while time.monotonic() < deadline:
+            running = live_ngspice(tmp_path)
+            if len(running) == 2:
+                seen.extend(running)
+                interrupted.append(time.monotonic())
+                os.kill(os.getpid(), signal.SIGINT)
+                return
+            time.sleep(0.05)
+
+    watcher = threading.Thread(target=interrupt)
+    watcher.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            run_chunks(chunks, tmp_path, jobs=2)
+        ended = time.monotonic()
+    finally:
+        watcher.join()
+
+    assert len(seen) == 2
+    assert ended - interrupted[0] < 5
+    assert live_ngspice(tmp_path) == []
+    assert all(not Path(f"/proc/{pid}").exists() for pid in seen)
+    assert untouched(tmp_path / "long0") and untouched(tmp_path / "long1")
+    assert not (tmp_path / "long2").exists() and not (tmp_path / "long3").exists()
+
+
+@pytest.mark.ngspice
+def test_first_failing_chunk_stops_the_others(tmp_path):
+    broken = Chunk("broken", deck("unknown_vector.sp"), {"divider.txt": (1, 2)})
+    chunks = [broken] + [long_chunk(f"long{number}") for number in range(3)]
+    started = time.monotonic()
+
+    with pytest.raises(SpiceError, match="no such vector"):
+        run_chunks(chunks, tmp_path, jobs=2)
+
+    assert time.monotonic() - started < 5
+    assert live_ngspice(tmp_path) == []
+    assert untouched(tmp_path / "long0")
+    assert not (tmp_path / "long1").exists() and not (tmp_path / "long2").exists()
+
+
 # no ngspice needed
+
+@pytest.mark.parametrize("log, line", [
+    ("\nNote: fine\n\n\nError: unknown subckt: x1 a b laod\n    in line no. 7\n",
+     "Error: unknown subckt: x1 a b laod"),
+    ("Circuit: * case\nError on line 4 or its substitute:\n\n  q1 mid 0\nmore\n",
+     "Error on line 4 or its substitute: q1 mid 0"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2e-09, timestep = 1e-24\n",
+     "doAnalyses: TRAN:  Timestep too small; time = 2e-09, timestep = 1e-24"),
+    ("Warning: singular matrix:  check node x1.n_a\nWarning: True gmin stepping failed\n",
+     "Warning: singular matrix:  check node x1.n_a"),
+    ("Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n",
+     "Warning: True gmin stepping failed"),
+    ("warning, can't find model 'sky130_fd_pr__nfet_01v8_typo' from line\n",
+     "warning, can't find model 'sky130_fd_pr__nfet_01v8_typo' from line"),
+    ("Note: errors are counted below\nNo. of Data Rows : 5\nngspice-45 done\n", None),
+    ("", None),
+])
+def test_failure_line(log, line):
+    assert failure(log) == line
+
+
+def test_log_tail():
+    assert log_tail("one\n\ntwo\n  three  \n\nfour\n\n") == "two | three | four"
+    assert log_tail("\n \n") == ""
+
+
+def fake_ngspice(folder, script):
+    path = folder / "fakespice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_bad_exit_without_a_failure_line_gives_the_log_tail(tmp_path):
+    fake = fake_ngspice(tmp_path, "echo first\necho\necho 'core dumped'\necho last words >&2\nexit 3\n")
+    with pytest.raises(SpiceError, match=r"ngspice exited 3: first \| core dumped \| last words$"):
+        run_chunk(divider_chunk(), tmp_path / "runs", ngspice=fake)
+
+
+def test_bad_exit_with_an_empty_log(tmp_path):
+    fake = fake_ngspice(tmp_path, "exit 2\n")
+    with pytest.raises(SpiceError, match="ngspice exited 2 with an empty log"):
+        run_chunk(divider_chunk(), tmp_path / "runs", ngspice=fake)
+
+
+def test_failure_line_comes_before_the_exit_code(tmp_path):
+    fake = fake_ngspice(tmp_path, "echo 'Error: unknown model: nfet_typo'\necho done\nexit 1\n")
+    with pytest.raises(SpiceError, match="Error: unknown model: nfet_typo$"):
+        run_chunk(divider_chunk(), tmp_path / "runs", ngspice=fake)
+
+
+def test_run_chunks_default_jobs_follow_the_affinity(tmp_path, monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 3}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    workers = []
+
+    class Recording(ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            workers.append(max_workers)
+            super().__init__(max_workers)
+
+    monkeypatch.setattr(ngspice, "ThreadPoolExecutor", Recording)
+    monkeypatch.setattr(ngspice, "run_chunk", lambda chunk, run_dir, program, runs: chunk.name)
+    assert run_chunks([divider_chunk("one"), divider_chunk("two")], tmp_path) == {
+        "one": "one", "two": "two"}
+    assert workers == [2]
+
 
 def test_run_chunks_repeated_name(tmp_path):
     with pytest.raises(SpiceError, match="repeat"):

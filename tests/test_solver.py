@@ -45,7 +45,7 @@ def test_rc_step_follows_exponential():
         assert np.interp(t, times, volts) == pytest.approx(ramp_response(t, START, FAST, tau), abs=1e-3)
 
     half = crossing(times, volts, 0.5, rising=True)
-    assert half - middle == pytest.approx(tau * math.log(2), rel=5e-3)
+    assert half - middle == pytest.approx(tau * math.log(2), rel=5e-3, abs=0)
 
 
 def test_rc_step_whole_waveform():
@@ -69,11 +69,11 @@ def test_rc_slow_ramp():
     times, volts = result.waveform(0, "out")
 
     np.testing.assert_allclose(volts, ramp_response(times, START, rise, tau), atol=1e-3)
-    # the output lags the input by tau during the ramp
+    # the output lags the input by tau less its last exponential, tau e^-6 for a ramp of 10 tau
     input_half = START + rise / 2
     expected = crossing(times, ramp_response(times, START, rise, tau), 0.5, rising=True)
-    assert crossing(times, volts, 0.5, rising=True) == pytest.approx(expected, rel=2e-3)
-    assert expected - input_half == pytest.approx(tau, rel=1e-3)
+    assert crossing(times, volts, 0.5, rising=True) == pytest.approx(expected, rel=2e-3, abs=0)
+    assert expected - input_half == pytest.approx(tau * (1 - math.exp(-6)), rel=1e-4, abs=0)
 
 
 def test_stop_time_ends_run():
@@ -96,7 +96,7 @@ def test_batch_members_keep_own_values(order):
         tau = ohms[member] * farads[member]
         times, volts = result.waveform(member, "out")
         half = crossing(times, volts, 0.5, rising=True)
-        assert half - START - FAST / 2 == pytest.approx(tau * math.log(2), rel=5e-3)
+        assert half - START - FAST / 2 == pytest.approx(tau * math.log(2), rel=5e-3, abs=0)
         np.testing.assert_allclose(volts, ramp_response(times, START, FAST, tau), atol=1e-3)
 
 
@@ -127,7 +127,7 @@ def test_capacitive_divider_conserves_charge(rise):
     circuit.add_capacitor("in", "mid", upper)
     circuit.add_capacitor("mid", "0", lower)
     result = run(circuit, stop=START + rise + 50e-12)
-    times, volts = result.waveform(0, "mid")
+    _, volts = result.waveform(0, "mid")
     _, source = result.waveform(0, "in")
 
     share = upper / (upper + lower)
@@ -264,3 +264,103 @@ def test_step_count_limit_raises(monkeypatch):
     monkeypatch.setattr(solver, "MAX_STEPS", 20)
     with pytest.raises(SolverError, match="more than 20 steps"):
         run(rc_circuit(1e3, 100e-15, FAST))
+
+
+# settling
+
+def calm_steps(times, volts, quiet):
+    """the settling rule applied to a recorded waveform: which accepted steps were long and slow"""
+    steps = np.diff(times)
+    rates = np.abs(np.diff(volts)) / steps
+    return ((times[1:] >= quiet) & (rates < solver.SETTLED_RATE)
+            & (steps >= solver.LARGEST_STEP / 2))
+
+
+def trailing(flags):
+    count = 0
+    for flag in flags[::-1]:
+        if not flag:
+            break
+        count += 1
+    return count
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_member_moving_just_faster_than_the_rate_runs_on(order):
+    # through 1 MOhm into 1 pF the node moves at (step - v) / 1 us, nearly constant here
+    factors = np.array([1.01, 0.99])[order]
+    circuit = Circuit(2)
+    circuit.add_source("in", [0.0, START, START + FAST], np.outer(factors, [0.0, 0.0, 1.0])
+                       * solver.SETTLED_RATE * 1e-6)
+    circuit.add_resistor("in", "out", 1e6)
+    circuit.add_capacitor("out", "0", 1e-12)
+    result = run(circuit, stop=300e-12)
+
+    for member, factor in enumerate(factors):
+        times, volts = result.waveform(member, "out")
+        if factor > 1:
+            assert times[-1] >= 300e-12
+            assert not calm_steps(times, volts, START + FAST).any()
+        else:
+            assert times[-1] < 100e-12
+            assert trailing(calm_steps(times, volts, START + FAST)) == solver.SETTLED_STEPS
+
+
+@pytest.mark.parametrize("settled_steps", [solver.SETTLED_STEPS, 5])
+def test_run_ends_after_exactly_the_settled_steps(monkeypatch, settled_steps):
+    monkeypatch.setattr(solver, "SETTLED_STEPS", settled_steps)
+    result = run(rc_circuit(1e3, 100e-15, FAST))
+    times, volts = result.waveform(0, "out")
+    assert trailing(calm_steps(times, volts, START + FAST)) == settled_steps
+
+
+def coupled_turn():
+    """node b is kicked up through a coupling capacitor, drains toward node a and turns to
+    follow a's slow rise; at the turn it moves slower than the settling rate for two long steps"""
+    circuit = Circuit(1)
+    circuit.add_source("in", [0.0, START, START + FAST], [0.0, 0.0, 1.0])
+    circuit.add_resistor("in", "a", 100e3)
+    circuit.add_capacitor("a", "0", 40e-15)
+    circuit.add_capacitor("in", "b", 50e-15)
+    circuit.add_capacitor("b", "0", 50e-15)
+    circuit.add_resistor("b", "a", 15e3)
+    initial = solve_dc(circuit, np.zeros((1, len(circuit.nodes))))
+    return transient(circuit, initial, 1.0, stop=2e-9, watch=["b"]).waveform(0, "b")
+
+
+def test_calm_steps_one_short_do_not_end_the_run(monkeypatch):
+    times, volts = coupled_turn()
+    calm = calm_steps(times, volts, START + FAST)
+    runs = np.diff(np.concatenate([[0], calm.astype(int), [0]]))
+    lengths = np.nonzero(runs == -1)[0] - np.nonzero(runs == 1)[0]
+    assert list(lengths) == [solver.SETTLED_STEPS - 1], "the turn lost the calm steps it needs"
+    assert times[-1] >= 2e-9
+
+    monkeypatch.setattr(solver, "SETTLED_STEPS", solver.SETTLED_STEPS - 1)
+    times, volts = coupled_turn()
+    assert times[-1] < 1e-9
+    assert trailing(calm_steps(times, volts, START + FAST)) == solver.SETTLED_STEPS
+
+
+# dc convergence
+
+def divider(batch):
+    circuit = Circuit(batch)
+    circuit.add_source("in", [0.0], [1.0])
+    circuit.add_resistor("in", "mid", 1e3)
+    circuit.add_resistor("mid", "0", 3e3)
+    return circuit
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_dc_far_from_the_answer_fails(order):
+    # each newton update is held to 0.2 V, so 200 iterations move a node by at most 40 V
+    circuit = divider(2)
+    guess = np.zeros((2, len(circuit.nodes)))
+    guess[:, circuit.nodes.index("mid")] = 0.75 + np.array([0.0, 41.0])[order]
+    with pytest.raises(SolverError, match="did not converge"):
+        solve_dc(circuit, guess)
+
+    guess[:, circuit.nodes.index("mid")] = 0.75 + np.array([0.0, 39.0])[order]
+    volts = solve_dc(circuit, guess)
+    assert volts[:, circuit.nodes.index("mid")] == pytest.approx([0.75, 0.75], rel=1e-6)

@@ -6,7 +6,7 @@ from irstage.library import arc_cases, largest_load
 from irstage.reference import transistor_arcs
 from irstage.solver import Circuit, solve_dc, transient
 from irstage.tables import OutOfTable
-from irstage.timing import Case, Thresholds, measure_edges
+from irstage.timing import Case, Thresholds, measure_edges, measure_members
 
 pytestmark = pytest.mark.ngspice
 
@@ -16,7 +16,7 @@ def test_fastest_slew_smallest_load_stays_in_table(tt_models):
     for cell_model in tt_models.values():
         for output in cell_model.outputs:
             cases = [case for case, _ in arc_cases(cell_model, output)]
-            edges, result = measure_edges(cell_model, output, cases, [index.SLEW_MIN],
+            edges, _ = measure_edges(cell_model, output, cases, [index.SLEW_MIN],
                                           [index.LOAD_MIN], thresholds)
             assert all(edge.delay[0, 0] > 0 for edge in edges)
 
@@ -32,11 +32,10 @@ def test_both_nand2_inputs_together_stay_in_table(tt_models, rising):
     ramp = index.SLEW_MIN / 0.6
     for pin in ("A", "B"):
         circuit.add_source(pin, [[0.0, ramp]], [[start, end]])
-    guess = np.array([[vdd if rising else 0.0, vdd / 2, vdd / 2, vdd / 2][:len(circuit.nodes)]])
     guess = np.array([[{"A": start, "B": start, "Y": vdd if rising else 0.0}.get(n, vdd / 2)
                        for n in circuit.nodes]])
     result = transient(circuit, solve_dc(circuit, guess), vdd, watch=["Y"])
-    t, v = result.waveform(0, "Y")
+    _, v = result.waveform(0, "Y")
     assert (v[-1] < 0.1 * vdd) if rising else (v[-1] > 0.9 * vdd)
 
 
@@ -84,9 +83,58 @@ def test_runs_end_after_the_output_settles(tt_models):
     nand2 = tt_models["sky130_fd_sc_hd__nand2_1"]
     thresholds = Thresholds()
     loads = index.loads(largest_load(nand2, thresholds))
-    edges, result = measure_edges(nand2, "Y", [Case("B", {"A": 1}, True)], [index.SLEW_MIN],
+    _, result = measure_edges(nand2, "Y", [Case("B", {"A": 1}, True)], [index.SLEW_MIN],
                                   loads, thresholds)
     for member in range(len(loads)):
         _, volts = result.waveform(member, "Y")
         assert volts.max() > nand2.vdd
         assert abs(volts[-1]) < 0.02 * nand2.vdd
+
+
+def near_corners(slews, loads):
+    """a tenth of the way, in log, into each of the four outermost index cells, and a point
+    near the middle of the range"""
+    def inward(outer, inner):
+        return outer * (inner / outer) ** 0.1
+    points = [(inward(slews[a], slews[b]), inward(loads[c], loads[d]))
+              for a, b in ((0, 1), (-1, -2)) for c, d in ((0, 1), (-1, -2))]
+    points.append((1.07 * np.sqrt(slews[0] * slews[-1]), 1.07 * np.sqrt(loads[0] * loads[-1])))
+    return points
+
+
+def off_index(values, grid):
+    """every value more than 2% from each index point and each midpoint that refinement may add"""
+    every = np.concatenate([grid, (grid[1:] + grid[:-1]) / 2])
+    return all(np.abs(every / value - 1).min() > 0.02 for value in values)
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1"])
+def test_every_arc_near_the_index_corners_against_transistor_level(tt_models, tmp_path, cell):
+    """slow edges into light loads follow the dc transfer curve, where the current tables are
+    least forgiving"""
+    cell_model = tt_models[cell]
+    thresholds = Thresholds()
+    percent = spec.limit("stage", "transistor_pct")
+    floor = spec.limit("stage", "transistor_ps") * 1e-12
+    slews = index.slews()
+    loads = index.loads(largest_load(cell_model, thresholds))
+    points = near_corners(slews, loads)
+    assert off_index([slew for slew, _ in points], slews)
+    assert off_index([load for _, load in points], loads)
+
+    cases = [case for case, _ in arc_cases(cell_model, "Y")]
+    members = [(case, slew, load) for case in cases for slew, load in points]
+    delay, transition, _, _ = measure_members(cell_model, "Y", members, thresholds)
+    runs = [(case.pin, case.state, case.input_rising, slew, load,
+             3 * thresholds.ramp_time(slew, case.input_rising) + load * 60e3 + 1e-9)
+            for case, slew, load in members]
+    reference = transistor_arcs(cell, "tt", "Y", runs, thresholds, tmp_path)
+    misses = []
+    for k, (case, slew, load) in enumerate(members):
+        for name, got, want in (("delay", delay[k], reference[k][0]),
+                                ("transition", transition[k], reference[k][1])):
+            if abs(got - want) > max(percent / 100 * abs(want), floor):
+                misses.append(f"{case.pin} {case.state} {'rise' if case.input_rising else 'fall'} "
+                              f"{slew * 1e12:.1f} ps {load * 1e15:.2f} fF {name}: "
+                              f"{got * 1e12:.2f} ps against {want * 1e12:.2f} ps")
+    assert not misses, misses

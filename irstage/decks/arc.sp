@@ -1,4 +1,4 @@
-* irstage transistor-level arcs of {cell} at {corner}: own netlist, ramp input, capacitor load
+* irstage transistor-level arcs of {cell} at {corner}: own netlist, ramp input, capacitor load, measured by ngspice
 .lib "{models}" {process}
 .temp {temp}
 .option gmin={gmin} reltol=1e-5 method=gear
@@ -8,6 +8,7 @@ xdut {pins} {cell}
 {loads}
 .control
 set wr_singlescale
+set appendwrite
 {cases}
 quit
 .endc

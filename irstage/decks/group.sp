@@ -7,10 +7,12 @@
 {devices}
 * terminal and rail sources
 {sources}
+* sample maps of the terminal axes
+{maps}
 .control
 set wr_singlescale
 set appendwrite
-* dc current: the last two axes swept, the gate axis looped
+* dc current: the last two axes swept, the first axis looped
 {dc}
 * charge lines, ramped up and down
 {charge}

@@ -1,0 +1,2 @@
+[limits]
+arc_error_pct = 5

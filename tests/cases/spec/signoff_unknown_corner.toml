@@ -1,0 +1,5 @@
+[[corner]]
+name = "nocorner"
+process = "tt"
+vdd = 1.8
+temp = 25

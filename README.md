@@ -1,6 +1,6 @@
 # irstage
 
-irstage characterises sky130A standard cells as multi-port current source models (MCSM), times a cell driving its load with its own solver, and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from the project's own ngspice runs on the kit's device models (libs.tech/combined) and the project's own cell netlists in cells/sky130. The method follows "A Multi-port Current Source Model for Multiple Input Switching Effects in CMOS Library Cells" (Amin et al., DAC 2006).
+irstage characterises sky130A standard cells as multi-port current source models (MCSM), times a cell driving its load with its own solver, and writes Liberty that OpenSTA and Yosys read. Every table and pin value in the Liberty comes from the project's own ngspice runs on the kit's device models (libs.tech/combined) and the project's own cell netlists in cells/sky130. The header (units, thresholds, operating conditions) is read from the kit's Liberty of the same corner, and the area from the kit's LEF. The method follows "A Multi-port Current Source Model for Multiple Input Switching Effects in CMOS Library Cells" (Amin et al., DAC 2006).
 
 The current release builds sky130_fd_sc_hd__inv_4 and sky130_fd_sc_hd__nand2_1 at the tt corner (tt_025C_1v80). What the plan holds and is not built yet stands in signoff/pending, one row each.
 
@@ -20,7 +20,7 @@ Two commands do all set-up on a fresh machine. The first builds the models and t
 | Python 3.11 | the package and its tests |
 | ngspice 45 | characterisation and the transistor-level comparisons |
 | OpenSTA (sta) | reading the written Liberty in the tests |
-| Yosys | reading the written Liberty in the tests |
+| Yosys and yosys-abc | reading the written Liberty in the tests |
 | signoff | the project's sign-off |
 | the sky130A kit in $PDK_ROOT | device models, the kit's cell netlists, Liberty headers and LEF |
 
@@ -36,7 +36,7 @@ Two commands do all set-up on a fresh machine. The first builds the models and t
 | tcl/ | OpenSTA scripts |
 | spec/limits.toml | the specification's bounds (locked) |
 | signoff/ | irstage.toml, irstage.limits.toml (locked) and pending |
-| tests/ | unit tests, cases/ (own inputs), fixtures/, faults/ |
+| tests/ | unit tests and cases/ (own inputs) |
 | doc/ | reference manual and the design review table |
 | reports/ | short reports, each naming the run that made it |
 
