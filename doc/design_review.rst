@@ -182,7 +182,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R34
      - nand2_1 A rising with B high at tt, 1.4 ns into 0.6 fF: the solver gave -26.78 ps against -15.21 ps from the transistor run, and the Liberty at 1.5 ns and 0.5 fF -39.63 ps against -27.42 ps (review at commit ac12e2b). Falling inputs stayed within the bound. Cause: linear interpolation along the 0.1125 V gate step overestimates a device's current between samples near its threshold, where the current is most convex (inv_4's pull-down with Y at 0.9 V read 34% high at the middle of 0.675 to 0.7875 V, review run), and a slow rising edge crosses 50% with the input 50 to 100 mV past the switching point, where both devices read high. Measured here with the base axes alone (refinement off in a copy, 2026-12-20): the quasi-static check gave 4.27 mV for inv_4 A, 8.33 mV for nand2_1 A and 4.29 mV for nand2_1 B against 1.44 to 3.27 mV, and at 1435.6 ps into 0.52 fF the solver gave -33.43 ps against -21.65 ps for nand2_1 A, -11.19 ps against -4.56 ps for B and -84.47 ps against -79.49 ps for inv_4 A (tests/test_quasistatic.py and tests/test_stage.py).
      - high
-     - Every current axis is refined inside the rails from measured error: refinement lines in ngspice sweep each terminal at an eighth of the base step, and a base interval is halved while linear interpolation along any line misses by more than 0.3 mV times the group's largest slope. Non-uniform axes are swept through sample maps. Linear interpolation stays the method and no bound changed. With the refined tt models of 2026-12-20 the quasi-static errors are 0.79, 0.89 and 0.78 mV, the worst of the 30 corner points of both cells is nand2_1 A rising at 1435.6 ps into 0.52 fF (-22.53 ps against -21.65 ps, 0.44 of the bound), and the Liberty at 1.5 ns and 0.5 fF gives -28.35 ps against -27.41 ps for nand2_1 A and -85.88 ps against -85.77 ps for inv_4 A. nand2_1's DC grid grew from 54,760 to 287,720 points with the charge lines unchanged (wall times in reports/ci-times.md).
+     - Every current axis is refined inside the rails from measured error: refinement lines in ngspice sweep each terminal at an eighth of the base step, and a base interval is halved while linear interpolation along any line misses by more than a tolerance times the group's largest slope, 0.3 mV at first and 0.15 mV after R37. Non-uniform axes are swept through sample maps. Linear interpolation stays the method and no bound changed. At 0.3 mV the tt models of 2026-12-20 gave quasi-static errors of 0.79, 0.89 and 0.78 mV and a worst corner point of -22.53 ps against -21.65 ps (nand2_1 A rising at 1435.6 ps into 0.52 fF). At 0.15 mV (commit dc1a8c2) they give 0.30, 0.41 and 0.30 mV, the worst of the 30 corner points of both cells is nand2_1 B falling at 1435.6 ps into 0.52 fF with a transition of 151.83 ps against 152.98 ps (0.15 of the bound), and the Liberty at 1.5 ns and 0.5 fF gives -27.67 ps against -27.41 ps for nand2_1 A and -85.88 ps against -85.77 ps for inv_4 A. nand2_1's DC grid grew from 54,760 to 634,681 points with the charge lines unchanged (wall times in reports/ci-times.md).
      - tests/test_quasistatic.py (output current referred to the input, 150 mV either side of the switching point), tests/test_stage.py (every arc near the four outermost index cells and near the middle), tests/test_refinement.py (the halving rule by hand, just inside and just past the tolerance, the worst line in either order), tests/test_characterise.py (the axes built).
    * - R35
      - Tests that passed with their fix undone (review at commit ac12e2b): the axes test passed with gate axes of the old shape; the tests reused a built model whenever the netlist hash matched, so a sign flip in the DC assembly passed two model tests; the written pin capacitance was never compared with ngspice, and signoff compares it only within a factor of 1.35; max_capacitance had no check; and the transistor runs were measured with the solver's own timing code, so measuring 10 to 90% inside it still passed the B-input test.
@@ -194,3 +194,48 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - high
      - One lu_table_template per distinct pair of indices, with the tables' own indices.
      - tests/test_liberty.py (yosys-abc reads a four-cell library with three index sizes; a library with a shared template fails the same check on the assertion).
+   * - R37
+     - With a refinement tolerance of 0.3 mV times the group's largest slope, inv_4 A at ss missed the quasi-static bound: 1.353 mV at 0.676 V against 1.280 mV (review run of the refinement, with ss models built for the review). The largest slope comes from the drain axis in triode, several times the cell's own slope where it switches, so the rule allowed about 3.1 mV at ss.
+     - medium
+     - The tolerance is 0.15 mV. At ss inv_4 then gives 0.359 mV (review run), and at tt the worst is 0.408 mV for nand2_1 A against 1.44 mV (scratch run of the test's body on the tt models of 2026-12-20). nand2_1's DC grid grew from 287,720 to 634,681 points. Only tt is built, so the check runs at tt, and at each further corner when its models are built.
+     - tests/test_quasistatic.py, tests/test_refinement.py. ss and ff: pending rows irstage:liberty:ss/present and irstage:liberty:ff/present.
+   * - R38
+     - The quasi-static check held the output at half the supply, which is always a base sample, so it could not see the interpolation along the output axis: dropping the output refinement left nand2_1 A unchanged at 0.886 mV (review run).
+     - medium
+     - The output is also held between samples, at 0.48125 of the supply, off the fine step. At tt the two levels give 0.408 and 0.402 mV for nand2_1 A (scratch run of the test's body).
+     - tests/test_quasistatic.py.
+   * - R39
+     - Refinement lines hold the other terminals on base samples only, so the gate-source cross term of a stacked device is not measured: in n_A_Y_xnand.sn with Y at 0.9 V the worst current error between stack-node samples was 0.197 uA against 0.092 uA on them, under the 0.212 uA tolerance of the time (review run).
+     - low
+     - None, because the measured error lies within the tolerance. The quasi-static check settles the stack node between samples, so a larger cross term would show there.
+     - tests/test_quasistatic.py.
+   * - R40
+     - The refinement adds one ngspice process per group and the refined DC sweep of nand2_1's three-terminal group took 10.9 s against 4.75 s on one core (review run), with a22oi_1 and mux2i_1 still to come.
+     - medium
+     - The wall times on two cores are measured in reports/ci-times.md. One refinement process per cell instead of per group is left for the characterisation of the remaining cells, where the cost of each group is known.
+     - reports/ci-times.md.
+   * - R41
+     - Changing the largest slope to the least, or to the first axis's, still passed the tests, and the axes test accepted any refined gate sample between 0.3 V and 1.5 V.
+     - low
+     - A hand case gives one axis a straight current of 20 A/V, which alone sets a tolerance that refines nothing, with that axis first and last. The axes test runs the refinement of nand2_1's n_B_VGND_xnand.sn afresh in ngspice and requires the model's axes exactly. Both new tests failed with the pick changed.
+     - tests/test_refinement.py, tests/test_characterise.py.
+   * - R42
+     - The quasi-static bound took 5% of the model's own delay, so a worse model loosened its own bound (inv_4: -85.88 ps from the model against -79.49 ps from ngspice, review run).
+     - low
+     - The delays at the slowest slew and smallest load come from transistor runs.
+     - tests/test_quasistatic.py.
+   * - R43
+     - A fixed band of 150 mV either side of the switching point does not reach every slow crossing: at ss, nand2_1 B falling crosses 50% with the input 179 mV from its switching point (review run).
+     - low
+     - The band is the larger of 150 mV and each edge's transistor-level delay at the slowest slew times the ramp rate, plus 20 mV.
+     - tests/test_quasistatic.py (a band under 150 mV is refused).
+   * - R44
+     - The quasi-static cases come from the cell's function, which for einvp_1 is !A without TE, so TE would never be swept and A would be swept with Z three-stated. The test also passed with no cases at all.
+     - low
+     - Cases are refused for a cell whose function lacks one of its inputs, and the test requires two results for every switching input and side state.
+     - tests/test_quasistatic.py.
+   * - R45
+     - group_chunk without charge axes thinned the refined, uneven current axes. Each solver instance also copies its tables, which the refinement made larger (nand2_1's three-terminal current table from 1.2 MB to 6.7 MB at 0.3 mV, review run).
+     - low
+     - group_chunk takes its charge axes, and charge_grid builds them from the base axis. Table memory belongs to the solver's memory bound.
+     - tests/test_characterise.py (charge lines through charge_grid). Memory: pending row plan:solver:memory.

@@ -114,9 +114,9 @@ Grids
 
 Each current axis starts from a base axis. Ground and the supply are samples of it, and 17 samples span them evenly (spacing Vdd/16). The base axis continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak. The solver never extrapolates, and a voltage outside the table range stops it with an error.
 
-Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at an eighth of the base step, with the other terminals held at every base sample inside the rails. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.3 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the samples inserted on each axis are kept in the model file. The refinement lines run in the same pool as the range probe, on which they do not depend.
+Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at an eighth of the base step, with the other terminals held at every base sample inside the rails. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.15 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. At 0.3 mV inv_4 at ss missed the quasi-static bound (design review table, R37). The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the samples inserted on each axis are kept in the model file. The refinement lines run in the same pool as the range probe, on which they do not depend.
 
-The current axes of nand2_1 at tt carry 27 to 31 inserted samples on its stacked three-terminal group and 15 to 20 on each two-terminal group, and its DC grid grew from 54,760 to 287,720 points, with the charge lines unchanged (counts from the model files of the tt build on 2026-12-20).
+The current axes of nand2_1 at tt carry 32 inserted samples on the gate and 58 on each channel axis of its stacked three-terminal group and 19 to 37 on each two-terminal group, and its DC grid grew from 54,760 to 634,681 points, with the charge lines unchanged (model files of the tt build of commit dc1a8c2).
 
 DC current
 ~~~~~~~~~~
@@ -228,9 +228,9 @@ The tests compare the solver with it within the ``[stage]`` transistor bound of 
 Quasi-static check
 ~~~~~~~~~~~~~~~~~~
 
-A slow input into a light load moves the output along the DC transfer curve, so the delay there rests on the DC current tables. ``irstage.quasistatic`` holds the output at half the supply and sweeps each switching input, in each side state, 150 mV either side of its switching point (the input at which the output current changes sign, found by a coarse ngspice sweep from rail to rail) in 2 mV steps. The model's output current comes from a DC solve with the inner ports settled, and ngspice's from a ``.dc`` of the whole cell (deck transfer.sp, reltol 1e-6). The error is referred to the input: the current difference divided by the model's slope in input voltage. The bound is what the stage bound allows at the slowest index slew, the larger of 2 ps and 5% of the solver's delay at 1.5 ns and 0.5 fF times the ramp rate, taken over both input edges (1.44 mV at tt where the 2 ps floor decides). The switching point itself is no test, because it lies next to a gate sample where the interpolation error is zero.
+A slow input into a light load moves the output along the DC transfer curve, so the delay there rests on the DC current tables. ``irstage.quasistatic`` holds the output at half the supply, a current sample, and again at 0.48125 of the supply, between samples, and sweeps each switching input, in each side state, through a band either side of its switching point (the input at which the output current changes sign, found by an ngspice sweep from rail to rail) in 2 mV steps. The band is the larger of 150 mV and the input's travel between its threshold and the output's at the slowest index slew into the smallest load, from transistor runs, plus 20 mV. The model's output current comes from a DC solve with the inner ports settled, and ngspice's from a ``.dc`` of the whole cell (deck transfer.sp, reltol 1e-6). The error is referred to the input: the current difference divided by the model's slope in input voltage. The bound is what the stage bound allows at the slowest index slew, the larger of 2 ps and 5% of the transistor-level delay at 1.5 ns and 0.5 fF times the ramp rate, the tighter of the two input edges (1.44 mV at tt where the 2 ps floor decides). The switching point itself is no test, because it lies next to a gate sample where the interpolation error is zero.
 
-On the tt models of 2026-12-20 (tests/test_quasistatic.py) the worst errors were 0.79 mV for inv_4 A, 0.89 mV for nand2_1 A and 0.78 mV for nand2_1 B. With the refinement switched off in a copy of the code (the base axes alone) the same test gave 4.27, 8.33 and 4.29 mV and failed.
+On the tt models of commit dc1a8c2 the worst errors were 0.30 mV for inv_4 A, 0.41 mV for nand2_1 A and 0.30 mV for nand2_1 B, at either output level (a scratch run of the test's body). With the refinement switched off in a copy of the code (the base axes alone) the test gave 4.27, 8.33 and 4.29 mV and failed.
 
 Liberty
 -------

@@ -320,25 +320,22 @@ def _sta(*arguments, env=None):
                           capture_output=True, text=True, timeout=120, env=env)
 
 
-@pytest.mark.parametrize("which", ["kit_header", "small_header"])
-def test_opensta_reads_written_library(tmp_path, request, monkeypatch, which):
-    path = _write(tmp_path / "case.lib", request.getfixturevalue(which))
+def _sta_reads(path, monkeypatch, count):
     monkeypatch.setenv("LIBERTY_FILE", str(path))
     result = _sta(str(READ_LIB))
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
-    assert "read 2 cells" in output
+    assert f"read {count} cells" in output
+
+
+@pytest.mark.parametrize("which", ["kit_header", "small_header"])
+def test_opensta_reads_written_library(tmp_path, request, monkeypatch, which):
+    _sta_reads(_write(tmp_path / "case.lib", request.getfixturevalue(which)), monkeypatch, 2)
 
 
 def test_opensta_reads_indices_of_several_sizes(tmp_path, monkeypatch, kit_header):
-    path = _write(tmp_path / "sized.lib", kit_header, _sized_cells())
-    monkeypatch.setenv("LIBERTY_FILE", str(path))
-    result = _sta(str(READ_LIB))
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert "read 4 cells" in output
+    _sta_reads(_write(tmp_path / "sized.lib", kit_header, _sized_cells()), monkeypatch, 4)
 
 
 def test_opensta_script_fails_on_warning(tmp_path):

@@ -67,6 +67,23 @@ def test_bound_takes_the_edge_thresholds():
                                                                          rel=1e-12)
 
 
+def test_switching_cases_of_nand2_in_order():
+    class Model:
+        cell = "sky130_fd_sc_hd__nand2_1"
+        inputs = ["A", "B"]
+        outputs = ["Y"]
+    assert quasistatic.switching_cases(Model) == [("A", {"B": 1}, "Y"), ("B", {"A": 1}, "Y")]
+
+
+def test_enable_missing_from_the_function_is_refused():
+    class Model:
+        cell = "sky130_fd_sc_hd__einvp_1"
+        inputs = ["A", "TE"]
+        outputs = ["Z"]
+    with pytest.raises(ValueError, match="TE not in the function of Z"):
+        quasistatic.switching_cases(Model)
+
+
 def test_band_under_the_least_fails(tmp_path):
     class Model:
         corner = "tt"
