@@ -408,6 +408,20 @@ def test_abc_check_fails_on_two_cell_classes(tmp_path, kit_header):
     assert _abc_problems(code, output, 2) == ["Library with only 2 cell classes cannot be used."]
 
 
+@pytest.mark.ngspice
+def test_abc_reads_the_built_library(tt_library):
+    """the library of the tt models with no assertion; ABC counts a class per function, and
+    inv_4 and nand2_1 are two, which it refuses while returning 0"""
+    library = parse_liberty(tt_library.read_text())
+    functions = {pin["function"].value for cell in library.get_groups("cell")
+                 for pin in cell.get_groups("pin") if "function" in pin}
+    expected = [] if len(functions) >= 3 else [
+        f"Library with only {len(functions)} cell classes cannot be used."]
+    code, output = _abc(tt_library)
+    cells = len(library.get_groups("cell"))
+    assert _abc_problems(code, output, cells) == expected, output
+
+
 def test_abc_check_fails_on_a_missing_file(tmp_path):
     code, output = _abc(tmp_path / "absent.lib")
     problems = _abc_problems(code, output, 4)
