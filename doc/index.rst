@@ -112,7 +112,7 @@ Each output and each inner port is recorded. The table range runs from the lower
 Grids
 ~~~~~
 
-Each current axis starts from a base axis. Ground and the supply are samples of it, and 17 samples span them evenly (spacing Vdd/16). The base axis continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak. The solver never extrapolates, and a voltage outside the table range stops it with an error.
+Each current axis starts from a base axis. Ground and the supply are samples of it, and 17 samples span them evenly (spacing Vdd/16). The base axis continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak (design review table, R22). The solver never extrapolates, and a voltage outside the table range stops it with an error.
 
 Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at an eighth of the base step, with the other terminals held at every base sample inside the rails. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.15 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. At 0.3 mV inv_4 at ss missed the quasi-static bound (design review table, R37). The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the samples inserted on each axis are kept in the model file. The refinement lines run in the same pool as the range probe, on which they do not depend.
 
@@ -126,7 +126,7 @@ Each terminal and rail of the group is driven by a voltage source, and the devic
 Charge lines
 ~~~~~~~~~~~~
 
-A charge line ramps one terminal along its charge axis while the others are held. The ramp starts one spacing of that axis below it and ends one spacing above it, so the end samples lie away from the turning points. It holds for 100 steps, rises in 400 ps, falls in 400 ps and holds for 100 steps, with 1000 steps a ramp. Lines of 50 ps differed by up to 2% from slower ones, and the difference shrinks as the ramp slows, so at 400 ps two lines four times apart in speed agree within 0.25%. The transient starts from the DC point of the first value, and the output is linearised to the step so that the rising and falling samples sit at equal voltages.
+A charge line ramps one terminal along its charge axis while the others are held. The ramp starts one spacing of that axis below it and ends one spacing above it, so the end samples lie away from the turning points. It holds for 100 steps, rises in 400 ps, falls in 400 ps and holds for 100 steps, with 1000 steps a ramp. Lines of 50 ps differed by up to 2% from slower ones, and the difference shrinks as the ramp slows, so at 400 ps two lines four times apart in speed agree within 0.25% (runs of 2026-12-19, design review table, R23). The transient starts from the DC point of the first value, and the output is linearised to the step so that the rising and falling samples sit at equal voltages.
 
 BSIM4 charges are quasi-static, so at equal voltage the DC current cancels between the two halves of the ramp, and half the difference of rising and falling current is the displacement current. Dividing it by the ramp rate gives dQ/dV, which is integrated over voltage by the trapezoid rule and read at the axis samples, for each terminal and rail.
 
