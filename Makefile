@@ -23,11 +23,14 @@ lib: models
 	  $(PY) -m irstage liberty --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
 	done
 
+# the tests run in one worker per CPU that the process may use, or JOBS
+WORKERS = $(or $(JOBS),$$($(PY) -c 'import os; print(len(os.sched_getaffinity(0)))'))
+
 test: $(VENV)/installed
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(WORKERS)
 
 check: lib
-	$(PY) -m pytest -q -m ngspice
+	$(PY) -m pytest -q -n $(WORKERS) -m ngspice
 
 signoff: lib
 	signoff run signoff/irstage.toml

@@ -288,7 +288,7 @@ make target       action
 ================= ===============================================================
 ``lib``           characterise ``CELLS`` and write the library for each of ``CORNERS`` (tt)
 ``models``        characterise only
-``test``          ``pytest -q`` on all tests
+``test``          ``pytest -q`` on all tests, one pytest-xdist worker per CPU (or ``JOBS``)
 ``check``         ``lib``, then the tests marked ``ngspice``
 ``signoff``       ``lib``, then ``signoff run signoff/irstage.toml``
 ``plots``         exits 1, because plots are not built

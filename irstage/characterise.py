@@ -229,7 +229,7 @@ def refined_samples(fine, values, tolerance):
 
 def refinement(group, vdd, inside, results):
     """samples to insert on each terminal axis, from the refinement lines of ngspice"""
-    base, lines = refine_lines(group, vdd, inside)
+    _, lines = refine_lines(group, vdd, inside)
     fine = fine_axis(vdd, inside)
     width = len(terminal_sources(group))
     shaped = []
@@ -237,7 +237,7 @@ def refinement(group, vdd, inside, results):
         data = results[f"refine{along}.txt"]
         # ngspice sources report current into their positive node; the group takes the opposite
         currents = -data[:, 1:].reshape(sizes + [len(fine), width])
-        if not np.allclose(data[:len(fine), 0], fine, atol=1e-9):
+        if not np.allclose(data[:, 0].reshape(-1, len(fine)), fine, atol=1e-9):
             raise CharacteriseError(f"{group.name}: refinement sweep order differs from the fine axis")
         shaped.append(np.moveaxis(currents, -1, 0))
     slopes = [np.abs(np.diff(values, axis=-1)).max() / (fine[1] - fine[0]) for values in shaped]
@@ -474,10 +474,10 @@ def characterise(cell_name, corner_name, build="build", jobs=None, inside=INSIDE
     plans = {}
     chunks = []
     inserted = {}
+    base = channel_axis(corner.vdd, lower, upper, inside)
     for group in cell.groups:
         inserted[group.name] = refinement(group, corner.vdd, inside, found[refines[group.name].name])
         axes = group_axes(group, corner.vdd, lower, upper, inside, inserted[group.name])
-        base = channel_axis(corner.vdd, lower, upper, inside)
         charge_axes = charge_grid(base, corner.vdd, len(group.terminals))
         chunk, charge_axes, lines, swept, looped = group_chunk(cell, group, corner, axes,
                                                                charge_axes)

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from irstage import cells, logic, spec
-from irstage.characterise import GMIN, cell_instance, node
+from irstage.characterise import cell_instance, node
 from irstage.ngspice import Chunk, fill, number, run_chunks, template
-from irstage.solver import Circuit, solve_dc
+from irstage.solver import GMIN, Circuit, solve_dc
 from irstage.timing import initial_guess
 
 BAND = 0.15          # least volts either side of the switching point

@@ -5,9 +5,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from irstage import cells, index, library, liberty, logic, spec
-from irstage.characterise import GMIN, cell_instance, node
+from irstage.characterise import cell_instance, node
 from irstage.ngspice import Chunk, number, run_chunks
 from irstage.reference import transistor_arcs
+from irstage.solver import GMIN
 from irstage.timing import Thresholds, measure_edges
 
 pytestmark = pytest.mark.ngspice

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine. The first builds the models and t
     make lib
     make test
 
-`make lib` makes a virtual environment in .venv (Python 3.11, with numpy, scipy, liberty-parser, matplotlib and pytest from PyPI), characterises each cell in ngspice into build/tt/mcsm, and writes build/tt/irstage_tt.lib. `make check` runs the tests that simulate against the models just built, and `make signoff` runs the sign-off on what was built. CI runs .ci/run, which does all of this from a clean state and prints signoff/pending.
+`make lib` makes a virtual environment in .venv (Python 3.11, with numpy, scipy, liberty-parser, matplotlib, pytest and pytest-xdist from PyPI; pytest-xdist runs the tests in one worker per CPU, because most of their time is ngspice loading the device models), characterises each cell in ngspice into build/tt/mcsm, and writes build/tt/irstage_tt.lib. `make check` runs the tests that simulate against the models just built, and `make signoff` runs the sign-off on what was built. CI runs .ci/run, which does all of this from a clean state and prints signoff/pending.
 
 ## Tools
 
