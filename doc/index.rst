@@ -171,7 +171,7 @@ entry               contents
 ``gN_Q_NAME``       charge of group N at terminal or rail NAME (C)
 =================== ===============================================================================
 
-The netlist hash is the first 16 hex digits of the SHA-256 of the netlist file. The code hash is the same over the characterisation code (cells.py, characterise.py, model.py, ngspice.py) and the deck templates, so a model built by other code is known as such. The sample record holds the inside sample count, the samples inserted per group and axis, the DC point and charge line counts, the probed extremes per port, the wall time and the job count. ``load(path)`` raises ``ModelError`` on a missing file, a file that is not an archive, another format name or a missing entry. ``reusable(path, netlist)`` returns a model only when both hashes match, which is the rule by which the tests reuse a built model.
+The netlist hash is the first 16 hex digits of the SHA-256 of the netlist file. The code hash is the same over the code that decides a model's tables (cells.py, characterise.py, index.py, liberty.py, logic.py, model.py, ngspice.py, solver.py, spec.py and timing.py, which the range probe and the grids read) and the deck templates, so a model built by other code is known as such. The sample record holds the inside sample count, the samples inserted per group and axis, the DC point and charge line counts, the probed extremes per port, the wall time and the job count. ``load(path)`` raises ``ModelError`` on a missing file, a file that is not an archive, another format name or a missing entry. ``reusable(path, netlist)`` returns a model only when both hashes match, which is the rule by which the tests reuse a built model.
 
 Interpolation
 -------------

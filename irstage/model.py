@@ -10,7 +10,8 @@ from irstage import __version__
 FORMAT = "irstage-mcsm-2"
 PACKAGE = Path(__file__).resolve().parent
 # the code and deck templates that decide a model's tables
-CODE = ("cells.py", "characterise.py", "model.py", "ngspice.py")
+CODE = ("cells.py", "characterise.py", "index.py", "liberty.py", "logic.py", "model.py", "ngspice.py",
+        "solver.py", "spec.py", "timing.py")
 
 
 class ModelError(Exception):
