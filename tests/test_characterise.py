@@ -3,6 +3,7 @@ import pytest
 
 from irstage import cells, characterise, spec
 from irstage.ngspice import run_chunks
+from transistor import pin_charge_chunk
 
 pytestmark = pytest.mark.ngspice
 
@@ -184,36 +185,11 @@ def test_assembled_charge_along_its_own_path(tt_models, tmp_path):
 def test_pin_charge_against_a_cell_transient(tt_models, tmp_path, cell, pin, state):
     """charge into an input over its swing, settled model against the integrated pin current of
     the whole cell in ngspice, a second simulation that shares no table"""
-    from irstage.ngspice import Chunk
     from irstage.timing import pin_charge
     cell_model = tt_models[cell]
     vdd = cell_model.vdd
-    netlist = (characterise.Path("cells/sky130") / f"{cell}.spice").resolve()
-    pins = {"sky130_fd_sc_hd__inv_4": "a 0 0 vdd vdd y", "sky130_fd_sc_hd__nand2_1": "a b 0 0 vdd vdd y"}
-    sources = []
-    for name in cell_model.inputs:
-        if name == pin:
-            sources.append(f"v{name.lower()} {name.lower()} 0 dc 0 pwl(0 0 1n 0 3n {vdd})")
-        else:
-            sources.append(f"v{name.lower()} {name.lower()} 0 {vdd * state[name]}")
-    deck = f"""* pin charge of {cell} {pin} from the integrated source current
-.lib "{spec.model_library()}" tt
-.temp 25
-.option gmin=1e-12 reltol=1e-5 method=gear
-.include "{netlist}"
-xdut {pins[cell]} {cell}
-vdd vdd 0 {vdd}
-{chr(10).join(sources)}
-.control
-set wr_singlescale
-tran 1p 20n 0 2p
-let charge = integ(-i(v{pin.lower()}))
-wrdata charge.txt charge[length(charge) - 1]
-quit
-.endc
-.end
-"""
-    chunk = Chunk("pin", deck, {"charge.txt": (None, 2)})
+    corner = spec.corner("tt")
+    chunk = pin_charge_chunk(cells.read_cell(spec.netlist_path(cell), cell), corner, pin, state, "pin")
     simulated = run_chunks([chunk], tmp_path)["pin"]["charge.txt"][-1, 1]
     model_charge = pin_charge(cell_model, pin, state, vdd)
     percent = spec.limit("characterisation", "pin_capacitance_pct")

@@ -1,19 +1,14 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from irstage import cells, index, library, liberty, logic, spec
-from irstage.characterise import cell_instance, node
-from irstage.ngspice import Chunk, number, run_chunks
+from irstage.ngspice import run_chunks
 from irstage.reference import transistor_arcs
-from irstage.solver import GMIN
 from irstage.timing import Thresholds, measure_edges
+from transistor import pin_charge_chunk
 
 pytestmark = pytest.mark.ngspice
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def kit_thresholds():
@@ -29,41 +24,11 @@ def sensitising_states(cell_name, inputs, outputs, pin):
     return states
 
 
-def pin_charge_chunk(cell, corner, pin, state, name):
-    """the pin ramped over its full swing with the side inputs held, and the charge that
-    entered it, integrated until every node has settled"""
-    vdd = corner.vdd
-    pins, sources = cell_instance(cell, vdd)
-    for other in cell.inputs:
-        if other == pin:
-            sources.append(f"v_{other.lower()} {node(other)} 0 dc 0 pwl(0 0 1n 0 3n {number(vdd)})")
-        else:
-            sources.append(f"v_{other.lower()} {node(other)} 0 {number(vdd * state[other])}")
-    deck = "\n".join([
-        f"* charge into {pin} of {cell.name} at {corner.name} with {state}",
-        f'.lib "{spec.model_library()}" {corner.process}',
-        f".temp {number(corner.temp)}",
-        f".option gmin={number(GMIN)} reltol=1e-5 method=gear",
-        f'.include "{Path(cell.path).resolve()}"',
-        f"xdut {pins} {cell.name}",
-        *sources,
-        ".control",
-        "set wr_singlescale",
-        "tran 1p 20n 0 2p",
-        f"let charge = integ(-i(v_{pin.lower()}))",
-        "wrdata charge.txt charge[length(charge) - 1]",
-        "quit",
-        ".endc",
-        ".end",
-        ""])
-    return Chunk(name, deck, {"charge.txt": (None, 2)})
-
-
 def ngspice_pin_capacitances(cell_name, run_dir):
     """largest integrated charge over the swing, divided by the swing, over the side states in
     which each input switches an output"""
     corner = spec.corner("tt")
-    cell = cells.read_cell(ROOT / "cells" / "sky130" / f"{cell_name}.spice", cell_name)
+    cell = cells.read_cell(spec.netlist_path(cell_name), cell_name)
     chunks = {}
     for pin in cell.inputs:
         for k, state in enumerate(sensitising_states(cell_name, cell.inputs, cell.outputs, pin)):
