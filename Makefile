@@ -3,9 +3,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?=
 CORNERS := tt
-CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1
+CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 \
+	sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__einvp_1
+# the Liberty of the other four cells is not written yet
+LIB_CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1
 
-.PHONY: lib models check test signoff plots clean
+.PHONY: lib models accuracy check test signoff plots clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,7 +23,12 @@ models: $(VENV)/installed
 
 lib: models
 	for corner in $(CORNERS); do \
-	  $(PY) -m irstage liberty --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
+	  $(PY) -m irstage liberty --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(LIB_CELLS) || exit 1; \
+	done
+
+accuracy: $(VENV)/installed
+	for corner in $(CORNERS); do \
+	  $(PY) -m irstage check --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
 	done
 
 # the tests run in one worker per CPU that the process may use, or JOBS

@@ -22,8 +22,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R2
      - inv_4 leakage with A low read from the interpolated supply table gives -52 pA against 7.7 pA from ngspice.
      - high
-     - Ground and the supply are samples of every axis, the refined ones included. Leakage is to come from one ngspice operating point per when state, so the Liberty carries no leakage until then.
-     - tests/test_characterise.py (rails on every axis). Leakage: pending row plan:characterisation:leakage.
+     - Ground and the supply are samples of every axis, the refined ones included. Leakage comes from one ngspice operating point per input vector during characterisation and is stored in the model file, never read from a table. The Liberty carries no leakage_power yet.
+     - tests/test_characterise.py (rails on every axis), tests/test_leakage.py (the operating point of one state of inv_4 and of a22oi_1 against a held transient averaged with .meas, within 5%). Liberty: pending row plan:characterisation:leakage.
    * - R3
      - Charge lines of 5-D stages at 13 samples need about 31,000 lines per stage and corner, and many ngspice processes each pay the model loading.
      - high
@@ -32,8 +32,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R4
      - 13 uniform samples give 2.06% (inv_4) and 2.10% (nand2_1) of peak current at ff, over the 2% bound.
      - medium
-     - Every group starts at 17 inside samples, and refinement inserts samples where measured interpolation error along ngspice lines asks for them (R34). The base count from the unseen-point error waits for the current check. irstage has no ff models yet, so the ff figure is not reproduced here.
-     - Pending rows plan:characterisation:sample-counts and plan:characterisation:current-check.
+     - The base count of each group is chosen by the sample study from the development draw of the unseen-point current check and of the pin-capacitance check, among 9, 13 and 17, as the smallest count whose errors stay within half their bounds, and refinement inserts samples where interpolation error along ngspice lines asks for them (R34). At tt every group took 9: the worst development error at 9 was 0.198% of peak (mux2i_1) and the worst capacitance case 0.35 of its bound (einvp_1), against 0.5 allowed (study run of 2026-12-20, reports/characterisation.md). irstage has no ff models yet, so the ff figure is not reproduced here.
+     - irstage check in CI (gate draw, every cell), tests/test_samples.py (the choice just inside and past its share, in both orders), reports/characterisation.md. ff: pending row irstage:liberty:ff/present.
    * - R5
      - One a22oi_1 instance exported as tent-weighted slices is 1,690 table3D instances, and eight playback cases take 10 minutes.
      - high
@@ -72,8 +72,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R12
      - Reversing the vout axis array makes it descend, so every point raises and the fault is counted as a crash.
      - medium
-     - A descending axis is refused as garbled input when a table is made. The planted fault itself is not built yet.
-     - tests/test_tables.py (descending and repeated axes refused). Pending row plan:faults:nand2_vout_reversed.
+     - A descending axis is refused as garbled input when a table is made. The planted fault tests/faults/nand2_vout_reversed.patch reverses the current values of nand2_1 along Y in the characteriser and keeps the axis ascending, and its [[fault]] entry runs the current check, which fails with "failed, over the bound" (a copy of the model flipped the same way gave 68.8% of peak at the cell and 114.2% at n_A_Y_xnand.sn, with every point settled).
+     - tests/test_tables.py (descending and repeated axes refused), tests/test_currents.py (the flipped model fails by its bound), tests/test_faults.py (the patch applies and says what it is), signoff's faults check.
    * - R13
      - A pin-only nand2_1 model puts the delays from B, next to ground, 5 to 12% fast.
      - critical
@@ -212,8 +212,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R40
      - The refinement adds one ngspice process per group and the refined DC sweep of nand2_1's three-terminal group took 10.9 s against 4.75 s on one core (review run), with a22oi_1 and mux2i_1 still to come.
      - medium
-     - The wall times on two cores are measured in reports/ci-times.md. One refinement process per cell instead of per group is left for the characterisation of the remaining cells, where the cost of each group is known.
-     - reports/ci-times.md.
+     - Loading the device models takes about 2.65 s of every ngspice process, about what a two-terminal group's whole sweep costs, while each further device in a deck adds about 10 us to every DC point (scratch runs of 2026-12-20). So the groups of up to two terminals of a cell share one refinement run and one run for their DC sweeps and charge lines, each three-terminal group keeps its own two runs, and the runs of every cell are pooled in two rounds, longest first. Six cells take 44 ngspice processes instead of 114.
+     - reports/ci-times.md, tests/test_characterise.py (a packed run gives the same tables as a single group's run).
    * - R41
      - Changing the largest slope to the least, or to the first axis's, still passed the tests, and the axes test accepted any refined gate sample between 0.3 V and 1.5 V.
      - low
@@ -239,3 +239,28 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - low
      - group_chunk takes its charge axes, and charge_grid builds them from the base axis. Table memory belongs to the solver's memory bound.
      - tests/test_characterise.py (charge lines through charge_grid). Memory: pending row plan:solver:memory.
+   * - R46
+     - The DC solve scaled its whole Newton update to its largest entry, so a stack node between two devices that are off ran off its table while the gate node barely moved: 176 of 200 points of mux2i_1 and 74 of 200 of einvp_1 did not settle in the current check.
+     - high
+     - solve_dc limits each node's step, keeps every node inside the span its tables cover, and steps a temporary shunt toward the starting guess from 1e-3 S down to 0. Every DC start (current check, pin capacitance, quasi-static check, pin charge, stage solver) uses it. A solve that does not converge still raises.
+     - tests/test_solver.py (a node between two devices that are off settles from three guesses; a node with no operating point raises), tests/test_currents.py (every point of a two-stage cell settles; 93 of 200 were off the table with the old solve).
+   * - R47
+     - The solver added 1e-12 S from every node to ground as if it were ngspice's gmin, but ngspice puts gmin across each junction and the group tables already hold it. A floating p-stack node of nor3_1 (B low, A and C high) settled at 1.2066 V against 1.7992 V in ngspice, and the pin charge of B was 16.5% low.
+     - high
+     - The solver's own shunt is 0. ngspice's gmin stays at its default of 1e-12 S in every deck, as the sign-off's decks use it.
+     - tests/test_solver.py (the nor3_1 node against an ngspice operating point within 2 mV; it failed at 1.2066 V with the old shunt).
+   * - R48
+     - Pin charge with every node DC-settled at both ends cannot meet a ramp that leaves a node floating: nor3_1 B with A and C high took 1.783 fF rising and 1.433 fF falling in ngspice, and einvp_1 Z with the driver off missed by up to 47%.
+     - high
+     - The capacitance check runs the same ramp on the model in the solver and takes the change of table charge plus the integral of the pin's table current, rise and fall apart. The Liberty's pin capacitance keeps the DC-settled charge of the sensitising states, where no node floats.
+     - tests/test_pincap.py (series capacitors by hand, rise and fall apart at a clamped node, a disabled output), irstage check in CI.
+   * - R49
+     - Most of the stored leakage is ngspice's gmin across reverse-biased junctions, not device current: 7.24 of 7.69 pA of inv_4 with A low. With gmin at 1e-15 S the cell draws 0.50 pA, and the kit's table lists 1.52 pW against 13.8 pW here.
+     - medium
+     - None. The sign-off's decks run at ngspice's default gmin of 1e-12 S, so leakage is stored by that definition, and the difference from the kit is recorded here.
+     - tests/test_leakage.py (the second simulation at the same gmin).
+   * - R50
+     - Beyond the rails the current error is far larger than inside them: up to 31.4% of peak at the cell (mux2i_1) and 20.9% at a group (einvp_1 n_TE_VGND_xdriver.sn) on the band draw, from forward-biased junction current interpolated over the 0.1125 V outer step.
+     - medium
+     - None in this issue. The band is reported beside the gate figure and is not bound by the specification. The step beyond the rails no longer follows the inside count, so the sample study cannot coarsen it. Fast edges into light loads, where nodes overshoot, are held by the stage check.
+     - reports/characterisation.md (band error per group). Stage check: pending row plan:stage:cases.

@@ -2,25 +2,38 @@ import argparse
 import sys
 from pathlib import Path
 
-from irstage import characterise, library, spec
+from irstage import characterise, checks, library, model, report, samples, spec
 from irstage.cells import KitError, NetlistError
 from irstage.characterise import CharacteriseError
+from irstage.currents import CurrentError
 from irstage.liberty import LibertyError
 from irstage.library import LibraryError
+from irstage.leakage import LeakageError
 from irstage.logic import LogicError
 from irstage.model import ModelError
 from irstage.ngspice import SpiceError
+from irstage.pending import PendingError
+from irstage.pincap import PinCapError
+from irstage.report import ReportError
+from irstage.samples import SamplesError
 from irstage.solver import SolverError
 from irstage.tables import TableError
 
-FAILURES = (spec.SpecError, NetlistError, KitError, ModelError, LibertyError, SpiceError,
-            TableError, SolverError, LogicError, CharacteriseError, LibraryError, OSError)
+FAILURES = (spec.SpecError, PendingError, NetlistError, KitError, ModelError, LibertyError, SpiceError,
+            TableError, SolverError, LogicError, CharacteriseError, LibraryError, CurrentError,
+            PinCapError, LeakageError, SamplesError, ReportError, OSError)
 
 COMMANDS = {
     "characterise": "DC current and charge tables of each cell from ngspice, written to "
                     "BUILD/CORNER/mcsm",
     "liberty": "NLDM library of the cells from the solver, written to "
                "BUILD/CORNER/irstage_CORNER.lib",
+    "study": "sample counts of each device group from the development draw of the checks, "
+             "every cell characterised at each candidate count under BUILD/CORNER/study; writes "
+             "cells/sky130/samples.toml",
+    "report": "reports/characterisation.md from the models, checks and sample study of BUILD",
+    "check": "pin currents at unseen voltages and pin capacitances of each model against "
+             "ngspice, written to BUILD/CORNER/checks; exit 1 if a cell misses a bound",
 }
 
 
@@ -50,6 +63,16 @@ def parser():
         command.add_argument("--jobs", type=_jobs, default=jobs,
                              help="parallel workers, one ngspice process or solver each "
                                   "(default: %(default)s, the CPUs this process may use)")
+        if name == "report":
+            command.add_argument("--timing", required=True, metavar="FOLDER",
+                                 help="build folder whose models each ran alone on two cores, for "
+                                      "the wall times")
+            command.add_argument("--run", required=True,
+                                 help="the run that made the figures, as the report names it")
+        if name == "study":
+            command.add_argument("--reuse", action="store_true",
+                                 help="take the study's models already built from the same "
+                                      "netlists, whatever code made them")
         command.add_argument("cells", nargs="+", metavar="CELL",
                              help=f"cell name, one of {cells}")
     return top
@@ -78,9 +101,42 @@ def main(argv=None):
             spec.kit_liberty(corner.name)
             for folder in ("mcsm", "runs"):
                 spec.writable_folder(build / corner.name / folder)
-            for cell, netlist in netlists.items():
-                characterise.characterise(cell, corner.name, build, arguments.jobs,
-                                          netlist=netlist, log=_log)
+            characterise.characterise_cells(list(netlists), corner.name, build, arguments.jobs,
+                                            netlists=netlists, log=_log)
+        elif arguments.command == "study":
+            spec.writable_folder(build / corner.name / "study")
+            _, chosen = samples.study(list(netlists), corner.name, build, arguments.jobs,
+                                      reuse=arguments.reuse, log=_log)
+            found = samples.read_all()
+            found.setdefault(corner.name, {}).update(chosen)
+            samples.write(found)
+        elif arguments.command == "report":
+            timing = {}
+            for cell in arguments.cells:
+                found = model.load(Path(arguments.timing) / corner.name / "mcsm" / f"{cell}.npz")
+                if found.samples["jobs"] != 2 or found.samples.get("cells_in_run") != 1:
+                    raise report.ReportError(f"{cell}: not timed alone on 2 workers in "
+                                             f"{arguments.timing}")
+                timing[cell] = found.samples["seconds"]
+            text = report.characterisation(corner.name, arguments.cells, build, arguments.run,
+                                           timing)
+            (spec.ROOT / "reports" / "characterisation.md").write_text(text)
+        elif arguments.command == "check":
+            listed = checks.listed_misses(corner.name, arguments.cells, checks.PENDING)
+            missed = checks.check_cells(corner.name, arguments.cells, build, arguments.jobs,
+                                        log=_log)
+            for cell in sorted(set(missed) & listed):
+                _log(f"{cell} {corner.name}: missed, and listed in signoff/pending")
+            unlisted = [cell for cell in missed if cell not in listed]
+            passing = sorted(listed - set(missed))
+            if unlisted:
+                print(f"irstage: {' '.join(unlisted)} missed a bound at {corner.name}",
+                      file=sys.stderr)
+                return 1
+            if passing:
+                print(f"irstage: {' '.join(passing)} passed at {corner.name}, so their rows "
+                      f"must leave signoff/pending", file=sys.stderr)
+                return 1
         else:
             library.build(corner.name, arguments.cells, build, arguments.jobs, log=_log)
     except KeyboardInterrupt:

@@ -7,11 +7,15 @@ import numpy as np
 
 from irstage import __version__
 
-FORMAT = "irstage-mcsm-2"
+FORMAT = "irstage-mcsm-3"
 PACKAGE = Path(__file__).resolve().parent
 # the code and deck templates that decide a model's tables
-CODE = ("cells.py", "characterise.py", "index.py", "liberty.py", "logic.py", "model.py", "ngspice.py",
-        "solver.py", "spec.py", "timing.py")
+CODE = ("cells.py", "characterise.py", "index.py", "leakage.py", "liberty.py", "logic.py", "model.py",
+        "ngspice.py", "spec.py", "timing.py")
+# deck templates of the characterisation runs; the checks' own decks decide no table
+DECKS = ("group.sp", "leakage.sp", "probe.sp")
+# the sample counts of the device groups decide the tables too
+SAMPLES = PACKAGE.parent / "cells" / "sky130" / "samples.toml"
 
 
 class ModelError(Exception):
@@ -46,6 +50,8 @@ class Model:
     range: tuple
     samples: dict
     version: str = __version__
+    # per input vector: {"state": {pin: 0 or 1}, "currents": {rail: A drawn from it}}
+    leakage: list = field(default_factory=list)
 
     @property
     def ports(self):
@@ -57,10 +63,11 @@ def netlist_hash(path):
 
 
 def code_hash():
-    paths = [PACKAGE / name for name in CODE] + list((PACKAGE / "decks").glob("*.sp"))
+    paths = [PACKAGE / name for name in CODE] + [PACKAGE / "decks" / name for name in DECKS]
     digest = hashlib.sha256()
     for path in sorted(paths, key=lambda path: path.relative_to(PACKAGE).as_posix()):
         digest.update(hashlib.sha256(path.read_bytes()).digest())
+    digest.update(hashlib.sha256(SAMPLES.read_bytes()).digest())
     return digest.hexdigest()[:16]
 
 
@@ -99,7 +106,7 @@ def save(model, path):
               "rails": list(model.rails), "groups": groups,
               "netlist_hash": model.netlist_hash, "code_hash": model.code_hash,
               "range": list(model.range),
-              "samples": model.samples, "version": model.version}
+              "samples": model.samples, "version": model.version, "leakage": model.leakage}
     arrays["header"] = np.frombuffer(json.dumps(header).encode(), dtype=np.uint8)
     temporary = path.with_suffix(".tmp.npz")
     np.savez(temporary, **arrays)
@@ -132,7 +139,7 @@ def load(path):
         model = Model(header["cell"], header["corner"], header["vdd"], header["temp"],
                       header["inputs"], header["outputs"], header["inner"], header["rails"],
                       groups, header["netlist_hash"], header["code_hash"], tuple(header["range"]),
-                      header["samples"], header["version"])
+                      header["samples"], header["version"], header["leakage"])
     except KeyError as error:
         raise ModelError(f"{path}: missing entry {error}") from None
     return model

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,7 @@ import numpy as np
 from irstage import spec
 
 DECKS = Path(__file__).resolve().parent / "decks"
+GMIN = 1e-12              # siemens, ngspice's default gmin, written into every deck
 
 # same compatibility mode as the kit's own spinit for the combined models
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -177,16 +179,21 @@ def run_chunk(chunk, run_dir, ngspice="ngspice", runs=None):
     return tables
 
 
-def _run_or_stop(chunk, run_dir, ngspice, runs):
+def _run_or_stop(chunk, run_dir, ngspice, runs, seconds):
     # a failing chunk stops the rest at once, before its thread takes the next chunk
+    started = time.monotonic()
     try:
-        return run_chunk(chunk, run_dir, ngspice, runs)
+        tables = run_chunk(chunk, run_dir, ngspice, runs)
     except BaseException:
         runs.stop()
         raise
+    if seconds is not None:
+        seconds[chunk.name] = time.monotonic() - started
+    return tables
 
 
-def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice"):
+def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None):
+    """chunks started in the order given; seconds, if a dict, gets each chunk's wall time"""
     names = [chunk.name for chunk in chunks]
     if len(set(names)) != len(names):
         raise SpiceError("chunk names repeat")
@@ -194,7 +201,7 @@ def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice"):
     runs = Runs()
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
-        futures = {chunk.name: pool.submit(_run_or_stop, chunk, run_dir, ngspice, runs)
+        futures = {chunk.name: pool.submit(_run_or_stop, chunk, run_dir, ngspice, runs, seconds)
                    for chunk in chunks}
         for future in as_completed(futures.values()):
             future.result()

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import cells, logic, spec
+from irstage import cells, logic, solver, spec
 from irstage.characterise import cell_instance, node
-from irstage.ngspice import Chunk, fill, number, run_chunks, template
-from irstage.solver import GMIN, Circuit, solve_dc
+from irstage.ngspice import GMIN, Chunk, fill, number, run_chunks, template
+from irstage.solver import Circuit, solve_dc
 from irstage.timing import initial_guess
 
 BAND = 0.15          # least volts either side of the switching point
@@ -54,8 +54,8 @@ def output_current(cell_model, pin, state, output, volts, held):
     settled = solve_dc(circuit, start)
     current, _, _, _ = circuit.evaluate(settled, np.arange(count))
     column = circuit.nodes.index(output)
-    # the solver's gmin sits on every node, the held output included; ngspice's does not
-    return current[:, column] - GMIN * settled[:, column]
+    # the solver's shunt sits on every node, the held output included; ngspice has none there
+    return current[:, column] - solver.SHUNT * settled[:, column]
 
 
 def transfer_chunk(cell, corner, cases, name):

@@ -5,8 +5,7 @@ import numpy as np
 
 from irstage import cells, logic, spec
 from irstage.characterise import cell_instance, node
-from irstage.ngspice import Chunk, SpiceError, fill, number, run_chunks, template
-from irstage.solver import GMIN
+from irstage.ngspice import GMIN, Chunk, SpiceError, fill, number, run_chunks, template
 from irstage.timing import input_crossing
 
 STEPS = 4000

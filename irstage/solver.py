@@ -2,7 +2,9 @@ import numpy as np
 
 from irstage.tables import Table
 
-GMIN = 1e-12              # siemens from every solved node to ground, as ngspice's gmin
+# the tables hold ngspice's gmin across every device junction, so the solver adds none of its
+# own. A further 1e-12 S to ground pulled the floating p stack of nor3_1 from 1.799 V to 1.207 V.
+SHUNT = 0.0               # siemens from every solved node to ground
 NEWTON_ITERATIONS = 30
 NEWTON_TOLERANCE = 1e-7   # volts
 NEWTON_LIMIT = 0.5        # volts, largest Newton update
@@ -14,6 +16,15 @@ FIRST_STEP = 0.05e-12
 MAX_STEPS = 6000
 SETTLED_RATE = 1e6        # volts per second on every watched node once the sources stop
 SETTLED_STEPS = 3
+
+# dc operating point
+DC_LIMIT = 0.2            # volts, largest move of one node in one iteration
+DC_ITERATIONS = 200       # iterations at each shunt value
+DC_TOLERANCE = 1e-9       # volts
+# a node between two devices that are off carries picoamperes, so Newton from a plain guess
+# takes volt-sized steps there. A shunt from every solved node to its guess, stepped down to
+# nothing, leads such a node to its operating point.
+DC_SHUNTS = tuple(10.0 ** -k for k in range(3, 16))
 
 
 class SolverError(Exception):
@@ -148,9 +159,22 @@ class Circuit:
         for a, b, farads in self.capacitors:
             stamp(charge, capacitance, a, b, farads[members], volts)
         diagonal = np.arange(count)
-        current += GMIN * volts
-        conductance[:, diagonal, diagonal] += GMIN
+        current += SHUNT * volts
+        conductance[:, diagonal, diagonal] += SHUNT
         return current, conductance, charge, capacitance
+
+    def bounds(self):
+        """lowest and highest voltage of each node that every table on it covers"""
+        low = np.full(len(self.nodes), -np.inf)
+        high = np.full(len(self.nodes), np.inf)
+        for instance in self.instances:
+            for terminals, current_table, charge_table in instance.groups:
+                for table in (current_table, charge_table):
+                    for terminal, axis in zip(terminals, table.axes):
+                        index = self.nodes.index(instance.nodes[terminal])
+                        low[index] = max(low[index], axis[0])
+                        high[index] = min(high[index], axis[-1])
+        return low, high
 
 
 def stamp(flow, derivative, a, b, value, volts):
@@ -181,8 +205,10 @@ class Result:
 
 
 def solve_dc(circuit, guess, t=0.0, members=None):
-    """operating point of the solved nodes with the sources at time t"""
-    members = np.arange(circuit.batch) if members is None else members
+    """operating point of the solved nodes with the sources at time t, reached from the guess
+    through the shunt stepping of DC_SHUNTS; every node moves at most DC_LIMIT an iteration
+    and stays inside its tables"""
+    members = np.arange(circuit.batch) if members is None else np.asarray(members)
     unknown = np.array([k for k in range(len(circuit.nodes)) if k not in circuit.sources], dtype=int)
     volts = np.array(guess, dtype=float)[members].copy()
     times = np.full(len(members), t)
@@ -190,30 +216,54 @@ def solve_dc(circuit, guess, t=0.0, members=None):
         volts[:, index] = value
     if len(unknown) == 0:
         return volts
-    for _ in range(200):
-        current, conductance, _, _ = circuit.evaluate(volts, members)
-        residual = current[:, unknown]
-        jacobian = conductance[:, unknown[:, None], unknown[None, :]]
-        update = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
-        largest = np.abs(update).max(axis=1, keepdims=True)
-        update = update * np.minimum(1.0, 0.2 / np.maximum(largest, 1e-30))
-        volts[:, unknown] += update
-        if np.abs(update).max() < 1e-9:
-            return volts
-    raise SolverError(f"dc operating point did not converge, last update {np.abs(update).max():.3g} V")
+    low, high = (limit[unknown] for limit in circuit.bounds())
+    volts[:, unknown] = np.clip(volts[:, unknown], low, high)
+    anchor = volts[:, unknown].copy()
+    identity = np.eye(len(unknown))
+
+    for shunt in DC_SHUNTS + (0.0,):
+        pending = np.arange(len(members))
+        for _ in range(DC_ITERATIONS):
+            current, conductance, _, _ = circuit.evaluate(volts[pending], members[pending])
+            now = volts[pending][:, unknown]
+            residual = current[:, unknown] + shunt * (now - anchor[pending])
+            jacobian = conductance[:, unknown[:, None], unknown[None, :]] + shunt * identity
+            try:
+                update = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
+            except np.linalg.LinAlgError:
+                raise SolverError(f"dc matrix singular with {shunt:g} S on every solved node, "
+                                  f"a node without a dc path") from None
+            moved = np.clip(now + np.clip(update, -DC_LIMIT, DC_LIMIT), low, high)
+            volts[pending[:, None], unknown[None, :]] = moved
+            done = np.abs(update).max(axis=1) < DC_TOLERANCE
+            last = update[~done]
+            pending = pending[~done]
+            if len(pending) == 0:
+                break
+    if len(pending):
+        row, column = np.unravel_index(int(np.argmax(np.abs(last))), last.shape)
+        raise SolverError(f"dc operating point of member {members[pending[row]]} did not "
+                          f"converge, last update {abs(last[row, column]):.3g} V at "
+                          f"{circuit.nodes[unknown[column]]}")
+    return volts
 
 
-def transient(circuit, initial, vdd, stop=None, watch=None):
+def transient(circuit, initial, vdd, stop=None, watch=None, longest=None):
     """BDF2 from a dc state, started by one backward Euler step; initial is the dc solution.
-    A member ends once its sources are quiet and the watched nodes have settled."""
+    A member ends at its stop time or once its sources are quiet and the watched nodes have
+    settled; with no node watched it runs to its stop time. Steps are at most longest, by
+    default LARGEST_STEP."""
     batch = circuit.batch
     count = len(circuit.nodes)
     unknown = np.array([k for k in range(count) if k not in circuit.sources], dtype=int)
-    watched = (np.array([circuit.nodes.index(name) for name in watch]) if watch is not None
-               else unknown)
+    watched = (np.array([circuit.nodes.index(name) for name in watch], dtype=int)
+               if watch is not None else unknown)
     members = np.arange(batch)
     quiet = circuit.quiet_after(members)
     stop = np.full(batch, np.inf) if stop is None else np.broadcast_to(stop, (batch,)).copy()
+    longest = LARGEST_STEP if longest is None else longest
+    if len(watched) == 0 and not np.all(np.isfinite(stop)):
+        raise SolverError("a run that watches no node needs a stop time")
 
     times = np.zeros((batch, MAX_STEPS))
     record = np.zeros((batch, MAX_STEPS, count))
@@ -234,8 +284,9 @@ def transient(circuit, initial, vdd, stop=None, watch=None):
 
     while np.any(active):
         live = np.nonzero(active)[0]
-        h = np.minimum(step[live], LARGEST_STEP)
+        h = np.minimum(step[live], longest)
         upcoming = circuit.next_break(t[live], live)
+        upcoming = np.minimum(upcoming, stop[live])
         h = np.where(t[live] + h > upcoming, upcoming - t[live], h)
         h = np.maximum(h, 1e-18)
         t_next = t[live] + h
@@ -303,12 +354,15 @@ def transient(circuit, initial, vdd, stop=None, watch=None):
             counts[taken] += 1
             grow = np.minimum(2.0, 0.9 * (LTE_TOLERANCE / np.maximum(error[accept], 1e-30)) ** (1 / 3))
             grow = np.minimum(grow, 0.9 * limit / np.maximum(moved[accept], 1e-30))
-            step[taken] = np.clip(h_taken * grow, 1e-18, LARGEST_STEP)
+            step[taken] = np.clip(h_taken * grow, 1e-18, longest)
             # a turning point also moves slowly for one step, so settling needs several long,
             # slow steps in a row
-            rate = np.abs(volts[accept][:, watched] - volts_before[taken][:, watched]).max(axis=1) / h_taken
-            slow = (t[taken] >= quiet[taken]) & (rate < SETTLED_RATE) & (h_taken >= LARGEST_STEP / 2)
-            calm[taken] = np.where(slow, calm[taken] + 1, 0)
+            if len(watched):
+                rate = (np.abs(volts[accept][:, watched] - volts_before[taken][:, watched]).max(axis=1)
+                        / h_taken)
+                slow = ((t[taken] >= quiet[taken]) & (rate < SETTLED_RATE)
+                        & (h_taken >= longest / 2))
+                calm[taken] = np.where(slow, calm[taken] + 1, 0)
             done = (t[taken] >= stop[taken]) | (calm[taken] >= SETTLED_STEPS)
             active[taken[done]] = False
     return Result(list(circuit.nodes), times, record, counts)

@@ -94,6 +94,62 @@ def test_nand2_1_matches_kit():
     assert {device.stage for device in own.devices} == {"xnand"}
 
 
+# the four cells after the first two: stages, inner ports and groups of at most three terminals
+NEW_CELLS = {
+    "sky130_fd_sc_hd__nor3_1": (
+        ("xnor",), ("xnor.pab", "xnor.pbc"),
+        {"n_A_VGND_Y": ("A", "Y"), "n_B_VGND_Y": ("B", "Y"), "n_C_VGND_Y": ("C", "Y"),
+         "p_A_VPWR_xnor.pab": ("A", "xnor.pab"),
+         "p_B_xnor.pab_xnor.pbc": ("B", "xnor.pab", "xnor.pbc"),
+         "p_C_Y_xnor.pbc": ("C", "Y", "xnor.pbc")}),
+    "sky130_fd_sc_hd__a22oi_1": (
+        ("xaoi",), ("xaoi.sna", "xaoi.snb", "xaoi.sp"),
+        {"n_A1_Y_xaoi.sna": ("A1", "Y", "xaoi.sna"), "n_A2_VGND_xaoi.sna": ("A2", "xaoi.sna"),
+         "n_B1_Y_xaoi.snb": ("B1", "Y", "xaoi.snb"), "n_B2_VGND_xaoi.snb": ("B2", "xaoi.snb"),
+         "p_A1_VPWR_xaoi.sp": ("A1", "xaoi.sp"), "p_A2_VPWR_xaoi.sp": ("A2", "xaoi.sp"),
+         "p_B1_Y_xaoi.sp": ("B1", "Y", "xaoi.sp"), "p_B2_Y_xaoi.sp": ("B2", "Y", "xaoi.sp")}),
+    "sky130_fd_sc_hd__mux2i_1": (
+        ("xinv", "xmux"), ("S_N", "xmux.sn0", "xmux.sn1", "xmux.sp0", "xmux.sp1"),
+        {"n_A0_Y_xmux.sn0": ("A0", "Y", "xmux.sn0"), "n_A1_Y_xmux.sn1": ("A1", "Y", "xmux.sn1"),
+         "n_S_N_VGND_xmux.sn0": ("S_N", "xmux.sn0"), "n_S_S_N_VGND": ("S", "S_N"),
+         "n_S_VGND_xmux.sn1": ("S", "xmux.sn1"), "p_A0_Y_xmux.sp0": ("A0", "Y", "xmux.sp0"),
+         "p_A1_Y_xmux.sp1": ("A1", "Y", "xmux.sp1"), "p_S_N_VPWR_xmux.sp1": ("S_N", "xmux.sp1"),
+         "p_S_S_N_VPWR": ("S", "S_N"), "p_S_VPWR_xmux.sp0": ("S", "xmux.sp0")}),
+    "sky130_fd_sc_hd__einvp_1": (
+        ("xinv", "xdriver"), ("TE_N", "xdriver.sn", "xdriver.sp"),
+        {"n_A_Z_xdriver.sn": ("A", "Z", "xdriver.sn"), "n_TE_TE_N_VGND": ("TE", "TE_N"),
+         "n_TE_VGND_xdriver.sn": ("TE", "xdriver.sn"), "p_A_Z_xdriver.sp": ("A", "Z", "xdriver.sp"),
+         "p_TE_N_VPWR_xdriver.sp": ("TE_N", "xdriver.sp"), "p_TE_TE_N_VPWR": ("TE", "TE_N")}),
+}
+
+
+@pytest.mark.parametrize("name", list(NEW_CELLS))
+def test_new_cells_match_kit(name):
+    stages, inner, groups = NEW_CELLS[name]
+    own = own_cell(name)
+    kit = kit_cell(name)
+    assert compare_with_kit(own, kit) == []
+    assert own.pins == kit.pins
+    assert own.stages == stages
+    assert own.inner == inner
+    assert own.ports == own.inputs + own.outputs + inner
+    assert {group.name: group.terminals for group in own.groups} == groups
+    assert all(len(group.devices) == 1 for group in own.groups)
+
+
+@pytest.mark.parametrize("name, stage_node", [("sky130_fd_sc_hd__mux2i_1", "S_N"),
+                                               ("sky130_fd_sc_hd__einvp_1", "TE_N")])
+def test_two_stage_cells_join_at_a_port(name, stage_node):
+    """the node between the stages is a port that the first stage drives and the second
+    stage's gates read"""
+    own = own_cell(name)
+    first, second = own.stages
+    drains = {device.stage for device in own.devices if stage_node in (device.drain, device.source)}
+    gates = {device.stage for device in own.devices if device.gate == stage_node}
+    assert drains == {first}
+    assert gates == {second}
+
+
 def test_kit_inner_names_are_ignored():
     kit = kit_cell(NAND2)
     assert kit.inner == ("a_113_47#",)

@@ -15,10 +15,12 @@ def test_axes_are_the_base_step_with_refinement_inside_the_rails(tt_models):
         probe = cell_model.samples["probe"]
         assert lower <= min(probe["lowest"].values()) - characterise.MARGIN + 1e-12
         assert upper >= max(probe["highest"].values()) + characterise.MARGIN - 1e-12
-        base = characterise.channel_axis(vdd, lower, upper, characterise.INSIDE_SAMPLES)
-        step = vdd / (characterise.INSIDE_SAMPLES - 1)
-        fine = step / characterise.FINE
         for group in cell_model.groups:
+            inside = cell_model.samples["inside"][group.name]
+            assert inside == characterise.sample_counts("tt", cell_model.cell)[group.name]
+            base = characterise.channel_axis(vdd, lower, upper, inside)
+            step = vdd / (inside - 1)
+            fine = step / characterise.fine_count(inside)
             inserted = cell_model.samples["inserted"][group.name]
             for terminal, axis, count in zip(group.terminals, group.axes, inserted):
                 # every base sample, gate axes included, and nothing else outside the rails
@@ -43,12 +45,12 @@ def test_axes_are_those_the_refinement_lines_ask_for(tt_models, tmp_path):
     corner = spec.corner("tt")
     cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
     group = next(g for g in cell.groups if g.name == "n_B_VGND_xnand.sn")
-    chunk = characterise.refine_chunk(cell, group, corner, characterise.INSIDE_SAMPLES)
+    inside = nand2.samples["inside"][group.name]
+    chunk = characterise.refine_chunk(cell, group, corner, inside)
     found = run_chunks([chunk], tmp_path)[chunk.name]
-    inserted = characterise.refinement(group, corner.vdd, characterise.INSIDE_SAMPLES, found)
+    inserted = characterise.refinement(group, corner.vdd, inside, found)
     lower, upper = nand2.range
-    axes = characterise.group_axes(group, corner.vdd, lower, upper, characterise.INSIDE_SAMPLES,
-                                   inserted)
+    axes = characterise.group_axes(group, corner.vdd, lower, upper, inside, inserted)
     table = next(g for g in nand2.groups if g.name == group.name)
     assert all(len(samples) > 0 for samples in inserted)
     for built, expected in zip(table.axes, axes):
@@ -196,3 +198,40 @@ def test_pin_charge_against_a_cell_transient(tt_models, tmp_path, cell, pin, sta
     floor = spec.limit("characterisation", "pin_capacitance_ff") * 1e-15 * vdd
     assert simulated > 0
     assert abs(model_charge - simulated) <= max(percent / 100 * simulated, floor)
+
+
+def test_packed_groups_give_the_tables_of_single_runs(tmp_path):
+    """the two-terminal groups of nand2_1 in one deck on prefixed nets, against each group in
+    a deck of its own"""
+    corner = spec.corner("tt")
+    cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
+    groups = [group for group in cell.groups if len(group.terminals) == 2]
+    plans = []
+    for group in groups:
+        axes = characterise.group_axes(group, corner.vdd, -0.3, 2.1, 9)
+        charge_axes = characterise.charge_grid(axes[0], corner.vdd, len(axes))
+        lines = characterise.charge_lines(axes, charge_axes)[-3:]
+        plans.append((group, axes, charge_axes, lines))
+    packed, orders = characterise.group_pack(cell, plans, corner, "packed")
+    chunks = [packed]
+    for group, axes, charge_axes, lines in plans:
+        chunk, *_ = characterise.group_chunk(cell, group, corner, axes, charge_axes, lines=lines,
+                                             name=f"single_{group.name}")
+        chunks.append(chunk)
+    results = run_chunks(chunks, tmp_path, jobs=2)
+    assert [prefix for prefix, _, _ in orders] == [f"g{k}_" for k in range(len(groups))]
+    for (group, axes, charge_axes, lines), (prefix, swept, looped) in zip(plans, orders):
+        names = list(group.terminals) + list(group.rails)
+        single = results[f"single_{group.name}"]
+        together = results["packed"]
+        alone = characterise.dc_tables(single["dc.txt"], axes, swept, looped, names)
+        pooled = characterise.dc_tables(together[prefix + "dc.txt"], axes, swept, looped, names)
+        for name in names[1:]:
+            scale = np.abs(alone[name]).max()
+            assert scale > 0, (group.name, name)
+            assert np.abs(pooled[name] - alone[name]).max() <= 1e-6 * scale, (group.name, name)
+        # charge lines compared as the currents ngspice wrote
+        alone = single["charge.txt"][:, 1:]
+        pooled = together[prefix + "charge.txt"][:, 1:]
+        assert alone.shape == pooled.shape
+        assert np.abs(pooled - alone).max() <= 1e-6 * np.abs(alone).max(), group.name

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from irstage import characterise, cli, library, model, spec
+from irstage import characterise, checks, cli, library, model, spec
 from irstage.liberty import TABLE_NAMES, Arc, CellView, LibertyError, Pin
 from irstage.ngspice import SpiceError
 
@@ -99,7 +99,7 @@ def test_missing_kit(capsys, monkeypatch, tmp_path, command):
 def test_build_folder_not_writable(capsys, monkeypatch, tmp_path, command, blocked):
     # root may write into a folder without write permission, so a file stands in the way instead
     started = []
-    monkeypatch.setattr(characterise, "characterise", lambda *a, **k: started.append(a))
+    monkeypatch.setattr(characterise, "characterise_cells", lambda *a, **k: started.append(a))
     monkeypatch.setattr(library, "cell_view", lambda *a, **k: started.append(a))
     if blocked == "parent":
         (tmp_path / "file").write_text("")
@@ -154,7 +154,7 @@ def test_model_at_another_supply_refused(capsys, monkeypatch, tmp_path, fake_sol
 def test_failure_inside_characterise(capsys, monkeypatch, tmp_path, error):
     def fail(*arguments, **keywords):
         raise error
-    monkeypatch.setattr(characterise, "characterise", fail)
+    monkeypatch.setattr(characterise, "characterise_cells", fail)
     code, _, errors = run(capsys, "characterise", "--corner", "tt", "--build", str(tmp_path), INV)
     assert code == 1
     one_line(errors, " ".join(str(error).split()))
@@ -171,14 +171,14 @@ def test_interrupt(capsys, monkeypatch, tmp_path):
 
 def test_characterise_gets_the_checkout_netlist(capsys, monkeypatch, tmp_path):
     calls = []
-    monkeypatch.setattr(characterise, "characterise",
+    monkeypatch.setattr(characterise, "characterise_cells",
                         lambda *arguments, **keywords: calls.append((arguments, keywords)))
     monkeypatch.chdir(tmp_path)
     code, _, errors = run(capsys, "characterise", "--corner", "tt", "--build", "out", INV, NAND,
                           "--jobs", "3")
     assert (code, errors) == (0, [])
-    assert [call[0] for call in calls] == [(INV, "tt", Path("out"), 3), (NAND, "tt", Path("out"), 3)]
-    assert [call[1]["netlist"] for call in calls] == [spec.netlist_path(INV), spec.netlist_path(NAND)]
+    assert [call[0] for call in calls] == [([INV, NAND], "tt", Path("out"), 3)]
+    assert calls[0][1]["netlists"] == {INV: spec.netlist_path(INV), NAND: spec.netlist_path(NAND)}
     assert (tmp_path / "out" / "tt" / "mcsm").is_dir() and (tmp_path / "out" / "tt" / "runs").is_dir()
 
 
@@ -261,7 +261,7 @@ def test_bad_jobs(capsys, jobs):
 def test_help_of_every_option(capsys):
     top = cli.parser()
     commands = next(action for action in top._actions if action.dest == "command")
-    assert sorted(commands.choices) == ["characterise", "liberty"]
+    assert sorted(commands.choices) == ["characterise", "check", "liberty", "report", "study"]
     for name, command in commands.choices.items():
         for action in command._actions:
             assert action.help, (name, action.dest)
@@ -295,3 +295,38 @@ def test_writable_folder(tmp_path):
     (tmp_path / "c").write_text("")
     with pytest.raises(OSError, match="c/d: folder is not writable"):
         spec.writable_folder(tmp_path / "c" / "d")
+
+
+# accuracy checks and the pending list
+
+@pytest.mark.parametrize("missed, listed, code, text", [
+    ([NAND], [], 1, f"{NAND} missed a bound"),
+    ([NAND], [NAND], 0, None),
+    ([], [NAND], 1, "must leave signoff/pending"),
+    ([], [], 0, None),
+    ([INV, NAND], [NAND], 1, f"{INV} missed a bound"),
+])
+def test_check_honours_listed_misses(capsys, monkeypatch, tmp_path, missed, listed, code, text):
+    rows = [f"irstage:model:{cell}/tt  missed the bound at review" for cell in listed]
+    rows.append("irstage:model:sky130_fd_sc_hd__inv_4/ss  another corner")
+    path = tmp_path / "pending"
+    path.write_text("\n".join(rows) + "\n")
+    monkeypatch.setattr(checks, "PENDING", path)
+    monkeypatch.setattr(checks, "check_cells", lambda *arguments, **keywords: list(missed))
+    found, output, errors = run(capsys, "check", "--corner", "tt", "--build", str(tmp_path), INV,
+                                NAND)
+    assert found == code
+    if text is None:
+        assert errors == []
+    else:
+        one_line(errors, text)
+
+
+def test_check_refuses_a_garbled_pending_list(capsys, monkeypatch, tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("irstage:model:only-a-key\n")
+    monkeypatch.setattr(checks, "PENDING", path)
+    monkeypatch.setattr(checks, "check_cells", lambda *arguments, **keywords: [])
+    code, _, errors = run(capsys, "check", "--corner", "tt", "--build", str(tmp_path), INV)
+    assert code == 1
+    one_line(errors, "a row is a key and a reason")

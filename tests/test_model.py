@@ -19,7 +19,9 @@ def small_model(netlist_hash="0123456789abcdef", code_hash="fedcba9876543210"):
                                     "VGND": values * 0, "VNB": values * 0}, ["x.x0"])
     return model.Model("sky130_fd_sc_hd__inv_4", "tt", 1.8, 25.0, ["A"], ["Y"], [],
                        ["VPWR", "VPB", "VGND", "VNB"], [group], netlist_hash, code_hash,
-                       (-0.2, 2.0), {"inside": 3})
+                       (-0.2, 2.0), {"inside": 3},
+                       leakage=[{"state": {"A": 0}, "currents": {"VPWR": 7.7e-12, "VGND": -7.2e-12}},
+                                {"state": {"A": 1}, "currents": {"VPWR": 1.8e-14, "VGND": -1.3e-11}}])
 
 
 def test_round_trip(tmp_path):
@@ -34,6 +36,7 @@ def test_round_trip(tmp_path):
     assert loaded.range == (-0.2, 2.0)
     assert loaded.netlist_hash == "0123456789abcdef"
     assert loaded.code_hash == "fedcba9876543210"
+    assert loaded.leakage == small_model().leakage
 
 
 def test_missing_and_garbled_files(tmp_path):
@@ -60,6 +63,7 @@ def rewrite_header(path, change):
 
 @pytest.mark.parametrize("change, message", [
     (lambda header: header.pop("code_hash"), "code_hash"),
+    (lambda header: header.pop("leakage"), "leakage"),
     (lambda header: header.update(format="irstage-mcsm-1"), "format"),
 ])
 def test_model_without_code_hash_refused(tmp_path, change, message):
@@ -76,8 +80,8 @@ def code_copy(folder):
     for name in model.CODE:
         shutil.copy(model.PACKAGE / name, folder / name)
     (folder / "decks").mkdir()
-    for deck in (model.PACKAGE / "decks").glob("*.sp"):
-        shutil.copy(deck, folder / "decks" / deck.name)
+    for deck in model.DECKS:
+        shutil.copy(model.PACKAGE / "decks" / deck, folder / "decks" / deck)
     return folder
 
 
@@ -87,7 +91,22 @@ def test_code_hash_reads_content_only(tmp_path, monkeypatch):
     assert model.code_hash() == here
 
 
-@pytest.mark.parametrize("name", [*model.CODE, "decks/group.sp"])
+def test_code_hash_follows_the_sample_counts(tmp_path, monkeypatch):
+    counts = tmp_path / "samples.toml"
+    shutil.copy(model.SAMPLES, counts)
+    monkeypatch.setattr(model, "SAMPLES", counts)
+    before = model.code_hash()
+    counts.write_text(counts.read_text() + "\n")
+    assert model.code_hash() != before
+
+
+def test_code_hash_needs_the_sample_counts(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "SAMPLES", tmp_path / "samples.toml")
+    with pytest.raises(FileNotFoundError):
+        model.code_hash()
+
+
+@pytest.mark.parametrize("name", [*model.CODE, *(f"decks/{deck}" for deck in model.DECKS)])
 def test_code_hash_follows_every_file(tmp_path, monkeypatch, name):
     folder = code_copy(tmp_path)
     monkeypatch.setattr(model, "PACKAGE", folder)

@@ -54,7 +54,7 @@ def test_garbled_and_missing(tmp_path):
 def test_arc_limits_read_from_the_locked_limits(tmp_path):
     from irstage import spec
     percent, seconds = spec.arc_limits()
-    assert percent == 5 and seconds == pytest.approx(2e-12)
+    assert percent == 5 and seconds == pytest.approx(2e-12, rel=1e-9, abs=0)
     garbled = tmp_path / "limits.toml"
     garbled.write_text('kind = "models"\n[limits]\narc_error_pct = 5\n')
     with pytest.raises(spec.SpecError, match="arc_error_ps"):

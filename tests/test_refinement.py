@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 
 from irstage import characterise
-from irstage.characterise import FINE, channel_axis, line_errors, refined_samples
+from irstage.characterise import channel_axis, fine_count, line_errors, refined_samples
 
 VDD = 1.8
 INSIDE = 5
+STRIDE = fine_count(INSIDE)
 
 
 def fine():
@@ -22,9 +23,9 @@ def test_line_error_is_the_parabola_sag():
     # a parabola of curvature k sags k h^2 / 8 below its chord at the middle of h
     volts = fine()
     values = 0.5 * 3.0 * volts ** 2
-    chosen = list(range(0, len(volts), FINE))
+    chosen = list(range(0, len(volts), STRIDE))
     errors = line_errors(volts, values[None, :], chosen)
-    h = volts[FINE] - volts[0]
+    h = volts[STRIDE] - volts[0]
     assert errors == pytest.approx(np.full(INSIDE - 1, 3.0 * h ** 2 / 8), rel=1e-9)
 
 
@@ -32,18 +33,18 @@ def test_line_error_is_the_parabola_sag():
 def test_tolerance_just_inside_and_just_past(share, splits):
     volts = fine()
     values = 0.5 * volts ** 2
-    h = volts[FINE] - volts[0]
-    inserted = refined_samples(volts, values[None, :], h ** 2 / 8 / share)
+    h = volts[STRIDE] - volts[0]
+    inserted = refined_samples(volts, values[None, :], h ** 2 / 8 / share, STRIDE)
     assert len(inserted) == splits * (INSIDE - 1)
     if splits:
-        assert np.allclose(inserted, volts[FINE // 2::FINE])
+        assert np.allclose(inserted, volts[STRIDE // 2::STRIDE])
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
 def test_worst_line_decides_in_either_order(order):
     lines = np.stack([bend(1.2, 1.0), bend(1.2, 40.0)])[order]
-    h = fine()[FINE] - fine()[0]
-    inserted = refined_samples(fine(), lines, 2.0 * h ** 2 / 8)
+    h = fine()[STRIDE] - fine()[0]
+    inserted = refined_samples(fine(), lines, 2.0 * h ** 2 / 8, STRIDE)
     assert len(inserted) > 0
     assert np.all(inserted > 1.2 - h)
 
@@ -51,9 +52,9 @@ def test_worst_line_decides_in_either_order(order):
 def test_refinement_stops_at_the_fine_step():
     volts = fine()
     values = np.abs(volts - 0.9 - 0.3 * (volts[1] - volts[0])) * 1e-3
-    inserted = refined_samples(volts, values[None, :], 1e-12)
+    inserted = refined_samples(volts, values[None, :], 1e-12, STRIDE)
     step = volts[1] - volts[0]
-    assert np.min(np.diff(np.sort(np.concatenate([inserted, volts[::FINE]])))) == pytest.approx(step)
+    assert np.min(np.diff(np.sort(np.concatenate([inserted, volts[::STRIDE]])))) == pytest.approx(step)
 
 
 def test_straight_lines_insert_nothing():

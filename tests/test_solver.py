@@ -1,13 +1,19 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from irstage import solver
+from irstage import characterise, model, ngspice, solver, spec
+from irstage.ngspice import Chunk, run_chunk
 from irstage.solver import Circuit, SolverError, crossing, solve_dc, transient
 
+ROOT = Path(__file__).resolve().parent.parent
 START = 1e-12
 FAST = 0.1e-12
+VDD = 1.8
+NOR3 = "sky130_fd_sc_hd__nor3_1"
 
 
 def ramp_response(t, start, rise, tau):
@@ -29,6 +35,12 @@ def rc_circuit(ohms, farads, rise, batch=1):
 def run(circuit, vdd=1.0, stop=None):
     initial = solve_dc(circuit, np.zeros((circuit.batch, len(circuit.nodes))))
     return transient(circuit, initial, vdd, stop=stop)
+
+
+def from_rest(circuit, stop=None):
+    """a run that starts with every node at 0 V, for circuits with a node joined by capacitors
+    alone, which has no dc solution"""
+    return transient(circuit, np.zeros((circuit.batch, len(circuit.nodes))), 1.0, stop=stop)
 
 
 # linear rc
@@ -80,8 +92,29 @@ def test_stop_time_ends_run():
     result = run(rc_circuit(1e3, 100e-15, FAST), stop=50e-12)
     times, _ = result.waveform(0, "out")
 
-    assert times[-1] >= 50e-12
+    assert times[-1] == pytest.approx(50e-12, rel=1e-9, abs=0)
     assert times[-2] < 50e-12
+
+
+def test_run_without_watched_nodes_lasts_to_its_stop():
+    # the node settles within a few ps, far before the stop
+    circuit = rc_circuit(1e3, 1e-15, FAST)
+    initial = solve_dc(circuit, np.zeros((1, len(circuit.nodes))))
+    times, _ = transient(circuit, initial, 1.0, stop=2e-9, watch=[]).waveform(0, "out")
+    assert times[-1] == pytest.approx(2e-9, rel=1e-9, abs=0)
+    assert transient(circuit, initial, 1.0, stop=2e-9).waveform(0, "out")[0][-1] < 1e-9
+
+    with pytest.raises(SolverError, match="needs a stop time"):
+        transient(circuit, initial, 1.0, watch=[])
+
+
+def test_longest_step_is_kept():
+    circuit = rc_circuit(1e3, 1e-15, FAST)
+    initial = solve_dc(circuit, np.zeros((1, len(circuit.nodes))))
+    for longest in (solver.LARGEST_STEP, 10 * solver.LARGEST_STEP):
+        times, _ = transient(circuit, initial, 1.0, stop=2e-9, watch=[],
+                             longest=longest).waveform(0, "out")
+        assert np.diff(times).max() == pytest.approx(longest, rel=1e-9)
 
 
 # batch members
@@ -126,7 +159,7 @@ def test_capacitive_divider_conserves_charge(rise):
     circuit.add_source("in", [0.0, START, START + rise], [0.0, 0.0, 1.0])
     circuit.add_capacitor("in", "mid", upper)
     circuit.add_capacitor("mid", "0", lower)
-    result = run(circuit, stop=START + rise + 50e-12)
+    result = from_rest(circuit, stop=START + rise + 50e-12)
     _, volts = result.waveform(0, "mid")
     _, source = result.waveform(0, "in")
 
@@ -246,7 +279,7 @@ def test_stiff_step_raises_and_names_member(monkeypatch, order):
     circuit.add_capacitor("mid", "0", 50e-15)
 
     with pytest.raises(SolverError, match=f"member {order.index(1)}: step halved 3 times"):
-        run(circuit)
+        from_rest(circuit)
 
 
 def test_stiff_step_passes_with_default_halvings():
@@ -255,7 +288,7 @@ def test_stiff_step_passes_with_default_halvings():
     circuit.add_capacitor("in", "mid", 50e-15)
     circuit.add_capacitor("mid", "0", 50e-15)
 
-    result = run(circuit, stop=10e-12)
+    result = from_rest(circuit, stop=10e-12)
 
     assert result.waveform(0, "mid")[1][-1] == pytest.approx(0.5, rel=1e-3)
 
@@ -353,14 +386,135 @@ def divider(batch):
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
-def test_dc_far_from_the_answer_fails(order):
-    # each newton update is held to 0.2 V, so 200 iterations move a node by at most 40 V
+def test_dc_far_from_the_answer_fails(monkeypatch, order):
+    # without the shunt steps, five iterations of at most 0.2 V each reach a node 1 V away,
+    # and the sixth confirms it
+    monkeypatch.setattr(solver, "DC_SHUNTS", ())
+    monkeypatch.setattr(solver, "DC_ITERATIONS", 6)
     circuit = divider(2)
     guess = np.zeros((2, len(circuit.nodes)))
-    guess[:, circuit.nodes.index("mid")] = 0.75 + np.array([0.0, 41.0])[order]
-    with pytest.raises(SolverError, match="did not converge"):
+    guess[:, circuit.nodes.index("mid")] = 0.75 + np.array([0.0, 1.05])[order]
+    with pytest.raises(SolverError, match=f"member {order.index(1)} did not converge.* at mid"):
         solve_dc(circuit, guess)
 
-    guess[:, circuit.nodes.index("mid")] = 0.75 + np.array([0.0, 39.0])[order]
+    guess[:, circuit.nodes.index("mid")] = 0.75 + np.array([0.0, 0.95])[order]
     volts = solve_dc(circuit, guess)
     assert volts[:, circuit.nodes.index("mid")] == pytest.approx([0.75, 0.75], rel=1e-6)
+
+
+def test_dc_node_joined_by_capacitors_alone_fails():
+    circuit = Circuit(1)
+    circuit.add_source("in", [0.0], [1.0])
+    circuit.add_capacitor("in", "mid", 1e-15)
+    circuit.add_capacitor("mid", "0", 1e-15)
+    with pytest.raises(SolverError, match="singular"):
+        solve_dc(circuit, np.zeros((1, len(circuit.nodes))))
+
+
+# dc of cell models
+
+def one_port_model(current, charge=None):
+    """a model with an input A and an inner node N in one group, the current into the group at
+    N given as a function of N, on an axis with a sample at 1 V"""
+    axis = np.unique(np.round(np.concatenate([np.linspace(-1.0, 2.8, 39), [0.95, 1.05]]), 9))
+    gate, inner = np.meshgrid(axis, axis, indexing="ij")
+    currents = {"A": np.zeros_like(gate), "N": current(inner)}
+    charges = {"A": 2e-15 * (gate - inner), "N": 2e-15 * (inner - gate)}
+    group = model.GroupTable("couple", ["A", "N"], [], [axis, axis], currents, [axis, axis],
+                             charges)
+    return model.Model("nokit_float", "tt", VDD, 25.0, ["A"], [], ["N"], [], [group], "", "",
+                       (-1.0, 2.8), {})
+
+
+def model_circuit(cell_model, level, batch=1):
+    circuit = Circuit(batch)
+    circuit.add_instance("x", cell_model, {port: port for port in cell_model.ports})
+    circuit.add_source("A", [0.0], [level])
+    return circuit
+
+
+@pytest.mark.parametrize("guess", [0.3, 0.9, 1.7])
+def test_dc_settles_a_node_between_two_devices_that_are_off(guess):
+    """1e-10 A at most, balanced at 1 V over a span of 0.1 V, so Newton from outside the span
+    sees no slope; a solve that scaled one update to 0.2 V swung the node between the flat
+    parts until its iterations ran out"""
+    cell_model = one_port_model(lambda volts: 1e-10 * np.clip((volts - 1.0) / 0.05, -1.0, 1.0))
+    circuit = model_circuit(cell_model, VDD)
+    start = np.array([[VDD if name == "A" else guess for name in circuit.nodes]])
+    volts = solve_dc(circuit, start)
+    assert volts[0, circuit.nodes.index("N")] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_dc_without_an_operating_point_in_the_table_fails():
+    """a node that takes 1 nA at every voltage of its table stops at the table's edge and
+    fails by the iteration count; a solve without the tables' bounds ran it off the table"""
+    cell_model = one_port_model(lambda volts: 1e-9 + 1e-12 * volts)
+    circuit = model_circuit(cell_model, 0.0)
+    with pytest.raises(SolverError, match="did not converge.* at N"):
+        solve_dc(circuit, np.zeros((1, len(circuit.nodes))))
+
+
+def test_node_bounds_are_the_tables_common_span():
+    cell_model = one_port_model(lambda volts: 1e-12 * volts)
+    circuit = model_circuit(cell_model, 0.0)
+    circuit.add_resistor("N", "load", 1e3)
+    low, high = circuit.bounds()
+    assert low[circuit.nodes.index("N")] == pytest.approx(-1.0)
+    assert high[circuit.nodes.index("N")] == pytest.approx(2.8)
+    assert low[circuit.nodes.index("load")] == -np.inf
+    assert high[circuit.nodes.index("load")] == np.inf
+
+
+@pytest.fixture(scope="module")
+def nor3_model(tmp_path_factory):
+    """the build's tt model of nor3_1 when this netlist and code made it, else made here"""
+    netlist = spec.netlist_path(NOR3)
+    found = model.reusable(ROOT / "build" / "tt" / "mcsm" / f"{NOR3}.npz", netlist)
+    if found is not None:
+        return found
+    return characterise.characterise(NOR3, "tt", build=tmp_path_factory.mktemp("nor3"),
+                                     netlist=netlist, jobs=spec.default_jobs(),
+                                     log=lambda text: None)
+
+
+@pytest.mark.ngspice
+def test_floating_p_stack_of_nor3_against_an_operating_point(nor3_model, tmp_path):
+    """with B low and A and C high, the two p-stack nodes sit between two devices that are
+    off and are held by leakage and the junctions' gmin alone, which the tables hold; a
+    further 1e-12 S to ground in the solver pulled them to 1.2066 V against 1.7992 V"""
+    corner = spec.corner("tt")
+    levels = {"A": VDD, "B": 0.0, "C": VDD}
+    deck = f"""* nor3_1 with B low and A and C high, operating point of the p stack
+.lib "{spec.model_library()}" {corner.process}
+.temp {corner.temp}
+.option gmin={ngspice.GMIN} reltol=1e-6 abstol=1e-15 vntol=1e-9
+.include "{spec.netlist_path(NOR3)}"
+xdut a b c 0 0 supply supply y {NOR3}
+vsupply supply 0 {VDD}
+va a 0 {levels['A']}
+vb b 0 {levels['B']}
+vc c 0 {levels['C']}
+.control
+op
+print v(xdut.xnor.pab) v(xdut.xnor.pbc)
+.endc
+.end
+"""
+    run_chunk(Chunk("op", deck, {}), tmp_path)
+    log = (tmp_path / "op" / "ngspice.out").read_text()
+    spice = {}
+    for name in ("pab", "pbc"):
+        match = re.search(rf"v\(xdut\.xnor\.{name}\)\s*=\s*(\S+)", log)
+        assert match, log[-500:]
+        spice[name] = float(match.group(1))
+
+    circuit = Circuit(1)
+    circuit.add_instance("x", nor3_model, {port: port for port in nor3_model.ports})
+    for name, level in levels.items():
+        circuit.add_source(name, [0.0], [level])
+    guess = np.array([[VDD / 2] * len(circuit.nodes)])
+    guess[0, circuit.nodes.index("Y")] = 0.0
+    volts = solve_dc(circuit, guess)
+    for name, value in spice.items():
+        assert value > 1.79
+        assert volts[0, circuit.nodes.index(f"xnor.{name}")] == pytest.approx(value, abs=2e-3)

@@ -3,7 +3,7 @@ from pathlib import Path
 from irstage import spec
 from irstage.characterise import cell_instance, node
 from irstage.ngspice import Chunk, number
-from irstage.solver import GMIN
+from irstage.ngspice import GMIN
 
 
 def pin_charge_chunk(cell, corner, pin, state, name):

@@ -1,0 +1,18 @@
+* irstage unseen-point currents of {cell} at {corner}: pins held at drawn voltages, inner nodes free
+.lib "{models}" {process}
+.temp {temp}
+.option gmin={gmin} reltol=1e-6 abstol=1e-14 vntol=1e-8 itl1=500 itl2=500
+.include "{netlist}"
+xdut {pins} {cell}
+* rail and pin sources
+{sources}
+* pin voltages as maps of the point index
+v_index index 0 dc 0
+{maps}
+.control
+set wr_singlescale
+dc v_index 0 {last} 1
+wrdata points.txt {vectors}
+quit
+.endc
+.end
