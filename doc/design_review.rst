@@ -127,7 +127,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R23
      - Charge lines of 50 ps: a line of nand2_1's pull-up with its gate on and Y ramped differed by 2.0% between T and 4T and by 2.4% from a line eight times slower, so the 0.5% test passed only on the lines it happened to pick.
      - low
-     - Lines ramp in 400 ps with 1000 steps each way, which costs the same steps as before. Over 20 lines of nand2_1's four groups ramped in 400 ps, 800 ps, 1.6 ns and 3.2 ns on 2026-12-19, the worst difference between T and 4T was 0.22% and from the slowest line 0.25%. The test now covers the pull-up lines and compares every terminal apart.
+     - Lines ramp in 400 ps. Over 20 lines of nand2_1's four groups ramped in 400 ps, 800 ps, 1.6 ns and 3.2 ns on 2026-12-19 with 1000 steps each way, the worst difference between T and 4T was 0.22% and from the slowest line 0.25%. The test now covers the pull-up lines and compares every terminal apart. The steps were later cut to 400 each way: every charge table of nand2_1 rebuilt that way differed from the 1000-step tables by at most 0.09% of its largest value (scratch run of 2026-12-20), and the T and 4T comparison was not repeated apart from the test.
      - tests/test_characterise.py (T against 4T on lines of both kinds of group).
    * - R24
      - A largest load found at tt and used at ss would give nand2_1 a 1.81 ns output slew and inv_4 1.77 ns, over the 1.5 ns limit (review run with ss models made for the review, which irstage does not build yet).

@@ -6,7 +6,7 @@ Design
 
 irstage characterises sky130A standard cells as multi-port current source models (MCSM) in ngspice, times each cell driving a capacitive load with the project's transient solver, and writes the results as NLDM Liberty. The model follows "A Multi-port Current Source Model for Multiple Input Switching Effects in CMOS Library Cells" (Amin et al., DAC 2006). A cell model has a port on each signal pin and on each inner net of the netlist. The current and the charge into a port are sums over device-group tables, and a group table has at most three voltage axes (gate, drain and source) because the body sits at its rail.
 
-The release builds sky130_fd_sc_hd__inv_4 and sky130_fd_sc_hd__nand2_1 at the tt corner. Parts of the plan that are not built yet are listed one per row in signoff/pending.
+The release characterises six cells at the tt corner (sky130_fd_sc_hd__inv_4, nand2_1, nor3_1, a22oi_1, mux2i_1 and einvp_1) and checks every model against ngspice, at unseen voltage points for its currents and over a full swing for its pin capacitance. The Liberty is written for inv_4 and nand2_1 only (``LIB_CELLS`` in the Makefile). The Liberty of the other four stands in signoff/pending, where every part of the plan that is not built yet has a row of its own.
 
 Data flows in one direction through these steps:
 
@@ -14,7 +14,8 @@ Data flows in one direction through these steps:
 step         code                      input                                     output
 ============ ========================= ========================================= ==============================================
 netlist      ``irstage.cells``         cells/sky130/CELL.spice                   flattened cell with pins, inner ports and device groups
-characterise ``irstage.characterise``  cell, corner, kit device models           current and charge tables per group in build/CORNER/mcsm/CELL.npz
+characterise ``irstage.characterise``  cells, corner, kit device models          current and charge tables per group and leakage per input vector in build/CORNER/mcsm/CELL.npz
+check        ``irstage.checks``        model file, netlist, kit device models    current and pin-capacitance errors in build/CORNER/checks/CELL.json
 solve        ``irstage.solver``        model file, input ramps, load capacitor   node waveforms of a batch of cases
 measure      ``irstage.timing``        waveforms, kit Liberty thresholds         delay and output slew at each index point
 Liberty      ``irstage.library``       measurements, kit Liberty header, kit LEF build/CORNER/irstage_CORNER.lib
@@ -39,29 +40,57 @@ ff     ff      1.95 V -40 C       ff_n40C_1v95
 Command line
 ~~~~~~~~~~~~
 
-``python -m irstage characterise`` builds the model files and ``python -m irstage liberty`` writes the library from them. Both take a list of cell names and the options below.
+``python -m irstage COMMAND --corner CORNER CELL...`` runs one command on the named cells.
+
+================ ==========================================================================================
+command          action
+================ ==========================================================================================
+``characterise`` characterises the cells together, their ngspice runs in one pool, and writes BUILD/CORNER/mcsm/CELL.npz
+``liberty``      writes BUILD/CORNER/irstage_CORNER.lib from the models
+``check``        runs the current and pin-capacitance checks on the built models and writes BUILD/CORNER/checks/CELL.json
+``study``        sets the sample count of every device group from the development draw and writes cells/sky130/samples.toml
+``report``       writes reports/characterisation.md from the models, checks and sample study of BUILD
+================ ==========================================================================================
 
 =============== =============== ===============================================
 option          default         meaning
 =============== =============== ===============================================
 ``--corner``    required        corner name from the table above
-``--build``     build           build folder
+``--build``     build           build folder (BUILD)
 ``--jobs``      CPUs allowed    parallel ngspice processes or Liberty workers; the default is the number of CPUs in the process's affinity mask, so taskset is honoured
+``--reuse``     off             ``study`` only: take a study model already built from the same netlist at the same count, whatever code made it
+``--timing``    required        ``report`` only: build folder whose models each ran alone on two workers, for the wall times
+``--run``       required        ``report`` only: the run that the report names as the source of its figures
 =============== =============== ===============================================
 
 The corner, the cell netlists (found under cells/sky130 of the package's checkout, whatever the working folder), the kit and the write access to the build folders are checked before any run. A failure of the project's own checks, of ngspice or of a file ends the command with one line on stderr naming the file or key, and exit status 1. Ctrl-C stops the ngspice processes and the Liberty workers, starts no further chunk, and ends with exit status 130. ``liberty`` prints one line per cell as it ends. ``--help`` lists every option with its default, the known corners and the known cells.
+
+``check`` refuses a model whose netlist hash or code hash differs from the current ones. It exits 1 when a cell misses a bound, unless the cell stands in signoff/pending under the key ``irstage:model:CELL/CORNER``, and it also exits 1 when a cell so listed passes, so that a stale row cannot stay. ``report`` refuses a timing model that was not made with ``--jobs 2`` and one cell in the run.
 
 Cells
 -----
 
 The cells are the project's netlists in cells/sky130, built from sky130_fd_pr devices with the device types, widths and lengths of the kit cell of the same name. Each netlist holds one subcircuit per stage and a top subcircuit that carries the kit's cell name and pin order and instantiates the stages. Widths and lengths are written in micrometres, because the kit's model library sets ``.option scale`` to 1 um.
 
+======= ============== ====== ======================== ============= ==============================================
+cell    inputs         output function                 stages        inner ports
+======= ============== ====== ======================== ============= ==============================================
+inv_4   A              Y      ``!A``                   xinv          none
+nand2_1 A, B           Y      ``!(A&B)``               xnand         xnand.sn
+nor3_1  A, B, C        Y      ``!(A|B|C)``             xnor          xnor.pab, xnor.pbc
+a22oi_1 A1, A2, B1, B2 Y      ``!(A1&A2 | B1&B2)``     xaoi          xaoi.sna, xaoi.snb, xaoi.sp
+mux2i_1 A0, A1, S      Y      ``!(A0&!S | A1&S)``      xinv, xmux    S_N, xmux.sn0, xmux.sn1, xmux.sp0, xmux.sp1
+einvp_1 A, TE          Z      ``!A`` when TE high      xinv, xdriver TE_N, xdriver.sn, xdriver.sp
+======= ============== ====== ======================== ============= ==============================================
+
+mux2i_1 and einvp_1 are two stages each. An inverter of the select or enable drives S_N or TE_N, which gates the second stage and is a model port like every series-stack node. Z of einvp_1 floats while TE is low. In a22oi_1 the n stacks have A2 and B2 next to ground and the p network has A1 and A2 next to the supply. The select devices of mux2i_1 and the enable devices of einvp_1 sit next to the rails.
+
 Reading and flattening
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``read_cell(path, cell)`` joins continuation lines, drops comments and parses the subcircuits. Control cards outside a subcircuit are skipped, while an element outside a subcircuit, a dot card inside one, subcircuit parameters, repeated ports, a second definition and a missing or mismatched ``.ends`` all fail with the file and line.
 
-Every element must be an ``X`` instance. An instance of a model whose name starts with ``sky130_fd_pr__`` and contains ``fet`` is a device with four nodes (drain, gate, source, body) and positive ``w`` and ``l``. Its other parameters are kept and passed into the group decks. Any other instance is a subcircuit and is expanded in place, with its inner nets named by the instance path (``xnand.sn``). Each instance in the top subcircuit is a stage.
+Every element must be an ``X`` instance. An instance of a model whose name starts with ``sky130_fd_pr__`` and contains ``fet`` is a device with four nodes (drain, gate, source, body) and positive ``w`` and ``l``. Its other parameters are kept and passed into the group decks. Any other instance is a subcircuit and is expanded in place, with its inner nets named by the instance path (``xnand.sn``). Nets of the top subcircuit keep their own names (``S_N``, ``TE_N``). Each instance in the top subcircuit is a stage.
 
 The flattened cell must satisfy these rules, and the reader raises ``NetlistError`` when one is broken:
 
@@ -76,28 +105,60 @@ Device groups
 
 Devices that share all terminals form a group, so parallel fingers are one group. The key is the model, the gate, the body and the unordered pair of channel nets. A group is named by polarity, gate and the two channel nets in sorted order, and where two groups would share a name the model and body are appended. The group's terminals are its gate and channel nets without the rails, in that order, and they are the axes of its tables. The rails it touches are recorded beside them.
 
-================================= ================== ================ =========
-cell and group                    axes               rails            devices
-================================= ================== ================ =========
-inv_4 ``n_A_VGND_Y``              A, Y               VGND, VNB        4
-inv_4 ``p_A_VPWR_Y``              A, Y               VPWR, VPB        4
-nand2_1 ``n_A_Y_xnand.sn``        A, Y, xnand.sn     VNB              1
-nand2_1 ``n_B_VGND_xnand.sn``     B, xnand.sn        VGND, VNB        1
-nand2_1 ``p_A_VPWR_Y``            A, Y               VPWR, VPB        1
-nand2_1 ``p_B_VPWR_Y``            B, Y               VPWR, VPB        1
-================================= ================== ================ =========
-
-The inputs are A for inv_4 and A, B for nand2_1, the output is Y, and the only inner port is the n-stack node ``xnand.sn`` of nand2_1.
+======= ========================== ===================== ========= =======
+cell    group                      axes                  rails     devices
+======= ========================== ===================== ========= =======
+inv_4   ``n_A_VGND_Y``             A, Y                  VGND, VNB 4
+inv_4   ``p_A_VPWR_Y``             A, Y                  VPWR, VPB 4
+nand2_1 ``n_A_Y_xnand.sn``         A, Y, xnand.sn        VNB       1
+nand2_1 ``n_B_VGND_xnand.sn``      B, xnand.sn           VGND, VNB 1
+nand2_1 ``p_A_VPWR_Y``             A, Y                  VPWR, VPB 1
+nand2_1 ``p_B_VPWR_Y``             B, Y                  VPWR, VPB 1
+nor3_1  ``n_A_VGND_Y``             A, Y                  VGND, VNB 1
+nor3_1  ``n_B_VGND_Y``             B, Y                  VGND, VNB 1
+nor3_1  ``n_C_VGND_Y``             C, Y                  VGND, VNB 1
+nor3_1  ``p_A_VPWR_xnor.pab``      A, xnor.pab           VPWR, VPB 1
+nor3_1  ``p_B_xnor.pab_xnor.pbc``  B, xnor.pab, xnor.pbc VPB       1
+nor3_1  ``p_C_Y_xnor.pbc``         C, Y, xnor.pbc        VPB       1
+a22oi_1 ``n_A1_Y_xaoi.sna``        A1, Y, xaoi.sna       VNB       1
+a22oi_1 ``n_A2_VGND_xaoi.sna``     A2, xaoi.sna          VGND, VNB 1
+a22oi_1 ``n_B1_Y_xaoi.snb``        B1, Y, xaoi.snb       VNB       1
+a22oi_1 ``n_B2_VGND_xaoi.snb``     B2, xaoi.snb          VGND, VNB 1
+a22oi_1 ``p_A1_VPWR_xaoi.sp``      A1, xaoi.sp           VPWR, VPB 1
+a22oi_1 ``p_A2_VPWR_xaoi.sp``      A2, xaoi.sp           VPWR, VPB 1
+a22oi_1 ``p_B1_Y_xaoi.sp``         B1, Y, xaoi.sp        VPB       1
+a22oi_1 ``p_B2_Y_xaoi.sp``         B2, Y, xaoi.sp        VPB       1
+mux2i_1 ``n_A0_Y_xmux.sn0``        A0, Y, xmux.sn0       VNB       1
+mux2i_1 ``n_A1_Y_xmux.sn1``        A1, Y, xmux.sn1       VNB       1
+mux2i_1 ``n_S_N_VGND_xmux.sn0``    S_N, xmux.sn0         VGND, VNB 1
+mux2i_1 ``n_S_S_N_VGND``           S, S_N                VGND, VNB 1
+mux2i_1 ``n_S_VGND_xmux.sn1``      S, xmux.sn1           VGND, VNB 1
+mux2i_1 ``p_A0_Y_xmux.sp0``        A0, Y, xmux.sp0       VPB       1
+mux2i_1 ``p_A1_Y_xmux.sp1``        A1, Y, xmux.sp1       VPB       1
+mux2i_1 ``p_S_N_VPWR_xmux.sp1``    S_N, xmux.sp1         VPWR, VPB 1
+mux2i_1 ``p_S_S_N_VPWR``           S, S_N                VPWR, VPB 1
+mux2i_1 ``p_S_VPWR_xmux.sp0``      S, xmux.sp0           VPWR, VPB 1
+einvp_1 ``n_A_Z_xdriver.sn``       A, Z, xdriver.sn      VNB       1
+einvp_1 ``n_TE_TE_N_VGND``         TE, TE_N              VGND, VNB 1
+einvp_1 ``n_TE_VGND_xdriver.sn``   TE, xdriver.sn        VGND, VNB 1
+einvp_1 ``p_A_Z_xdriver.sp``       A, Z, xdriver.sp      VPB       1
+einvp_1 ``p_TE_N_VPWR_xdriver.sp`` TE_N, xdriver.sp      VPWR, VPB 1
+einvp_1 ``p_TE_TE_N_VPWR``         TE, TE_N              VPWR, VPB 1
+======= ========================== ===================== ========= =======
 
 Comparison with the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ``kit_cell(cell)`` reads the cell from the kit's SPICE netlist of its library with the same reader. ``compare_with_kit(own, kit)`` returns a list of differences, which is empty when the two agree. It compares pin names and order, inputs and outputs, the device count per model, width and length (rounded to 1e-6 um), and the devices gated by each pin. When all of these agree it also searches for a renaming of the inner nets that maps one device list onto the other, by colour refinement and backtracking. A search that passes 200,000 steps is reported as a difference. Inner net names of the kit play no part.
 
+tests/test_cells.py compares each of the six cells with the kit's netlist at run time and requires no difference. For the four later cells it also checks the stages, the inner ports and the terminals of every group, and for mux2i_1 and einvp_1 that S_N and TE_N are driven by the first stage alone and read only by gates of the second.
+
 Characterisation
 ----------------
 
-``characterise(cell_name, corner_name, build="build", jobs=None, inside=17, netlist=None, log=print)`` probes the voltage range of the cell, sets the axes of each group, runs one ngspice deck per group, assembles the tables and saves the model file.
+``characterise_cells(cell_names, corner_name, build="build", jobs=None, inside=None, netlists=None, log=print)`` characterises several cells in one pool of ngspice runs, so that no core waits on a single cell. ``inside`` is one sample count for every group, or None for the counts of cells/sky130/samples.toml, and ``netlists`` maps a cell to a netlist other than its own. ``characterise(cell_name, corner_name, build="build", jobs=None, inside=None, netlist=None, log=print)`` does the same for one cell.
+
+The runs come in two rounds. The first holds each cell's range probe, refinement lines and leakage operating points, which need nothing from one another. The second holds the DC sweeps and charge lines, whose axes follow from the first round. Each round starts its chunks longest first, by an estimate from their point and line counts. The code hash is taken before the first run, so an edit made while ngspice runs cannot pass for the code that ran. The model files are saved when both rounds are done.
 
 Range probe
 ~~~~~~~~~~~
@@ -105,6 +166,7 @@ Range probe
 The probe is a transistor-level transient of the whole cell at the fastest index slew, with the smallest index load on each output. Each switching input ramps from rail to rail in the time that the kit header's slew thresholds give the fastest slew, starting at 20 ps, and the run continues 300 ps past the ramp at a fixed 0.05 ps step. The cases are:
 
 * Each input alone, rising and falling, under each side state that makes it switch an output.
+* A pin that the output function lacks (TE of einvp_1) alone, rising and falling, under every state of the other inputs.
 * Each pair of neighbouring inputs in pin order switching together in the same direction, under each state of the other inputs for which the pair switches the output.
 
 Each output and each inner port is recorded. The table range runs from the lower of ground and the lowest probed voltage less 0.2 V, to the higher of the supply and the highest probed voltage plus 0.2 V. The probed extremes and the range are kept in the model file.
@@ -112,11 +174,16 @@ Each output and each inner port is recorded. The table range runs from the lower
 Grids
 ~~~~~
 
-Each current axis starts from a base axis. Ground and the supply are samples of it, and 17 samples span them evenly (spacing Vdd/16). The base axis continues at the same spacing beyond each rail until it covers the range, with at least two samples beyond each rail and an even count on each side. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak (design review table, R22). The solver never extrapolates, and a voltage outside the table range stops it with an error.
+Each current axis starts from a base axis. Ground and the supply are samples of it, and the group's inside count spans them evenly. Beyond each rail the base axis continues at Vdd/16 whatever the count, until it covers the range, with at least two samples beyond each rail and an even count on each side, so a count chosen inside the rails leaves the overshoot band alone. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak (design review table, R22). The solver never extrapolates, and a voltage outside the table range stops it with an error.
 
-Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at an eighth of the base step, with the other terminals held at every base sample inside the rails. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.15 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. At 0.3 mV inv_4 at ss missed the quasi-static bound (design review table, R37). The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the samples inserted on each axis are kept in the model file. The refinement lines run in the same pool as the range probe, on which they do not depend.
+Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at the fine step, with the other terminals held at every base sample inside the rails. The fine step cuts each base step into ceil(128 / (count - 1)) parts (``fine_count``), so it is Vdd/128 at 9 and 17 samples and Vdd/132 at 13. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.15 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. At 0.3 mV inv_4 at ss missed the quasi-static bound (design review table, R37). The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the number of samples inserted on each axis is kept in the model file.
 
-The current axes of nand2_1 at tt carry 32 inserted samples on the gate and 58 on each channel axis of its stacked three-terminal group and 19 to 37 on each two-terminal group, and its DC grid grew from 54,760 to 634,681 points, with the charge lines unchanged (model files of the tt build of commit dc1a8c2).
+Sample counts
+~~~~~~~~~~~~~
+
+The inside count of each group (samples from ground to the supply, rails included) is read from cells/sky130/samples.toml, which holds a table per corner and cell (``[tt.sky130_fd_sc_hd__nand2_1]``) with one odd count of at least 3 per group name. A missing file, cell or group, or a count that breaks this rule, stops the run before any ngspice run. The file is part of the code hash.
+
+``irstage study`` (irstage/samples.py) writes the file and keeps the counts of cells and corners that it did not study. It characterises the named cells with every group at 9, 13 and 17 samples in turn, under BUILD/CORNER/study/insideN, and runs the current check on the development draw and the pin-capacitance check on each model. A group takes the smallest count at which its own current error, the cell's current error and the cell's worst capacitance case all lie within half their bounds. The other half is left to the gate draw and to the sum of several groups at a pin. A point that the model cannot settle, or a capacitance case without a model figure or still settling in ngspice, counts as a miss at that count, and a group that meets the rule at no count stops the study. The figures go to BUILD/CORNER/study/samples.json, and the counts in use with their errors are in reports/characterisation.md.
 
 DC current
 ~~~~~~~~~~
@@ -126,7 +193,7 @@ Each terminal and rail of the group is driven by a voltage source, and the devic
 Charge lines
 ~~~~~~~~~~~~
 
-A charge line ramps one terminal along its charge axis while the others are held. The ramp starts one spacing of that axis below it and ends one spacing above it, so the end samples lie away from the turning points. It holds for 100 steps, rises in 400 ps, falls in 400 ps and holds for 100 steps, with 1000 steps a ramp. Lines of 50 ps differed by up to 2% from slower ones, and the difference shrinks as the ramp slows, so at 400 ps two lines four times apart in speed agree within 0.25% (runs of 2026-12-19, design review table, R23). The transient starts from the DC point of the first value, and the output is linearised to the step so that the rising and falling samples sit at equal voltages.
+A charge line ramps one terminal along its charge axis while the others are held. The ramp starts the axis's smallest spacing below it and ends the same spacing above it, so the end samples lie away from the turning points. It holds for 100 steps, rises in 400 ps, falls in 400 ps and holds for 100 steps, with 400 steps a ramp (``RAMP_STEPS``). Lines of 50 ps differed by up to 2% from slower ones, and the difference shrinks as the ramp slows. At 400 ps and 1000 steps a ramp, two lines four times apart in speed agreed within 0.25% (runs of 2026-12-19, design review table, R23). That comparison was not repeated at 400 steps, where the test below holds the lines to 0.5%. The transient starts from the DC point of the first value, and the output is linearised to the step so that the rising and falling samples sit at equal voltages.
 
 BSIM4 charges are quasi-static, so at equal voltage the DC current cancels between the two halves of the ramp, and half the difference of rising and falling current is the displacement current. Dividing it by the ramp rate gives dQ/dV, which is integrated over voltage by the trapezoid rule and read at the axis samples, for each terminal and rail.
 
@@ -137,22 +204,49 @@ The charge grid is built from the base axes, not the refined ones, because capac
 
 Each line is taken relative to its sample nearest 0 V, and the charge at a grid point is the sum of one line per axis, so each charge table is zero with all terminals at 0 V. Tests ramp lines of nand2_1's groups in T and in 4T and require the same charge within 0.5% for every terminal, and compare the pin charge of the settled model with the integrated pin current of the whole cell in ngspice.
 
+Leakage
+~~~~~~~
+
+Leakage is not read from the tables, because subthreshold current changes tenfold in about 90 mV and interpolation across a grid cell is far off. ``irstage.leakage`` runs one ngspice ``op`` of the whole cell per input vector, every input at a rail and the first input the most significant, all in one deck (leakage.sp). The current drawn from each rail source is stored in the model file with its state, positive where the source delivers current into the cell. A missing, garbled or reordered row, or an input more than 1 uV off its level, fails the run.
+
+A test compares the operating point with a second simulation at one state of inv_4 (A low) and one of a22oi_1 (A1 and B1 low, A2 and B2 high). The second simulation is a transient that switches every input into the state from the opposite level in 100 ps, holds it to 20 ns, and averages each rail current with ``.meas`` from 10 ns to the end. The average from 15 ns must agree with it within 0.1% of the largest rail current, or the run has not settled. The supply power and every rail current above 1% of the largest must agree within the ``leakage_pct`` bound of spec/limits.toml. A second test repeats the operating points of inv_4 with tolerances a hundred times tighter and requires the same currents within 0.1% of the largest.
+
+Note that ngspice's gmin carries most of the stored leakage. With A low, inv_4 at tt draws 7.69 pA from VPWR, of which 7.24 pA leaves through VNB across the drain junctions of the four n devices, and with gmin lowered to 1e-18 S in a copy of the deck the draw from VPWR was 0.49 pA (scratch runs of leakage.sp on the current netlist). The sign-off's decks use the same default gmin.
+
 ngspice runs
 ~~~~~~~~~~~~
 
-Each deck is filled from a template in irstage/decks, and a template field without a value fails. All decks set ``gmin=1e-12``, the same value the solver uses, and Gear integration, because the trapezoidal method can ring on the currents of nodes held by ideal sources.
+Each deck is filled from a template in irstage/decks, and a template field without a value fails. Every deck sets ``gmin`` to ``irstage.ngspice.GMIN``, 1e-12 S, which is ngspice's default and the value of the sign-off's decks. ngspice places it across every device junction, so the tables hold it too, and the solver adds no conductance of its own. The transient decks use Gear integration, because the trapezoidal method can ring on the currents of nodes held by ideal sources.
 
-============ ============================================ ===========================================================
-deck         options                                      reason
-============ ============================================ ===========================================================
-probe.sp     ``reltol=1e-4``                              only the voltage extremes are needed, and the range adds a margin to them
-group.sp     ``reltol=3e-5 abstol=1e-12 vntol=1e-7``      the charge is half the small difference of two currents that are large at most points
-arc.sp       ``reltol=1e-5``                              transistor-level reference for the solver
-============ ============================================ ===========================================================
+=============== ============================================ ===========================================================
+deck            options                                      use
+=============== ============================================ ===========================================================
+probe.sp        ``reltol=1e-4``                              range probe, which needs only the voltage extremes, and the range adds a margin to them
+group.sp        ``reltol=3e-5 abstol=1e-12 vntol=1e-7``      refinement lines, DC sweeps and charge lines, where the charge is half the small difference of two currents that are large at most points
+leakage.sp      ``reltol=1e-6 abstol=1e-16 vntol=1e-9``      leakage, whose currents are a few pA, far below the default abstol of 1 pA
+cell_points.sp  ``reltol=1e-6 abstol=1e-14 vntol=1e-8``      current check of the whole cell, also with ``itl1=500 itl2=500``
+group_points.sp ``reltol=1e-6 abstol=1e-14 vntol=1e-8``      current check of the device groups, also with ``itl1=500 itl2=500``
+pin_charge.sp   ``reltol=1e-5``                              pin-capacitance check
+arc.sp          ``reltol=1e-5``                              transistor-level reference for the solver
+transfer.sp     ``reltol=1e-6 abstol=1e-14 vntol=1e-8``      quasi-static check
+=============== ============================================ ===========================================================
 
 Each run folder holds a ``.spiceinit`` with ``ngbehavior=hsa`` and ``ng_nomodcheck``, the mode that the kit's spinit sets for the combined models, and ``num_threads=1``. ``OMP_NUM_THREADS`` is also set to 1, because parallel runs come from the process pool. ``wr_singlescale`` writes one time column, and ``appendwrite`` lets the lines and loop passes of a chunk append to one file.
 
-A chunk is one ngspice process in batch mode. The probe of a cell is one chunk, each group's refinement lines are one chunk, and each group's DC sweep and charge lines are one chunk, named CELL.probe, CELL.GROUP.refine and CELL.GROUP. Chunks run in a pool of ``--jobs`` workers, each in a folder under build/CORNER/runs that is deleted and rewritten on each run. A folder keeps deck.sp, the ngspice log ngspice.out and the text outputs (probe.txt, dc.txt, charge.txt).
+A chunk is one ngspice process in batch mode. Loading the device models costs about as much as the whole sweep of a small group, so the groups of up to two terminals share one run per round, and a three-terminal group has runs of its own. A cell has these chunks:
+
+===================== ====== ===============================================================
+chunk                 round  contents
+===================== ====== ===============================================================
+CELL.probe            first  range probe
+CELL.leakage          first  one operating point per input vector
+CELL.refine           first  refinement lines of every group of up to two terminals
+CELL.GROUP.refine     first  refinement lines of one three-terminal group
+CELL.groups           second DC sweeps and charge lines of every group of up to two terminals
+CELL.GROUP            second DC sweep and charge lines of one three-terminal group
+===================== ====== ===============================================================
+
+In a shared run each group is placed on nets of its own, prefixed ``g0_``, ``g1_`` and so on, and its output files carry the same prefix. A run of a single group keeps its names unprefixed. When its lines are done, a group's terminals go back to 0 V and stay there while the later groups of the run are ramped. Chunks run in a pool of ``--jobs`` workers, each in a folder under build/CORNER/runs that is deleted and rewritten on each run, and the pool records each chunk's wall time. A folder keeps deck.sp, the ngspice log ngspice.out and the text outputs (probe.txt, leakage.txt, refineK.txt, dc.txt, charge.txt).
 
 A run fails with ``SpiceError`` naming the deck when ngspice is missing, when its log holds a known failure message (which is read before the exit status, so the first error line of the log is reported), when it exits non-zero (reporting the last lines of the log), or when an output file is missing, has a different row or column count from the one planned, or holds a non-numeric or non-finite value. The failure messages include errors, timestep too small, singular matrix, failed gmin or source stepping, no convergence, unknown subcircuits, models, parameters or commands, and element lines that ngspice ignored, since ngspice exits 0 after many of them. No value is ever filled in for a failed run, and no model file is written.
 
@@ -164,14 +258,31 @@ The model of a cell is saved as build/CORNER/mcsm/CELL.npz, a NumPy archive with
 =================== ===============================================================================
 entry               contents
 =================== ===============================================================================
-``header``          JSON text as a byte array, with the format name ``irstage-mcsm-2``, cell, corner, supply, temperature, inputs, outputs, inner ports, rails, groups (name, terminals, rails, devices, table names), netlist hash, code hash, table range, sample record and irstage version
+``header``          JSON text as a byte array, with the format name ``irstage-mcsm-3``, cell, corner, supply, temperature, inputs, outputs, inner ports, rails, groups (name, terminals, rails, devices, table names), netlist hash, code hash, table range, sample record, irstage version and leakage (per input vector, the state and the current drawn from each rail, in A)
 ``gN_axisK``        axis K of the current grid of group N (V)
 ``gN_qaxisK``       axis K of the charge grid of group N (V)
 ``gN_I_NAME``       DC current into group N at terminal or rail NAME (A)
 ``gN_Q_NAME``       charge of group N at terminal or rail NAME (C)
 =================== ===============================================================================
 
-The netlist hash is the first 16 hex digits of the SHA-256 of the netlist file. The code hash is the same over the code that decides a model's tables (cells.py, characterise.py, index.py, liberty.py, logic.py, model.py, ngspice.py, solver.py, spec.py and timing.py, which the range probe and the grids read) and the deck templates, so a model built by other code is known as such. The sample record holds the inside sample count, the samples inserted per group and axis, the DC point and charge line counts, the probed extremes per port, the wall time and the job count. ``load(path)`` raises ``ModelError`` on a missing file, a file that is not an archive, another format name or a missing entry. ``reusable(path, netlist)`` returns a model only when both hashes match, which is the rule by which the tests reuse a built model.
+The netlist hash is the first 16 hex digits of the SHA-256 of the netlist file. The code hash is taken the same way over everything that decides a model's tables, so a model built by other code is known as such. It covers cells.py, characterise.py, index.py, leakage.py, liberty.py, logic.py, model.py, ngspice.py, spec.py and timing.py (which the range probe and the grids read), the deck templates group.sp, leakage.sp and probe.sp, and cells/sky130/samples.toml. The checks' own decks decide no table and are left out.
+
+==================== ===============================================================================
+sample record        contents
+==================== ===============================================================================
+``inside``           inside count per group
+``inserted``         samples inserted by refinement, per group and axis
+``dc_points``        DC points over all groups
+``charge_lines``     charge lines over all groups
+``runs``             ngspice runs of the cell
+``probe``            lowest and highest probed voltage per port
+``ngspice_seconds``  wall time of the cell's own ngspice runs, summed
+``seconds``          wall time of the whole run, every cell in it
+``jobs``             worker count
+``cells_in_run``     cells characterised in the same run
+==================== ===============================================================================
+
+``load(path)`` raises ``ModelError`` on a missing file, a file that is not an archive, another format name or a missing entry. ``reusable(path, netlist)`` returns a model only when both hashes match, which is the rule by which the tests reuse a built model.
 
 Interpolation
 -------------
@@ -187,28 +298,76 @@ A ``Circuit`` holds cell instances, resistors, grounded or floating capacitors a
 
 Each node that no source drives obeys KCL. The current into the elements at a node is the sum of the group currents, the resistor currents and the time derivative of the group and capacitor charges. Integration uses BDF2 with variable steps, and the first step is backward Euler. Each step is solved by Newton iteration on the node voltages with the exact Jacobian of the tables, the conductance matrix plus the BDF2 coefficient times the capacitance matrix. The Newton start is a linear extrapolation of the last two points.
 
-A step is accepted when Newton converges, the local truncation error is within its tolerance and no node moves more than 1.5 times the step move limit. The error estimate is a third of the largest difference between the solved and the extrapolated voltages, and it is not checked on the first step. A rejected step is halved. After acceptance the step is multiplied by the least of 2, 0.9 (tolerance / error)^(1/3) and 0.9 times the move limit over the node move, kept below the largest step, and cut at each source breakpoint. A member ends when it passes its stop time, or when its sources have reached their last points and each watched node has changed more slowly than the settling rate over three steps in a row, each at least half the largest step. One slow step is not enough, because a node also moves slowly at the top of a Miller bump. Without a watch list, all solved nodes are watched.
+A step is accepted when Newton converges, the local truncation error is within its tolerance and no node moves more than 1.5 times the step move limit. The error estimate is a third of the largest difference between the solved and the extrapolated voltages, and it is not checked on the first step. A rejected step is halved. After acceptance the step is multiplied by the least of 2, 0.9 (tolerance / error)^(1/3) and 0.9 times the move limit over the node move, kept below the largest step, and cut at each source breakpoint. A member ends when it passes its stop time, or when its sources have reached their last points and each watched node has changed more slowly than the settling rate over three steps in a row, each at least half the largest step. One slow step is not enough, because a node also moves slowly at the top of a Miller bump. Without a watch list, all solved nodes are watched. With an empty watch list a member runs to its stop time, which must then be given, and ``transient(..., longest=...)`` lowers the largest step of one run.
 
-``solve_dc(circuit, guess, t=0.0)`` gives the operating point by Newton iteration with the same tables, at most 200 iterations, each update scaled to at most 0.2 V, converged when the largest update is below 1e-9 V. Both analyses add gmin from each node to ground.
+``solve_dc(circuit, guess, t=0.0, members=None)`` gives the operating point by Newton iteration with the same tables. Each iteration moves every node by at most 0.2 V and keeps it inside the range that every table on it covers. A node between two devices that are off carries picoamperes, so Newton from a plain guess takes volt-sized steps there. A temporary shunt from every solved node to its starting guess therefore leads such a node to its operating point. It starts at 1e-3 S, falls by a decade to 1e-15 S and is then removed, with up to 200 iterations at each value, and a member has converged when its largest update is below 1e-9 V. A singular matrix (a node without a DC path) and a member that has not converged without the shunt raise ``SolverError``, naming the member and node where known.
 
-=================== ============= =========================================================
-constant            value         use
-=================== ============= =========================================================
-GMIN                1e-12 S       conductance from each node to ground
-FIRST_STEP          0.05 ps       first time step
-LARGEST_STEP        10 ps         largest time step
-NEWTON_ITERATIONS   30            iterations before a step is rejected
-NEWTON_TOLERANCE    1e-7 V        largest update at convergence
-NEWTON_LIMIT        0.5 V         largest update per iteration
-LTE_TOLERANCE       2e-4 V        local truncation error per step
-STEP_VOLTS          0.01          step move limit as a share of the supply
-HALVINGS            40            successive halvings before the run fails
-MAX_STEPS           6000          time points stored per member, past which the run fails
-SETTLED_RATE        1e6 V/s       settling rate of watched nodes
-SETTLED_STEPS       3             slow steps in a row that end a run
-=================== ============= =========================================================
+Neither analysis adds a conductance of its own (``SHUNT`` is 0), because the tables already hold ngspice's gmin across every junction. A further 1e-12 S to ground pulled the floating p-stack nodes of nor3_1 with A and C high and B low from 1.799 V to 1.207 V (DC solves on the tt model with both values).
+
+=================== ================ =========================================================
+constant            value            use
+=================== ================ =========================================================
+SHUNT               0 S              conductance from each solved node to ground
+FIRST_STEP          0.05 ps          first time step
+LARGEST_STEP        10 ps            largest time step
+NEWTON_ITERATIONS   30               iterations before a step is rejected
+NEWTON_TOLERANCE    1e-7 V           largest update at convergence
+NEWTON_LIMIT        0.5 V            largest update per iteration
+LTE_TOLERANCE       2e-4 V           local truncation error per step
+STEP_VOLTS          0.01             step move limit as a share of the supply
+HALVINGS            40               successive halvings before the run fails
+MAX_STEPS           6000             time points stored per member, past which the run fails
+SETTLED_RATE        1e6 V/s          settling rate of watched nodes
+SETTLED_STEPS       3                slow steps in a row that end a run
+DC_LIMIT            0.2 V            largest move of one node in one DC iteration
+DC_ITERATIONS       200              DC iterations at each shunt value
+DC_TOLERANCE        1e-9 V           largest DC update at convergence
+DC_SHUNTS           1e-3 to 1e-15 S  shunt values toward the guess, a decade apart, before none
+=================== ================ =========================================================
 
 ``SolverError`` is raised when Newton fails at the operating point, when the step is halved too often (naming the member and time), and when the stored points run out.
+
+Model checks
+------------
+
+Each model is held to two bounds of spec/limits.toml against ngspice runs of the project's netlist. The runs use the kit's device models at the model's corner, and a model of another netlist or supply is refused.
+
+================================ ===================================================== =====================================
+check                            figure                                                bound
+================================ ===================================================== =====================================
+current at unseen points         worst current error over the cell points and over     2% of the cell's peak output current (``current_unseen_pct_of_peak``)
+                                 the points of each group
+pin capacitance                  worst capacitance error over every case               5% of the ngspice figure or 0.1 fF, whichever is larger (``pin_capacitance_pct``, ``pin_capacitance_ff``)
+================================ ===================================================== =====================================
+
+Current at unseen points
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``irstage.currents.check_cell(cell_model, netlist, run_dir, jobs=None, seed=GATE_SEED)`` compares currents at voltage points that no table sample shares. The points are drawn with NumPy's default generator, seeded with the seed and the CRC-32 of the cell name, so each cell has points of its own and a rerun has the same ones. The gate draw (seed 5011) passes or fails a model. The development draw (seed 8123) is the one that the sample study uses, so the counts are never set on the gate points.
+
+Every coordinate lies strictly inside the rails and at least a quarter of the local interval away from every sample of every current axis of that port, over all groups. It is rounded to 1 uV before it enters a deck, and a value that misses is drawn again, up to 1000 times. The draw holds 200 points on the pins (inputs and outputs) and 200 on the terminals of each group. Each set also gets 50 band points with one coordinate beyond a rail, inside the table range, whose error is reported beside the bound and not held to it.
+
+The cell points hold the pins at the drawn voltages and leave the inner nodes free. In ngspice (cell_points.sp) each pin source is a B source that maps one index source to the drawn values, and a single ``.dc`` sweep steps the index over every point. In the model the inner ports are settled by ``solve_dc`` from half the supply, and a point that fails in its batch is solved again alone, so that it gets a reason of its own. The group points hold every terminal of a group. All groups of the cell are placed on nets of their own in one deck (group_points.sp) and compared with their tables directly. ngspice must hold every voltage within 1 nV of its drawn value, and its rows must come in index order.
+
+The peak output current is the largest current into an output over every input vector with the output held at ground and at the supply, from the same ngspice run as the cell points. The bound applies to the worst point of the cell set and to that of each group set. A point that the model cannot settle, or a group point outside its table, fails the check.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+``irstage.pincap.check_cell(cell_model, netlist, run_dir, jobs=None)`` measures the capacitance of each input over its full swing, in every state of the other inputs, rising and falling apart. The Z pin of einvp_1 is measured in the same way with TE low, in both states of A. ngspice (pin_charge.sp) ramps the pin rail to rail in 1 ns, from 0.1 ns, with the other inputs held and the outputs unloaded, and ``.meas`` integrates the current of the pin's source to 20 ns. For its own cases Z is driven through 1 mOhm from its source, and otherwise it is left on 1e18 Ohm. The capacitance is the charge over the swing, so a falling case is positive too. The pin must sit within 1 mV of its rail at both ends of the run.
+
+The charge taken over the last 2 ns must stay within 2% of the case's bound, or the case fails as unsettled. It is not held to zero, because a stack node charged through a source follower still creeps after 100 ns (nand2_1 A rising with B low).
+
+The model runs the same ramp in the solver from a DC start to 20 ns, with steps of at most 100 ps and no early end. Its charge is the change of the pin's table charge plus the time integral of the pin's table current. The current term carries the charge that a disabled output passes through a device that is on to the inner node behind it. Cases that drive the same nodes are solved as one batch, and a batch that fails is solved again case by case. A case that the solver cannot finish is a miss with its reason.
+
+Check command
+~~~~~~~~~~~~~
+
+``irstage check`` runs both checks on each named cell, in run folders under build/CORNER/runs/checks, and writes build/CORNER/checks/CELL.json. The file holds the seed, the peak and where it flows, the worst point and every unsettled point of the cell set, of the band and of each group, every capacitance case with its model and ngspice figures, error, bound and tail, and the time taken. The log gives one line for the cell and one per group of the current check, each capacitance case that is over its bound, unsettled or without a figure, and one summary line for the capacitance check. The cell line ends in ``passed`` or in ``failed, over the bound:`` with the sets that missed.
+
+``make accuracy`` runs the check on every cell of ``CELLS``, and .ci/run runs it after ``make lib``. reports/characterisation.md gives the errors measured in the run that it names.
+
+The planted fault tests/faults/nand2_vout_reversed.patch, marked on its first line as a deliberate test bug, reverses every nand2_1 current table along Y and leaves the axis ascending. Its ``[[fault]]`` entry in signoff/irstage.toml characterises nand2_1 again with the patch applied, runs ``irstage check`` on it and expects ``failed, over the bound``, so the fault must fail by the bound and not by a crash. A test reverses the tables of the built nand2_1 model in memory and requires the check to fail with a worst error over the bound.
 
 Timing measurement
 ------------------
@@ -230,7 +389,7 @@ Quasi-static check
 
 A slow input into a light load moves the output along the DC transfer curve, so the delay there rests on the DC current tables. ``irstage.quasistatic`` holds the output at half the supply, a current sample, and again at 0.48125 of the supply, between samples, and sweeps each switching input, in each side state, through a band either side of its switching point (the input at which the output current changes sign, found by an ngspice sweep from rail to rail) in 2 mV steps. The band is the larger of 150 mV and the input's travel between its threshold and the output's at the slowest index slew into the smallest load, from transistor runs, plus 20 mV. The model's output current comes from a DC solve with the inner ports settled, and ngspice's from a ``.dc`` of the whole cell (deck transfer.sp, reltol 1e-6). The error is referred to the input: the current difference divided by the model's slope in input voltage. The bound is what the stage bound allows at the slowest index slew, the larger of 2 ps and 5% of the transistor-level delay at 1.5 ns and 0.5 fF times the ramp rate, the tighter of the two input edges (1.44 mV at tt where the 2 ps floor decides). The switching point itself is no test, because it lies next to a gate sample where the interpolation error is zero.
 
-On the tt models of commit dc1a8c2 the worst errors were 0.30 mV for inv_4 A, 0.41 mV for nand2_1 A and 0.30 mV for nand2_1 B, at either output level (a scratch run of the test's body). With the refinement switched off in a copy of the code (the base axes alone) the test gave 4.27, 8.33 and 4.29 mV and failed.
+On the tt models of commit dc1a8c2, with 17 samples inside the rails on every group, the worst errors were 0.30 mV for inv_4 A, 0.41 mV for nand2_1 A and 0.30 mV for nand2_1 B, at either output level (a scratch run of the test's body). With the refinement switched off in a copy of the code (the base axes alone) the test gave 4.27, 8.33 and 4.29 mV and failed.
 
 Liberty
 -------
@@ -279,15 +438,16 @@ The pin capacitance is the largest settled charge change from ``pin_charge`` amo
 Sign-off and CI
 ---------------
 
-signoff/irstage.toml configures the external signoff tool. It includes the locked signoff/irstage.limits.toml with the kind, kit, corners and limits, lists the tt library, names the six library cells of the plan and gives the netlist path cells/sky130/{cell}.spice. A run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that each failure stands in signoff/pending.
+signoff/irstage.toml configures the external signoff tool. It includes the locked signoff/irstage.limits.toml with the kind, kit, corners and limits, lists the tt library, names the six library cells of the plan, gives the netlist path cells/sky130/{cell}.spice and holds the planted fault nand2_vout_reversed as a ``[[fault]]`` entry. A run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that each failure stands in signoff/pending.
 
-Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:`` name checks of the signoff tool, and keys starting with ``plan:`` name parts of the project's plan. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
+Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
 
 ================= ===============================================================
 make target       action
 ================= ===============================================================
-``lib``           characterise ``CELLS`` and write the library for each of ``CORNERS`` (tt)
-``models``        characterise only
+``lib``           ``models``, then write the library of ``LIB_CELLS`` (inv_4 and nand2_1) for each of ``CORNERS`` (tt)
+``models``        characterise ``CELLS`` (the six cells) for each of ``CORNERS``
+``accuracy``      ``irstage check`` on ``CELLS`` for each of ``CORNERS``, on the models already built
 ``test``          ``pytest -q`` on all tests, one pytest-xdist worker per CPU (or ``JOBS``)
 ``check``         ``lib``, then the tests marked ``ngspice``
 ``signoff``       ``lib``, then ``signoff run signoff/irstage.toml``
@@ -304,9 +464,9 @@ step action
 ==== ===============================================================================
 1    set ``PDK_ROOT`` and ``PDK`` if unset, check for ngspice, sta, yosys, yosys-abc, signoff, make and python3.11, try apt-get for make, ngspice and yosys when one is missing, and stop if any is still missing
 2    check that the kit exists, then remove .venv and build
-3    ``make .venv/installed``, ``make lib`` and ``make test``, each timed
+3    ``make .venv/installed``, ``make lib``, ``make accuracy`` and ``make test``, each timed
 4    print signoff/pending
 5    run ``signoff run signoff/irstage.toml``, print the step times, and fail unless the last line is SIGNOFF PASS or SIGNOFF OPEN
 ==== ===============================================================================
 
-The tests that run ngspice are marked ``ngspice`` and need the kit. They reuse the tt models in build only when both the stored netlist hash and the stored code hash match, and otherwise characterise both cells in a temporary folder. The Liberty tests write small libraries with the kit header and have OpenSTA, Yosys and yosys-abc read them. OpenSTA runs tcl/read_lib.tcl, which fails on any warning, and the ABC test fails on an assertion, a non-zero exit, a file it cannot open, or its refusal of a library with fewer than three cell classes.
+The tests that run ngspice are marked ``ngspice`` and need the kit. They reuse the tt models in build only when both the stored netlist hash and the stored code hash match, and otherwise characterise inv_4 and nand2_1 in a temporary folder. tests/test_faults.py applies each planted fault with ``patch --dry-run`` and requires its first line to begin with "Deliberate test bug" and one ``[[fault]]`` entry per patch. The Liberty tests write small libraries with the kit header and have OpenSTA, Yosys and yosys-abc read them. OpenSTA runs tcl/read_lib.tcl, which fails on any warning, and the ABC test fails on an assertion, a non-zero exit, a file it cannot open, or its refusal of a library with fewer than three cell classes.
