@@ -255,10 +255,10 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - The capacitance check runs the same ramp on the model in the solver and takes the change of table charge plus the integral of the pin's table current, rise and fall apart. The Liberty's pin capacitance keeps the DC-settled charge of the sensitising states, where no node floats.
      - tests/test_pincap.py (series capacitors by hand, rise and fall apart at a clamped node, a disabled output), irstage check in CI.
    * - R49
-     - Most of the stored leakage is ngspice's gmin across reverse-biased junctions, not device current: 7.24 of 7.69 pA of inv_4 with A low. With gmin at 1e-15 S the cell draws 0.50 pA, and the kit's table lists 1.52 pW against 13.8 pW here.
-     - medium
-     - None. The sign-off's decks run at ngspice's default gmin of 1e-12 S, so leakage is stored by that definition, and the difference from the kit is recorded here.
-     - tests/test_leakage.py (the second simulation at the same gmin).
+     - Most of the stored leakage was ngspice's gmin across reverse-biased junctions, not device current: 7.24 of 7.69 pA of inv_4 with A low, 15.6 times the device leakage, and the second simulation ran at the same gmin, so it agreed and could not see it.
+     - high
+     - The leakage operating points and the second simulation run at a gmin of 1e-16 S. At 1e-15 S the smallest a22oi_1 state still moved by 5.2% against 1e-17 S, and einvp_1 with its output floating failed gmin stepping at 3e-16 S and 1e-17 S (scratch runs of 2026-12-20). inv_4 now stores 0.89 pW with A low and 10.9 pW with A high.
+     - tests/test_leakage.py (every state of inv_4 and a22oi_1 moves by less than 5% when gmin drops a hundredfold, which fails at 1e-12 S; the leakage stored in the inv_4 model file against the held transient).
    * - R50
      - Beyond the rails the current error is far larger than inside them: up to 31.4% of peak at the cell (mux2i_1) and 20.9% at a group (einvp_1 n_TE_VGND_xdriver.sn) on the band draw, from forward-biased junction current interpolated over the 0.1125 V outer step.
      - medium

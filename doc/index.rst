@@ -211,7 +211,7 @@ Leakage is not read from the tables, because subthreshold current changes tenfol
 
 A test compares the operating point with a second simulation at one state of inv_4 (A low) and one of a22oi_1 (A1 and B1 low, A2 and B2 high). The second simulation is a transient that switches every input into the state from the opposite level in 100 ps, holds it to 20 ns, and averages each rail current with ``.meas`` from 10 ns to the end. The average from 15 ns must agree with it within 0.1% of the largest rail current, or the run has not settled. The supply power and every rail current above 1% of the largest must agree within the ``leakage_pct`` bound of spec/limits.toml. A second test repeats the operating points of inv_4 with tolerances a hundred times tighter and requires the same currents within 0.1% of the largest.
 
-Note that ngspice's gmin carries most of the stored leakage. With A low, inv_4 at tt draws 7.69 pA from VPWR, of which 7.24 pA leaves through VNB across the drain junctions of the four n devices, and with gmin lowered to 1e-18 S in a copy of the deck the draw from VPWR was 0.49 pA (scratch runs of leakage.sp on the current netlist). The sign-off's decks use the same default gmin.
+The leakage decks run at a gmin of 1e-16 S (``LEAKAGE_GMIN``) instead of ngspice's default, because at 1e-12 S the conductance across the junctions carries most of the current: with A low, inv_4 at tt drew 7.69 pA from VPWR, of which 7.24 pA left through VNB across the drain junctions of the four n devices, against 0.49 pA with gmin at 1e-18 S (scratch runs of leakage.sp on the current netlist). At 1e-15 S the smallest state of a22oi_1 (every input low) still moved by 5.2% against 1e-17 S, and at 3e-16 S and 1e-17 S the operating point of einvp_1 with its output floating failed gmin stepping. A test requires every state's power of inv_4 and a22oi_1 to move by less than the ``leakage_pct`` bound when gmin drops a hundredfold, and another compares the leakage stored in the inv_4 model file with the second simulation.
 
 ngspice runs
 ~~~~~~~~~~~~

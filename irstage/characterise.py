@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 import time
@@ -53,7 +54,7 @@ def cell_instance(cell, vdd):
 
 def probe_cases(cell):
     """single-input edges with sensitising side states, edges of a pin that the function lacks
-    (an enable) in every side state, and sensitised pairs together"""
+    (an enable) in every side state, and every sensitised pair of inputs together"""
     cases = []
     for output in cell.outputs:
         expression = logic.function(cell.name, output)
@@ -67,7 +68,7 @@ def probe_cases(cell):
             for state in states:
                 for edge in ("rise", "fall"):
                     cases.append(({pin: edge}, state))
-        for first, second in zip(cell.inputs, cell.inputs[1:]):
+        for first, second in itertools.combinations(cell.inputs, 2):
             others = [name for name in cell.inputs if name not in (first, second)]
             for levels in np.ndindex(*([2] * len(others))):
                 state = dict(zip(others, (int(level) for level in levels)))

@@ -48,13 +48,6 @@ def check_cells(corner_name, cell_names, build="build", jobs=None, seed=currents
 
 
 def listed_misses(corner_name, cell_names, path=PENDING):
-    """cells whose model stands in the pending list at this corner, from rows keyed
-    irstage:model:CELL/CORNER"""
-    listed = set()
-    for key, _ in pending.read(path):
-        parts = key.split(":")
-        if parts[:2] == ["irstage", "model"] and len(parts) == 3:
-            cell, _, corner = parts[2].partition("/")
-            if corner == corner_name and cell in cell_names:
-                listed.add(cell)
-    return listed
+    """cells whose model stands in the pending list at this corner"""
+    found = pending.model_misses(pending.read(path), corner_name)
+    return {cell for cell in found if cell in cell_names}

@@ -432,12 +432,23 @@ def log_lines(report):
     if report.passed:
         line += "passed"
     else:
+        # a miss by the bound and a point the model could not settle are worded apart, so that
+        # a fault entry looking for the bound never counts an unsettled run as its catch
+        over = []
+        unsettled = []
+        for name, comparison in [("cell", report.points)] + [(group.name, group)
+                                                           for group in report.failing_groups]:
+            worst_point = comparison.worst
+            if worst_point is not None and worst_point.percent > report.bound:
+                over.append(f"{name} {_percent(worst_point)}")
+            if comparison.misses:
+                unsettled.append(f"{name}{_unsettled(comparison)}")
         causes = []
-        if not report.points.within(report.bound):
-            causes.append(f"cell {_percent(worst)}{_unsettled(report.points)}")
-        for group in report.failing_groups:
-            causes.append(f"{group.name} {_percent(group.worst)}{_unsettled(group)}")
-        line += f"failed, over the bound: {'; '.join(causes)}"
+        if over:
+            causes.append(f"over the bound: {'; '.join(over)}")
+        if unsettled:
+            causes.append(f"unsettled: {'; '.join(unsettled)}")
+        line += f"failed, {', '.join(causes)}"
     lines = [line]
     for group, band in zip(report.groups, report.group_bands):
         text = (f"  {group.name}: {_percent(group.worst)}{_where(group.worst)}, "

@@ -8,6 +8,9 @@ from irstage.characterise import cell_instance, node
 from irstage.ngspice import GMIN, Chunk, fill, number, template
 
 LEVEL_VOLTS = 1e-6        # input off its rail in a held state
+# ngspice's default gmin of 1e-12 S across every junction carried 7.24 of the 7.69 pA that
+# inv_4 drew with A low, so the operating points of leakage run far below it
+LEAKAGE_GMIN = 1e-16
 
 # second simulation: a transient that switches into the state and holds it
 SWITCH_START = 10e-12
@@ -29,12 +32,12 @@ def states(cell):
             for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
-def _deck(cell, corner, sources, vectors, lines, count, output, columns):
+def _deck(cell, corner, sources, vectors, lines, count, output, columns, gmin):
     pins, rails = cell_instance(cell, corner.vdd)
     copies = [f"let {name} = const.{name}_" for name in columns]
     return fill(template("leakage.sp"), cell=cell.name, corner=corner.name,
                 models=spec.model_library(), process=corner.process, temp=number(corner.temp),
-                gmin=number(GMIN), netlist=Path(cell.path).resolve(), pins=pins,
+                gmin=number(gmin), netlist=Path(cell.path).resolve(), pins=pins,
                 sources="\n".join(rails + sources), vectors="\n".join(vectors),
                 cases="\n".join(lines), count=count, copies="\n".join(copies), output=output,
                 columns=" ".join(columns))
@@ -47,7 +50,7 @@ def _columns(cell, late):
     return names + [f"volts_{pin.lower()}" for pin in cell.inputs]
 
 
-def leakage_chunk(cell, corner, name):
+def leakage_chunk(cell, corner, name, gmin=LEAKAGE_GMIN):
     """an operating point of the whole cell per state, with the current of every rail source
     and the voltage of every input"""
     vdd = corner.vdd
@@ -65,11 +68,12 @@ def leakage_chunk(cell, corner, name):
         lines += [f"let const.volts_{pin.lower()}_[const.row] = v({node(pin)})"
                   for pin in cell.inputs]
         lines += ["let const.row = const.row + 1", "destroy all"]
-    deck = _deck(cell, corner, sources, vectors, lines, len(found), "leakage.txt", columns)
+    deck = _deck(cell, corner, sources, vectors, lines, len(found), "leakage.txt", columns,
+                 gmin)
     return Chunk(name, deck, {"leakage.txt": (len(found), 1 + len(columns))})
 
 
-def held_chunk(cell, corner, chosen, name):
+def held_chunk(cell, corner, chosen, name, gmin=LEAKAGE_GMIN):
     """the second simulation: from the opposite level on every input, a transient switches
     into each chosen state, holds it and averages every rail source's current with .meas
     over the end of the run, and over a later part of it to show that it has settled"""
@@ -100,7 +104,7 @@ def held_chunk(cell, corner, chosen, name):
             lines.append(f"meas tran end_{pin.lower()} find v({node(pin)}) at={number(HOLD_STOP)}")
             lines.append(f"let const.volts_{pin.lower()}_[const.row] = end_{pin.lower()}")
         lines += ["let const.row = const.row + 1", "destroy all"]
-    deck = _deck(cell, corner, sources, vectors, lines, len(chosen), "held.txt", columns)
+    deck = _deck(cell, corner, sources, vectors, lines, len(chosen), "held.txt", columns, gmin)
     return Chunk(name, deck, {"held.txt": (len(chosen), 1 + len(columns))})
 
 

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import index, liberty, logic, model, spec
+from irstage import index, liberty, logic, model, pending, spec
 from irstage.timing import Case, Edge, Thresholds, measure_edges, measure_members, pin_charge
 
+PENDING = spec.ROOT / "signoff" / "pending"
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 TRIAL_LOAD = 50e-15
 # linear interpolation between index points may take half the arc bound; the model the rest
@@ -206,6 +207,12 @@ def build(corner_name, cell_names, build_dir="build", jobs=None, log=print):
     if len(set(cell_names)) != len(cell_names):
         raise liberty.LibertyError(f"a cell is given twice: {' '.join(cell_names)}")
     corner = spec.corner(corner_name)
+    # a cell whose model missed a bound is left out of the library while it stands in the list
+    listed = pending.model_misses(pending.read(PENDING), corner.name)
+    refused = [name for name in cell_names if name in listed]
+    if refused:
+        raise LibraryError(f"{', '.join(refused)} missed a model bound at {corner.name} and "
+                           f"stand in signoff/pending, so they are left out of the library")
     folder = spec.writable_folder(Path(build_dir) / corner.name)
     header = liberty.read_header(spec.kit_liberty(corner.name))
     thresholds = Thresholds.from_header(header.thresholds)

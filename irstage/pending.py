@@ -36,3 +36,19 @@ def gate_rows(rows):
         if parts & GATE_PARTS:
             found.append(key)
     return found
+
+
+def model_misses(rows, corner_name):
+    """cells whose model missed a bound at a corner and stand in the list as
+    irstage:model:CELL/CORNER, each with its reason, which must state the measured error"""
+    found = {}
+    for key, reason in rows:
+        parts = key.split(":")
+        if parts[:2] != ["irstage", "model"] or len(parts) != 3:
+            continue
+        cell, _, corner = parts[2].partition("/")
+        if not re.search(r"\d", reason):
+            raise PendingError(f"{key}: a listed miss must state its measured error")
+        if corner == corner_name:
+            found[cell] = reason
+    return found

@@ -5,7 +5,9 @@ from pathlib import Path
 
 from irstage import characterise, currents, model, pincap, spec
 
-COUNTS = (9, 13, 17)
+# counts whose base step divides the finest refinement step, so that every count refines to
+# the same lattice (13 refined to the supply over 132 and cost more points than 17)
+COUNTS = (5, 9, 17)
 # a count is taken when every error that it gives is within this share of its bound; the rest
 # is left to the gate draw and to the sum of several groups at a pin
 SHARE = 0.5
@@ -65,12 +67,14 @@ def study(cell_names, corner_name, build="build", jobs=None, counts=COUNTS, reus
     bound = spec.limit("characterisation", "current_unseen_pct_of_peak")
     folder = Path(build) / corner.name / "study"
     figures = {name: {} for name in cell_names}
+    code_hashes = set()
     for count in counts:
         started = time.monotonic()
         place = folder / f"inside{count}"
         models = study_models(cell_names, corner, place, count, jobs, reuse, log)
         runs = spec.writable_folder(place / corner.name / "runs" / "checks")
         for cell_model in models:
+            code_hashes.add(cell_model.code_hash)
             netlist = spec.netlist_path(cell_model.cell)
             current = currents.check_cell(cell_model, netlist, runs, jobs,
                                           seed=currents.DEVELOPMENT_SEED)
@@ -91,8 +95,8 @@ def study(cell_names, corner_name, build="build", jobs=None, counts=COUNTS, reus
     chosen = {name: choose(found, bound) for name, found in figures.items()}
     (folder / "samples.json").write_text(json.dumps(
         {"corner": corner.name, "counts": list(counts), "share": SHARE, "bound_pct": bound,
-         "seed": currents.DEVELOPMENT_SEED, "figures": figures, "chosen": chosen},
-        indent=1) + "\n")
+         "seed": currents.DEVELOPMENT_SEED, "code_hashes": sorted(code_hashes),
+         "figures": figures, "chosen": chosen}, indent=1) + "\n")
     return figures, chosen
 
 

@@ -307,8 +307,8 @@ def test_writable_folder(tmp_path):
     ([INV, NAND], [NAND], 1, f"{INV} missed a bound"),
 ])
 def test_check_honours_listed_misses(capsys, monkeypatch, tmp_path, missed, listed, code, text):
-    rows = [f"irstage:model:{cell}/tt  missed the bound at review" for cell in listed]
-    rows.append("irstage:model:sky130_fd_sc_hd__inv_4/ss  another corner")
+    rows = [f"irstage:model:{cell}/tt  current 2.4% of peak at review" for cell in listed]
+    rows.append("irstage:model:sky130_fd_sc_hd__inv_4/ss  capacitance 0.2 fF over at another corner")
     path = tmp_path / "pending"
     path.write_text("\n".join(rows) + "\n")
     monkeypatch.setattr(checks, "PENDING", path)
@@ -330,3 +330,22 @@ def test_check_refuses_a_garbled_pending_list(capsys, monkeypatch, tmp_path):
     code, _, errors = run(capsys, "check", "--corner", "tt", "--build", str(tmp_path), INV)
     assert code == 1
     one_line(errors, "a row is a key and a reason")
+
+
+def test_listed_miss_needs_its_measured_error(capsys, monkeypatch, tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"irstage:model:{NAND}/tt  missed the bound\n")
+    monkeypatch.setattr(checks, "PENDING", path)
+    monkeypatch.setattr(checks, "check_cells", lambda *arguments, **keywords: [NAND])
+    code, _, errors = run(capsys, "check", "--corner", "tt", "--build", str(tmp_path), NAND)
+    assert code == 1
+    one_line(errors, "must state its measured error")
+
+
+def test_library_leaves_out_a_listed_cell(capsys, monkeypatch, tmp_path, fake_solver):
+    path = tmp_path / "pending"
+    path.write_text(f"irstage:model:{NAND}/tt  current 2.4% of peak at review\n")
+    monkeypatch.setattr(library, "PENDING", path)
+    code, _, errors = run(capsys, "liberty", "--corner", "tt", "--build", str(tmp_path), INV, NAND)
+    assert code == 1
+    one_line(errors, NAND, "left out of the library")

@@ -358,7 +358,9 @@ def test_unsettled_points_are_misses_with_their_reason():
     assert found.points.worst.percent == 0.0
     assert not found.passed
     line = currents.log_lines(found)[0]
-    assert "over the bound" in line and "2 unsettled" in line
+    # an unsettled run is no catch by the bound, so the fault entry's text must not appear
+    assert "failed, unsettled: cell, 2 unsettled" in line
+    assert "over the bound" not in line
     assert len(currents.as_dict(found)["cell_points"]["unsettled"]) == 2
 
 

@@ -139,13 +139,14 @@ def test_agreement_of_different_rails_raises():
 
 # decks
 
-def test_one_operating_point_per_state_at_the_solver_gmin():
+def test_one_operating_point_per_state_far_below_the_default_gmin():
     name = "sky130_fd_sc_hd__nand2_1"
     cell = cells.read_cell(spec.netlist_path(name), name)
     chunk = leakage.leakage_chunk(cell, spec.corner("tt"), "leak")
     lines = chunk.deck.splitlines()
     assert lines.count("op") == 4
-    assert f".option gmin={GMIN:.9g} " in chunk.deck
+    assert leakage.LEAKAGE_GMIN <= GMIN / 1000
+    assert f".option gmin={leakage.LEAKAGE_GMIN:.9g} " in chunk.deck
     assert chunk.outputs == {"leakage.txt": (4, 1 + 4 + 2)}
 
 
@@ -204,3 +205,41 @@ def test_operating_point_resolves_below_the_default_abstol(tmp_path):
         for rail, value in first.items():
             assert abs(second[rail] - value) <= 1e-3 * largest, (state, rail)
         assert largest < 20e-12
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__a22oi_1"])
+def test_leakage_is_the_devices_and_not_the_gmin(tmp_path, name):
+    """a hundredth of the gmin moves no state's power by more than the leakage bound, so the
+    junctions' gmin is not what is stored; at ngspice's default gmin inv_4 drew 7.69 pA with A
+    low against 0.50 pA"""
+    corner = spec.corner("tt")
+    cell = cells.read_cell(spec.netlist_path(name), name)
+    chunks = [leakage.leakage_chunk(cell, corner, "op"),
+              leakage.leakage_chunk(cell, corner, "lower", gmin=leakage.LEAKAGE_GMIN / 100)]
+    found = run_chunks(chunks, tmp_path, jobs=2)
+    percent = spec.limit("liberty", "leakage_pct")
+    stored = leakage.currents(found["op"], cell, corner.vdd)
+    lower = leakage.currents(found["lower"], cell, corner.vdd)
+    for (state, reference), (same, other) in zip(stored, lower):
+        assert state == same
+        expected = leakage.power(reference, corner.vdd)
+        assert abs(leakage.power(other, corner.vdd) - expected) <= percent / 100 * expected, state
+
+
+@pytest.mark.ngspice
+def test_stored_leakage_against_a_held_transient(tt_models, tmp_path):
+    """the leakage the model file holds, not a fresh operating point, against the second
+    simulation"""
+    name = "sky130_fd_sc_hd__inv_4"
+    cell_model = tt_models[name]
+    corner = spec.corner("tt")
+    cell = cells.read_cell(spec.netlist_path(name), name)
+    chosen = [{"A": 0}, {"A": 1}]
+    found = run_chunks([leakage.held_chunk(cell, corner, chosen, "held")], tmp_path, jobs=2)
+    held = leakage.held_currents(found["held"], cell, chosen, corner.vdd)
+    stored = {tuple(entry["state"].items()): entry["currents"] for entry in cell_model.leakage}
+    assert len(stored) == 2
+    percent = spec.limit("liberty", "leakage_pct")
+    for state, other in held:
+        assert leakage.agrees(stored[tuple(state.items())], other, corner.vdd, percent), state

@@ -122,3 +122,11 @@ def test_probe_runs_the_enable_in_every_state():
     assert sorted((switching["TE"], state["A"]) for switching, state in enable) == [
         ("fall", 0), ("fall", 1), ("rise", 0), ("rise", 1)]
     assert ({"A": "rise"}, {"TE": 1}) in cases and ({"A": "fall"}, {"TE": 1}) in cases
+
+
+def test_probe_runs_every_sensitised_pair():
+    """mux2i_1 with A0 and S switching together overshoots its p stack past the pairs of
+    neighbouring pins, so every pair is probed"""
+    cell = cells.read_cell(spec.netlist_path("sky130_fd_sc_hd__mux2i_1"), "sky130_fd_sc_hd__mux2i_1")
+    pairs = {tuple(sorted(switching)) for switching, _ in probe_cases(cell) if len(switching) == 2}
+    assert pairs == {("A0", "A1"), ("A0", "S"), ("A1", "S")}
