@@ -32,7 +32,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R4
      - 13 uniform samples give 2.06% (inv_4) and 2.10% (nand2_1) of peak current at ff, over the 2% bound.
      - medium
-     - The base count of each group is chosen by the sample study from the development draw of the unseen-point current check and of the pin-capacitance check, among 9, 13 and 17, as the smallest count whose errors stay within half their bounds, and refinement inserts samples where interpolation error along ngspice lines asks for them (R34). At tt every group took 9: the worst development error at 9 was 0.198% of peak (mux2i_1) and the worst capacitance case 0.35 of its bound (einvp_1), against 0.5 allowed (study run of 2026-12-20, reports/characterisation.md). irstage has no ff models yet, so the ff figure is not reproduced here.
+     - The base count of each group is chosen by the sample study from the development draw of the unseen-point current check and of the pin-capacitance check, among 5, 9 and 17, as the smallest count whose errors stay within half their bounds, and refinement inserts samples where interpolation error along ngspice lines asks for them (R34). At tt every group took 5: the worst development error at 5 was 0.212% of peak at a group and 0.191% at the cell (both mux2i_1), and the worst capacitance case 0.47 of its bound (einvp_1, against 0.11 at 17), with 0.5 allowed (study run on commit 201460a, reports/characterisation.md). Inside the rails the refinement tolerance sets the current grid, so the count mostly sets the charge grid, and the study's figures barely move with it except for the capacitance. irstage has no ff models yet, so the ff figure is not reproduced here.
      - irstage check in CI (gate draw, every cell), tests/test_samples.py (the choice just inside and past its share, in both orders), reports/characterisation.md. ff: pending row irstage:liberty:ff/present.
    * - R5
      - One a22oi_1 instance exported as tent-weighted slices is 1,690 table3D instances, and eight playback cases take 10 minutes.

@@ -176,14 +176,14 @@ Grids
 
 Each current axis starts from a base axis. Ground and the supply are samples of it, and the group's inside count spans them evenly. Beyond each rail the base axis continues at Vdd/16 whatever the count, until it covers the range, with at least two samples beyond each rail and an even count on each side, so a count chosen inside the rails leaves the overshoot band alone. Gate axes are built the same way as drain and source axes, because a single sample beyond a rail missed the current of an overshooting gate by 2.4% of peak (design review table, R22). The solver never extrapolates, and a voltage outside the table range stops it with an error.
 
-Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at the fine step, with the other terminals held at every base sample inside the rails. The fine step cuts each base step into ceil(128 / (count - 1)) parts (``fine_count``), so it is Vdd/128 at 9 and 17 samples and Vdd/132 at 13. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.15 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. At 0.3 mV inv_4 at ss missed the quasi-static bound (design review table, R37). The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the number of samples inserted on each axis is kept in the model file.
+Inside the rails the base axis is then refined from measured interpolation error. Linear interpolation along the base step overestimates a device's current near its threshold, where the current is most convex in gate-source voltage, and a slow input edge crosses the output threshold with both devices in that region (see the design review table, R34). Each group therefore first runs refinement lines in ngspice: every terminal is swept from ground to the supply at the fine step, with the other terminals held at every base sample inside the rails. The fine step cuts each base step into ceil(128 / (count - 1)) parts (``fine_count``), so it is Vdd/128 at 5, 9 and 17 samples. An interval of the base axis is halved wherever linear interpolation along any of its lines misses any terminal or rail current by more than 0.15 mV times the group's largest slope dI/dV over the lines, and halving repeats down to the fine step. At 0.3 mV inv_4 at ss missed the quasi-static bound (design review table, R37). The tolerance is an input-referred voltage, because the quasi-static check below judges the model in the same terms. Every axis of a group is refined this way, source and drain axes included, and the number of samples inserted on each axis is kept in the model file.
 
 Sample counts
 ~~~~~~~~~~~~~
 
 The inside count of each group (samples from ground to the supply, rails included) is read from cells/sky130/samples.toml, which holds a table per corner and cell (``[tt.sky130_fd_sc_hd__nand2_1]``) with one odd count of at least 3 per group name. A missing file, cell or group, or a count that breaks this rule, stops the run before any ngspice run. The file is part of the code hash.
 
-``irstage study`` (irstage/samples.py) writes the file and keeps the counts of cells and corners that it did not study. It characterises the named cells with every group at 9, 13 and 17 samples in turn, under BUILD/CORNER/study/insideN, and runs the current check on the development draw and the pin-capacitance check on each model. A group takes the smallest count at which its own current error, the cell's current error and the cell's worst capacitance case all lie within half their bounds. The other half is left to the gate draw and to the sum of several groups at a pin. A point that the model cannot settle, or a capacitance case without a model figure or still settling in ngspice, counts as a miss at that count, and a group that meets the rule at no count stops the study. The figures go to BUILD/CORNER/study/samples.json, and the counts in use with their errors are in reports/characterisation.md.
+``irstage study`` (irstage/samples.py) writes the file and keeps the counts of cells and corners that it did not study. It characterises the named cells with every group at 5, 9 and 17 samples in turn (13 samples refined to Vdd/132 and cost more DC points than 17, so it is not a candidate), under BUILD/CORNER/study/insideN, and runs the current check on the development draw and the pin-capacitance check on each model. A group takes the smallest count at which its own current error, the cell's current error and the cell's worst capacitance case all lie within half their bounds. The other half is left to the gate draw and to the sum of several groups at a pin. A point that the model cannot settle, or a capacitance case without a model figure or still settling in ngspice, counts as a miss at that count, and a group that meets the rule at no count stops the study. The figures go to BUILD/CORNER/study/samples.json with the code hashes of the models they came from, and the counts in use with their errors are in reports/characterisation.md. Note that the count mostly sets the charge grid, whose held axes take every second inside sample, and the points at which the refinement lines are held. Inside the rails the current grid is set by the refinement tolerance, so the count moves the current error little, while the capacitance error grows as the count falls.
 
 DC current
 ~~~~~~~~~~

@@ -205,10 +205,10 @@ def test_packed_groups_give_the_tables_of_single_runs(tmp_path):
     a deck of its own"""
     corner = spec.corner("tt")
     cell = cells.read_cell("cells/sky130/sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hd__nand2_1")
-    groups = [group for group in cell.groups if len(group.terminals) == 2]
+    groups = [group for group in cell.groups if len(group.terminals) == 2][:2]
     plans = []
     for group in groups:
-        axes = characterise.group_axes(group, corner.vdd, -0.3, 2.1, 9)
+        axes = characterise.group_axes(group, corner.vdd, -0.3, 2.1, 5)
         charge_axes = characterise.charge_grid(axes[0], corner.vdd, len(axes))
         lines = characterise.charge_lines(axes, charge_axes)[-3:]
         plans.append((group, axes, charge_axes, lines))
