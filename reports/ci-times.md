@@ -1,34 +1,39 @@
 # CI times on two cores
 
-The figures come from one run of .ci/run on 2026-12-20, on a clean clone of commit 90adcfe with a copy of the shared folder beside it, an empty HOME, CI=true and `taskset -c 0,1`, so every step saw two cores and the commands' default worker count was 2. The machine had 8 cores in all. Two earlier runs of the same kind, on commits dc1a8c2 and 4c9b520, took 25 to 26 s to install, 75 s for lib and 78 to 91 s for the tests (91 s before the tests ran in two pytest-xdist workers, 78 s after), so the times vary by about a quarter from run to run on this machine.
+The figures come from one run of .ci/run on 2026-12-20, on a clean clone of commit 621377d with a copy of the shared folder beside it, an empty HOME, CI=true and `taskset -c 0,1`, so every step saw two cores and the commands' default worker count was 2. The machine had 8 cores in all, and two of the others were characterising the cells one at a time for reports/characterisation.md during the run. Earlier runs on this machine varied by about a quarter from run to run.
 
 ## Steps
 
 | step | wall time | budget on two cores |
 |---|---|---|
-| install (virtual environment and packages) | 33 s | 3 min |
-| lib (characterise and Liberty, tt only) | 94 s | 6 min + 2 min a corner |
-| test (468 tests, two pytest-xdist workers) | 92 s | 2 min |
-| signoff run | 2 s | 10 min for three corners |
+| install (virtual environment and packages) | 44 s | 3 min |
+| lib (characterise six cells, Liberty of two, tt only) | 270 s | 6 min + 2 min a corner |
+| accuracy (current and pin-capacitance checks of six cells) | 65 s | counted with characterisation: 303 s with it, against 6 min |
+| test (631 tests, two pytest-xdist workers) | 83 s | 2 min |
+| signoff run, with the nand2_vout_reversed fault | 47 s | 10 min for three corners |
+
+The run on commit 1ebbdb1, with the cells at 9 inside samples and its test files before two ngspice tests were cut, took 327 s for lib and 138 s for the tests, over the 2-minute line.
 
 ## Characterisation at tt
 
-Each cell runs one ngspice process for its range probe and one for the refinement lines of each device group, then one for each group's DC sweep and charge lines, two at a time. Every ngspice process loads the combined device models once.
+The six cells are characterised in one command. Every cell's range probe, refinement lines and leakage operating points run in a first round, and all DC sweeps and charge lines in a second, each round's ngspice processes started longest first on the two workers. The groups of up to two terminals of a cell share one process a round, and each three-terminal group has one for its refinement lines and one for its DC sweep and charge lines. Every process loads the combined device models once.
 
-| cell | groups | DC points | charge lines | probe edges | wall time |
-|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | 2 | 7,062 | 36 | 2 | 11.7 s |
-| sky130_fd_sc_hd__nand2_1 | 4 | 634,681 | 441 | 6 | 44.2 s |
+| cell | groups | DC points | charge lines | probe edges | ngspice runs | ngspice time |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_4 | 2 | 6,464 | 24 | 2 | 4 | 14.2 s |
+| sky130_fd_sc_hd__nand2_1 | 4 | 455,660 | 225 | 6 | 6 | 39.3 s |
+| sky130_fd_sc_hd__nor3_1 | 6 | 881,844 | 366 | 12 | 8 | 78.0 s |
+| sky130_fd_sc_hd__a22oi_1 | 8 | 1,843,130 | 788 | 60 | 12 | 148.4 s |
+| sky130_fd_sc_hd__mux2i_1 | 10 | 1,850,542 | 816 | 20 | 12 | 138.5 s |
+| sky130_fd_sc_hd__einvp_1 | 6 | 858,371 | 366 | 10 | 8 | 54.9 s |
 
-Before the current axes were refined (commit f304e67, the run of 2026-12-19) the same cells took 13.8 s and 28.7 s with 2,178 and 54,760 DC points.
-
-The reference gives about 10 s for an inverter and under a minute for a two-input cell on a 3 GHz machine (A Multi-port Current Source Model, slide 18, Characterization Complexity). The ratios are 1.2 for inv_4 and at most 0.74 for nand2_1. The reference's models have no inner ports and fewer samples, so the ratio compares cost and not method.
+The six cells took 238.1 s of wall time on two cores against the 6-minute line; the ngspice time is the sum of each cell's processes. Each cell's wall time alone on two cores, beside the reference's figures, is in reports/characterisation.md.
 
 ## Liberty at tt
 
-The two cells are solved in two processes at once. Each index starts at 14 slews by 13 loads and is refined until linear interpolation between index points stays within half the arc bound.
+The Liberty still holds inv_4 and nand2_1, solved in two processes at once. Each index starts at 14 slews by 13 loads and is refined until linear interpolation between index points stays within half the arc bound.
 
 | cell | slews | loads | largest load | largest output slew | worst interpolation, share of the arc bound | wall time |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | 16 | 17 | 491.8 fF | 1321 ps | 0.42 | 8 s |
-| sky130_fd_sc_hd__nand2_1 | 15 | 13 | 124.9 fF | 1349 ps | 0.49 | 37 s |
+| sky130_fd_sc_hd__inv_4 | 16 | 17 | 491.0 fF | 1319 ps | 0.41 | 7 s |
+| sky130_fd_sc_hd__nand2_1 | 15 | 13 | 124.9 fF | 1349 ps | 0.49 | 29 s |
