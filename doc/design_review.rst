@@ -264,3 +264,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - medium
      - None in this issue. The band is reported beside the gate figure and is not bound by the specification. The step beyond the rails no longer follows the inside count, so the sample study cannot coarsen it. Fast edges into light loads, where nodes overshoot, are held by the stage check.
      - reports/characterisation.md (band error per group). Stage check: pending row plan:stage:cases.
+   * - R51
+     - When one chunk failed, a chunk that the failure had stopped could end first, and run_chunks raised its "not started, the run was stopped" instead of the cause. The CI run of commit 3da2bfb failed test_first_failing_chunk_stops_the_others this way.
+     - medium
+     - The runs keep the first failure before they stop the others, and run_chunks raises it whichever future ends first. An interrupt is still raised as itself.
+     - tests/test_ngspice.py (the stopped chunk made to end first; the test fails with the old collection).

@@ -111,6 +111,7 @@ class Runs:
         self.lock = threading.Lock()
         self.processes = set()
         self.stopped = False
+        self.cause = None
 
     def start(self, command, folder, environment):
         with self.lock:
@@ -124,6 +125,13 @@ class Runs:
     def finish(self, process):
         with self.lock:
             self.processes.discard(process)
+
+    def fail(self, error):
+        """keep the first failure before the others stop, then stop them"""
+        with self.lock:
+            if self.cause is None and not self.stopped:
+                self.cause = error
+        self.stop()
 
     def stop(self):
         with self.lock:
@@ -184,8 +192,8 @@ def _run_or_stop(chunk, run_dir, ngspice, runs, seconds):
     started = time.monotonic()
     try:
         tables = run_chunk(chunk, run_dir, ngspice, runs)
-    except BaseException:
-        runs.stop()
+    except BaseException as error:
+        runs.fail(error)
         raise
     if seconds is not None:
         seconds[chunk.name] = time.monotonic() - started
@@ -205,10 +213,14 @@ def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None):
                    for chunk in chunks}
         for future in as_completed(futures.values()):
             future.result()
-    except BaseException:
+    except BaseException as error:
         # an interrupt starts no further chunk and kills the running ones
         runs.stop()
         pool.shutdown(wait=False, cancel_futures=True)
+        # a chunk that was stopped may end before the chunk whose failure stopped it, so the
+        # first failure is raised, not the first to be collected
+        if not isinstance(error, KeyboardInterrupt) and runs.cause not in (None, error):
+            raise runs.cause from None
         raise
     finally:
         pool.shutdown(wait=True)

@@ -206,6 +206,34 @@ def test_interrupt_kills_running_chunks_and_starts_no_more(tmp_path):
     assert not (tmp_path / "long2").exists() and not (tmp_path / "long3").exists()
 
 
+def test_first_failure_is_raised_when_a_stopped_chunk_ends_first(tmp_path, monkeypatch):
+    """the chunk that failed is still stopping the others when a chunk that saw the run stopped
+    has already ended; its error names no cause and must not be the one raised"""
+    def fake_run(chunk, run_dir, ngspice_name="ngspice", runs=None):
+        if chunk.name == "broken":
+            raise SpiceError("broken/deck.sp: no such vector")
+        deadline = time.monotonic() + 5
+        while not runs.stopped and time.monotonic() < deadline:
+            time.sleep(0.01)
+        raise SpiceError(f"{chunk.name}/deck.sp: not started, the run was stopped")
+
+    original = ngspice.Runs.stop
+    calls = []
+
+    def slow_stop(runs):
+        original(runs)
+        calls.append(1)
+        # the stopped chunk ends and is collected while the failing chunk is still here
+        if len(calls) == 1:
+            time.sleep(0.3)
+
+    monkeypatch.setattr(ngspice, "run_chunk", fake_run)
+    monkeypatch.setattr(ngspice.Runs, "stop", slow_stop)
+    chunks = [Chunk("waiting", "", {}), Chunk("broken", "", {})]
+    with pytest.raises(SpiceError, match="no such vector"):
+        ngspice.run_chunks(chunks, tmp_path, jobs=2)
+
+
 @pytest.mark.ngspice
 def test_first_failing_chunk_stops_the_others(tmp_path):
     broken = Chunk("broken", deck("unknown_vector.sp"), {"divider.txt": (1, 2)})
