@@ -341,7 +341,10 @@ def test_model_of_another_netlist_fails(tmp_path):
 
 # the model side
 
-def test_unsettled_points_are_misses_with_their_reason():
+def test_unsettled_points_are_misses_with_their_reason(monkeypatch):
+    # a point that cannot settle spends every iteration of every shunt step, so fewer of them
+    # keep the test short without changing what it judges
+    monkeypatch.setattr(solver, "DC_ITERATIONS", 40)
     cell_model = leaky_stack()
     rows = np.array([[0.4, 0.3, 1.0], [0.4, 1.2, 1.0], [0.5, 0.5, 0.7], [0.6, 1.5, 0.7]])
     values, reasons = currents.model_cell_currents(cell_model, ["A", "B", "Y"], rows)

@@ -12,7 +12,7 @@ The figures come from one run of .ci/run on 2026-12-20, on a clean clone of comm
 | test (631 tests, two pytest-xdist workers) | 83 s | 2 min |
 | signoff run, with the nand2_vout_reversed fault | 47 s | 10 min for three corners |
 
-The run on commit 1ebbdb1, with the cells at 9 inside samples and its test files before two ngspice tests were cut, took 327 s for lib and 138 s for the tests, over the 2-minute line.
+The run on commit 1ebbdb1, with the cells at 9 inside samples and its test files before two ngspice tests were cut, took 327 s for lib and 138 s for the tests, over the 2-minute line. A later run of the same kind on commit 67f0fa1, with nothing else of this project on the machine, took 238 s for lib (195.1 s of it characterising), 92 s for the checks and 122 s for the tests, again over the 2-minute line; the test of unsettled current-check points then spent 14 s in iterations that cannot converge, and it now runs with fewer of them (1 s).
 
 ## Characterisation at tt
 
