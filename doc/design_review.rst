@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, and R34 onwards from the review of the first landing and the work that followed it.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, and R46 onwards from the characterisation of the six cells and its review.
 
 The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
@@ -27,7 +27,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R3
      - Charge lines of 5-D stages at 13 samples need about 31,000 lines per stage and corner, and many ngspice processes each pay the model loading.
      - high
-     - Groups of at most three terminals, lines along the last axis at every held point of a charge grid that keeps every second inside sample, one family along each earlier axis, and one ngspice process per group for its DC sweep and all its lines.
+     - Groups of at most three terminals, lines along the last axis at every held point of a charge grid that keeps every second inside sample, one family along each earlier axis, and few ngspice processes: the groups of up to two terminals of a cell share one for their DC sweeps and lines, and each three-terminal group has one of its own (R40).
      - tests/test_characterise.py (a line ramped in T and in 4T agrees within 0.5%), reports/ci-times.md (point and line counts and wall time on two cores).
    * - R4
      - 13 uniform samples give 2.06% (inv_4) and 2.10% (nand2_1) of peak current at ff, over the 2% bound.
@@ -269,3 +269,33 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - medium
      - The runs keep the first failure before they stop the others, and run_chunks raises it whichever future ends first. An interrupt is still raised as itself.
      - tests/test_ngspice.py (the stopped chunk made to end first; the test fails with the old collection).
+   * - R52
+     - The sample study chose the smallest candidate for every group, because inside the rails the refinement tolerance sets the current grid and the count moved the current error little (nand2_1's three-terminal group had 47 x 70 x 70 samples inside the rails at 9 and 49 x 75 x 75 at 17), while 13 samples refined to Vdd/132 and cost more DC points than 17.
+     - medium
+     - The candidates are 5, 9 and 17, which refine to the same Vdd/128 lattice, and the manual says that the count mostly sets the charge grid and the refinement lines' held points. At 5 the capacitance error rose to 0.47 of its bound on einvp_1, the figure that decided the choice.
+     - reports/characterisation.md (errors at every count), tests/test_samples.py.
+   * - R53
+     - A smaller count also coarsens the charge grid (held steps of 0.9 V inside the rails at 5 samples), and the pin capacitance over the full swing is the only charge figure the study weighs. The half-swing receiver capacitance, which the plan holds the charge grid to, is not built.
+     - medium
+     - None in this issue. The pending row of the receiver capacitance says that the chosen counts must be held to its bound when it is built. tests/test_stage.py (every arc of inv_4 and nand2_1 near the index corners against transistor level) passed on the models with 5 samples.
+     - Pending row plan:liberty:receiver-capacitance.
+   * - R54
+     - The study's reuse took models whatever code made them, so the committed counts came from models of three code hashes.
+     - medium
+     - The study writes the code hashes of its models into samples.json, and the counts in use come from one run without reuse on commit 201460a, whose models share one hash.
+     - reports/characterisation.md (names the study run).
+   * - R55
+     - A check in which no point settled printed "failed, over the bound: cell none settled", which the fault entry's text matches, so a crash of every point would have counted as a catch.
+     - medium
+     - A miss by the bound and unsettled points are worded apart ("failed, over the bound" and "failed, unsettled").
+     - tests/test_currents.py (an unsettled run does not print the fault's text; it failed with the old wording), signoff's faults check (the fault fails at 61.0% of peak).
+   * - R56
+     - The range probe switched neighbouring pins only, and mux2i_1 with A0 and S switching together drove its p-stack node to 2.546 V, above the probed 2.525 V.
+     - low
+     - Every sensitised pair of inputs is probed. The tt build of commit 621377d probed 2.546 V for mux2i_1.
+     - tests/test_samples.py (every pair of mux2i_1; it failed with the neighbouring pairs).
+   * - R57
+     - A model miss listed in signoff/pending needed no measured error, and the Liberty build did not leave a listed cell out.
+     - low
+     - A row irstage:model:CELL/CORNER must hold a figure, and the Liberty build refuses a listed cell.
+     - tests/test_cli.py.

@@ -216,7 +216,7 @@ The leakage decks run at a gmin of 1e-16 S (``LEAKAGE_GMIN``) instead of ngspice
 ngspice runs
 ~~~~~~~~~~~~
 
-Each deck is filled from a template in irstage/decks, and a template field without a value fails. Every deck sets ``gmin`` to ``irstage.ngspice.GMIN``, 1e-12 S, which is ngspice's default and the value of the sign-off's decks. ngspice places it across every device junction, so the tables hold it too, and the solver adds no conductance of its own. The transient decks use Gear integration, because the trapezoidal method can ring on the currents of nodes held by ideal sources.
+Each deck is filled from a template in irstage/decks, and a template field without a value fails. Every deck but the leakage decks sets ``gmin`` to ``irstage.ngspice.GMIN``, 1e-12 S, which is ngspice's default and the value of the sign-off's decks. ngspice places it across every device junction, so the tables hold it too, and the solver adds no conductance of its own. The transient decks use Gear integration, because the trapezoidal method can ring on the currents of nodes held by ideal sources.
 
 =============== ============================================ ===========================================================
 deck            options                                      use
