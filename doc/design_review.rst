@@ -247,7 +247,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R47
      - The solver added 1e-12 S from every node to ground as if it were ngspice's gmin, but ngspice puts gmin across each junction and the group tables already hold it. A floating p-stack node of nor3_1 (B low, A and C high) settled at 1.2066 V against 1.7992 V in ngspice, and the pin charge of B was 16.5% low.
      - high
-     - The solver's own shunt is 0. ngspice's gmin stays at its default of 1e-12 S in every deck, as the sign-off's decks use it.
+     - The solver adds no conductance to ground of its own. ngspice's gmin stays at its default of 1e-12 S in every deck, as the sign-off's decks use it.
      - tests/test_solver.py (the nor3_1 node against an ngspice operating point within 2 mV; it failed at 1.2066 V with the old shunt).
    * - R48
      - Pin charge with every node DC-settled at both ends cannot meet a ramp that leaves a node floating: nor3_1 B with A and C high took 1.783 fF rising and 1.433 fF falling in ngspice, and einvp_1 Z with the driver off missed by up to 47%.

@@ -167,7 +167,7 @@ The probe is a transistor-level transient of the whole cell at the fastest index
 
 * Each input alone, rising and falling, under each side state that makes it switch an output.
 * A pin that the output function lacks (TE of einvp_1) alone, rising and falling, under every state of the other inputs.
-* Each pair of neighbouring inputs in pin order switching together in the same direction, under each state of the other inputs for which the pair switches the output.
+* Each pair of inputs switching together in the same direction, under each state of the other inputs for which the pair switches the output. Only neighbouring pins were paired at first, and mux2i_1 with A0 and S together then went 21 mV past the probed range (design review table, R56).
 
 Each output and each inner port is recorded. The table range runs from the lower of ground and the lowest probed voltage less 0.2 V, to the higher of the supply and the highest probed voltage plus 0.2 V. The probed extremes and the range are kept in the model file.
 
@@ -302,12 +302,11 @@ A step is accepted when Newton converges, the local truncation error is within i
 
 ``solve_dc(circuit, guess, t=0.0, members=None)`` gives the operating point by Newton iteration with the same tables. Each iteration moves every node by at most 0.2 V and keeps it inside the range that every table on it covers. A node between two devices that are off carries picoamperes, so Newton from a plain guess takes volt-sized steps there. A temporary shunt from every solved node to its starting guess therefore leads such a node to its operating point. It starts at 1e-3 S, falls by a decade to 1e-15 S and is then removed, with up to 200 iterations at each value, and a member has converged when its largest update is below 1e-9 V. A singular matrix (a node without a DC path) and a member that has not converged without the shunt raise ``SolverError``, naming the member and node where known.
 
-Neither analysis adds a conductance of its own (``SHUNT`` is 0), because the tables already hold ngspice's gmin across every junction. A further 1e-12 S to ground pulled the floating p-stack nodes of nor3_1 with A and C high and B low from 1.799 V to 1.207 V (DC solves on the tt model with both values).
+Neither analysis adds a conductance to ground of its own, because the tables already hold ngspice's gmin across every junction. A further 1e-12 S to ground pulled the floating p-stack nodes of nor3_1 with A and C high and B low from 1.799 V to 1.207 V (DC solves on the tt model with both values).
 
 =================== ================ =========================================================
 constant            value            use
 =================== ================ =========================================================
-SHUNT               0 S              conductance from each solved node to ground
 FIRST_STEP          0.05 ps          first time step
 LARGEST_STEP        10 ps            largest time step
 NEWTON_ITERATIONS   30               iterations before a step is rejected

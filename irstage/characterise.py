@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import cells, liberty, logic, model, spec
+from irstage import cells, leakage, liberty, logic, model, spec
 from irstage.index import LOAD_MIN, SLEW_MIN
-from irstage.ngspice import GMIN, Chunk, fill, number, run_chunks, template
+from irstage.ngspice import (GMIN, Chunk, cell_instance, device_lines, fill, node, number,
+                             rail_node, rail_voltage, run_chunks, template)
 from irstage.timing import Thresholds
 
 MARGIN = 0.2              # volts added beyond the probed overshoot
@@ -28,26 +29,6 @@ PROBE_SETTLE = 300e-12
 
 class CharacteriseError(ValueError):
     pass
-
-
-def node(net):
-    return "n_" + net.replace(".", "_").replace("#", "_").lower()
-
-
-def rail_node(rail):
-    return rail.lower()
-
-
-def rail_voltage(rail, vdd):
-    return vdd if cells.RAILS[rail] == "supply" else 0.0
-
-
-def cell_instance(cell, vdd):
-    """the cell's port list for an instance, and a source on each of its rails"""
-    pins = " ".join(rail_node(pin) if pin in cells.RAILS else node(pin) for pin in cell.pins)
-    rails = [f"v_{rail.lower()} {rail_node(rail)} 0 {number(rail_voltage(rail, vdd))}"
-             for rail in cell.rails]
-    return pins, rails
 
 
 # range probe
@@ -312,13 +293,7 @@ def group_deck(cell, parts, corner, dc, charge):
         if group.gate in group.channel:
             raise CharacteriseError(f"{cell.name} {group.name}: a gate tied to its channel is not "
                                     f"supported")
-        for number_, device in enumerate(group.devices):
-            terminals = []
-            for net in (device.drain, device.gate, device.source, device.body):
-                terminals.append(prefix + (rail_node(net) if net in cells.RAILS else node(net)))
-            extra = " ".join(f"{key}={number(value)}" for key, value in device.params.items())
-            devices.append(f"x{prefix}{number_} {' '.join(terminals)} {device.model} "
-                           f"w={number(device.w)} l={number(device.l)} {extra}".rstrip())
+        devices += device_lines(group, prefix, prefix)
         # each terminal is held by a source in series with a sample map, a voltage that is a
         # piecewise-linear function of an index source; index -1 maps to 0 V
         for t in group.terminals:
@@ -610,8 +585,6 @@ class CellRun:
                                 f"{cell.name}.{group.name}.refine")
             self.refines[group.name] = (chunk, "")
         self.plans = {}
-        # leakage builds its decks with this module's net names
-        from irstage import leakage
         self.leakage = leakage.leakage_chunk(cell, corner, f"{cell.name}.leakage")
         self.chunks = []
 
@@ -635,7 +608,6 @@ class CellRun:
         vdd = self.corner.vdd
         lowest, highest = probe_extremes(self.cell, found[self.probe.name]["probe.txt"])
         self.lowest, self.highest = lowest, highest
-        from irstage import leakage
         self.leaks = leakage.currents(found[self.leakage.name], self.cell, vdd)
         self.lower = min(0.0, min(lowest.values())) - MARGIN
         self.upper = max(vdd, max(highest.values())) + MARGIN

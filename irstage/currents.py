@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import cells, model, solver, spec
-from irstage.characterise import cell_instance, node, rail_node, rail_voltage
-from irstage.ngspice import GMIN, Chunk, fill, number, run_chunks, template
+from irstage import cells, model, spec
+from irstage.ngspice import (GMIN, Chunk, cell_instance, device_lines, fill, node, number,
+                             ordered_table, rail_node, rail_voltage, run_chunks, template)
 from irstage.solver import Circuit, SolverError, solve_dc
 from irstage.tables import Table, TableError
 
@@ -177,12 +177,7 @@ def group_chunk(cell, corner, groups, rows, name):
         if group.gate in group.channel:
             raise CurrentError(f"{cell.name} {group.name}: a gate tied to its channel is not "
                                f"supported")
-        for device_number, device in enumerate(group.devices):
-            nets = [rail_node(net) if net in cells.RAILS else prefix + node(net)
-                    for net in (device.drain, device.gate, device.source, device.body)]
-            extra = " ".join(f"{key}={number(value)}" for key, value in device.params.items())
-            devices.append(f"x{prefix}{device_number} {' '.join(nets)} {device.model} "
-                           f"w={number(device.w)} l={number(device.l)} {extra}".rstrip())
+        devices += device_lines(group, prefix)
         for terminal in group.terminals:
             net = prefix + node(terminal)
             sources.append(f"v_{net} {net} m_{net} dc 0")
@@ -205,14 +200,7 @@ def held_currents(table, rows, names, where):
     """currents into each held node from an ngspice table of index, source currents and node
     voltages; the voltages must be the drawn ones"""
     count, width = rows.shape
-    table = np.asarray(table, dtype=float)
-    if table.shape != (count, 1 + 2 * width):
-        raise CurrentError(f"{where}: ngspice gave a table of {table.shape}, expected "
-                           f"{(count, 1 + 2 * width)}")
-    if not np.all(np.isfinite(table)):
-        raise CurrentError(f"{where}: ngspice gave a non-finite value")
-    if np.any(np.abs(table[:, 0] - np.arange(count)) > 1e-6):
-        raise CurrentError(f"{where}: ngspice points are not in index order")
+    table = ordered_table(table, count, 1 + 2 * width, where)
     volts = table[:, 1 + width:]
     wrong = np.argwhere(np.abs(volts - rows) > HELD_VOLTS)
     if len(wrong):
@@ -262,8 +250,7 @@ def model_cell_currents(cell_model, pins, rows):
                                                             np.array([member]))
             except (SolverError, TableError) as error:
                 reasons[member] = str(error)
-    # the solver's shunt sits on the held pins too; ngspice has none there
-    values = current[:, columns] - solver.SHUNT * volts[:, columns]
+    values = current[:, columns]
     return values, finite_reasons(values, reasons)
 
 

@@ -4,8 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from irstage import cells, spec
-from irstage.characterise import cell_instance, node
-from irstage.ngspice import GMIN, Chunk, fill, number, template
+from irstage.ngspice import Chunk, cell_instance, fill, node, number, ordered_table, template
 
 LEVEL_VOLTS = 1e-6        # input off its rail in a held state
 # ngspice's default gmin of 1e-12 S across every junction carried 7.24 of the 7.69 pA that
@@ -111,15 +110,8 @@ def held_chunk(cell, corner, chosen, name, gmin=LEAKAGE_GMIN):
 def _parse(tables, output, cell, chosen, late, vdd=None):
     if output not in tables:
         raise LeakageError(f"{cell.name}: no {output} among the ngspice outputs")
-    data = np.asarray(tables[output], dtype=float)
-    width = 1 + len(_columns(cell, late))
-    if data.ndim != 2 or data.shape != (len(chosen), width):
-        raise LeakageError(f"{cell.name}: {output} of shape {data.shape}, expected "
-                           f"({len(chosen)}, {width})")
-    if not np.all(np.isfinite(data)):
-        raise LeakageError(f"{cell.name}: {output} holds a non-finite value")
-    if not np.array_equal(data[:, 0], np.arange(len(chosen))):
-        raise LeakageError(f"{cell.name}: {output} rows are not the states in order")
+    data = ordered_table(tables[output], len(chosen), 1 + len(_columns(cell, late)),
+                         f"{cell.name}: {output}")
     count = len(cell.rails)
     levels = data[:, 1 + count * (2 if late else 1):]
     vdd = levels.max() if vdd is None else vdd

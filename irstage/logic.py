@@ -11,6 +11,9 @@ FUNCTIONS = {
     "sky130_fd_sc_hd__einvp_1": {"Z": "!A"},
 }
 
+# three-state outputs, with the input levels that turn their driver off
+DISABLED = {"sky130_fd_sc_hd__einvp_1": {"Z": {"TE": 0}}}
+
 
 class LogicError(Exception):
     pass

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import spec
+from irstage import cells, spec
 
 DECKS = Path(__file__).resolve().parent / "decks"
 GMIN = 1e-12              # siemens, ngspice's default gmin, written into every deck
@@ -56,6 +56,53 @@ def fill(text, **values):
 
 def number(value):
     return f"{value:.9g}"
+
+
+# net names in decks
+
+def node(net):
+    return "n_" + net.replace(".", "_").replace("#", "_").lower()
+
+
+def rail_node(rail):
+    return rail.lower()
+
+
+def rail_voltage(rail, vdd):
+    return vdd if cells.RAILS[rail] == "supply" else 0.0
+
+
+def cell_instance(cell, vdd):
+    """the cell's port list for an instance, and a source on each of its rails"""
+    pins = " ".join(rail_node(pin) if pin in cells.RAILS else node(pin) for pin in cell.pins)
+    rails = [f"v_{rail.lower()} {rail_node(rail)} 0 {number(rail_voltage(rail, vdd))}"
+             for rail in cell.rails]
+    return pins, rails
+
+
+def device_lines(group, prefix="", rail_prefix=""):
+    """an instance line per device of a group, its signal nets prefixed, and its rails too
+    where each group of a deck has rail sources of its own"""
+    lines = []
+    for number_, device in enumerate(group.devices):
+        nets = [rail_prefix + rail_node(net) if net in cells.RAILS else prefix + node(net)
+                for net in (device.drain, device.gate, device.source, device.body)]
+        extra = " ".join(f"{key}={number(value)}" for key, value in device.params.items())
+        lines.append(f"x{prefix}{number_} {' '.join(nets)} {device.model} "
+                     f"w={number(device.w)} l={number(device.l)} {extra}".rstrip())
+    return lines
+
+
+def ordered_table(table, rows, columns, where):
+    """an ngspice table of one row per case, its first column counting the cases"""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape != (rows, columns):
+        raise SpiceError(f"{where}: table of shape {table.shape}, expected {(rows, columns)}")
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{where}: table holds a non-finite value")
+    if not np.array_equal(table[:, 0], np.arange(rows)):
+        raise SpiceError(f"{where}: table rows are not the cases in order")
+    return table
 
 
 def read_table(path, rows, columns, deck):

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from irstage import cells, logic, model, spec
-from irstage.characterise import cell_instance, node
-from irstage.ngspice import GMIN, Chunk, fill, number, run_chunks, template
+from irstage.ngspice import (GMIN, Chunk, cell_instance, fill, node, number, ordered_table,
+                             run_chunks, template)
 from irstage.solver import Circuit, SolverError, solve_dc, transient
 from irstage.tables import OutOfTable
 from irstage.timing import initial_guess
@@ -26,9 +26,6 @@ MODEL_STEP = 100e-12
 # a disabled output is joined to its own source through a resistor, opened for the input cases
 OPEN = 1e18
 SHORT = 1e-3
-
-# three-state outputs and the input levels that turn their driver off
-DISABLED = {"sky130_fd_sc_hd__einvp_1": {"Z": {"TE": 0}}}
 
 
 class PinCapError(ValueError):
@@ -121,7 +118,7 @@ def cases(cell_name, inputs, outputs):
     for pin in inputs:
         for state in vectors([name for name in inputs if name != pin]):
             found += [Case(pin, state, rising) for rising in (True, False)]
-    for output, off in DISABLED.get(cell_name, {}).items():
+    for output, off in logic.DISABLED.get(cell_name, {}).items():
         if output not in outputs or not set(off) <= set(inputs):
             raise PinCapError(f"{cell_name}: no output {output} disabled by {off}")
         for free in vectors([name for name in inputs if name not in off]):
@@ -139,7 +136,7 @@ def pin_charge_chunk(cell, corner, found, name):
     vdd = corner.vdd
     pins, sources = cell_instance(cell, vdd)
     sources += [f"v_{pin.lower()} {node(pin)} 0 dc 0 pwl(0 0 1 0)" for pin in cell.inputs]
-    disabled = [output for output in DISABLED.get(cell.name, {}) if output in cell.outputs]
+    disabled = [output for output in logic.DISABLED.get(cell.name, {}) if output in cell.outputs]
     for output in disabled:
         sources.append(f"r_{output.lower()} {node(output)} m_{output.lower()} {number(OPEN)}")
         sources.append(f"v_{output.lower()} m_{output.lower()} 0 dc 0 pwl(0 0 1 0)")
@@ -187,14 +184,7 @@ def pin_charge_chunk(cell, corner, found, name):
 def spice_capacitances(table, found, vdd, deck):
     """capacitance of each case from its row, charge over the swing, and the part of it taken
     over the tail; the pin's voltage at both ends and the tail are checked"""
-    table = np.asarray(table, dtype=float)
-    if table.ndim != 2 or table.shape != (len(found), 5):
-        raise PinCapError(f"{deck}: charge table of shape {table.shape}, expected "
-                          f"({len(found)}, 5)")
-    if not np.all(np.isfinite(table)):
-        raise PinCapError(f"{deck}: charge table holds a non-finite value")
-    if not np.array_equal(table[:, 0], np.arange(len(found))):
-        raise PinCapError(f"{deck}: charge table rows are not the cases in order")
+    table = ordered_table(table, len(found), 5, f"{deck}: charge")
     values = []
     tails = []
     for case, (_, charge, early, first, last) in zip(found, table):

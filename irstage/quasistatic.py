@@ -4,9 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import cells, logic, solver, spec
-from irstage.characterise import cell_instance, node
-from irstage.ngspice import GMIN, Chunk, fill, number, run_chunks, template
+from irstage import cells, logic, spec
+from irstage.ngspice import GMIN, Chunk, cell_instance, fill, node, number, run_chunks, template
 from irstage.solver import Circuit, solve_dc
 from irstage.timing import initial_guess
 
@@ -53,9 +52,7 @@ def output_current(cell_model, pin, state, output, volts, held):
     start = np.array([[guess.get(name, vdd / 2) for name in circuit.nodes]] * count)
     settled = solve_dc(circuit, start)
     current, _, _, _ = circuit.evaluate(settled, np.arange(count))
-    column = circuit.nodes.index(output)
-    # the solver's shunt sits on every node, the held output included; ngspice has none there
-    return current[:, column] - solver.SHUNT * settled[:, column]
+    return current[:, circuit.nodes.index(output)]
 
 
 def transfer_chunk(cell, corner, cases, name):

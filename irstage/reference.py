@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from irstage import cells, logic, spec
-from irstage.characterise import cell_instance, node
-from irstage.ngspice import GMIN, Chunk, SpiceError, fill, number, run_chunks, template
+from irstage.ngspice import (GMIN, Chunk, SpiceError, cell_instance, fill, node, number,
+                             ordered_table, run_chunks, template)
 from irstage.timing import input_crossing
 
 STEPS = 4000
@@ -67,9 +67,7 @@ def run_measured(chunk, run_dir, labels, jobs=None):
             raise
         names = "; ".join(labels[k] if k < len(labels) else f"case {k}" for k in failed)
         raise SpiceError(f"{error}: no measurement for {names}") from None
-    if not np.array_equal(table[:, 0], np.arange(len(labels))):
-        raise SpiceError(f"{chunk.name}: {MEASURED} rows are not one per case in order")
-    return table
+    return ordered_table(table, len(labels), table.shape[1], f"{chunk.name}: {MEASURED}")
 
 
 def read_measured(table, labels, thresholds):

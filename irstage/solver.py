@@ -2,9 +2,6 @@ import numpy as np
 
 from irstage.tables import Table
 
-# the tables hold ngspice's gmin across every device junction, so the solver adds none of its
-# own. A further 1e-12 S to ground pulled the floating p stack of nor3_1 from 1.799 V to 1.207 V.
-SHUNT = 0.0               # siemens from every solved node to ground
 NEWTON_ITERATIONS = 30
 NEWTON_TOLERANCE = 1e-7   # volts
 NEWTON_LIMIT = 0.5        # volts, largest Newton update
@@ -158,9 +155,9 @@ class Circuit:
             stamp(current, conductance, a, b, g, volts)
         for a, b, farads in self.capacitors:
             stamp(charge, capacitance, a, b, farads[members], volts)
-        diagonal = np.arange(count)
-        current += SHUNT * volts
-        conductance[:, diagonal, diagonal] += SHUNT
+        # no conductance to ground of the solver's own: the tables hold ngspice's gmin across
+        # every junction, and a further 1e-12 S pulled the floating p stack of nor3_1 from
+        # 1.799 V to 1.207 V
         return current, conductance, charge, capacitance
 
     def bounds(self):

@@ -300,16 +300,16 @@ def bad_volts(table):
     return table
 
 
-@pytest.mark.parametrize("change, message", [
-    (bad_rows, "table of"),
-    (bad_number, "non-finite"),
-    (bad_order, "index order"),
-    (bad_volts, "point 2 held Y at"),
+@pytest.mark.parametrize("change, error, message", [
+    (bad_rows, SpiceError, "table of shape"),
+    (bad_number, SpiceError, "non-finite"),
+    (bad_order, SpiceError, "in order"),
+    (bad_volts, CurrentError, "point 2 held Y at"),
 ])
-def test_garbled_ngspice_tables_fail(change, message):
+def test_garbled_ngspice_tables_fail(change, error, message):
     rows = np.array([[0.3, 1.2], [0.7, 0.4], [1.1, 1.7]])
     table = spice_table(rows, np.full(rows.shape, 1e-5))
-    with pytest.raises(CurrentError, match=message):
+    with pytest.raises(error, match=message):
         currents.held_currents(change(table), rows, ["A", "Y"], "test")
 
 
@@ -365,16 +365,6 @@ def test_unsettled_points_are_misses_with_their_reason(monkeypatch):
     assert "failed, unsettled: cell, 2 unsettled" in line
     assert "over the bound" not in line
     assert len(currents.as_dict(found)["cell_points"]["unsettled"]) == 2
-
-
-def test_solver_shunt_is_removed_at_the_held_pins(monkeypatch):
-    # the solver's own shunt is nothing, so a made-up one shows that it is taken off again
-    monkeypatch.setattr(solver, "SHUNT", 1e-9)
-    cell_model = inverter(scale=0.0)
-    rows = np.array([[0.3, 1.7], [1.5, 0.2]])
-    values, reasons = currents.model_cell_currents(cell_model, ["A", "Y"], rows)
-    assert reasons == [None, None]
-    assert np.all(np.abs(values) < 1e-24)
 
 
 def hand_trilinear(axes, values, point):

@@ -6,7 +6,7 @@ import pytest
 
 from irstage import cells, leakage, spec
 from irstage.leakage import LeakageError
-from irstage.ngspice import GMIN, run_chunks
+from irstage.ngspice import GMIN, SpiceError, run_chunks
 
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 VDD = 1.8
@@ -73,13 +73,14 @@ def garble(data, how):
     return data
 
 
-@pytest.mark.parametrize("how, message", [
-    ("rows", "shape"), ("columns", "shape"), ("nan", "non-finite"), ("order", "in order"),
-    ("swapped", "inputs at"), ("level", "inputs at"),
+@pytest.mark.parametrize("how, error, message", [
+    ("rows", SpiceError, "shape"), ("columns", SpiceError, "shape"),
+    ("nan", SpiceError, "non-finite"), ("order", SpiceError, "in order"),
+    ("swapped", LeakageError, "inputs at"), ("level", LeakageError, "inputs at"),
 ])
-def test_garbled_leakage_output_raises(how, message):
+def test_garbled_leakage_output_raises(how, error, message):
     cell = fake_cell()
-    with pytest.raises(LeakageError, match=message):
+    with pytest.raises(error, match=message):
         leakage.currents({"leakage.txt": garble(rows(cell), how)}, cell)
 
 

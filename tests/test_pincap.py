@@ -115,24 +115,24 @@ def test_charge_rows_give_signed_capacitance():
     assert tails == pytest.approx([0.0, 0.0], abs=1e-30)
 
 
-@pytest.mark.parametrize("rows, message", [
-    ([(1e-15, 1e-15, 0.0, VDD)], "shape"),
-    ([(1e-15, 1e-15, 0.0, VDD, 0.0), (1e-15, 1e-15, VDD, 0.0, 0.0)], "shape"),
-    ([(1e-15, 1e-15, 0.0, VDD), (np.nan, 1e-15, VDD, 0.0)], "non-finite"),
+@pytest.mark.parametrize("rows, error, message", [
+    ([(1e-15, 1e-15, 0.0, VDD)], SpiceError, "shape"),
+    ([(1e-15, 1e-15, 0.0, VDD, 0.0), (1e-15, 1e-15, VDD, 0.0, 0.0)], SpiceError, "shape"),
+    ([(1e-15, 1e-15, 0.0, VDD), (np.nan, 1e-15, VDD, 0.0)], SpiceError, "non-finite"),
     # a rise read as a fall
-    ([(-1e-15, -1e-15, VDD, 0.0), (1e-15, 1e-15, 0.0, VDD)], "expected"),
+    ([(-1e-15, -1e-15, VDD, 0.0), (1e-15, 1e-15, 0.0, VDD)], PinCapError, "expected"),
     # a ramp that stopped short of the rail
-    ([(1e-15, 1e-15, 0.0, 1.7), (-1e-15, -1e-15, VDD, 0.0)], "expected"),
+    ([(1e-15, 1e-15, 0.0, 1.7), (-1e-15, -1e-15, VDD, 0.0)], PinCapError, "expected"),
 ])
-def test_garbled_charge_rows_raise(rows, message):
-    with pytest.raises(PinCapError, match=message):
+def test_garbled_charge_rows_raise(rows, error, message):
+    with pytest.raises(error, match=message):
         pincap.spice_capacitances(table(rows), two_cases(), VDD, "deck.sp")
 
 
 def test_rows_out_of_order_raise():
     rows = table([(1e-15, 1e-15, 0.0, VDD), (-1e-15, -1e-15, VDD, 0.0)])
     rows[:, 0] = [1, 0]
-    with pytest.raises(PinCapError, match="in order"):
+    with pytest.raises(SpiceError, match="in order"):
         pincap.spice_capacitances(rows, two_cases(), VDD, "deck.sp")
 
 

@@ -1,9 +1,7 @@
 from pathlib import Path
 
 from irstage import spec
-from irstage.characterise import cell_instance, node
-from irstage.ngspice import Chunk, number
-from irstage.ngspice import GMIN
+from irstage.ngspice import GMIN, Chunk, cell_instance, node, number
 
 
 def pin_charge_chunk(cell, corner, pin, state, name):
