@@ -8,7 +8,7 @@ CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1
 # the Liberty of the other four cells is not written yet
 LIB_CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1
 
-.PHONY: lib models accuracy check test signoff plots clean
+.PHONY: lib models accuracy stage check test signoff plots clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,12 @@ accuracy: $(VENV)/installed
 	for corner in $(CORNERS); do \
 	  $(PY) -m irstage check --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
 	done
+
+# the stage gate: committed cases against transistor-level ngspice
+STAGE_CASES := tests/cases/stages/gate.toml
+
+stage: $(VENV)/installed
+	$(PY) -m irstage stage --gate $(if $(JOBS),--jobs $(JOBS)) $(STAGE_CASES)
 
 # the tests run in one worker per CPU that the process may use, or JOBS
 WORKERS = $(or $(JOBS),$$($(PY) -c 'import os; print(len(os.sched_getaffinity(0)))'))

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, and R46 onwards from the characterisation of the six cells and its review.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, and R58 onwards from the stage check and its review.
 
 The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
@@ -42,8 +42,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R6
      - nand2_1 with both inputs falling and B ahead by the cell delay gives a delay from A of 0 to 4 ps, below what a 1% bound can resolve.
      - medium
-     - Not built yet. Delay is to be measured from the controlling input.
-     - Pending row plan:stage:mis-offsets.
+     - Delay is measured from the controlling input, found by applying the inputs in the order of their arrivals: the later of inputs that must all switch, the earlier of inputs that each suffice. The smallest delay of the playback set is for the playback check.
+     - tests/test_stage_cases.py (the controlling input of nand2_1 and a22oi_1 pairs in both orders of offset, and the hand case of a falling nand2_1 output with B late by d, whose delay runs from B's crossing d after A's), the stage gate (six nand2_1 and twelve a22oi_1 cases with two inputs switching). Playback: pending row plan:stage:playback.
    * - R7
      - Icarus keeps the specify defaults for COND entries, rejects INTERCONNECT without -ginterconnect and reads a 1 ps TIMESCALE wrongly.
      - high
@@ -67,8 +67,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R11
      - A sign flip planted in shared case code moves the solver, playback and transistor deck alike, so nothing fails.
      - medium
-     - Not built yet.
-     - Pending row plan:faults:mis_offset_flipped.
+     - The solver's sources are placed by ``solver_sources`` and the transistor deck's by ``deck_arrivals``, which share no code, and the solver's delay runs from the crossing time that the case gives. The transistor run measures each input's crossing with ``.meas`` and fails when two inputs are not the case's offset apart, sign included. The planted fault flips the sign in ``solver_sources`` alone.
+     - signoff's faults check (mis_offset_flipped on gate15, gate16 and gate18 fails by 2.43, 1.77 and 3.25 of the bound in a run of the patched copy), tests/test_stage_cases.py (a measured table with the second input's offset reversed fails and names the offset).
    * - R12
      - Reversing the vout axis array makes it descend, so every point raises and the fault is counted as a crash.
      - medium
@@ -299,3 +299,28 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - low
      - A row irstage:model:CELL/CORNER must hold a figure, and the Liberty build refuses a listed cell.
      - tests/test_cli.py.
+   * - R58
+     - The solver took 7 to 12 s a stage case alone, 27 ms a step for a22oi_1 with no net (262 steps), because each of its 16 tables cost 0.54 ms a call in NumPy, and the 49 development cases kept two cores busy for over 4 minutes before ngspice started.
+     - high
+     - Each table's multilinear interpolation runs in a kernel compiled with numba, 7.8 us a call against 251 us. The development cases then solved in 30 s on two cores with the same delays and slews to 0.001 ps. Evaluating every group together stays with the solver speed work.
+     - tests/test_tables.py (the compiled kernel against a plain NumPy evaluation kept in the tests, off the grid, in the last interval and on the edges; nine kernel faults planted in a scratch copy were each caught), reports/stage.md (time). Pending row plan:solver:speed.
+   * - R59
+     - With the reference time taken from the signed offsets, a flipped offset would start the second ramp before zero, the solver would refuse the descending source times, and the planted fault would end in a crash, which is no catch.
+     - medium
+     - The reference time allows for the magnitude of every offset, so a ramp starts at 20 ps or later whatever the sign.
+     - tests/test_stage_cases.py (no ramp starts before zero for offsets of either sign up to 60 ps and slews from 5 ps to 1.5 ns, in both forms), signoff's faults check.
+   * - R60
+     - The case reader crashed with a TypeError on an edge or net kind written as an array, named a receiver's missing side level or load as if it were the case's own, did not name the files of a repeated case name, and reported a reversed offset as two crossing times.
+     - low
+     - Each is a one-line error naming the file, the case and the full key, and the offset check runs before the crossing-time check.
+     - tests/test_stage_cases.py (each test failed on the first reader as a strict expected failure).
+   * - R61
+     - The development case dev46, einvp_1 A rising at 1205 ps into 0.684 fF on no net, gave a delay of -13.38 ps against -15.47 ps in ngspice, 1.05 of the stage bound. It is the slow-slew, light-load corner of R30.
+     - medium
+     - None yet. The gate's corner cases of einvp_1 passed, the case stays in the development set, and the miss is listed with its figure.
+     - Pending row stage:development:dev46.
+   * - R62
+     - TE of einvp_1 switches no logic value, so neither the single-input draw nor the controlling-input rule gives it a stage case, and the enable and disable edges have no definition yet.
+     - medium
+     - TE is left out of the gate and listed. Its cases come with the einvp_1 three-state arcs and their 10% current rule.
+     - Pending row plan:stage:three-state.

@@ -50,6 +50,7 @@ command          action
 ``check``        runs the current and pin-capacitance checks on the built models and writes BUILD/CORNER/checks/CELL.json
 ``study``        sets the sample count of every device group from the development draw and writes cells/sky130/samples.toml
 ``report``       writes reports/characterisation.md from the models, checks and sample study of BUILD
+``stage``        times stage cases with the solver, and with ``--transistor`` or ``--gate`` in ngspice too
 ================ ==========================================================================================
 
 =============== =============== ===============================================
@@ -434,12 +435,62 @@ VPB, VNB    ``pg_type`` nwell and pwell, ``physical_connection`` device_layer
 
 The pin capacitance is the largest settled charge change from ``pin_charge`` among the side states in which the pin switches an output, divided by the supply. Those states hold the Miller charge and leave no inner node floating. Rise and fall carry the same value, because the settled charge does not depend on the direction. The writer refuses non-finite values, tables of the wrong shape, negative transitions, indices that are not strictly ascending or start below zero, and unknown directions, senses or supply pin types. Negative delays are written as they are. Index and table values are written in the header's units with 10 significant digits.
 
+Stage check
+-----------
+
+``python -m irstage stage [--transistor | --gate | --report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset, and writes reports/stage.md.
+
+Case files
+~~~~~~~~~~
+
+A case file holds one ``[[case]]`` table per case, and case names are unique across the files of one command. Times are in ps, capacitances in fF and resistances in ohms.
+
+==================== ===================================================================================
+key                  meaning
+==================== ===================================================================================
+``name``             case name
+``corner``           corner name
+``driver``           driver cell
+``output``           driver output, optional for a cell with one output
+``input``            array of ``{ pin, edge, slew_ps, offset_ps }``; edge is rise or fall, the first input's offset is 0
+``side``             level 0 or 1 of every driver input that does not switch
+``net``              ``{ kind = "none" }``, ``{ kind = "pi", c1_ff, r_ohm, c2_ff }`` or ``{ kind = "ladder", r_ohm, c_ff, sections }``
+``load_ff``          lumped capacitance at the far end, 0 or more
+``receiver``         optional array of ``{ cell, pin, side, load_ff }``: a cell whose pin is on the far end, its other inputs held at the side levels and its output loaded by load_ff
+==================== ===================================================================================
+
+A ladder has ``sections`` equal pi sections of the total resistance and capacitance, each a series resistance R/N with C/2N at both ends, so that the inner nodes carry C/N. A pi model puts C1 at the driver and C2 at the far end. A missing or garbled key, an unknown cell, pin or corner, an input that switches twice, a side level other than 0 or 1, and a case whose output does not switch end the command with one line that names the file, the case and the key.
+
+Arrivals and delay
+~~~~~~~~~~~~~~~~~~
+
+The offset of an input is the time from the first input's threshold crossing to its own, so a positive offset means a later input. Each input is a saturated ramp from rail to rail whose slew is taken between the library's slew thresholds. The first input crosses its threshold at a reference time, which is 20 ps past the largest of each input's ramp share before its threshold plus the magnitude of its offset, so that no ramp starts before zero whatever the offsets' signs. The solver's sources are placed by ``solver_sources`` and the transistor deck's by ``deck_arrivals``, which share no code.
+
+Delay runs from the controlling input's threshold crossing to the output threshold. The controlling input is found by applying the inputs in the order of their arrivals and taking the one after which the output holds its final value. That is the later of inputs that must all switch and the earlier of inputs that each suffice, so the delay does not fall toward zero as the offset grows. The solver's delay is taken from the crossing time that the case gives, not from its own sources, so a fault in its stimulus shows as an error. Slew is the time between the slew thresholds divided by the slew derate. Both are measured at the driver's output and at the far end, which are the same node when there is no net.
+
+Solver form
+~~~~~~~~~~~
+
+The cases that share a corner, a driver, its output, a net kind with its section count and the receivers' cells and pins form one circuit and are solved as one batch, whose element values, sources and side levels differ per member. The driver's inputs and the receivers' side inputs are sources, every other node is solved, and the receivers' outputs are loaded by their capacitors. The run starts from the DC operating point and ends once the sources have stopped and the driver's output, the far end and the receivers' outputs have settled.
+
+Transistor form
+~~~~~~~~~~~~~~~
+
+Each chunk of up to six cases with one structure is one ngspice process (deck template stage.sp), with the project's cell netlists, ``reltol=1e-5`` and gear integration. Every case alters the input sources, net elements, loads and receiver side levels, runs its transient to a settling time with a largest step of 1/4000 of it, and measures with ``.meas``: each switching input's threshold crossing, and delay and slew at both ends. A case fails when an input crosses more than 0.1% of its ramp (or 0.05 ps) away from where the case puts it, or when two inputs cross further apart than the case's offset allows, sign included. A missing measurement, a slew that comes out zero or negative, and a crossing reported for an input that does not switch fail too. Chunks start largest first.
+
+Gate
+~~~~
+
+tests/cases/stages/gate.toml holds 58 cases drawn once by ``python -m irstage.stagedraw --seed 8801`` from the tt models, and says so in its first line. For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has two input pairs and a22oi_1 four, each at three offsets drawn from -60 ps to 60 ps. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409, and tests/cases/stages/tried.toml). TE of einvp_1 is left to the three-state arcs, which stand in signoff/pending.
+
+The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. A case whose driver or receiver has a model listed as a miss at its corner is left out and named.
+
 Sign-off and CI
 ---------------
 
-signoff/irstage.toml configures the external signoff tool. It includes the locked signoff/irstage.limits.toml with the kind, kit, corners and limits, lists the tt library, names the six library cells of the plan, gives the netlist path cells/sky130/{cell}.spice and holds the planted fault nand2_vout_reversed as a ``[[fault]]`` entry. A run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that each failure stands in signoff/pending.
+signoff/irstage.toml configures the external signoff tool. It includes the locked signoff/irstage.limits.toml with the kind, kit, corners and limits, lists the tt library, names the six library cells of the plan, gives the netlist path cells/sky130/{cell}.spice and holds the planted faults nand2_vout_reversed and mis_offset_flipped as ``[[fault]]`` entries. The second flips the sign of the arrival offset in ``solver_sources`` alone and runs the stage gate on three nand2_1 cases with both inputs switching, which must fail by the bound. A run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that each failure stands in signoff/pending.
 
-Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
+Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. A key ``stage:gate:CASE`` names a gate case that misses the stage bound, and ``stage:development:CASE`` a development case that does, each with its measured error. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
 
 ================= ===============================================================
 make target       action
@@ -447,6 +498,7 @@ make target       action
 ``lib``           ``models``, then write the library of ``LIB_CELLS`` (inv_4 and nand2_1) for each of ``CORNERS`` (tt)
 ``models``        characterise ``CELLS`` (the six cells) for each of ``CORNERS``
 ``accuracy``      ``irstage check`` on ``CELLS`` for each of ``CORNERS``, on the models already built
+``stage``         ``irstage stage --gate`` on tests/cases/stages/gate.toml, on the models already built
 ``test``          ``pytest -q`` on all tests, one pytest-xdist worker per CPU (or ``JOBS``)
 ``check``         ``lib``, then the tests marked ``ngspice``
 ``signoff``       ``lib``, then ``signoff run signoff/irstage.toml``
@@ -463,7 +515,7 @@ step action
 ==== ===============================================================================
 1    set ``PDK_ROOT`` and ``PDK`` if unset, check for ngspice, sta, yosys, yosys-abc, signoff, make and python3.11, try apt-get for make, ngspice and yosys when one is missing, and stop if any is still missing
 2    check that the kit exists, then remove .venv and build
-3    ``make .venv/installed``, ``make lib``, ``make accuracy`` and ``make test``, each timed
+3    ``make .venv/installed``, ``make lib``, ``make accuracy``, ``make stage`` and ``make test``, each timed
 4    print signoff/pending
 5    run ``signoff run signoff/irstage.toml``, print the step times, and fail unless the last line is SIGNOFF PASS or SIGNOFF OPEN
 ==== ===============================================================================

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from irstage import characterise, checks, library, model, report, samples, spec
+from irstage import characterise, checks, library, model, report, samples, spec, stage
 from irstage.cells import KitError, NetlistError
 from irstage.characterise import CharacteriseError
 from irstage.currents import CurrentError
@@ -17,11 +17,12 @@ from irstage.pincap import PinCapError
 from irstage.report import ReportError
 from irstage.samples import SamplesError
 from irstage.solver import SolverError
+from irstage.stage import StageError
 from irstage.tables import TableError
 
 FAILURES = (spec.SpecError, PendingError, NetlistError, KitError, ModelError, LibertyError, SpiceError,
             TableError, SolverError, LogicError, CharacteriseError, LibraryError, CurrentError,
-            PinCapError, LeakageError, SamplesError, ReportError, OSError)
+            PinCapError, LeakageError, SamplesError, ReportError, StageError, OSError)
 
 COMMANDS = {
     "characterise": "DC current and charge tables of each cell from ngspice, written to "
@@ -75,6 +76,26 @@ def parser():
                                       "netlists, whatever code made them")
         command.add_argument("cells", nargs="+", metavar="CELL",
                              help=f"cell name, one of {cells}")
+    text = ("delay and slew of each stage case at the driver output and the far end, from the "
+            "solver; the case names its corner")
+    command = commands.add_parser("stage", help=text, description=text)
+    command.add_argument("--build", default="build", metavar="BUILD",
+                         help="build folder holding BUILD/CORNER/mcsm (default: %(default)s)")
+    command.add_argument("--jobs", type=_jobs, default=jobs,
+                         help="parallel workers, one ngspice process or solver each "
+                              "(default: %(default)s, the CPUs this process may use)")
+    command.add_argument("--transistor", action="store_true",
+                         help="also run each case at transistor level in ngspice and print the "
+                              "errors")
+    command.add_argument("--gate", action="store_true",
+                         help="as --transistor, and exit 1 when a case not listed in "
+                              "signoff/pending misses the stage bound; writes BUILD/stage/gate.json")
+    command.add_argument("--report", metavar="RUN",
+                         help="run every case batched and alone in the solver and in ngspice, "
+                              "and write reports/stage.md naming RUN")
+    command.add_argument("--only", action="append", metavar="NAME",
+                         help="run only the named case; may be given again")
+    command.add_argument("cases", nargs="+", metavar="CASE", help="stage case file (TOML)")
     return top
 
 
@@ -91,6 +112,14 @@ def _one_line(error):
 def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
+        if arguments.command == "stage" and arguments.report:
+            results = stage.benchmark(arguments.cases, Path(arguments.build), arguments.jobs,
+                                      log=_log)
+            (spec.ROOT / "reports" / "stage.md").write_text(report.stage(results, arguments.report))
+            return 0
+        if arguments.command == "stage":
+            return stage.run(arguments.cases, Path(arguments.build), arguments.jobs,
+                             arguments.only, arguments.transistor, arguments.gate, log=_log)
         corner = spec.corner(arguments.corner)
         netlists = {cell: spec.netlist_path(cell) for cell in arguments.cells}
         build = Path(arguments.build)

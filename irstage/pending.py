@@ -52,3 +52,17 @@ def model_misses(rows, corner_name):
         if corner == corner_name:
             found[cell] = reason
     return found
+
+
+def stage_misses(rows):
+    """gate cases that missed the stage bound and stand in the list as stage:gate:CASE, each
+    with its reason, which must state the measured error"""
+    found = {}
+    for key, reason in rows:
+        parts = key.split(":")
+        if parts[:2] != ["stage", "gate"] or len(parts) != 3:
+            continue
+        if not re.search(r"\d", reason):
+            raise PendingError(f"{key}: a listed miss must state its measured error")
+        found[parts[2]] = reason
+    return found

@@ -139,17 +139,15 @@ class Circuit:
         charge = np.zeros((size, count))
         conductance = np.zeros((size, count, count))
         capacitance = np.zeros((size, count, count))
-        for instance in self.instances:
-            for terminals, current_table, charge_table in instance.groups:
-                index = np.array([self.nodes.index(instance.nodes[t]) for t in terminals])
-                rows, columns = index[:, None], index[None, :]
-                points = volts[:, index]
-                value, gradient = current_table.evaluate(points)
-                current[:, index] += value
-                conductance[:, rows, columns] += gradient
-                value, gradient = charge_table.evaluate(points)
-                charge[:, index] += value
-                capacitance[:, rows, columns] += gradient
+        for index, current_table, charge_table in self.group_nodes():
+            rows, columns = index[:, None], index[None, :]
+            points = volts[:, index]
+            value, gradient = current_table.evaluate(points)
+            current[:, index] += value
+            conductance[:, rows, columns] += gradient
+            value, gradient = charge_table.evaluate(points)
+            charge[:, index] += value
+            capacitance[:, rows, columns] += gradient
         for a, b, ohms in self.resistors:
             g = 1.0 / ohms[members]
             stamp(current, conductance, a, b, g, volts)
@@ -159,6 +157,17 @@ class Circuit:
         # every junction, and a further 1e-12 S pulled the floating p stack of nor3_1 from
         # 1.799 V to 1.207 V
         return current, conductance, charge, capacitance
+
+    def group_nodes(self):
+        """node numbers of each group's terminals, with its current and charge tables"""
+        if getattr(self, "_groups", (None, -1))[1] != len(self.nodes):
+            found = []
+            for instance in self.instances:
+                for terminals, current_table, charge_table in instance.groups:
+                    index = np.array([self.nodes.index(instance.nodes[t]) for t in terminals])
+                    found.append((index, current_table, charge_table))
+            self._groups = (found, len(self.nodes))
+        return self._groups[0]
 
     def bounds(self):
         """lowest and highest voltage of each node that every table on it covers"""

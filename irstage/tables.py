@@ -1,3 +1,4 @@
+import numba
 import numpy as np
 
 
@@ -7,6 +8,59 @@ class TableError(Exception):
 
 class OutOfTable(TableError):
     pass
+
+
+@numba.njit(cache=True, nogil=True)
+def _multilinear(flat, axes, starts, lengths, strides, points, value, gradient):
+    """value and gradient at each point; returns the first point and axis outside the table,
+    or (-1, -1)"""
+    count = points.shape[1]
+    extra = flat.shape[1]
+    index = np.empty(count, dtype=np.int64)
+    fraction = np.empty(count)
+    width = np.empty(count)
+    for row in range(points.shape[0]):
+        for k in range(count):
+            start = starts[k]
+            size = lengths[k]
+            x = points[row, k]
+            if not (x >= axes[start] and x <= axes[start + size - 1]):
+                return row, k
+            low = 0
+            high = size - 1
+            # last sample at or below x, at most the second to last
+            while high - low > 1:
+                middle = (low + high) // 2
+                if axes[start + middle] <= x:
+                    low = middle
+                else:
+                    high = middle
+            index[k] = low
+            width[k] = axes[start + low + 1] - axes[start + low]
+            fraction[k] = (x - axes[start + low]) / width[k]
+        for e in range(extra):
+            value[row, e] = 0.0
+            for k in range(count):
+                gradient[row, e, k] = 0.0
+        for corner in range(1 << count):
+            offset = 0
+            weight = 1.0
+            for k in range(count):
+                bit = (corner >> k) & 1
+                offset += (index[k] + bit) * strides[k]
+                weight *= fraction[k] if bit else 1.0 - fraction[k]
+            for e in range(extra):
+                entry = flat[offset, e]
+                value[row, e] += weight * entry
+            for k in range(count):
+                bit = (corner >> k) & 1
+                partial = (1.0 if bit else -1.0) / width[k]
+                for j in range(count):
+                    if j != k:
+                        partial *= fraction[j] if (corner >> j) & 1 else 1.0 - fraction[j]
+                for e in range(extra):
+                    gradient[row, e, k] += partial * flat[offset, e]
+    return -1, -1
 
 
 class Table:
@@ -34,31 +88,13 @@ class Table:
         if not np.all(np.isfinite(self.values)):
             raise TableError(f"{label}: values hold a non-finite entry")
 
-        # flat offsets of the 2^n corners of a grid cell
-        count = len(self.axes)
-        self._strides = np.array([int(np.prod(grid[k + 1:])) for k in range(count)])
-        self._bits = np.array([[(corner >> k) & 1 for k in range(count)]
-                               for corner in range(1 << count)])
-        self._offsets = self._bits @ self._strides
-        self._flat = self.values.reshape((-1,) + self.extra)
-
-    def locate(self, points):
-        indices = []
-        fractions = []
-        widths = []
-        for k, axis in enumerate(self.axes):
-            column = points[..., k]
-            outside = ~((column >= axis[0]) & (column <= axis[-1]))
-            if np.any(outside):
-                bad = column[outside].flat[0]
-                raise OutOfTable(f"{self.label}: {self.names[k]} at {bad:.9g} V is outside "
-                                 f"{axis[0]:.9g} V to {axis[-1]:.9g} V")
-            index = np.clip(np.searchsorted(axis, column, side="right") - 1, 0, len(axis) - 2)
-            width = axis[index + 1] - axis[index]
-            indices.append(index)
-            fractions.append((column - axis[index]) / width)
-            widths.append(width)
-        return indices, fractions, widths
+        # kernel inputs
+        self._rows = np.ascontiguousarray(self.values.reshape(int(np.prod(grid)), -1))
+        self._axes = np.concatenate(self.axes)
+        self._lengths = np.array(grid, dtype=np.int64)
+        self._starts = np.concatenate([[0], np.cumsum(self._lengths)[:-1]]).astype(np.int64)
+        self._strides = np.array([int(np.prod(grid[k + 1:])) for k in range(len(grid))],
+                                 dtype=np.int64)
 
     def __call__(self, points):
         return self.evaluate(points)[0]
@@ -70,20 +106,15 @@ class Table:
         if points.ndim == 0 or points.shape[-1] != count:
             raise TableError(f"{self.label}: points need {count} coordinates")
         batch = points.shape[:-1]
-        flat_points = points.reshape(-1, count)
-        indices, fractions, widths = self.locate(flat_points)
-        base = sum(indices[k] * self._strides[k] for k in range(count))
-        entries = self._flat[base[:, None] + self._offsets[None, :]]
-        fraction = np.stack(fractions, axis=-1)[:, None, :]
-        factors = np.where(self._bits[None, :, :] == 1, fraction, 1.0 - fraction)
-        weights = factors.prod(axis=-1)
-        slopes = np.where(self._bits == 1, 1.0, -1.0)[None, :, :] / np.stack(widths, axis=-1)[:, None, :]
-        partial = np.empty_like(factors)
-        for k in range(count):
-            others = np.delete(factors, k, axis=-1).prod(axis=-1)
-            partial[..., k] = others * slopes[..., k]
-        pad = (None,) * len(self.extra)
-        value = (entries * weights[(slice(None), slice(None)) + pad]).sum(axis=1)
-        gradient = np.einsum("bc...,bck->b...k", entries, partial)
+        flat_points = np.ascontiguousarray(points.reshape(-1, count))
+        width = self._rows.shape[1]
+        value = np.empty((len(flat_points), width))
+        gradient = np.empty((len(flat_points), width, count))
+        row, k = _multilinear(self._rows, self._axes, self._starts, self._lengths,
+                              self._strides, flat_points, value, gradient)
+        if row >= 0:
+            axis = self.axes[k]
+            raise OutOfTable(f"{self.label}: {self.names[k]} at {flat_points[row, k]:.9g} V is "
+                             f"outside {axis[0]:.9g} V to {axis[-1]:.9g} V")
         return (value.reshape(batch + self.extra),
                 gradient.reshape(batch + self.extra + (count,)))

@@ -261,17 +261,22 @@ def test_bad_jobs(capsys, jobs):
 def test_help_of_every_option(capsys):
     top = cli.parser()
     commands = next(action for action in top._actions if action.dest == "command")
-    assert sorted(commands.choices) == ["characterise", "check", "liberty", "report", "study"]
+    assert sorted(commands.choices) == ["characterise", "check", "liberty", "report", "stage",
+                                        "study"]
     for name, command in commands.choices.items():
         for action in command._actions:
             assert action.help, (name, action.dest)
         with pytest.raises(SystemExit):
             cli.main([name, "--help"])
         text = " ".join(capsys.readouterr().out.split())
-        assert "one of tt, ss, ff" in text
         assert "(default: build)" in text
         assert f"(default: {spec.default_jobs()}," in text
-        assert INV in text and NAND in text
+        if name == "stage":
+            # a stage case names its own corner and cells
+            assert "--transistor" in text and "--gate" in text and "CASE" in text
+        else:
+            assert "one of tt, ss, ff" in text
+            assert INV in text and NAND in text
 
 
 # netlist path

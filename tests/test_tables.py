@@ -5,6 +5,7 @@ import pytest
 from scipy.interpolate import RegularGridInterpolator
 
 from irstage.tables import OutOfTable, Table, TableError
+from plain_tables import plain_evaluate
 
 # uneven spacing so that a wrong cell width shows up
 X = np.array([0.0, 0.3, 0.5, 1.2, 1.8])
@@ -302,3 +303,190 @@ def test_single_sample_axis_refused():
 def test_names_count_must_match_axes():
     with pytest.raises(TableError):
         Table([X, Y[::-1]], np.zeros((len(X), len(Y))), ["A"], "short names")
+
+
+# compiled kernel against the plain NumPy evaluation
+
+TERMINALS = 3
+KINDS = ["off", "last", "edges", "samples"]
+
+
+def _distinct_table(count, terminals):
+    axes = [X, Y, Z][:count]
+    grid = tuple(len(axis) for axis in axes)
+    shape = grid + ((terminals,) if terminals else ())
+    values = np.random.default_rng(20 + count).normal(size=shape)
+    assert len(np.unique(values)) == values.size
+    return Table(axes, values, NAMES_3D[:count], f"plain {count}d")
+
+
+def _between(axis, interval, fraction):
+    return axis[interval] + fraction * (axis[interval + 1] - axis[interval])
+
+
+def _points(axes, kind):
+    if kind == "off":
+        per_axis = [[_between(axis, i, f) for i in range(len(axis) - 1) for f in (0.37, 0.81)]
+                    for axis in axes]
+    elif kind == "last":
+        per_axis = [[_between(axis, len(axis) - 2, f) for f in (0.13, 0.62, 0.97)] for axis in axes]
+    elif kind == "edges":
+        per_axis = [[axis[0], _between(axis, 0, 0.37), _between(axis, len(axis) - 2, 0.81), axis[-1]]
+                    for axis in axes]
+    else:
+        per_axis = [list(axis[1:-1]) + [_between(axis, 0, 0.37)] for axis in axes]
+    mesh = np.meshgrid(*per_axis, indexing="ij")
+    points = np.stack([coordinate.reshape(-1) for coordinate in mesh], axis=-1)
+
+    # every point of these two kinds holds at least one coordinate of that kind
+    if kind == "edges":
+        on = [(points[:, k] == axis[0]) | (points[:, k] == axis[-1]) for k, axis in enumerate(axes)]
+        points = points[np.any(on, axis=0)]
+    elif kind == "samples":
+        on = [np.isin(points[:, k], axis[1:-1]) for k, axis in enumerate(axes)]
+        points = points[np.any(on, axis=0)]
+    assert len(points) > 0
+    return points
+
+
+def _assert_same(table, compiled, plain):
+    # a few ulp of the largest entry, which covers a sum that cancels to near zero
+    spread = 8 * np.finfo(float).eps * np.abs(table.values).max()
+    narrowest = min(np.diff(axis).min() for axis in table.axes)
+    assert compiled[0].shape == plain[0].shape
+    assert compiled[1].shape == plain[1].shape
+    np.testing.assert_allclose(compiled[0], plain[0], rtol=1e-12, atol=spread)
+    np.testing.assert_allclose(compiled[1], plain[1], rtol=1e-12, atol=spread / narrowest)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("terminals", [None, TERMINALS])
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_compiled_matches_plain_in_a_batch(count, terminals, kind):
+    table = _distinct_table(count, terminals)
+    points = _points(table.axes, kind)
+
+    compiled = table.evaluate(points)
+    plain = plain_evaluate(table, points)
+
+    extra = (terminals,) if terminals else ()
+    assert compiled[0].shape == (len(points),) + extra
+    assert compiled[1].shape == (len(points),) + extra + (count,)
+    _assert_same(table, compiled, plain)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("terminals", [None, TERMINALS])
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_compiled_matches_plain_one_point(count, terminals, kind):
+    table = _distinct_table(count, terminals)
+    points = _points(table.axes, kind)
+    extra = (terminals,) if terminals else ()
+
+    for point in points[:: max(1, len(points) // 7)]:
+        compiled = table.evaluate(point)
+        plain = plain_evaluate(table, point)
+
+        assert compiled[0].shape == extra
+        assert compiled[1].shape == extra + (count,)
+        _assert_same(table, compiled, plain)
+
+
+def test_plain_differs_from_a_wrong_cell():
+    # the reference itself puts an interior sample in the cell above it, as the kernel does
+    table = _distinct_table(1, None)
+    value, gradient = plain_evaluate(table, [X[2]])
+
+    assert value == table.values[2]
+    assert gradient[0] == pytest.approx((table.values[3] - table.values[2]) / (X[3] - X[2]),
+                                        rel=1e-13)
+
+
+def _compiled(table, points):
+    return table.evaluate(points)
+
+
+@pytest.mark.parametrize("evaluate", [_compiled, plain_evaluate], ids=["compiled", "plain"])
+@pytest.mark.parametrize("where", ["below", "above", "nan"])
+@pytest.mark.parametrize("count, axis", [(1, 0), (2, 0), (2, 1), (3, 0), (3, 1), (3, 2)])
+def test_just_outside_names_axis_and_voltage(evaluate, where, count, axis):
+    table = _distinct_table(count, TERMINALS)
+    points = _points(table.axes, "off")[:4].copy()
+    edge = table.axes[axis][0] if where == "below" else table.axes[axis][-1]
+    bad = {"below": np.nextafter(edge, -np.inf), "above": np.nextafter(edge, np.inf),
+           "nan": np.nan}[where]
+    points[2, axis] = bad
+
+    with pytest.raises(OutOfTable) as batch_error:
+        evaluate(table, points)
+    with pytest.raises(OutOfTable) as point_error:
+        evaluate(table, points[2])
+
+    for error in (batch_error, point_error):
+        message = str(error.value)
+        assert message.startswith(f"plain {count}d: {NAMES_3D[axis]} at {bad:.9g} V is outside")
+        assert f"{table.axes[axis][0]:.9g} V to {table.axes[axis][-1]:.9g} V" in message
+
+
+@pytest.mark.parametrize("where", ["below", "above", "nan"])
+@pytest.mark.parametrize("axis", [0, 1, 2])
+def test_both_give_the_same_out_of_table_message(where, axis):
+    table = _distinct_table(3, None)
+    point = np.array([_between(axis_samples, 1, 0.37) for axis_samples in table.axes])
+    samples = table.axes[axis]
+    point[axis] = {"below": samples[0] - 1e-6, "above": samples[-1] + 1e-6, "nan": np.nan}[where]
+
+    with pytest.raises(OutOfTable) as compiled:
+        table.evaluate(point)
+    with pytest.raises(OutOfTable) as plain:
+        plain_evaluate(table, point)
+
+    assert str(compiled.value) == str(plain.value)
+    shown = re.search(rf"{NAMES_3D[axis]} at (\S+) V", str(compiled.value))
+    if where == "nan":
+        assert shown.group(1) == "nan"
+    else:
+        assert float(shown.group(1)) == pytest.approx(point[axis], abs=1e-12)
+
+
+# trilinear cube by hand
+
+CORNERS = {(0, 0, 0): 1.0, (1, 0, 0): 3.0, (0, 1, 0): -2.0, (1, 1, 0): 5.0,
+           (0, 0, 1): 4.0, (1, 0, 1): -1.0, (0, 1, 1): 7.0, (1, 1, 1): 2.0}
+
+
+@pytest.mark.parametrize("evaluate", [_compiled, plain_evaluate], ids=["compiled", "plain"])
+@pytest.mark.parametrize("low, high", [((0.0, 0.0, 0.0), (1.0, 1.0, 1.0)),
+                                       ((0.0, 1.0, -1.0), (2.0, 1.5, 3.0))])
+def test_trilinear_cube_by_hand(evaluate, low, high):
+    values = np.zeros((2, 2, 2))
+    for corner, entry in CORNERS.items():
+        values[corner] = entry
+    axes = [[a, b] for a, b in zip(low, high)]
+    table = Table(axes, values, NAMES_3D, "cube")
+    u, v, w = 0.25, 0.5, 0.75
+    point = [a + f * (b - a) for a, b, f in zip(low, high, (u, v, w))]
+    width_x, width_y, width_z = (b - a for a, b in zip(low, high))
+    c000, c100, c010, c110 = CORNERS[0, 0, 0], CORNERS[1, 0, 0], CORNERS[0, 1, 0], CORNERS[1, 1, 0]
+    c001, c101, c011, c111 = CORNERS[0, 0, 1], CORNERS[1, 0, 1], CORNERS[0, 1, 1], CORNERS[1, 1, 1]
+
+    expected = ((1 - u) * (1 - v) * (1 - w) * c000 + u * (1 - v) * (1 - w) * c100
+                + (1 - u) * v * (1 - w) * c010 + u * v * (1 - w) * c110
+                + (1 - u) * (1 - v) * w * c001 + u * (1 - v) * w * c101
+                + (1 - u) * v * w * c011 + u * v * w * c111)
+    slope_x = ((1 - v) * (1 - w) * (c100 - c000) + v * (1 - w) * (c110 - c010)
+               + (1 - v) * w * (c101 - c001) + v * w * (c111 - c011)) / width_x
+    slope_y = ((1 - u) * (1 - w) * (c010 - c000) + u * (1 - w) * (c110 - c100)
+               + (1 - u) * w * (c011 - c001) + u * w * (c111 - c101)) / width_y
+    slope_z = ((1 - u) * (1 - v) * (c001 - c000) + u * (1 - v) * (c101 - c100)
+               + (1 - u) * v * (c011 - c010) + u * v * (c111 - c110)) / width_z
+    # the same sums worked on paper for the unit cube
+    assert expected == 3.34375
+    assert slope_x * width_x == -2.625
+    assert slope_y * width_y == 1.8125
+    assert slope_z * width_z == 3.625
+
+    value, gradient = evaluate(table, point)
+
+    assert value == pytest.approx(expected, rel=1e-14)
+    assert gradient == pytest.approx([slope_x, slope_y, slope_z], rel=1e-14)

@@ -1,0 +1,295 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from irstage import index, library, logic, spec, stage
+from irstage.timing import Case, measure_edges
+
+GATE_SEED = 8801
+DEVELOPMENT_SEED = 4409
+# every drawn slew and load stays this far from each index point, each midpoint that
+# refinement may add and each value of the development cases
+MARGIN = 0.02
+OFFSET_PS = 60.0
+TRIES = 200
+
+# per driver: the net of its wired cases and the receivers at the far end
+WIRED = {
+    "sky130_fd_sc_hd__inv_4": ("ladder", [("sky130_fd_sc_hd__nand2_1", "B"),
+                                          ("sky130_fd_sc_hd__mux2i_1", "S")]),
+    "sky130_fd_sc_hd__nand2_1": ("pi", [("sky130_fd_sc_hd__inv_4", "A")]),
+    "sky130_fd_sc_hd__nor3_1": ("ladder", [("sky130_fd_sc_hd__a22oi_1", "B2"),
+                                           ("sky130_fd_sc_hd__nand2_1", "A")]),
+    "sky130_fd_sc_hd__a22oi_1": ("pi", [("sky130_fd_sc_hd__nor3_1", "C")]),
+    "sky130_fd_sc_hd__mux2i_1": ("ladder", [("sky130_fd_sc_hd__einvp_1", "A"),
+                                            ("sky130_fd_sc_hd__a22oi_1", "A1")]),
+    "sky130_fd_sc_hd__einvp_1": ("pi", [("sky130_fd_sc_hd__mux2i_1", "A0"),
+                                        ("sky130_fd_sc_hd__inv_4", "A")]),
+}
+
+# two inputs switching: (pin, edge) pairs, the side levels, and how many offsets to draw
+PAIRS = {
+    "sky130_fd_sc_hd__nand2_1": [((("A", "rise"), ("B", "rise")), {}, 3),
+                                 ((("A", "fall"), ("B", "fall")), {}, 3)],
+    "sky130_fd_sc_hd__a22oi_1": [((("A1", "rise"), ("A2", "rise")), {"B1": 0, "B2": 1}, 3),
+                                 ((("A1", "fall"), ("A2", "fall")), {"B1": 1, "B2": 0}, 3),
+                                 ((("A1", "rise"), ("B1", "rise")), {"A2": 1, "B2": 1}, 3),
+                                 ((("A1", "fall"), ("B1", "fall")), {"A2": 1, "B2": 1}, 3)],
+}
+# values that tests/test_stage.py timed against ngspice while the solver was developed: its
+# stacked-input points and, on every index, a tenth of the way into each outermost cell and
+# 1.07 times the middle
+DEVELOPED_SLEWS = (23e-12, 230e-12, 700e-12)
+DEVELOPED_LOADS = (2.4e-15, 17e-15, 40e-15)
+DEVELOPED_OFFSET_PS = 1.0
+
+# single-input cases on the net beyond those that the corner cases leave uncovered
+EXTRA_WIRED = {"sky130_fd_sc_hd__nor3_1": 1, "sky130_fd_sc_hd__mux2i_1": 1}
+
+
+class DrawError(Exception):
+    pass
+
+
+def developed(grid):
+    def inward(outer, inner):
+        return outer * (inner / outer) ** 0.1
+    return [inward(grid[0], grid[1]), inward(grid[-1], grid[-2]),
+            1.07 * np.sqrt(grid[0] * grid[-1])]
+
+
+def away(value, avoid):
+    return all(abs(value / other - 1) > MARGIN for other in avoid if other > 0)
+
+
+def with_midpoints(grid):
+    grid = np.asarray(grid)
+    return list(grid) + list((grid[1:] + grid[:-1]) / 2)
+
+
+def log_uniform(rng, low, high):
+    return float(np.exp(rng.uniform(np.log(low), np.log(high))))
+
+
+def draw_value(rng, low, high, avoid):
+    for _ in range(TRIES):
+        value = log_uniform(rng, low, high)
+        if away(value, avoid):
+            return value
+    raise DrawError(f"no value between {low:g} and {high:g} clear of the points to avoid")
+
+
+def inside_outer_cell(rng, grid, upper, avoid):
+    """a point inside the lowest or the highest cell of the grid"""
+    low, high = (grid[0], grid[1]) if not upper else (grid[-2], grid[-1])
+    inner_low = low * (high / low) ** 0.1
+    inner_high = low * (high / low) ** 0.9
+    return draw_value(rng, inner_low, inner_high, avoid)
+
+
+def enabled_states(cell, inputs, output, pin):
+    """side states in which the pin switches the output, leaving out those that turn a
+    three-state output off"""
+    off = logic.DISABLED.get(cell, {}).get(output, {})
+    return [(state, sense) for state, sense in logic.side_states(cell, inputs, output, pin)
+            if not off or any(state.get(name) != level for name, level in off.items())]
+
+
+def largest_load(cell_model, thresholds):
+    """as the Liberty finds it, over the arcs of the enabled side states"""
+    output = cell_model.outputs[0]
+    cases = [Case(pin, state, rising) for pin in cell_model.inputs
+             for state, _ in enabled_states(cell_model.cell, cell_model.inputs, output, pin)
+             for rising in (True, False)]
+    edges, _ = measure_edges(cell_model, output, cases, [index.SLEW_MIN], [library.TRIAL_LOAD],
+                             thresholds)
+    worst = max(float(edge.transition.max()) for edge in edges)
+    return 0.9 * library.TRIAL_LOAD * index.OUTPUT_SLEW_MAX / worst
+
+
+def sensitising(rng, cell, inputs, output, pin):
+    states = enabled_states(cell, inputs, output, pin)
+    if not states:
+        raise DrawError(f"{cell}: {pin} switches no output")
+    state, _ = states[rng.integers(len(states))]
+    return state
+
+
+def case_text(case):
+    lines = ["[[case]]", f'name = "{case["name"]}"', f'corner = "{case["corner"]}"',
+             f'driver = "{case["driver"]}"']
+    if case["side"]:
+        lines.append("side = { " + ", ".join(f"{pin} = {level}"
+                                             for pin, level in case["side"].items()) + " }")
+    lines.append(f'load_ff = {case["load_ff"]:.4f}')
+    lines.append("input = [" + ",\n         ".join(
+        f'{{ pin = "{pin}", edge = "{edge}", slew_ps = {slew:.3f}, offset_ps = {offset:.3f} }}'
+        for pin, edge, slew, offset in case["input"]) + "]")
+    net = case["net"]
+    if net["kind"] == "none":
+        lines.append('net = { kind = "none" }')
+    elif net["kind"] == "pi":
+        lines.append(f'net = {{ kind = "pi", c1_ff = {net["c1_ff"]:.4f}, '
+                     f'r_ohm = {net["r_ohm"]:.2f}, c2_ff = {net["c2_ff"]:.4f} }}')
+    else:
+        lines.append(f'net = {{ kind = "ladder", r_ohm = {net["r_ohm"]:.2f}, '
+                     f'c_ff = {net["c_ff"]:.4f}, sections = {net["sections"]} }}')
+    if case["receiver"]:
+        entries = []
+        for cell, pin, side, load in case["receiver"]:
+            levels = ", ".join(f"{name} = {level}" for name, level in side.items())
+            entries.append(f'{{ cell = "{cell}", pin = "{pin}", side = {{ {levels} }}, '
+                           f'load_ff = {load:.4f} }}')
+        lines.append("receiver = [" + ",\n            ".join(entries) + "]")
+    return "\n".join(lines)
+
+
+class Draw:
+    """values of one set of cases, each clear of the index and of the values to avoid"""
+
+    def __init__(self, seed, models, thresholds, avoid=(), prefix="gate"):
+        self.rng = np.random.default_rng(seed)
+        self.models = models
+        self.thresholds = thresholds
+        self.slew_grid = list(index.slews())
+        self.load_grids = {}
+        self.pin_caps = {}
+        self.avoid_slews = (with_midpoints(self.slew_grid) + developed(self.slew_grid)
+                            + list(DEVELOPED_SLEWS))
+        self.avoid_loads = list(DEVELOPED_LOADS)
+        self.avoid_offsets = []
+        for case in avoid:
+            self.avoid_slews += [entry.slew for entry in case.inputs]
+            self.avoid_offsets += [entry.offset * 1e12 for entry in case.inputs[1:]]
+            self.avoid_loads.append(self.total(case))
+        self.prefix = prefix
+        self.cases = []
+
+    def total(self, case):
+        """capacitance that a case hangs on its driver, pin capacitances included"""
+        return (case.load + case.net.capacitance()
+                + sum(self.pin_cap(receiver.cell, receiver.pin) for receiver in case.receivers))
+
+    def offset(self):
+        for _ in range(TRIES):
+            value = self.rng.uniform(-OFFSET_PS, OFFSET_PS)
+            if all(abs(value - other) > DEVELOPED_OFFSET_PS for other in self.avoid_offsets):
+                return value
+        raise DrawError("no offset clear of the development cases")
+
+    def load_grid(self, cell):
+        if cell not in self.load_grids:
+            largest = largest_load(self.models[cell], self.thresholds)
+            self.load_grids[cell] = list(index.loads(largest))
+            self.avoid_loads += developed(self.load_grids[cell])
+        return self.load_grids[cell]
+
+    def pin_cap(self, cell, pin):
+        if (cell, pin) not in self.pin_caps:
+            self.pin_caps[(cell, pin)] = library.pin_capacitance(self.models[cell], pin)
+        return self.pin_caps[(cell, pin)]
+
+    def slew(self, corner=None):
+        if corner is None:
+            return draw_value(self.rng, self.slew_grid[0], self.slew_grid[-1], self.avoid_slews)
+        return inside_outer_cell(self.rng, self.slew_grid, corner, self.avoid_slews)
+
+    def total_load(self, cell, corner=None, least=0.0):
+        grid = self.load_grid(cell)
+        avoid = with_midpoints(grid) + self.avoid_loads
+        if corner is None:
+            return draw_value(self.rng, max(grid[0], 1.2 * least), grid[-1], avoid)
+        return inside_outer_cell(self.rng, grid, corner, avoid)
+
+    def add(self, driver, inputs, side, net, load, receivers):
+        name = f"{self.prefix}{len(self.cases) + 1:02d}"
+        self.cases.append({"name": name, "corner": "tt", "driver": driver, "side": side,
+                           "load_ff": load * 1e15, "input": inputs, "net": net,
+                           "receiver": receivers})
+
+    def corners(self, driver, combos):
+        """one case inside each outermost index cell, on no net, the pin and edge in turn"""
+        for k, (slow, heavy) in enumerate(((False, False), (False, True), (True, False),
+                                           (True, True))):
+            pin, edge = combos[k % len(combos)]
+            model = self.models[driver]
+            side = sensitising(self.rng, driver, model.inputs, model.outputs[0], pin)
+            inputs = [(pin, edge, self.slew(slow) * 1e12, 0.0)]
+            load = self.total_load(driver, heavy)
+            self.add(driver, inputs, side, {"kind": "none"}, load, [])
+
+    def wired(self, driver, inputs, side):
+        kind, receivers = WIRED[driver]
+        drawn = []
+        caps = 0.0
+        for cell, pin in receivers:
+            model = self.models[cell]
+            state = sensitising(self.rng, cell, model.inputs, model.outputs[0], pin)
+            caps += self.pin_cap(cell, pin)
+            drawn.append((cell, pin, state, log_uniform(self.rng, 1e-15, 20e-15) * 1e15))
+        total = self.total_load(driver, least=caps)
+        wire = (total - caps) * self.rng.uniform(0.3, 0.9)
+        load = total - caps - wire
+        if kind == "pi":
+            near = wire * self.rng.uniform(0.2, 0.6)
+            net = {"kind": "pi", "c1_ff": near * 1e15, "r_ohm": log_uniform(self.rng, 50, 1000),
+                   "c2_ff": (wire - near) * 1e15}
+        else:
+            net = {"kind": "ladder", "r_ohm": log_uniform(self.rng, 100, 2000),
+                   "c_ff": wire * 1e15, "sections": int(self.rng.integers(3, 7))}
+        self.add(driver, inputs, side, net, load, drawn)
+
+
+def draw(seed, models, thresholds, avoid=(), prefix="gate"):
+    """the committed stage cases: every cell with every input pin on both edges, inside the
+    four outermost index cells on no net, and on its wired net with receivers, and two inputs
+    switching at drawn offsets"""
+    found = Draw(seed, models, thresholds, avoid, prefix)
+    for driver in WIRED:
+        model = found.models[driver]
+        # a three-state enable switches no logic value; its arcs come with the einvp_1 Liberty
+        combos = [(pin, edge) for pin in model.inputs for edge in ("rise", "fall")
+                  if enabled_states(driver, model.inputs, model.outputs[0], pin)]
+        found.corners(driver, combos)
+        left = combos[4:] if len(combos) > 4 else combos[::-1][:2]
+        left += [combos[k] for k in found.rng.choice(len(combos), EXTRA_WIRED.get(driver, 0),
+                                                     replace=False)]
+        for pin, edge in left:
+            side = sensitising(found.rng, driver, model.inputs, model.outputs[0], pin)
+            found.wired(driver, [(pin, edge, found.slew() * 1e12, 0.0)], side)
+        for pair, side, count in PAIRS.get(driver, []):
+            for _ in range(count):
+                offset = found.offset()
+                inputs = [(pair[0][0], pair[0][1], found.slew() * 1e12, 0.0),
+                          (pair[1][0], pair[1][1], found.slew() * 1e12, offset)]
+                found.wired(driver, inputs, dict(side))
+    return found
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python -m irstage.stagedraw",
+                                  description="draw the stage cases once, from a seed")
+    top.add_argument("--seed", type=int, required=True)
+    top.add_argument("--prefix", default="gate")
+    top.add_argument("--build", default="build")
+    top.add_argument("--avoid", action="append", default=[], metavar="CASES",
+                     help="case file whose slews and loads the draw keeps clear of")
+    arguments = top.parse_args(argv)
+    thresholds = stage.thresholds_of("tt")
+    paths = {("tt", cell): Path(arguments.build) / "tt" / "mcsm" / f"{cell}.npz"
+             for cell in WIRED}
+    models = stage._models(paths, "tt")
+    found = draw(arguments.seed, models, thresholds, stage.read_cases(arguments.avoid),
+                 arguments.prefix)
+    command = " ".join(["python -m irstage.stagedraw"] + (argv if argv is not None else sys.argv[1:]))
+    print(f"# written by `{command}` from the tt models; drawn once, never redrawn to pass")
+    for case in found.cases:
+        print()
+        print(case_text(case))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

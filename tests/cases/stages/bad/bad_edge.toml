@@ -1,0 +1,9 @@
+# an edge that is neither rise nor fall
+[[case]]
+name = "bad_edge"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+side = { B = 1 }
+load_ff = 2.0
+input = [{ pin = "A", edge = "up", slew_ps = 50.0, offset_ps = 0.0 }]
+net = { kind = "none" }

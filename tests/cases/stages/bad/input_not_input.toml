@@ -1,0 +1,9 @@
+# the output named as a switching input
+[[case]]
+name = "bad_input_pin"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+side = { B = 1 }
+load_ff = 2.0
+input = [{ pin = "Y", edge = "rise", slew_ps = 50.0, offset_ps = 0.0 }]
+net = { kind = "none" }

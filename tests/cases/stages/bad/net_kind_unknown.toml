@@ -1,0 +1,9 @@
+# a net kind that does not exist
+[[case]]
+name = "bad_kind"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+side = { B = 1 }
+load_ff = 2.0
+input = [{ pin = "A", edge = "rise", slew_ps = 50.0, offset_ps = 0.0 }]
+net = { kind = "star", r_ohm = 100.0 }

@@ -1,0 +1,2 @@
+# comments and no case at all
+# corner = "tt"

@@ -1,0 +1,9 @@
+# A rises with B low, so Y stays high
+[[case]]
+name = "bad_still"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+side = { B = 0 }
+load_ff = 2.0
+input = [{ pin = "A", edge = "rise", slew_ps = 50.0, offset_ps = 0.0 }]
+net = { kind = "none" }

@@ -1,0 +1,9 @@
+# A switches twice
+[[case]]
+name = "bad_twice"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+load_ff = 2.0
+input = [{ pin = "A", edge = "rise", slew_ps = 50.0, offset_ps = 0.0 },
+         { pin = "A", edge = "fall", slew_ps = 50.0, offset_ps = 30.0 }]
+net = { kind = "none" }

@@ -1,0 +1,10 @@
+# the receiver has no load on its output
+[[case]]
+name = "bad_receiver_load"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+side = { B = 1 }
+load_ff = 2.0
+input = [{ pin = "A", edge = "rise", slew_ps = 50.0, offset_ps = 0.0 }]
+net = { kind = "none" }
+receiver = [{ cell = "sky130_fd_sc_hd__inv_4", pin = "A" }]

@@ -1,0 +1,9 @@
+# a side level of 2
+[[case]]
+name = "bad_level"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+side = { B = 2 }
+load_ff = 2.0
+input = [{ pin = "A", edge = "rise", slew_ps = 50.0, offset_ps = 0.0 }]
+net = { kind = "none" }

@@ -1,0 +1,8 @@
+# B neither switches nor has a level
+[[case]]
+name = "bad_side_missing"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+load_ff = 2.0
+input = [{ pin = "A", edge = "rise", slew_ps = 50.0, offset_ps = 0.0 }]
+net = { kind = "none" }

@@ -1,0 +1,9 @@
+# text where the slew goes
+[[case]]
+name = "bad_text"
+corner = "tt"
+driver = "sky130_fd_sc_hd__nand2_1"
+side = { B = 1 }
+load_ff = 2.0
+input = [{ pin = "A", edge = "rise", slew_ps = "50 ps", offset_ps = 0.0 }]
+net = { kind = "none" }
