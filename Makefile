@@ -32,7 +32,7 @@ accuracy: $(VENV)/installed
 	done
 
 # the stage gate: committed cases against transistor-level ngspice
-STAGE_CASES := tests/cases/stages/gate.toml
+STAGE_CASES := tests/cases/stages/gate.toml tests/cases/stages/gate-more.toml
 
 stage: $(VENV)/installed
 	$(PY) -m irstage stage --gate $(if $(JOBS),--jobs $(JOBS)) $(STAGE_CASES)

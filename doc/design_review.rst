@@ -315,12 +315,53 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - Each is a one-line error naming the file, the case and the full key, and the offset check runs before the crossing-time check.
      - tests/test_stage_cases.py (each test failed on the first reader as a strict expected failure).
    * - R61
-     - The development case dev46, einvp_1 A rising at 1205 ps into 0.684 fF on no net, gave a delay of -13.38 ps against -15.47 ps in ngspice, 1.05 of the stage bound. It is the slow-slew, light-load corner of R30.
-     - medium
-     - None yet. The gate's corner cases of einvp_1 passed, the case stays in the development set, and the miss is listed with its figure.
-     - Pending row stage:development:dev46.
-   * - R62
      - TE of einvp_1 switches no logic value, so neither the single-input draw nor the controlling-input rule gives it a stage case, and the enable and disable edges have no definition yet.
      - medium
      - TE is left out of the gate and listed. Its cases come with the einvp_1 three-state arcs and their 10% current rule.
      - Pending row plan:stage:three-state.
+   * - R62
+     - einvp_1's slow edges into light loads missed the stage bound: gate81 (A falling at 1058 ps into 0.579 fF, slew 136.03 ps against 127.57 ps) at 1.33, the development case dev46 (A rising at 1205 ps into 0.684 fF, delay -13.38 ps against -15.47 ps) at 1.05, and four falling cases of the review's run at 1.12 to 1.22. The quasi-static check of einvp_1 A, with the output held from 0.2 to 0.8 of the supply, stayed within 0.94 mV against its 1.77 mV bound, so the DC tables were not the cause. With every group at 9 samples gate81 came to 0.26 and gate55 to 0.49, and at 17 to 0.07 and 0.10, so the cause lay in the charge grid of 5 samples (R53).
+     - high
+     - The sample study also solves the development stage cases at each count and holds a cell's groups to the smallest count at which every development case that the cell drives lies within the stage bound. In the study run whose counts cells/sky130/samples.toml now holds, the worst development stage case of each cell at 5, 9 and 17 samples was: inv_4 0.71, 0.30 and 0.05; nand2_1 0.71, 0.42 and 0.11; nor3_1 0.68, 0.27 and 0.38; a22oi_1 0.61, 0.43 and 0.26; mux2i_1 0.86, 0.65 and 0.16; einvp_1 1.05, 0.55 and 0.10 of the stage bound. einvp_1's groups went to 9 samples and the others stayed at 5, whose characterisation cost 221 s against 256 s at 9 for the six cells on four workers. einvp_1's development cases, dev46 among them, came within 0.55 of the bound at 9 samples.
+     - tests/test_samples.py (a stage figure just past the share and at it, a missing stage figure, the worst case of each driver in both orders), the stage gate (gate55, gate81), reports/characterisation.md (the counts in use).
+   * - R63
+     - The first part of the gate put one edge only into each outermost index cell (every slow, light case rising, every heavy one falling), so no slow falling input into a light load was drawn, and einvp_1's such cases missed (R62).
+     - high
+     - A second part, drawn with its own seed, puts every outermost cell of every cell on the other edge. Nothing of the first part was changed or dropped.
+     - tests/test_stage_gate.py (coverage of the committed set), the stage gate (tests/cases/stages/gate-more.toml).
+   * - R64
+     - Only two of a22oi_1's six input pairs were drawn, and every two-input case sat on a wired net in mid-range. In the review's run a22oi_1 with B1 and B2 falling at 5.6 and 6.1 ps, 0.7 ps apart, into 0.62 fF gave a slew of 42.50 ps against 40.27 ps, 1.10 of the bound, and R14's point (both at 5 ps into 0.5 fF, together) 1.11.
+     - high
+     - The second part draws the four other pairs at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost index cell at an offset within 5 ps of zero. R14's point lies on index points, so it stays out of the gate; it is named here with the review's figure.
+     - The stage gate (tests/cases/stages/gate-more.toml), reports/stage.md.
+   * - R65
+     - The reader took einvp_1 with TE low as a driver, and the solver's "waveform never falls through 0.9 V" then named no case.
+     - medium
+     - A driver state that turns a three-state output off is refused with a line naming the file, the case and the key, and a solver failure names the cases of its batch.
+     - tests/test_stage_cases.py (driver_disabled).
+   * - R66
+     - The crossing check allowed 0.1% of each ramp, up to 2.5 ps, while the gate's measured crossings lay within 0.5 fs, so with the deck's offset sign flipped nand2_1 with both inputs falling at 1400 ps and 1 ps apart passed it.
+     - low
+     - The check allows 10 fs, on the offset between inputs and on each input's own crossing.
+     - tests/test_stage_cases.py (a crossing 1% past 10 fs fails and 1% inside passes, on either input).
+   * - R67
+     - The solver cached each group's node numbers by the node count alone, so an instance added after an evaluation on the same nodes carried no current (two inv_4 in parallel gave 7.44e-5 A, not 1.49e-4 A).
+     - low
+     - The cache is keyed by the node and instance counts.
+     - tests/test_stage.py (an instance added after an evaluation doubles the output current).
+   * - R68
+     - A row stage:gate:CASE for a case that a listed model leaves out, or for a case of no file in the run, was never judged, so the gate passed with a row that said nothing.
+     - low
+     - Either fails the gate.
+     - tests/test_stage_gate.py.
+   * - R69
+     - The corner cases of the first part take the same cell, pin, edge and outermost cell as the development cases, for example gate04 2.2% in slew and 5.8% in load from dev04, and the margin avoids the midpoints of the Liberty's first refinement round only.
+     - low
+     - None. Every value keeps the 2% margin from the development cases and from the index and its first midpoints, and the second part's corners take the other edge, which the development draw did not use.
+     - tests/test_stage_gate.py (slews and offsets against the development cases), reports/stage.md (loads against the index of the run's models).
+   * - R70
+     - The gate printed nothing while ngspice ran, about 90 s, and the report's ratios came from walls rounded to 0.1 s.
+     - low
+     - Each chunk is printed as it ends with its cases, and the walls are kept unrounded.
+     - tests/test_stage_gate.py (the time table against hand division).
+

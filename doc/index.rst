@@ -184,7 +184,7 @@ Sample counts
 
 The inside count of each group (samples from ground to the supply, rails included) is read from cells/sky130/samples.toml, which holds a table per corner and cell (``[tt.sky130_fd_sc_hd__nand2_1]``) with one odd count of at least 3 per group name. A missing file, cell or group, or a count that breaks this rule, stops the run before any ngspice run. The file is part of the code hash.
 
-``irstage study`` (irstage/samples.py) writes the file and keeps the counts of cells and corners that it did not study. It characterises the named cells with every group at 5, 9 and 17 samples in turn (13 samples refined to Vdd/132 and cost more DC points than 17, so it is not a candidate), under BUILD/CORNER/study/insideN, and runs the current check on the development draw and the pin-capacitance check on each model. A group takes the smallest count at which its own current error, the cell's current error and the cell's worst capacitance case all lie within half their bounds. The other half is left to the gate draw and to the sum of several groups at a pin. A point that the model cannot settle, or a capacitance case without a model figure or still settling in ngspice, counts as a miss at that count, and a group that meets the rule at no count stops the study. The figures go to BUILD/CORNER/study/samples.json with the code hashes of the models they came from, and the counts in use with their errors are in reports/characterisation.md. Note that the count mostly sets the charge grid, whose held axes take every second inside sample, and the points at which the refinement lines are held. Inside the rails the current grid is set by the refinement tolerance, so the count moves the current error little, while the capacitance error grows as the count falls.
+``irstage study`` (irstage/samples.py) writes the file and keeps the counts of cells and corners that it did not study. It characterises the named cells with every group at 5, 9 and 17 samples in turn (13 samples refined to Vdd/132 and cost more DC points than 17, so it is not a candidate), under BUILD/CORNER/study/insideN, and runs the current check on the development draw and the pin-capacitance check on each model. It also solves the development stage cases (tests/cases/stages/tried.toml and development.toml) on the models of each count, against one transistor-level run of them. A group takes the smallest count at which its own current error, the cell's current error and the cell's worst capacitance case all lie within half their bounds, and at which every development stage case that the cell drives lies within the stage bound. The other half of the current and capacitance bounds is left to the gate draw and to the sum of several groups at a pin. The stage figure is held to the whole bound because it is the same kind of figure as the gate's, on other cases; it was added when einvp_1 at 5 samples passed its current and capacitance checks but put slow edges into light loads past the stage bound (design review R62). A point that the model cannot settle, or a capacitance case without a model figure or still settling in ngspice, counts as a miss at that count, and a group that meets the rule at no count stops the study. The figures go to BUILD/CORNER/study/samples.json with the code hashes of the models they came from, and the counts in use with their errors are in reports/characterisation.md. Note that the count mostly sets the charge grid, whose held axes take every second inside sample, and the points at which the refinement lines are held. Inside the rails the current grid is set by the refinement tolerance, so the count moves the current error little, while the capacitance error grows as the count falls.
 
 DC current
 ~~~~~~~~~~
@@ -459,7 +459,7 @@ key                  meaning
 ``receiver``         optional array of ``{ cell, pin, side, load_ff }``: a cell whose pin is on the far end, its other inputs held at the side levels and its output loaded by load_ff
 ==================== ===================================================================================
 
-A ladder has ``sections`` equal pi sections of the total resistance and capacitance, each a series resistance R/N with C/2N at both ends, so that the inner nodes carry C/N. A pi model puts C1 at the driver and C2 at the far end. A missing or garbled key, an unknown cell, pin or corner, an input that switches twice, a side level other than 0 or 1, and a case whose output does not switch end the command with one line that names the file, the case and the key.
+A ladder has ``sections`` equal pi sections of the total resistance and capacitance, each a series resistance R/N with C/2N at both ends, so that the inner nodes carry C/N. A pi model puts C1 at the driver and C2 at the far end. A missing or garbled key, an unknown cell, pin or corner, an input that switches twice, a side level other than 0 or 1, a case whose output does not switch, and a driver whose side levels turn a three-state output off end the command with one line that names the file, the case and the key.
 
 Arrivals and delay
 ~~~~~~~~~~~~~~~~~~
@@ -476,14 +476,14 @@ The cases that share a corner, a driver, its output, a net kind with its section
 Transistor form
 ~~~~~~~~~~~~~~~
 
-Each chunk of up to six cases with one structure is one ngspice process (deck template stage.sp), with the project's cell netlists, ``reltol=1e-5`` and gear integration. Every case alters the input sources, net elements, loads and receiver side levels, runs its transient to a settling time with a largest step of 1/4000 of it, and measures with ``.meas``: each switching input's threshold crossing, and delay and slew at both ends. A case fails when an input crosses more than 0.1% of its ramp (or 0.05 ps) away from where the case puts it, or when two inputs cross further apart than the case's offset allows, sign included. A missing measurement, a slew that comes out zero or negative, and a crossing reported for an input that does not switch fail too. Chunks start largest first.
+Each chunk of up to six cases with one structure is one ngspice process (deck template stage.sp), with the project's cell netlists, ``reltol=1e-5`` and gear integration. Every case alters the input sources, net elements, loads and receiver side levels, runs its transient to a settling time with a largest step of 1/4000 of it, and measures with ``.meas``: each switching input's threshold crossing, and delay and slew at both ends. A case fails when two inputs cross more than 10 fs away from the case's offset apart, sign included, or when an input crosses more than 10 fs away from where the case puts it. The measured crossings of the gate lay within 0.5 fs, because ``.meas`` finds a ramp's crossing exactly between its breakpoints. A missing measurement, a slew that comes out zero or negative, and a crossing reported for an input that does not switch fail too. Chunks start largest first.
 
 Gate
 ~~~~
 
-tests/cases/stages/gate.toml holds 58 cases drawn once by ``python -m irstage.stagedraw --seed 8801`` from the tt models, and says so in its first line. For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has two input pairs and a22oi_1 four, each at three offsets drawn from -60 ps to 60 ps. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409, and tests/cases/stages/tried.toml). TE of einvp_1 is left to the three-state arcs, which stand in signoff/pending.
+The gate's 102 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in two parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has both inputs rising and both falling and a22oi_1 four pairs, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409, and tests/cases/stages/tried.toml). TE of einvp_1 is left to the three-state arcs, which stand in signoff/pending.
 
-The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. A case whose driver or receiver has a model listed as a miss at its corner is left out and named.
+The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. A case whose driver or receiver has a model listed as a miss at its corner is left out and named. A row that names a case of no file in the run, or a case so left out, fails the gate. The solver prints each case as its batch ends and ngspice each chunk as it ends.
 
 Sign-off and CI
 ---------------

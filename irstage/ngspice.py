@@ -234,7 +234,7 @@ def run_chunk(chunk, run_dir, ngspice="ngspice", runs=None):
     return tables
 
 
-def _run_or_stop(chunk, run_dir, ngspice, runs, seconds):
+def _run_or_stop(chunk, run_dir, ngspice, runs, seconds, done):
     # a failing chunk stops the rest at once, before its thread takes the next chunk
     started = time.monotonic()
     try:
@@ -244,11 +244,14 @@ def _run_or_stop(chunk, run_dir, ngspice, runs, seconds):
         raise
     if seconds is not None:
         seconds[chunk.name] = time.monotonic() - started
+    if done is not None:
+        done(chunk.name)
     return tables
 
 
-def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None):
-    """chunks started in the order given; seconds, if a dict, gets each chunk's wall time"""
+def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None, done=None):
+    """chunks started in the order given; seconds, if a dict, gets each chunk's wall time,
+    and done, if given, is called with each chunk's name as it ends"""
     names = [chunk.name for chunk in chunks]
     if len(set(names)) != len(names):
         raise SpiceError("chunk names repeat")
@@ -256,7 +259,8 @@ def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None):
     runs = Runs()
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
-        futures = {chunk.name: pool.submit(_run_or_stop, chunk, run_dir, ngspice, runs, seconds)
+        futures = {chunk.name: pool.submit(_run_or_stop, chunk, run_dir, ngspice, runs, seconds,
+                                           done)
                    for chunk in chunks}
         for future in as_completed(futures.values()):
             future.result()

@@ -3,7 +3,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from irstage import characterise, currents, model, pincap, spec
+from irstage import characterise, currents, model, pincap, spec, stage
 
 # counts whose base step divides the finest refinement step, so that every count refines to
 # the same lattice (13 refined to the supply over 132 and cost more points than 17)
@@ -12,16 +12,24 @@ COUNTS = (5, 9, 17)
 # is left to the gate draw and to the sum of several groups at a pin
 SHARE = 0.5
 UNDECIDED = 1e9           # share written for a figure that could not be made
+# a cell's development stage cases, with the cell as driver, must lie within the stage bound
+# itself; the coarse charge grid of 5 samples put einvp_1's slow edges into light loads past it
+# while its current and capacitance figures passed
+STAGE_SHARE = 1.0
+STAGE_CASES = tuple(spec.ROOT / "tests" / "cases" / "stages" / name
+                    for name in ("tried.toml", "development.toml"))
 
 
 class SamplesError(ValueError):
     pass
 
 
-def choose(figures, bound, share=SHARE):
+def choose(figures, bound, share=SHARE, stage_share=STAGE_SHARE):
     """smallest count per group whose development errors all lie within share of their
-    bounds. figures: count -> {"groups": {group: percent of peak}, "cell": percent of peak,
-    "capacitance": worst share of the capacitance bound}"""
+    bounds, and whose cell's development stage cases lie within stage_share of theirs.
+    figures: count -> {"groups": {group: percent of peak}, "cell": percent of peak,
+    "capacitance": worst share of the capacitance bound, "stage": worst share of the stage
+    bound}"""
     counts = sorted(figures)
     chosen = {}
     groups = figures[counts[-1]]["groups"]
@@ -30,8 +38,10 @@ def choose(figures, bound, share=SHARE):
             found = figures[count]
             if group not in found["groups"]:
                 raise SamplesError(f"no development figure of {group} at {count} samples")
+            if "stage" not in found:
+                raise SamplesError(f"no development stage figure at {count} samples")
             if (found["groups"][group] <= share * bound and found["cell"] <= share * bound
-                    and found["capacitance"] <= share):
+                    and found["capacitance"] <= share and found["stage"] <= stage_share):
                 chosen[group] = count
                 break
         else:
@@ -59,8 +69,19 @@ def study_models(cell_names, corner, place, count, jobs, reuse, log):
     return [found[name] for name in cell_names]
 
 
+def stage_shares(cases, solved, reference):
+    """worst share of the stage bound over each driver cell's cases"""
+    percent = spec.limit("stage", "transistor_pct")
+    floor = spec.limit("stage", "transistor_ps") * 1e-12
+    found = {}
+    for case in cases:
+        verdict = stage.judge(case, solved[case.name], reference[case.name], percent, floor)
+        found[case.driver] = max(found.get(case.driver, 0.0), float(verdict.worst[-1]))
+    return found
+
+
 def study(cell_names, corner_name, build="build", jobs=None, counts=COUNTS, reuse=False,
-          log=print):
+          log=print, stage_cases=STAGE_CASES):
     """every cell characterised at each count, with every group at that count, and checked on
     the development draw; returns the figures and the chosen counts"""
     corner = spec.corner(corner_name)
@@ -68,6 +89,8 @@ def study(cell_names, corner_name, build="build", jobs=None, counts=COUNTS, reus
     folder = Path(build) / corner.name / "study"
     figures = {name: {} for name in cell_names}
     code_hashes = set()
+    cases = stage.read_cases(stage_cases)
+    reference = None
     for count in counts:
         started = time.monotonic()
         place = folder / f"inside{count}"
@@ -91,10 +114,23 @@ def study(cell_names, corner_name, build="build", jobs=None, counts=COUNTS, reus
             log(f"{cell_model.cell} at {count}: cell {figures[cell_model.cell][count]['cell']:.3f}%"
                 f", groups up to {max(figures[cell_model.cell][count]['groups'].values()):.3f}%"
                 f" of peak, capacitance {capacitance.worst.share:.2f} of its bound")
+        drives = [case for case in cases
+                  if {case.driver, *(receiver.cell for receiver in case.receivers)} <= set(cell_names)]
+        if drives:
+            if reference is None:
+                reference = stage.transistor(drives, spec.writable_folder(folder / "stage-runs"),
+                                             jobs)
+            solved, _ = stage.solve_cases(drives, place, jobs, checked=False)
+            shares = stage_shares(drives, solved, reference)
+        for name in cell_names:
+            figures[name][count]["stage"] = shares.get(name, 0.0) if drives else 0.0
+            log(f"{name} at {count}: development stage cases up to "
+                f"{figures[name][count]['stage']:.2f} of the stage bound")
         log(f"{corner.name} at {count} samples: {time.monotonic() - started:.0f} s")
     chosen = {name: choose(found, bound) for name, found in figures.items()}
     (folder / "samples.json").write_text(json.dumps(
         {"corner": corner.name, "counts": list(counts), "share": SHARE, "bound_pct": bound,
+         "stage_share": STAGE_SHARE, "stage_cases": [str(path) for path in stage_cases],
          "seed": currents.DEVELOPMENT_SEED, "code_hashes": sorted(code_hashes),
          "figures": figures, "chosen": chosen}, indent=1) + "\n")
     return figures, chosen
@@ -117,7 +153,8 @@ def read_all(path=characterise.COUNTS_PATH):
 
 def write(chosen_by_corner, path=characterise.COUNTS_PATH, note=""):
     lines = ["# inside-the-rails sample count of each device group, written by irstage study",
-             "# from the development draw of the current check and the capacitance check"]
+             "# from the development draw of the current check, the capacitance check and the",
+             "# development stage cases"]
     if note:
         lines.append(f"# {note}")
     for corner_name, cells in chosen_by_corner.items():

@@ -160,13 +160,14 @@ class Circuit:
 
     def group_nodes(self):
         """node numbers of each group's terminals, with its current and charge tables"""
-        if getattr(self, "_groups", (None, -1))[1] != len(self.nodes):
+        shape = (len(self.nodes), len(self.instances))
+        if getattr(self, "_groups", (None, None))[1] != shape:
             found = []
             for instance in self.instances:
                 for terminals, current_table, charge_table in instance.groups:
                     index = np.array([self.nodes.index(instance.nodes[t]) for t in terminals])
                     found.append((index, current_table, charge_table))
-            self._groups = (found, len(self.nodes))
+            self._groups = (found, shape)
         return self._groups[0]
 
     def bounds(self):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from irstage import cells, logic, spec
-from irstage.ngspice import (GMIN, Chunk, SpiceError, fill, number, ordered_table, rail_node,
+from irstage.ngspice import (GMIN, Chunk, fill, number, ordered_table, rail_node,
                              rail_voltage, run_chunks, template)
 from irstage.solver import Circuit, SolverError, crossing, solve_dc, transient
 
@@ -26,10 +26,9 @@ CHUNK_CASES = 6
 STEPS = 4000
 WEAKEST_DRIVE = 60e3
 RECEIVER_GUESS = 10e-15
-# an input of the transistor deck must cross where the case puts it, within a share of its
-# ramp or a floor for the fastest ramps
-CROSSING_SHARE = 1e-3
-CROSSING_FLOOR = 0.05e-12
+# an input of the transistor deck must cross where the case puts it; ngspice's .meas finds a
+# ramp's crossing exactly between its breakpoints, and wrdata writes nine digits
+CROSSING_TOLERANCE = 10e-15
 
 
 class StageError(Exception):
@@ -57,13 +56,18 @@ class Net:
         return 0.0
 
     def resistance(self):
-        if self.kind in ("pi", "ladder"):
-            return self.values[1] if self.kind == "pi" else self.values[0]
+        if self.kind == "pi":
+            return self.values[1]
+        if self.kind == "ladder":
+            return self.values[0]
         return 0.0
 
     def sections(self):
-        return {"none": 0, "pi": 1, "ladder": self.values[2] if self.kind == "ladder" else 0}[
-            self.kind]
+        if self.kind == "pi":
+            return 1
+        if self.kind == "ladder":
+            return self.values[2]
+        return 0
 
 
 @dataclass(frozen=True)
@@ -255,6 +259,11 @@ def _case(path, table, inputs_of):
     expression = logic.function(driver, output)
     if logic.evaluate(expression, case.before()) == logic.evaluate(expression, case.after()):
         _fail(path, name, "input", f"{output} of {driver} does not switch")
+    off = logic.DISABLED.get(driver, {}).get(output, {})
+    for levels in (case.before(), case.after()):
+        if off and all(levels.get(pin) == level for pin, level in off.items()):
+            pins = " ".join(f"{pin}={level}" for pin, level in off.items())
+            _fail(path, name, "side", f"{pins} turns {output} of {driver} off")
     return case
 
 
@@ -665,16 +674,12 @@ def check_crossings(case, crossings, thresholds):
     lead = case.inputs[0]
     for entry, measured in zip(case.inputs[1:], crossings[1:]):
         apart = measured - crossings[0]
-        tolerance = max(CROSSING_SHARE * (ramp_time(thresholds, entry) + ramp_time(thresholds, lead)),
-                        CROSSING_FLOOR)
-        if abs(apart - entry.offset) > tolerance:
+        if abs(apart - entry.offset) > CROSSING_TOLERANCE:
             raise StageError(f"{case.name}: {entry.pin} crossed {apart * 1e12:.4f} ps after "
                              f"{lead.pin} in ngspice, the case's offset is "
                              f"{entry.offset * 1e12:.4f} ps")
     for entry, measured in zip(case.inputs, crossings):
-        ramp = ramp_time(thresholds, entry)
-        tolerance = max(CROSSING_SHARE * ramp, CROSSING_FLOOR)
-        if abs(measured - (first + entry.offset)) > tolerance:
+        if abs(measured - (first + entry.offset)) > CROSSING_TOLERANCE:
             raise StageError(f"{case.name}: {entry.pin} crossed its threshold at "
                              f"{measured * 1e12:.4f} ps in ngspice, the case puts it at "
                              f"{(first + entry.offset) * 1e12:.4f} ps")
@@ -695,7 +700,7 @@ def read_transistor(cases, table, thresholds, where):
     return timings
 
 
-def transistor(cases, run_dir, jobs=None, size=CHUNK_CASES, seconds=None):
+def transistor(cases, run_dir, jobs=None, size=CHUNK_CASES, seconds=None, log=None):
     """timing of each case by name at transistor level, one ngspice process per chunk of cases
     that share a structure; seconds, if a dict, gets each chunk's cases and wall time"""
     chunks = []
@@ -708,7 +713,15 @@ def transistor(cases, run_dir, jobs=None, size=CHUNK_CASES, seconds=None):
     # longest first, so no long chunk starts last
     order = sorted(range(len(chunks)), key=lambda k: -len(members[k]))
     walls = {}
-    tables = run_chunks([chunks[k] for k in order], run_dir, jobs, seconds=walls)
+    ended = []
+
+    def done(name):
+        ended.append(name)
+        if log:
+            group = members[[chunk.name for chunk in chunks].index(name)]
+            log(f"[{len(ended)}/{len(chunks)}] ngspice: {' '.join(case.name for case in group)}")
+
+    tables = run_chunks([chunks[k] for k in order], run_dir, jobs, seconds=walls, done=done)
     found = {}
     for chunk, group in zip(chunks, members):
         timings = read_transistor(group, tables[chunk.name][MEASURED],
@@ -767,34 +780,42 @@ def model_paths(cases, build):
 _MODELS = {}
 
 
-def _models(paths, corner_name):
-    from irstage.checks import checked_model
+def _models(paths, corner_name, checked=True):
+    """the models of the cells, refused unless made from their netlists and, when checked,
+    by this code"""
+    from irstage import checks, library
     corner = spec.corner(corner_name)
     found = {}
     for (corner_of, cell), path in paths.items():
         if corner_of != corner_name:
             continue
         if (path, cell) not in _MODELS:
-            _MODELS[(path, cell)] = checked_model(path, cell, corner)
+            load = checks.checked_model if checked else library.checked_model
+            _MODELS[(path, cell)] = load(path, cell, corner)
         found[cell] = _MODELS[(path, cell)]
     return found
 
 
 def _solve_batch(work):
-    cases, paths = work
+    cases, paths, checked = work
     started = time.monotonic()
     corner = cases[0].corner
-    timings = solve(cases, _models(paths, corner), thresholds_of(corner))
+    try:
+        timings = solve(cases, _models(paths, corner, checked), thresholds_of(corner))
+    except SolverError as error:
+        names = " ".join(case.name for case in cases)
+        raise StageError(f"solving {names}: {error}") from None
     return [case.name for case in cases], timings, time.monotonic() - started
 
 
-def solve_cases(cases, build, jobs=None, size=None, log=None):
-    """solver timing of each case by name, and the wall time of each batch with its cases"""
+def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True):
+    """solver timing of each case by name, and the wall time of each batch with its cases;
+    checked refuses models made by other code"""
     import multiprocessing
     paths = model_paths(cases, build)
     for (corner_name, cell), path in paths.items():
-        _models({(corner_name, cell): path}, corner_name)
-    work = [(group, paths) for group in batches(cases, size)]
+        _models({(corner_name, cell): path}, corner_name, checked)
+    work = [(group, paths, checked) for group in batches(cases, size)]
     found = {}
     seconds = []
     workers = max(1, min(jobs or spec.default_jobs(), len(work)))
@@ -962,14 +983,17 @@ def run(paths, build="build", jobs=None, only=None, with_transistor=False, gate=
         for name, cell in left_out(cases, rows).items():
             log(f"{name}: left out, the model of {cell} stands in signoff/pending")
         out = left_out(cases, rows)
+        hidden = sorted(name for name in out if name in listed)
+        if hidden:
+            raise StageError(f"signoff/pending lists {' '.join(hidden)}, which the listed model "
+                             f"of a cell leaves out, so its row says nothing")
         cases = [case for case in cases if case.name not in out]
         if not cases:
             raise StageError("no case left to run")
-    log(f"{len(cases)} stage cases")
+    log(f"{len(cases)} stage case{'s' if len(cases) != 1 else ''}")
 
     started = time.monotonic()
-    solved, solver_seconds = solve_cases(cases, build, jobs, log=log if not with_transistor
-                                         else None)
+    solved, solver_seconds = solve_cases(cases, build, jobs, log=log)
     solver_wall = time.monotonic() - started
     if not with_transistor:
         for case in cases:
@@ -979,9 +1003,10 @@ def run(paths, build="build", jobs=None, only=None, with_transistor=False, gate=
 
     folder = spec.writable_folder(Path(build) / "stage")
     chunk_seconds = {}
+    log(f"ngspice: {len(batches(cases, CHUNK_CASES))} processes")
     started = time.monotonic()
     reference = transistor(cases, spec.writable_folder(folder / "runs"), jobs,
-                           seconds=chunk_seconds)
+                           seconds=chunk_seconds, log=log)
     transistor_wall = time.monotonic() - started
     percent = spec.limit("stage", "transistor_pct")
     floor = spec.limit("stage", "transistor_ps") * 1e-12

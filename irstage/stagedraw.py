@@ -1,10 +1,11 @@
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from irstage import index, library, logic, spec, stage
+from irstage import index, library, logic, stage
 from irstage.timing import Case, measure_edges
 
 GATE_SEED = 8801
@@ -44,6 +45,18 @@ PAIRS = {
 DEVELOPED_SLEWS = (23e-12, 230e-12, 700e-12)
 DEVELOPED_LOADS = (2.4e-15, 17e-15, 40e-15)
 DEVELOPED_OFFSET_PS = 1.0
+
+# the development draw, made before the gate, drew fewer offsets of each pair
+DEVELOPMENT_COUNTS = {"sky130_fd_sc_hd__nand2_1": (2, 3), "sky130_fd_sc_hd__a22oi_1": (1, 1, 1, 1)}
+
+# the second part: every pair of inputs of the two-input cells, and offsets near zero in the
+# corners, as the review of the first part asked
+MORE_PAIRS = {
+    "sky130_fd_sc_hd__nand2_1": [("A", "B")],
+    "sky130_fd_sc_hd__a22oi_1": [("A1", "A2"), ("B1", "B2"), ("A1", "B1"), ("A1", "B2"),
+                                 ("A2", "B1"), ("A2", "B2")],
+}
+NEAR_ZERO_PS = 5.0
 
 # single-input cases on the net beyond those that the corner cases leave uncovered
 EXTRA_WIRED = {"sky130_fd_sc_hd__nor3_1": 1, "sky130_fd_sc_hd__mux2i_1": 1}
@@ -149,7 +162,7 @@ def case_text(case):
 class Draw:
     """values of one set of cases, each clear of the index and of the values to avoid"""
 
-    def __init__(self, seed, models, thresholds, avoid=(), prefix="gate"):
+    def __init__(self, seed, models, thresholds, avoid=(), prefix="gate", first=1):
         self.rng = np.random.default_rng(seed)
         self.models = models
         self.thresholds = thresholds
@@ -165,6 +178,7 @@ class Draw:
             self.avoid_offsets += [entry.offset * 1e12 for entry in case.inputs[1:]]
             self.avoid_loads.append(self.total(case))
         self.prefix = prefix
+        self.first = first
         self.cases = []
 
     def total(self, case):
@@ -172,9 +186,9 @@ class Draw:
         return (case.load + case.net.capacitance()
                 + sum(self.pin_cap(receiver.cell, receiver.pin) for receiver in case.receivers))
 
-    def offset(self):
+    def offset(self, largest=OFFSET_PS):
         for _ in range(TRIES):
-            value = self.rng.uniform(-OFFSET_PS, OFFSET_PS)
+            value = self.rng.uniform(-largest, largest)
             if all(abs(value - other) > DEVELOPED_OFFSET_PS for other in self.avoid_offsets):
                 return value
         raise DrawError("no offset clear of the development cases")
@@ -204,7 +218,7 @@ class Draw:
         return inside_outer_cell(self.rng, grid, corner, avoid)
 
     def add(self, driver, inputs, side, net, load, receivers):
-        name = f"{self.prefix}{len(self.cases) + 1:02d}"
+        name = f"{self.prefix}{len(self.cases) + self.first:02d}"
         self.cases.append({"name": name, "corner": "tt", "driver": driver, "side": side,
                            "load_ff": load * 1e15, "input": inputs, "net": net,
                            "receiver": receivers})
@@ -242,11 +256,11 @@ class Draw:
         self.add(driver, inputs, side, net, load, drawn)
 
 
-def draw(seed, models, thresholds, avoid=(), prefix="gate"):
+def draw(seed, models, thresholds, avoid=(), prefix="gate", first=1, development=False):
     """the committed stage cases: every cell with every input pin on both edges, inside the
     four outermost index cells on no net, and on its wired net with receivers, and two inputs
     switching at drawn offsets"""
-    found = Draw(seed, models, thresholds, avoid, prefix)
+    found = Draw(seed, models, thresholds, avoid, prefix, first)
     for driver in WIRED:
         model = found.models[driver]
         # a three-state enable switches no logic value; its arcs come with the einvp_1 Liberty
@@ -259,7 +273,9 @@ def draw(seed, models, thresholds, avoid=(), prefix="gate"):
         for pin, edge in left:
             side = sensitising(found.rng, driver, model.inputs, model.outputs[0], pin)
             found.wired(driver, [(pin, edge, found.slew() * 1e12, 0.0)], side)
-        for pair, side, count in PAIRS.get(driver, []):
+        for number_, (pair, side, count) in enumerate(PAIRS.get(driver, [])):
+            if development:
+                count = DEVELOPMENT_COUNTS[driver][number_]
             for _ in range(count):
                 offset = found.offset()
                 inputs = [(pair[0][0], pair[0][1], found.slew() * 1e12, 0.0),
@@ -268,11 +284,76 @@ def draw(seed, models, thresholds, avoid=(), prefix="gate"):
     return found
 
 
+def switching_states(cell, inputs, output, pins, rising):
+    """side states in which the pins switching together on one edge switch the output"""
+    others = [pin for pin in inputs if pin not in pins]
+    expression = logic.function(cell, output)
+    off = logic.DISABLED.get(cell, {}).get(output, {})
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, levels))
+        if off and all(state.get(name) == level for name, level in off.items()):
+            continue
+        before = logic.evaluate(expression, {**state, **{pin: 0 if rising else 1 for pin in pins}})
+        after = logic.evaluate(expression, {**state, **{pin: 1 if rising else 0 for pin in pins}})
+        if before != after:
+            found.append(state)
+    return found
+
+
+def draw_more(seed, models, thresholds, avoid=(), prefix="gate", first=1):
+    """the second part of the committed cases: each outermost index cell on the edge that the
+    first part did not put there, every pair of inputs of nand2_1 and a22oi_1 on the wired net
+    at three offsets, and pairs at offsets near zero inside the outermost cells"""
+    found = Draw(seed, models, thresholds, avoid, prefix, first)
+    outer = ((False, False), (False, True), (True, False), (True, True))
+    for driver in WIRED:
+        model = found.models[driver]
+        output = model.outputs[0]
+        combos = [(pin, edge) for pin in model.inputs for edge in ("rise", "fall")
+                  if enabled_states(driver, model.inputs, output, pin)]
+        pins = list(dict.fromkeys(pin for pin, _ in combos))
+        for k, (slow, heavy) in enumerate(outer):
+            _, edge = combos[k % len(combos)]
+            pin = pins[(k + 1) % len(pins)]
+            edge = "fall" if edge == "rise" else "rise"
+            side = sensitising(found.rng, driver, model.inputs, output, pin)
+            load = found.total_load(driver, heavy)
+            found.add(driver, [(pin, edge, found.slew(slow) * 1e12, 0.0)], side,
+                      {"kind": "none"}, load, [])
+    for driver, pairs in MORE_PAIRS.items():
+        model = found.models[driver]
+        output = model.outputs[0]
+        drawn = {tuple(pin for pin, _ in pair) for pair, _, _ in PAIRS.get(driver, [])}
+        for number_, pair in enumerate(pair for pair in pairs if pair not in drawn):
+            for k in range(3):
+                edge = ("rise", "fall")[(number_ + k) % 2]
+                states = switching_states(driver, model.inputs, output, pair, edge == "rise")
+                side = states[found.rng.integers(len(states))]
+                inputs = [(pair[0], edge, found.slew() * 1e12, 0.0),
+                          (pair[1], edge, found.slew() * 1e12, found.offset())]
+                found.wired(driver, inputs, side)
+        for k, (slow, heavy) in enumerate(outer):
+            pair = pairs[int(found.rng.integers(len(pairs)))]
+            edge = ("rise", "fall")[k % 2]
+            states = switching_states(driver, model.inputs, output, pair, edge == "rise")
+            side = states[found.rng.integers(len(states))]
+            inputs = [(pair[0], edge, found.slew(slow) * 1e12, 0.0),
+                      (pair[1], edge, found.slew(slow) * 1e12, found.offset(NEAR_ZERO_PS))]
+            found.add(driver, inputs, side, {"kind": "none"}, found.total_load(driver, heavy), [])
+    return found
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(prog="python -m irstage.stagedraw",
                                   description="draw the stage cases once, from a seed")
     top.add_argument("--seed", type=int, required=True)
     top.add_argument("--prefix", default="gate")
+    top.add_argument("--more", action="store_true",
+                     help="draw the second part of the cases")
+    top.add_argument("--first", type=int, default=1, help="number of the first case drawn")
+    top.add_argument("--development", action="store_true",
+                     help="the development draw, with fewer offsets of each pair")
     top.add_argument("--build", default="build")
     top.add_argument("--avoid", action="append", default=[], metavar="CASES",
                      help="case file whose slews and loads the draw keeps clear of")
@@ -281,8 +362,13 @@ def main(argv=None):
     paths = {("tt", cell): Path(arguments.build) / "tt" / "mcsm" / f"{cell}.npz"
              for cell in WIRED}
     models = stage._models(paths, "tt")
-    found = draw(arguments.seed, models, thresholds, stage.read_cases(arguments.avoid),
-                 arguments.prefix)
+    avoid = stage.read_cases(arguments.avoid)
+    if arguments.more:
+        found = draw_more(arguments.seed, models, thresholds, avoid, arguments.prefix,
+                          arguments.first)
+    else:
+        found = draw(arguments.seed, models, thresholds, avoid, arguments.prefix, arguments.first,
+                     arguments.development)
     command = " ".join(["python -m irstage.stagedraw"] + (argv if argv is not None else sys.argv[1:]))
     print(f"# written by `{command}` from the tt models; drawn once, never redrawn to pass")
     for case in found.cases:

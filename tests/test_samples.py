@@ -5,8 +5,8 @@ from irstage import cells, characterise, samples, spec
 from irstage.characterise import CharacteriseError, channel_axis, probe_cases, sample_counts
 
 
-def figures(groups_by_count, cell=0.1, capacitance=0.1):
-    return {count: {"groups": groups, "cell": cell, "capacitance": capacitance}
+def figures(groups_by_count, cell=0.1, capacitance=0.1, stage=0.1):
+    return {count: {"groups": groups, "cell": cell, "capacitance": capacitance, "stage": stage}
             for count, groups in groups_by_count.items()}
 
 
@@ -30,6 +30,45 @@ def test_cell_and_capacitance_errors_hold_every_group(cell, capacitance, count):
     found[9]["cell"] = cell
     found[9]["capacitance"] = capacitance
     assert samples.choose(found, 2.0) == {"a": count, "b": count}
+
+
+@pytest.mark.parametrize("stage, count", [(1.001, 13), (1.0, 9)])
+def test_stage_share_holds_every_group(stage, count):
+    found = figures({9: {"a": 0.1, "b": 0.1}, 13: {"a": 0.1, "b": 0.1}})
+    found[9]["stage"] = stage
+    assert samples.STAGE_SHARE == 1.0
+    assert samples.choose(found, 2.0) == {"a": count, "b": count}
+
+
+def test_missing_stage_figure_fails():
+    found = figures({9: {"a": 0.1}, 17: {"a": 0.1}})
+    del found[9]["stage"]
+    with pytest.raises(samples.SamplesError, match="no development stage figure at 9"):
+        samples.choose(found, 2.0)
+
+
+@pytest.mark.parametrize("shares", [(0.4, 1.2), (1.2, 0.4)])
+def test_stage_share_is_the_worst_case_of_each_driver(shares):
+    from irstage import stage
+    limit = spec.limit("stage", "transistor_pct") / 100
+    reference = stage.Timing(300e-12, 300e-12, 300e-12, 300e-12)
+    made = []
+    solved = {}
+    for number, share in enumerate(shares):
+        case = stage.StageCase(f"c{number}", "test", "tt", "sky130_fd_sc_hd__nand2_1", "Y",
+                               (stage.Input("A", True, 50e-12, 0.0),), (("B", 1),),
+                               stage.Net("none"), 1e-15, ())
+        made.append(case)
+        solved[case.name] = stage.Timing(300e-12 * (1 + share * limit), 300e-12, 300e-12,
+                                         300e-12)
+    other = stage.StageCase("c9", "test", "tt", "sky130_fd_sc_hd__inv_4", "Y",
+                            (stage.Input("A", True, 50e-12, 0.0),), (), stage.Net("none"),
+                            1e-15, ())
+    solved["c9"] = reference
+    found = samples.stage_shares(made + [other], solved,
+                                 {name: reference for name in solved})
+    assert found["sky130_fd_sc_hd__nand2_1"] == pytest.approx(1.2)
+    assert found["sky130_fd_sc_hd__inv_4"] == 0.0
 
 
 @pytest.mark.parametrize("order", [(9, 13, 17), (17, 9, 13)])

@@ -138,3 +138,36 @@ def test_every_arc_near_the_index_corners_against_transistor_level(tt_models, tm
                               f"{slew * 1e12:.1f} ps {load * 1e15:.2f} fF {name}: "
                               f"{got * 1e12:.2f} ps against {want * 1e12:.2f} ps")
     assert not misses, misses
+
+
+def test_instance_added_after_an_evaluation_counts(tt_models):
+    """the solver caches each group's node numbers; an instance added later on the same nodes
+    must still carry current"""
+    inv = tt_models["sky130_fd_sc_hd__inv_4"]
+    circuit = Circuit(1)
+    circuit.add_instance("x1", inv, {port: port for port in inv.ports})
+    volts = np.array([[{"A": 0.9, "Y": 0.9}.get(node, 0.9) for node in circuit.nodes]])
+    single, _, _, _ = circuit.evaluate(volts, np.arange(1))
+    circuit.add_instance("x2", inv, {port: port for port in inv.ports})
+    double, _, _, _ = circuit.evaluate(volts, np.arange(1))
+    column = circuit.nodes.index("Y")
+    assert double[0, column] == pytest.approx(2 * single[0, column], rel=1e-12)
+    assert abs(single[0, column]) > 1e-6
+
+
+def test_falling_nand2_output_with_b_late_by_d(tt_models):
+    """design review R6: with both inputs rising and B later by d, the output falls after B
+    arrives, so the delay from A is at least d and the delay from B, the controlling input,
+    stays positive"""
+    from irstage import stage
+    from irstage.timing import Thresholds
+    late = 40e-12
+    case = stage.StageCase(
+        "r6", "test", "tt", "sky130_fd_sc_hd__nand2_1", "Y",
+        (stage.Input("A", True, 30e-12, 0.0), stage.Input("B", True, 30e-12, late)), (),
+        stage.Net("none"), 3e-15, ())
+    assert stage.controlling(case).pin == "B"
+    (timing,) = stage.solve([case], tt_models, Thresholds())
+    from_a = timing.delay_near + late
+    assert timing.delay_near > 0
+    assert from_a >= late

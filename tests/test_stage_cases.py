@@ -141,6 +141,7 @@ GARBLED = [
     pytest.param([BAD / "receiver_load_missing.toml"], "receiver[0].load_ff",
                  id="receiver_load_missing"),
     pytest.param([BAD / "output_still.toml"], "does not switch", id="output_still"),
+    pytest.param([BAD / "driver_disabled.toml"], "side: TE=0 turns Z", id="driver_disabled"),
     pytest.param([BAD / "twice_first.toml", BAD / "twice_second.toml"], "bad_same_name",
                  id="name_twice"),
 ]
@@ -425,17 +426,16 @@ def test_crossing_just_past_its_tolerance(pin):
     thresholds = THRESHOLDS["skewed"]
     case = pair_case()
     entry = case.inputs[pin]
-    tolerance = max(stage.CROSSING_SHARE * stage.ramp_time(thresholds, entry),
-                    stage.CROSSING_FLOOR)
-    # the floor sets the tolerance of the fast A, a share of its ramp that of the slow B
-    assert (tolerance > stage.CROSSING_FLOOR) == (pin == 1)
+    tolerance = stage.CROSSING_TOLERANCE
+    assert tolerance == pytest.approx(10e-15)
     for sign in (1, -1):
         shifts = [0.0, 0.0]
         shifts[pin] = sign * 0.99 * tolerance
         stage.read_transistor([case], [measured_row(0, case, thresholds, shifts)],
                               thresholds, "test")
         shifts[pin] = sign * 1.01 * tolerance
-        with pytest.raises(stage.StageError, match=f"{entry.pin} crossed"):
+        # a shifted first input moves the second's offset too, which is checked first
+        with pytest.raises(stage.StageError, match="B crossed"):
             stage.read_transistor([case], [measured_row(0, case, thresholds, shifts)],
                                   thresholds, "test")
 

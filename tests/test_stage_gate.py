@@ -94,11 +94,11 @@ def gate_run(monkeypatch, tmp_path, shares, pending_text=""):
     names = [case.name for case in stage.read_cases([UNIT])]
     reference = stage.Timing(*[300 * PICO] * 4)
 
-    def solve_cases(cases, build, jobs=None, size=None, log=None):
+    def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True):
         return ({case.name: timing_at(shares[names.index(case.name)]) for case in cases},
                 [([case.name for case in cases], 0.5)])
 
-    def transistor(cases, run_dir, jobs=None, size=None, seconds=None):
+    def transistor(cases, run_dir, jobs=None, size=None, seconds=None, log=None):
         seconds["stage000"] = ([case.name for case in cases], 4.0)
         return {case.name: reference for case in cases}
 
@@ -144,7 +144,7 @@ def test_run_leaves_out_a_case_whose_model_is_listed(monkeypatch, tmp_path):
         f"irstage:model:{INV}/tt  delay 6.1% over the bound\n")
     assert status == 0
     assert f"unit_nand2_pi: left out, the model of {INV} stands in signoff/pending" in lines
-    assert "1 stage cases" in lines
+    assert "1 stage case" in lines
     assert lines[-1].startswith("1 of 1 cases within the bound")
 
 
@@ -465,3 +465,10 @@ def test_report_garbled_figures_fail(change):
         results["walls"]["solver batched"] = 0.0
     with pytest.raises(report.ReportError, match="garbled"):
         report.stage(results, "run 5")
+
+
+def test_run_fails_a_listed_case_that_a_listed_model_leaves_out(monkeypatch, tmp_path):
+    with pytest.raises(stage.StageError, match="lists unit_nand2_pi, which the listed model"):
+        gate_run(monkeypatch, tmp_path, (0.2, 0.3),
+                 f"irstage:model:{INV}/tt  delay 6.1% over the bound\n"
+                 "stage:gate:unit_nand2_pi  delay near 3.1 ps over the bound\n")

@@ -1,4 +1,4 @@
-# written by `python -m irstage.stagedraw --seed 4409 --prefix dev --avoid tests/cases/stages/tried.toml` from the tt models; drawn once, never redrawn to pass
+# written by `python -m irstage.stagedraw --seed 4409 --prefix dev --development --avoid tests/cases/stages/tried.toml` from the tt models; drawn once, never redrawn to pass
 
 [[case]]
 name = "dev01"
