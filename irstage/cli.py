@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -115,6 +116,8 @@ def main(argv=None):
         if arguments.command == "stage" and arguments.report:
             results = stage.benchmark(arguments.cases, Path(arguments.build), arguments.jobs,
                                       log=_log)
+            folder = spec.writable_folder(Path(arguments.build) / "stage")
+            (folder / "report.json").write_text(json.dumps(results, indent=1) + "\n")
             (spec.ROOT / "reports" / "stage.md").write_text(report.stage(results, arguments.report))
             return 0
         if arguments.command == "stage":

@@ -1117,7 +1117,8 @@ def benchmark(paths, build="build", jobs=None, log=print):
             entry["zero_offset_ps"] = [round(value * 1e12, 4) for value in twin.values()]
             entry["controlling"] = controlling(case).pin
         rows.append(entry)
-    return {"cases": rows, "jobs": jobs or spec.default_jobs(), "percent": percent,
+    return {"cases": rows, "files": [str(path) for path in paths],
+            "jobs": jobs or spec.default_jobs(), "percent": percent,
             "near_index": [[name, what, value, point] for name, what, value, point in near],
             "floor_ps": floor * 1e12,
             "walls": {"solver batched": batched_wall, "solver alone": single_wall,

@@ -325,7 +325,7 @@ def results_of(shares):
                  "zero_offset_ps": [35.12, 19.0, 41.0, 23.0]})
     pair["worst"]["figure"] = "delay far"
     return {"cases": [single_nand2, single_inv, pair], "jobs": 2, "percent": LIMITS[0],
-            "near_index": [], "floor_ps": LIMITS[1] / PICO,
+            "near_index": [], "files": ["tests/cases/stages/unit/two_cases.toml"], "floor_ps": LIMITS[1] / PICO,
             "walls": {"solver batched": 0.6, "solver alone": 2.4, "ngspice chunked": 31.5,
                       "ngspice alone": 88.2}}
 
@@ -432,7 +432,7 @@ def without(results, path):
 
 
 @pytest.mark.parametrize("path", [
-    ("cases",), ("percent",), ("floor_ps",), ("near_index",), ("walls",), ("jobs",),
+    ("cases",), ("files",), ("percent",), ("floor_ps",), ("near_index",), ("walls",), ("jobs",),
     ("walls", "solver alone"), ("walls", "ngspice alone"),
     ("cases", 0, "worst"), ("cases", 0, "alone_agrees"), ("cases", 1, "describe"),
     ("cases", 2, "zero_offset_ps"), ("cases", 2, "controlling"), ("cases", 2, "pair"),
