@@ -438,7 +438,7 @@ The pin capacitance is the largest settled charge change from ``pin_charge`` amo
 Stage check
 -----------
 
-``python -m irstage stage [--transistor | --gate | --report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset, and writes reports/stage.md.
+``python -m irstage stage [--transistor | --gate | --report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset in ngspice, checks every slew and total load against the index found from the models and against the development cases, and writes reports/stage.md and its figures to BUILD/stage/report.json.
 
 Case files
 ~~~~~~~~~~
@@ -481,7 +481,7 @@ Each chunk of up to six cases with one structure is one ngspice process (deck te
 Gate
 ~~~~
 
-The gate's 102 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in two parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has both inputs rising and both falling and a22oi_1 four pairs, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409, and tests/cases/stages/tried.toml). TE of einvp_1 is left to the three-state arcs, which stand in signoff/pending.
+The gate's 102 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in two parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). TE of einvp_1 is left to the three-state arcs, which stand in signoff/pending.
 
 The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. A case whose driver or receiver has a model listed as a miss at its corner is left out and named. A row that names a case of no file in the run, or a case so left out, fails the gate. The solver prints each case as its batch ends and ngspice each chunk as it ends.
 
@@ -498,7 +498,7 @@ make target       action
 ``lib``           ``models``, then write the library of ``LIB_CELLS`` (inv_4 and nand2_1) for each of ``CORNERS`` (tt)
 ``models``        characterise ``CELLS`` (the six cells) for each of ``CORNERS``
 ``accuracy``      ``irstage check`` on ``CELLS`` for each of ``CORNERS``, on the models already built
-``stage``         ``irstage stage --gate`` on tests/cases/stages/gate.toml, on the models already built
+``stage``         ``irstage stage --gate`` on tests/cases/stages/gate.toml and gate-more.toml, on the models already built
 ``test``          ``pytest -q`` on all tests, one pytest-xdist worker per CPU (or ``JOBS``)
 ``check``         ``lib``, then the tests marked ``ngspice``
 ``signoff``       ``lib``, then ``signoff run signoff/irstage.toml``
