@@ -490,7 +490,7 @@ Sign-off and CI
 
 signoff/irstage.toml configures the external signoff tool. It includes the locked signoff/irstage.limits.toml with the kind, kit, corners and limits, lists the tt library, names the six library cells of the plan, gives the netlist path cells/sky130/{cell}.spice and holds the planted faults nand2_vout_reversed and mis_offset_flipped as ``[[fault]]`` entries. The second flips the sign of the arrival offset in ``solver_sources`` alone and runs the stage gate on three nand2_1 cases with both inputs switching, which must fail by the bound. A run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that each failure stands in signoff/pending.
 
-Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. A key ``stage:gate:CASE`` names a gate case that misses the stage bound, and ``stage:development:CASE`` a development case that does, each with its measured error. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
+Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. A key ``stage:gate:CASE`` names a gate case that misses the stage bound, and ``stage:development:CASE`` a development case that does, each with its measured error. A key ``ci:time:STEP`` names a CI step over its budget line, with its measured time and the run that measured it. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
 
 ================= ===============================================================
 make target       action
