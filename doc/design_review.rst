@@ -332,8 +332,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R64
      - Only two of a22oi_1's six input pairs were drawn, and every two-input case sat on a wired net in mid-range. In the review's run a22oi_1 with B1 and B2 falling at 5.6 and 6.1 ps, 0.7 ps apart, into 0.62 fF gave a slew of 42.50 ps against 40.27 ps, 1.10 of the bound, and R14's point (both at 5 ps into 0.5 fF, together) 1.11.
      - high
-     - The second part draws the four other pairs at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost index cell at an offset within 5 ps of zero. R14's point lies on index points, so it stays out of the gate; it is named here with the review's figure.
-     - The stage gate (tests/cases/stages/gate-more.toml), reports/stage.md.
+     - The second part draws the four other pairs at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost index cell at an offset within 5 ps of zero. The review's probes are committed as tests/cases/stages/review.toml and run by hand. R14's point lies on index points, so it stays out of the gate. Three probes, all a22oi_1 with B1 and B2 falling together at 5 to 6.3 ps into 0.5 to 0.66 fF, miss by 1.09 to 1.11 on the output slew and stand in signoff/pending by name; the other 29 lie within the bound.
+     - The stage gate (tests/cases/stages/gate-more.toml), reports/stage.md. Pending rows stage:review:r14_7, stage:review:mc5 and stage:review:mc6.
    * - R65
      - The reader took einvp_1 with TE low as a driver, and the solver's "waveform never falls through 0.9 V" then named no case.
      - medium
@@ -347,7 +347,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R67
      - The solver cached each group's node numbers by the node count alone, so an instance added after an evaluation on the same nodes carried no current (two inv_4 in parallel gave 7.44e-5 A, not 1.49e-4 A).
      - low
-     - The cache is keyed by the node and instance counts.
+     - Each group's node numbers are found once, as its instance is added, and nodes are only ever appended, so no cache can go stale.
      - tests/test_stage.py (an instance added after an evaluation doubles the output current).
    * - R68
      - A row stage:gate:CASE for a case that a listed model leaves out, or for a case of no file in the run, was never judged, so the gate passed with a row that said nothing.

@@ -49,6 +49,15 @@ def _jobs(text):
     return value
 
 
+def _build_and_jobs(command, jobs):
+    command.add_argument("--build", default="build", metavar="BUILD",
+                         help="build folder, relative to the working folder "
+                              "(default: %(default)s)")
+    command.add_argument("--jobs", type=_jobs, default=jobs,
+                         help="parallel workers, one ngspice process or solver each "
+                              "(default: %(default)s, the CPUs this process may use)")
+
+
 def parser():
     corners = ", ".join(spec.corners())
     cells = ", ".join(spec.cell_names()) or "none"
@@ -59,12 +68,7 @@ def parser():
     for name, text in COMMANDS.items():
         command = commands.add_parser(name, help=text, description=text)
         command.add_argument("--corner", required=True, help=f"corner, one of {corners}")
-        command.add_argument("--build", default="build", metavar="BUILD",
-                             help="build folder, relative to the working folder "
-                                  "(default: %(default)s)")
-        command.add_argument("--jobs", type=_jobs, default=jobs,
-                             help="parallel workers, one ngspice process or solver each "
-                                  "(default: %(default)s, the CPUs this process may use)")
+        _build_and_jobs(command, jobs)
         if name == "report":
             command.add_argument("--timing", required=True, metavar="FOLDER",
                                  help="build folder whose models each ran alone on two cores, for "
@@ -80,11 +84,7 @@ def parser():
     text = ("delay and slew of each stage case at the driver output and the far end, from the "
             "solver; the case names its corner")
     command = commands.add_parser("stage", help=text, description=text)
-    command.add_argument("--build", default="build", metavar="BUILD",
-                         help="build folder holding BUILD/CORNER/mcsm (default: %(default)s)")
-    command.add_argument("--jobs", type=_jobs, default=jobs,
-                         help="parallel workers, one ngspice process or solver each "
-                              "(default: %(default)s, the CPUs this process may use)")
+    _build_and_jobs(command, jobs)
     command.add_argument("--transistor", action="store_true",
                          help="also run each case at transistor level in ngspice and print the "
                               "errors")

@@ -23,7 +23,8 @@ class LibraryError(ValueError):
 def arc_cases(cell_model, output):
     cases = []
     for pin in cell_model.inputs:
-        for state, sense in logic.side_states(cell_model.cell, cell_model.inputs, output, pin):
+        for state, sense in logic.enabled_side_states(cell_model.cell, cell_model.inputs, output,
+                                                      pin):
             for rising in (True, False):
                 cases.append((Case(pin, state, rising), sense))
     return cases
@@ -182,7 +183,7 @@ def _view(arguments):
     return position, view, f"{note}, {time.monotonic() - started:.0f} s"
 
 
-def _ignore_interrupt():
+def ignore_interrupt():
     # the parent takes Ctrl-C and terminates the workers itself
     signal.signal(signal.SIGINT, signal.SIG_IGN)
 
@@ -229,7 +230,7 @@ def build(corner_name, cell_names, build_dir="build", jobs=None, log=print):
     workers = max(1, min(jobs or spec.default_jobs(), len(work)))
     log(f"{corner.name}: solving {len(work)} cells on {workers} workers")
     views = [None] * len(work)
-    with multiprocessing.Pool(workers, initializer=_ignore_interrupt) as pool:
+    with multiprocessing.Pool(workers, initializer=ignore_interrupt) as pool:
         for count, (position, view, note) in enumerate(pool.imap_unordered(_view, work), 1):
             log(f"[{count}/{len(work)}] {note}")
             views[position] = view

@@ -48,6 +48,18 @@ def side_states(cell, inputs, output, pin):
     return states
 
 
+def disabled(cell, output, levels):
+    """whether these input levels turn a three-state output off"""
+    off = DISABLED.get(cell, {}).get(output, {})
+    return bool(off) and all(levels.get(pin) == level for pin, level in off.items())
+
+
+def enabled_side_states(cell, inputs, output, pin):
+    """side states in which the pin switches the output, without those that turn it off"""
+    return [(state, sense) for state, sense in side_states(cell, inputs, output, pin)
+            if not disabled(cell, output, state)]
+
+
 def when(state):
     return "&".join(name if level else f"!{name}" for name, level in state.items()) or None
 

@@ -38,17 +38,25 @@ def gate_rows(rows):
     return found
 
 
+def _listed(rows, first, second):
+    """rows first:second:NAME by NAME, each of whose reasons must state a measured error"""
+    found = {}
+    for key, reason in rows:
+        parts = key.split(":")
+        if parts[:2] != [first, second] or len(parts) != 3:
+            continue
+        if not re.search(r"\d", reason):
+            raise PendingError(f"{key}: a listed miss must state its measured error")
+        found[parts[2]] = reason
+    return found
+
+
 def model_misses(rows, corner_name):
     """cells whose model missed a bound at a corner and stand in the list as
     irstage:model:CELL/CORNER, each with its reason, which must state the measured error"""
     found = {}
-    for key, reason in rows:
-        parts = key.split(":")
-        if parts[:2] != ["irstage", "model"] or len(parts) != 3:
-            continue
-        cell, _, corner = parts[2].partition("/")
-        if not re.search(r"\d", reason):
-            raise PendingError(f"{key}: a listed miss must state its measured error")
+    for name, reason in _listed(rows, "irstage", "model").items():
+        cell, _, corner = name.partition("/")
         if corner == corner_name:
             found[cell] = reason
     return found
@@ -57,12 +65,4 @@ def model_misses(rows, corner_name):
 def stage_misses(rows):
     """gate cases that missed the stage bound and stand in the list as stage:gate:CASE, each
     with its reason, which must state the measured error"""
-    found = {}
-    for key, reason in rows:
-        parts = key.split(":")
-        if parts[:2] != ["stage", "gate"] or len(parts) != 3:
-            continue
-        if not re.search(r"\d", reason):
-            raise PendingError(f"{key}: a listed miss must state its measured error")
-        found[parts[2]] = reason
-    return found
+    return _listed(rows, "stage", "gate")

@@ -16,11 +16,17 @@ CROSSING_SHARE = 1e-3
 CROSSING_FLOOR = 0.05e-12
 
 
-def measure_lines(number_, input_node, output_node, vdd, thresholds, input_rising,
-                  output_rising):
-    """control lines that measure the last transient with ngspice and append one row to
-    measured.txt: the case number, the input's threshold crossing, the delay and the time
-    between the output's slew thresholds; the deck sets wr_singlescale and appendwrite"""
+def crossing_measure(name, node_, vdd, thresholds, rising):
+    """a .meas of the last time an input passes its threshold"""
+    level = vdd * (thresholds.input_rise if rising else thresholds.input_fall) / 100
+    return (f"meas tran {name} when v({node_})={number(level)} "
+            f"{'rise' if rising else 'fall'}=LAST")
+
+
+def edge_measures(delay_name, slew_name, input_node, output_node, vdd, thresholds,
+                  input_rising, output_rising):
+    """.meas lines of the delay from an input's threshold to the output's, and of the time
+    between the output's slew thresholds, each at its last crossing"""
     level_in = vdd * (thresholds.input_rise if input_rising else thresholds.input_fall) / 100
     level_out = vdd * (thresholds.output_rise if output_rising else thresholds.output_fall) / 100
     lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if output_rising
@@ -28,14 +34,24 @@ def measure_lines(number_, input_node, output_node, vdd, thresholds, input_risin
     first, second = (lower, upper) if output_rising else (upper, lower)
     edge_in = "rise" if input_rising else "fall"
     edge_out = "rise" if output_rising else "fall"
-    name = f"case{number_}"
     source, target = f"v({input_node})", f"v({output_node})"
     return [
-        f"meas tran {name}_input when {source}={number(level_in)} {edge_in}=LAST",
-        f"meas tran {name}_delay trig {source} val={number(level_in)} {edge_in}=LAST "
+        f"meas tran {delay_name} trig {source} val={number(level_in)} {edge_in}=LAST "
         f"targ {target} val={number(level_out)} {edge_out}=LAST",
-        f"meas tran {name}_slew trig {target} val={number(vdd * first / 100)} {edge_out}=LAST "
-        f"targ {target} val={number(vdd * second / 100)} {edge_out}=LAST",
+        f"meas tran {slew_name} trig {target} val={number(vdd * first / 100)} {edge_out}=LAST "
+        f"targ {target} val={number(vdd * second / 100)} {edge_out}=LAST"]
+
+
+def measure_lines(number_, input_node, output_node, vdd, thresholds, input_rising,
+                  output_rising):
+    """control lines that measure the last transient with ngspice and append one row to
+    measured.txt: the case number, the input's threshold crossing, the delay and the time
+    between the output's slew thresholds; the deck sets wr_singlescale and appendwrite"""
+    name = f"case{number_}"
+    return [
+        crossing_measure(f"{name}_input", input_node, vdd, thresholds, input_rising),
+        *edge_measures(f"{name}_delay", f"{name}_slew", input_node, output_node, vdd, thresholds,
+                       input_rising, output_rising),
         # the measurements live in the transient's plot; a plot of their own gives wrdata one row
         "set run = $curplot",
         "setplot new",

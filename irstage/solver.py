@@ -59,6 +59,7 @@ class Circuit:
         self.resistors = []
         self.capacitors = []
         self.instances = []
+        self.groups = []
 
     def node(self, name):
         if name in ("0", "gnd"):
@@ -76,6 +77,10 @@ class Circuit:
         for port in model.ports:
             self.node(instance.nodes[port])
         self.instances.append(instance)
+        # nodes are only ever appended, so each group's node numbers hold from here on
+        for terminals, current_table, charge_table in instance.groups:
+            index = np.array([self.nodes.index(instance.nodes[t]) for t in terminals])
+            self.groups.append((index, current_table, charge_table))
         return instance
 
     def add_resistor(self, a, b, ohms):
@@ -139,7 +144,7 @@ class Circuit:
         charge = np.zeros((size, count))
         conductance = np.zeros((size, count, count))
         capacitance = np.zeros((size, count, count))
-        for index, current_table, charge_table in self.group_nodes():
+        for index, current_table, charge_table in self.groups:
             rows, columns = index[:, None], index[None, :]
             points = volts[:, index]
             value, gradient = current_table.evaluate(points)
@@ -157,18 +162,6 @@ class Circuit:
         # every junction, and a further 1e-12 S pulled the floating p stack of nor3_1 from
         # 1.799 V to 1.207 V
         return current, conductance, charge, capacitance
-
-    def group_nodes(self):
-        """node numbers of each group's terminals, with its current and charge tables"""
-        shape = (len(self.nodes), len(self.instances))
-        if getattr(self, "_groups", (None, None))[1] != shape:
-            found = []
-            for instance in self.instances:
-                for terminals, current_table, charge_table in instance.groups:
-                    index = np.array([self.nodes.index(instance.nodes[t]) for t in terminals])
-                    found.append((index, current_table, charge_table))
-            self._groups = (found, shape)
-        return self._groups[0]
 
     def bounds(self):
         """lowest and highest voltage of each node that every table on it covers"""

@@ -10,7 +10,9 @@ import numpy as np
 from irstage import cells, logic, spec
 from irstage.ngspice import (GMIN, Chunk, fill, number, ordered_table, rail_node,
                              rail_voltage, run_chunks, template)
-from irstage.solver import Circuit, SolverError, crossing, solve_dc, transient
+from irstage.reference import crossing_measure, edge_measures
+from irstage.solver import Circuit, SolverError, solve_dc, transient
+from irstage.timing import input_crossing, output_edge
 
 EDGES = {"rise": True, "fall": False}
 NET_KINDS = {"none": (), "pi": ("c1_ff", "r_ohm", "c2_ff"), "ladder": ("r_ohm", "c_ff", "sections")}
@@ -259,10 +261,10 @@ def _case(path, table, inputs_of):
     expression = logic.function(driver, output)
     if logic.evaluate(expression, case.before()) == logic.evaluate(expression, case.after()):
         _fail(path, name, "input", f"{output} of {driver} does not switch")
-    off = logic.DISABLED.get(driver, {}).get(output, {})
     for levels in (case.before(), case.after()):
-        if off and all(levels.get(pin) == level for pin, level in off.items()):
-            pins = " ".join(f"{pin}={level}" for pin, level in off.items())
+        if logic.disabled(driver, output, levels):
+            pins = " ".join(f"{pin}={level}"
+                            for pin, level in logic.DISABLED[driver][output].items())
             _fail(path, name, "side", f"{pins} turns {output} of {driver} off")
     return case
 
@@ -311,15 +313,9 @@ def ramp_time(thresholds, entry):
     return thresholds.ramp_time(entry.slew, entry.rising)
 
 
-def threshold_share(thresholds, rising):
-    """how far along its ramp an input crosses its threshold"""
-    level = (thresholds.input_rise if rising else thresholds.input_fall) / 100.0
-    return level if rising else 1.0 - level
-
-
 def reference_time(case, thresholds):
     """when the first-named input crosses its threshold"""
-    room = max(threshold_share(thresholds, entry.rising) * ramp_time(thresholds, entry)
+    room = max(input_crossing(thresholds, entry.rising, ramp_time(thresholds, entry))
                + abs(entry.offset) for entry in case.inputs)
     return LEAD + room
 
@@ -346,7 +342,8 @@ def controlling(case):
 def settle_time(case, thresholds):
     """a generous run length for the transistor deck"""
     ends = reference_time(case, thresholds) + max(
-        entry.offset + (1 - threshold_share(thresholds, entry.rising)) * ramp_time(thresholds, entry)
+        entry.offset + ramp_time(thresholds, entry)
+        - input_crossing(thresholds, entry.rising, ramp_time(thresholds, entry))
         for entry in case.inputs)
     load = (case.net.capacitance() + case.load + RECEIVER_GUESS * len(case.receivers)
             + sum(receiver.load for receiver in case.receivers))
@@ -395,7 +392,7 @@ def solver_sources(case, thresholds, vdd):
     sources = {}
     for entry in case.inputs:
         ramp = ramp_time(thresholds, entry)
-        begin = start_time + entry.offset - threshold_share(thresholds, entry.rising) * ramp
+        begin = start_time + entry.offset - input_crossing(thresholds, entry.rising, ramp)
         low, high = (0.0, vdd) if entry.rising else (vdd, 0.0)
         sources[entry.pin] = ([0.0, begin, begin + ramp], [low, low, high])
     return sources
@@ -477,16 +474,6 @@ class Timing:
         return (self.delay_near, self.slew_near, self.delay_far, self.slew_far)
 
 
-def measure(times, volts, vdd, thresholds, rising, start):
-    threshold = thresholds.output_rise if rising else thresholds.output_fall
-    lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if rising
-                    else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
-    delay = crossing(times, volts, vdd * threshold / 100.0, rising) - start
-    low = crossing(times, volts, vdd * lower / 100.0, rising)
-    high = crossing(times, volts, vdd * upper / 100.0, rising)
-    return delay, abs(high - low) / thresholds.derate
-
-
 def solve(cases, models, thresholds):
     """timing of each case, solved as one batch"""
     circuit = build_circuit(cases, models, thresholds)
@@ -501,8 +488,8 @@ def solve(cases, models, thresholds):
     for member, case in enumerate(cases):
         start = reference_time(case, thresholds) + controlling(case).offset
         rising = case.output_rising()
-        near = measure(*result.waveform(member, NEAR), vdd, thresholds, rising, start)
-        distant = measure(*result.waveform(member, far), vdd, thresholds, rising, start)
+        near = output_edge(*result.waveform(member, NEAR), vdd, thresholds, rising, start)
+        distant = output_edge(*result.waveform(member, far), vdd, thresholds, rising, start)
         timings.append(Timing(*near, *distant))
     return timings
 
@@ -574,30 +561,16 @@ def deck_lines(case, thresholds, vdd, number_, driver):
     lines.append(f"tran {number(step)} {number(stop)} 0 {number(step)}")
 
     name = f"case{number_}"
-    rising = case.output_rising()
-    edge_out = "rise" if rising else "fall"
-    level_out = vdd * (thresholds.output_rise if rising else thresholds.output_fall) / 100
-    lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if rising
-                    else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
-    first, second = (lower, upper) if rising else (upper, lower)
     measured = []
     for k, entry in enumerate(case.inputs):
-        level_in = vdd * (thresholds.input_rise if entry.rising else thresholds.input_fall) / 100
-        edge_in = "rise" if entry.rising else "fall"
-        lines.append(f"meas tran {name}_in{k} when v({deck_node('drv.' + entry.pin)})="
-                     f"{number(level_in)} {edge_in}=LAST")
+        lines.append(crossing_measure(f"{name}_in{k}", deck_node("drv." + entry.pin), vdd,
+                                      thresholds, entry.rising))
         measured.append(f"{name}_in{k}")
     control = controlling(case)
-    level_in = vdd * (thresholds.input_rise if control.rising else thresholds.input_fall) / 100
-    edge_in = "rise" if control.rising else "fall"
-    source = f"v({deck_node('drv.' + control.pin)})"
     for where in (NEAR, far_node(case.net)):
-        target = f"v({deck_node(where)})"
-        lines.append(f"meas tran {name}_delay_{where} trig {source} val={number(level_in)} "
-                     f"{edge_in}=LAST targ {target} val={number(level_out)} {edge_out}=LAST")
-        lines.append(f"meas tran {name}_slew_{where} trig {target} "
-                     f"val={number(vdd * first / 100)} {edge_out}=LAST targ {target} "
-                     f"val={number(vdd * second / 100)} {edge_out}=LAST")
+        lines += edge_measures(f"{name}_delay_{where}", f"{name}_slew_{where}",
+                               deck_node("drv." + control.pin), deck_node(where), vdd, thresholds,
+                               control.rising, case.output_rising())
         measured += [f"{name}_delay_{where}", f"{name}_slew_{where}"]
     # the measurements live in the transient's plot; a plot of their own, whose first vector
     # is its scale, gives wrdata one row that starts with the case number
@@ -812,6 +785,7 @@ def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True):
     """solver timing of each case by name, and the wall time of each batch with its cases;
     checked refuses models made by other code"""
     import multiprocessing
+    from irstage import library
     paths = model_paths(cases, build)
     for (corner_name, cell), path in paths.items():
         _models({(corner_name, cell): path}, corner_name, checked)
@@ -819,7 +793,7 @@ def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True):
     found = {}
     seconds = []
     workers = max(1, min(jobs or spec.default_jobs(), len(work)))
-    with multiprocessing.Pool(workers) as pool:
+    with multiprocessing.Pool(workers, initializer=library.ignore_interrupt) as pool:
         for names, timings, taken in pool.imap_unordered(_solve_batch, work):
             seconds.append((names, taken))
             for name, timing in zip(names, timings):

@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from irstage import index, library, logic, stage
-from irstage.timing import Case, measure_edges
 
 GATE_SEED = 8801
 DEVELOPMENT_SEED = 4409
@@ -102,28 +101,8 @@ def inside_outer_cell(rng, grid, upper, avoid):
     return draw_value(rng, inner_low, inner_high, avoid)
 
 
-def enabled_states(cell, inputs, output, pin):
-    """side states in which the pin switches the output, leaving out those that turn a
-    three-state output off"""
-    off = logic.DISABLED.get(cell, {}).get(output, {})
-    return [(state, sense) for state, sense in logic.side_states(cell, inputs, output, pin)
-            if not off or any(state.get(name) != level for name, level in off.items())]
-
-
-def largest_load(cell_model, thresholds):
-    """as the Liberty finds it, over the arcs of the enabled side states"""
-    output = cell_model.outputs[0]
-    cases = [Case(pin, state, rising) for pin in cell_model.inputs
-             for state, _ in enabled_states(cell_model.cell, cell_model.inputs, output, pin)
-             for rising in (True, False)]
-    edges, _ = measure_edges(cell_model, output, cases, [index.SLEW_MIN], [library.TRIAL_LOAD],
-                             thresholds)
-    worst = max(float(edge.transition.max()) for edge in edges)
-    return 0.9 * library.TRIAL_LOAD * index.OUTPUT_SLEW_MAX / worst
-
-
 def sensitising(rng, cell, inputs, output, pin):
-    states = enabled_states(cell, inputs, output, pin)
+    states = logic.enabled_side_states(cell, inputs, output, pin)
     if not states:
         raise DrawError(f"{cell}: {pin} switches no output")
     state, _ = states[rng.integers(len(states))]
@@ -195,7 +174,7 @@ class Draw:
 
     def load_grid(self, cell):
         if cell not in self.load_grids:
-            largest = largest_load(self.models[cell], self.thresholds)
+            largest = library.largest_load(self.models[cell], self.thresholds)
             self.load_grids[cell] = list(index.loads(largest))
             self.avoid_loads += developed(self.load_grids[cell])
         return self.load_grids[cell]
@@ -265,7 +244,7 @@ def draw(seed, models, thresholds, avoid=(), prefix="gate", first=1, development
         model = found.models[driver]
         # a three-state enable switches no logic value; its arcs come with the einvp_1 Liberty
         combos = [(pin, edge) for pin in model.inputs for edge in ("rise", "fall")
-                  if enabled_states(driver, model.inputs, model.outputs[0], pin)]
+                  if logic.enabled_side_states(driver, model.inputs, model.outputs[0], pin)]
         found.corners(driver, combos)
         left = combos[4:] if len(combos) > 4 else combos[::-1][:2]
         left += [combos[k] for k in found.rng.choice(len(combos), EXTRA_WIRED.get(driver, 0),
@@ -288,11 +267,10 @@ def switching_states(cell, inputs, output, pins, rising):
     """side states in which the pins switching together on one edge switch the output"""
     others = [pin for pin in inputs if pin not in pins]
     expression = logic.function(cell, output)
-    off = logic.DISABLED.get(cell, {}).get(output, {})
     found = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         state = dict(zip(others, levels))
-        if off and all(state.get(name) == level for name, level in off.items()):
+        if logic.disabled(cell, output, state):
             continue
         before = logic.evaluate(expression, {**state, **{pin: 0 if rising else 1 for pin in pins}})
         after = logic.evaluate(expression, {**state, **{pin: 1 if rising else 0 for pin in pins}})
@@ -311,7 +289,7 @@ def draw_more(seed, models, thresholds, avoid=(), prefix="gate", first=1):
         model = found.models[driver]
         output = model.outputs[0]
         combos = [(pin, edge) for pin in model.inputs for edge in ("rise", "fall")
-                  if enabled_states(driver, model.inputs, output, pin)]
+                  if logic.enabled_side_states(driver, model.inputs, output, pin)]
         pins = list(dict.fromkeys(pin for pin, _ in combos))
         for k, (slow, heavy) in enumerate(outer):
             _, edge = combos[k % len(combos)]

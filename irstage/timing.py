@@ -62,16 +62,21 @@ def input_crossing(thresholds, input_rising, ramp):
     return (threshold / 100.0 if input_rising else 1.0 - threshold / 100.0) * ramp
 
 
+def output_edge(times, volts, vdd, thresholds, rising, start):
+    """delay of the output threshold after start, and transition between the slew thresholds"""
+    threshold = thresholds.output_rise if rising else thresholds.output_fall
+    lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if rising
+                    else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
+    delay = crossing(times, volts, vdd * threshold / 100.0, rising) - start
+    low = crossing(times, volts, vdd * lower / 100.0, rising)
+    high = crossing(times, volts, vdd * upper / 100.0, rising)
+    return delay, abs(high - low) / thresholds.derate
+
+
 def measure(times, volts, vdd, thresholds, input_rising, output_rising, ramp):
     """delay from the input threshold and transition between the slew thresholds"""
-    threshold = thresholds.output_rise if output_rising else thresholds.output_fall
-    lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if output_rising
-                    else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
-    delay = (crossing(times, volts, vdd * threshold / 100.0, output_rising)
-             - input_crossing(thresholds, input_rising, ramp))
-    low = crossing(times, volts, vdd * lower / 100.0, output_rising)
-    high = crossing(times, volts, vdd * upper / 100.0, output_rising)
-    return delay, abs(high - low) / thresholds.derate
+    return output_edge(times, volts, vdd, thresholds, output_rising,
+                       input_crossing(thresholds, input_rising, ramp))
 
 
 @dataclass(frozen=True)

@@ -25,6 +25,31 @@ def test_enable_switches_no_function_output():
     assert logic.side_states("sky130_fd_sc_hd__einvp_1", ["A", "TE"], "Z", "TE") == []
 
 
+def test_enabled_side_states_leave_out_a_disabled_output():
+    einvp = "sky130_fd_sc_hd__einvp_1"
+    assert logic.side_states(einvp, ["A", "TE"], "Z", "A") == [({"TE": 0}, "negative_unate"),
+                                                              ({"TE": 1}, "negative_unate")]
+    assert logic.enabled_side_states(einvp, ["A", "TE"], "Z", "A") == [
+        ({"TE": 1}, "negative_unate")]
+    assert logic.disabled(einvp, "Z", {"A": 1, "TE": 0})
+    assert not logic.disabled(einvp, "Z", {"A": 1, "TE": 1})
+    assert not logic.disabled(NAND2, "Y", {"A": 0, "B": 0})
+    assert logic.enabled_side_states(NAND2, ["A", "B"], "Y", "A") == logic.side_states(
+        NAND2, ["A", "B"], "Y", "A")
+
+
+def test_arc_cases_of_a_three_state_cell_are_the_enabled_ones():
+    from irstage import library
+
+    class Model:
+        cell = "sky130_fd_sc_hd__einvp_1"
+        inputs = ["A", "TE"]
+
+    cases = library.arc_cases(Model, "Z")
+    assert [(case.pin, case.state, case.input_rising) for case, _ in cases] == [
+        ("A", {"TE": 1}, True), ("A", {"TE": 1}, False)]
+
+
 def test_conditions():
     assert logic.when({"A": 1, "B": 0}) == "A&!B"
     assert logic.sdf_cond({"A": 1, "B": 0}) == "A == 1'b1 && B == 1'b0"

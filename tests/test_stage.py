@@ -141,8 +141,8 @@ def test_every_arc_near_the_index_corners_against_transistor_level(tt_models, tm
 
 
 def test_instance_added_after_an_evaluation_counts(tt_models):
-    """the solver caches each group's node numbers; an instance added later on the same nodes
-    must still carry current"""
+    """each group's node numbers are found as its instance is added; an instance added after
+    an evaluation, on nodes that exist already, must still carry current"""
     inv = tt_models["sky130_fd_sc_hd__inv_4"]
     circuit = Circuit(1)
     circuit.add_instance("x1", inv, {port: port for port in inv.ports})
