@@ -31,11 +31,12 @@ accuracy: $(VENV)/installed
 	  $(PY) -m irstage check --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
 	done
 
-# the stage gate: committed cases against transistor-level ngspice
+# the stage gate: committed cases against transistor-level ngspice, and played back in ngspice
+# on the models' own tables
 STAGE_CASES := tests/cases/stages/gate.toml tests/cases/stages/gate-more.toml
 
 stage: $(VENV)/installed
-	$(PY) -m irstage stage --gate $(if $(JOBS),--jobs $(JOBS)) $(STAGE_CASES)
+	$(PY) -m irstage stage --gate --playback $(if $(JOBS),--jobs $(JOBS)) $(STAGE_CASES)
 
 # the tests run in one worker per CPU that the process may use, or JOBS
 WORKERS = $(or $(JOBS),$$($(PY) -c 'import os; print(len(os.sched_getaffinity(0)))'))

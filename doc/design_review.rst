@@ -37,13 +37,13 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R5
      - One a22oi_1 instance exported as tent-weighted slices is 1,690 table3D instances, and eight playback cases take 10 minutes.
      - high
-     - Not built yet. Every group table is at most 3-D, so each becomes one table3D instance.
-     - Pending row plan:stage:playback.
+     - Every group table is at most 3-D, so each becomes one table2D or table3D source per terminal for its current and one for its charge, and a pin held at a rail or driven by a source is cut further (R72). The 102 gate cases played back in 142.6 s of wall time on two cores, table files included (``make stage`` on commit of this change, taskset -c 0,1).
+     - The playback gate in ``make stage``, reports/playback.md, reports/ci-times.md.
    * - R6
      - nand2_1 with both inputs falling and B ahead by the cell delay gives a delay from A of 0 to 4 ps, below what a 1% bound can resolve.
      - medium
-     - Delay is measured from the controlling input, found by applying the inputs in the order of their arrivals: the later of inputs that must all switch, the earlier of inputs that each suffice. The smallest delay of the playback set is for the playback check.
-     - tests/test_stage_cases.py (the controlling input of nand2_1 and a22oi_1 pairs in both orders of offset, and the hand case of a falling nand2_1 output with B late by d, whose delay runs from B's crossing d after A's), the stage gate (six nand2_1 and twelve a22oi_1 cases with two inputs switching). Playback: pending row plan:stage:playback.
+     - Delay is measured from the controlling input, found by applying the inputs in the order of their arrivals: the later of inputs that must all switch, the earlier of inputs that each suffice. reports/playback.md gives the smallest delay and the smallest slew of the playback set with 1% of each.
+     - tests/test_stage_cases.py (the controlling input of nand2_1 and a22oi_1 pairs in both orders of offset, and the hand case of a falling nand2_1 output with B late by d, whose delay runs from B's crossing d after A's), the stage gate (six nand2_1 and twelve a22oi_1 cases with two inputs switching), reports/playback.md.
    * - R7
      - Icarus keeps the specify defaults for COND entries, rejects INTERCONNECT without -ginterconnect and reads a 1 ps TIMESCALE wrongly.
      - high

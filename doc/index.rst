@@ -438,7 +438,7 @@ The pin capacitance is the largest settled charge change from ``pin_charge`` amo
 Stage check
 -----------
 
-``python -m irstage stage [--transistor | --gate | --report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset in ngspice, checks every slew and total load against the index found from the models and against the development cases, and writes reports/stage.md and its figures to BUILD/stage/report.json.
+``python -m irstage stage [--transistor | --gate] [--playback] [--report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset in ngspice, checks every slew and total load against the index found from the models and against the development cases, and writes reports/stage.md and its figures to BUILD/stage/report.json. ``--playback`` plays every case back in ngspice on the models' own tables beside the solver, and with ``--gate`` also judges the playback and writes BUILD/stage/playback.json. ``--playback --report RUN`` writes reports/playback.md and its figures to BUILD/stage/playback-report.json instead of the stage report.
 
 Case files
 ~~~~~~~~~~
@@ -478,19 +478,34 @@ Transistor form
 
 Each chunk of up to six cases with one structure is one ngspice process (deck template stage.sp), with the project's cell netlists, ``reltol=1e-5`` and gear integration. Every case alters the input sources, net elements, loads and receiver side levels, runs its transient to a settling time with a largest step of 1/4000 of it, and measures with ``.meas``: each switching input's threshold crossing, and delay and slew at both ends. A case fails when two inputs cross more than 10 fs away from the case's offset apart, sign included, or when an input crosses more than 10 fs away from where the case puts it. The measured crossings of the gate lay within 0.5 fs, because ``.meas`` finds a ramp's crossing exactly between its breakpoints. A missing measurement, a slew that comes out zero or negative, and a crossing reported for an input that does not switch fail too. Chunks start largest first.
 
+Playback form
+~~~~~~~~~~~~~
+
+The playback proves that the solver integrates the model, apart from whether the model is accurate. Each case is one ngspice process (deck template playback.sp) with the circuit of the transistor deck, but every cell is a subcircuit of its group tables, written by ``playback.cell_subcircuit`` under BUILD/CORNER/playback/CELL-DIGEST, where DIGEST is the first 16 hex digits of the SHA-256 of the model file. A group's current into each terminal is an XSPICE table2D or table3D source (``order=2``), and each terminal's charge is a table voltage in fC across a 1 fF capacitor, whose current a 0 V source senses and an F source copies into the terminal. Table values are written to 17 significant digits, which give every double back exactly.
+
+ngspice's table models interpolate the value multilinearly, but take each derivative in sample steps and divide it by the mean of the two neighbouring steps, which is the slope only on an evenly spaced axis. On the refined axes that Jacobian stopped Newton at the first time point. Each table axis therefore reads a node that a behavioural ``pwl`` source holds at the port voltage's sample number, and the tables' axes are the sample numbers 0, 1, 2 and so on. The value stays exactly multilinear in the port voltages and every derivative is exact.
+
+ngspice loads every table again for each transient, at about 1 us a value, so a case gets a process of its own, and two cuts shrink the tables without changing a value the run can reach. A pin held at a rail by a source keeps the rail's sample and its two neighbours on its axes, and a pin driven by a source (every input of the driver and the receivers' held pins) gets no current or charge sources, because nothing could move with them.
+
+The deck runs at ``reltol=1e-5`` with a largest step of 0.1 ps. Three further options are needed. ``chgtol=1e-20`` makes ngspice's truncation error test see the table charges, which lie below its default of 1e-14 C. ``abstol=1e-8`` holds the sensed charge currents to about what the voltage tolerance of 1 uV gives at the largest step (1 fF over 0.1 ps is 0.01 S), because the default of 1 pA could not be met at a table's kink and ended runs with timestep too small. ``noopiter`` goes straight to gmin stepping for the operating point, because a stack node between two devices that are off gave a singular matrix on the first attempt, which the project's ngspice runner treats as a failure.
+
+The solver's side runs with a local truncation error of 1e-5 of the supply (``stage.TIGHT_TOLERANCE``) and its own largest step of 10 ps; reports/playback.md gives the move of a set of cases at 0.1 ps. The playback runs to ``STOP_SHARE`` (1.1) times the later of the inputs' end and the solver's last output crossing of any threshold at the driver output and far end, plus ``STOP_MARGIN`` (50 ps). At that time, or at the solver's end where that comes first, every table-read node's voltage in the playback must lie within ``STATE_SHARE`` (1%) of the supply of the solver's, so that nothing after the stop can differ, and the playback's lowest and highest voltage of each such node must lie inside the range that every table on it covers, because ngspice's table models hold the edge value outside it instead of failing. A node outside its tables stops the run with an error that names the node and voltage.
+
+The bound is the specification's playback bound, 1% of each of the four playback figures with no floor, together with the state check. The input crossings are measured and checked as in the transistor form.
+
 Gate
 ~~~~
 
 The gate's 102 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in two parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). TE of einvp_1 is left to the three-state arcs, which stand in signoff/pending. The files were drawn while einvp_1 had 5 samples a group. Its largest load moved when its count went to 9, so a draw from today's models gives loads of einvp_1's cases that differ by up to 0.2%, and every other case to the digit; the committed files stay as drawn.
 
-The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. A case whose driver or receiver has a model listed as a miss at its corner is left out and named. A row that names a case of no file in the run, or a case so left out, fails the gate. The solver prints each case as its batch ends and ngspice each chunk as it ends.
+The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. ``make stage`` also plays every gate case back, and a case whose playback misses its bound fails in the same way unless it stands as ``stage:playback:CASE``. A case whose driver or receiver has a model listed as a miss at its corner is left out and named. A row that names a case of no file in the run, or a case so left out, fails the gate. The solver prints each case as its batch ends and ngspice each chunk as it ends.
 
 Sign-off and CI
 ---------------
 
 signoff/irstage.toml configures the external signoff tool. It includes the locked signoff/irstage.limits.toml with the kind, kit, corners and limits, lists the tt library, names the six library cells of the plan, gives the netlist path cells/sky130/{cell}.spice and holds the planted faults nand2_vout_reversed and mis_offset_flipped as ``[[fault]]`` entries. The second flips the sign of the arrival offset in ``solver_sources`` alone and runs the stage gate on three nand2_1 cases with both inputs switching, which must fail by the bound. A run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that each failure stands in signoff/pending.
 
-Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. A key ``stage:gate:CASE`` names a gate case that misses the stage bound, and ``stage:development:CASE`` or ``stage:review:CASE`` a case of the development or review files that does (tests/cases/stages/development.toml and review.toml, run by hand), each with its measured error. A key ``ci:time:STEP`` names a CI step over its budget line, with its measured time and the run that measured it. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
+Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. A key ``stage:gate:CASE`` names a gate case that misses the stage bound, ``stage:playback:CASE`` one whose playback misses the playback bound, and ``stage:development:CASE`` or ``stage:review:CASE`` a case of the development or review files that does (tests/cases/stages/development.toml and review.toml, run by hand), each with its measured error. A key ``ci:time:STEP`` names a CI step over its budget line, with its measured time and the run that measured it. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
 
 ================= ===============================================================
 make target       action
@@ -498,7 +513,7 @@ make target       action
 ``lib``           ``models``, then write the library of ``LIB_CELLS`` (inv_4 and nand2_1) for each of ``CORNERS`` (tt)
 ``models``        characterise ``CELLS`` (the six cells) for each of ``CORNERS``
 ``accuracy``      ``irstage check`` on ``CELLS`` for each of ``CORNERS``, on the models already built
-``stage``         ``irstage stage --gate`` on tests/cases/stages/gate.toml and gate-more.toml, on the models already built
+``stage``         ``irstage stage --gate --playback`` on tests/cases/stages/gate.toml and gate-more.toml, on the models already built
 ``test``          ``pytest -q`` on all tests, one pytest-xdist worker per CPU (or ``JOBS``)
 ``check``         ``lib``, then the tests marked ``ngspice``
 ``signoff``       ``lib``, then ``signoff run signoff/irstage.toml``

@@ -14,6 +14,7 @@ from irstage.logic import LogicError
 from irstage.model import ModelError
 from irstage.ngspice import SpiceError
 from irstage.pending import PendingError
+from irstage.playback import PlaybackError
 from irstage.pincap import PinCapError
 from irstage.report import ReportError
 from irstage.samples import SamplesError
@@ -23,7 +24,8 @@ from irstage.tables import TableError
 
 FAILURES = (spec.SpecError, PendingError, NetlistError, KitError, ModelError, LibertyError, SpiceError,
             TableError, SolverError, LogicError, CharacteriseError, LibraryError, CurrentError,
-            PinCapError, LeakageError, SamplesError, ReportError, StageError, OSError)
+            PinCapError, LeakageError, SamplesError, ReportError, StageError, PlaybackError,
+            OSError)
 
 COMMANDS = {
     "characterise": "DC current and charge tables of each cell from ngspice, written to "
@@ -91,9 +93,15 @@ def parser():
     command.add_argument("--gate", action="store_true",
                          help="as --transistor, and exit 1 when a case not listed in "
                               "signoff/pending misses the stage bound; writes BUILD/stage/gate.json")
+    command.add_argument("--playback", action="store_true",
+                         help="also play each case back in ngspice on the models' tables, beside "
+                              "the solver at the playback's tolerance; with --gate, exit 1 when a "
+                              "case not listed in signoff/pending misses the playback bound, and "
+                              "write BUILD/stage/playback.json")
     command.add_argument("--report", metavar="RUN",
                          help="run every case batched and alone in the solver and in ngspice, "
-                              "and write reports/stage.md naming RUN")
+                              "and write reports/stage.md naming RUN; with --playback, write "
+                              "reports/playback.md instead")
     command.add_argument("--only", action="append", metavar="NAME",
                          help="run only the named case; may be given again")
     command.add_argument("cases", nargs="+", metavar="CASE", help="stage case file (TOML)")
@@ -113,6 +121,15 @@ def _one_line(error):
 def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
+        if arguments.command == "stage" and arguments.report and arguments.playback:
+            from irstage import playback
+            results = playback.benchmark(arguments.cases, Path(arguments.build), arguments.jobs,
+                                         log=_log)
+            folder = spec.writable_folder(Path(arguments.build) / "stage")
+            (folder / "playback-report.json").write_text(json.dumps(results, indent=1) + "\n")
+            (spec.ROOT / "reports" / "playback.md").write_text(
+                report.playback(results, arguments.report))
+            return 0
         if arguments.command == "stage" and arguments.report:
             results = stage.benchmark(arguments.cases, Path(arguments.build), arguments.jobs,
                                       log=_log)
@@ -122,7 +139,8 @@ def main(argv=None):
             return 0
         if arguments.command == "stage":
             return stage.run(arguments.cases, Path(arguments.build), arguments.jobs,
-                             arguments.only, arguments.transistor, arguments.gate, log=_log)
+                             arguments.only, arguments.transistor, arguments.gate, log=_log,
+                             with_playback=arguments.playback)
         corner = spec.corner(arguments.corner)
         netlists = {cell: spec.netlist_path(cell) for cell in arguments.cells}
         build = Path(arguments.build)

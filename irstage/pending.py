@@ -66,3 +66,9 @@ def stage_misses(rows):
     """gate cases that missed the stage bound and stand in the list as stage:gate:CASE, each
     with its reason, which must state the measured error"""
     return _listed(rows, "stage", "gate")
+
+
+def playback_misses(rows):
+    """gate cases whose playback missed the playback bound, listed as stage:playback:CASE with
+    the measured error"""
+    return _listed(rows, "stage", "playback")

@@ -248,11 +248,13 @@ def solve_dc(circuit, guess, t=0.0, members=None):
     return volts
 
 
-def transient(circuit, initial, vdd, stop=None, watch=None, longest=None):
+def transient(circuit, initial, vdd, stop=None, watch=None, longest=None, tolerance=None,
+              steps=None):
     """BDF2 from a dc state, started by one backward Euler step; initial is the dc solution.
     A member ends at its stop time or once its sources are quiet and the watched nodes have
     settled; with no node watched it runs to its stop time. Steps are at most longest, by
-    default LARGEST_STEP."""
+    default LARGEST_STEP, the local truncation error at most tolerance volts, by default
+    LTE_TOLERANCE, and a run at most steps steps long, by default MAX_STEPS."""
     batch = circuit.batch
     count = len(circuit.nodes)
     unknown = np.array([k for k in range(count) if k not in circuit.sources], dtype=int)
@@ -262,11 +264,13 @@ def transient(circuit, initial, vdd, stop=None, watch=None, longest=None):
     quiet = circuit.quiet_after(members)
     stop = np.full(batch, np.inf) if stop is None else np.broadcast_to(stop, (batch,)).copy()
     longest = LARGEST_STEP if longest is None else longest
+    tolerance = LTE_TOLERANCE if tolerance is None else tolerance
+    steps = MAX_STEPS if steps is None else steps
     if len(watched) == 0 and not np.all(np.isfinite(stop)):
         raise SolverError("a run that watches no node needs a stop time")
 
-    times = np.zeros((batch, MAX_STEPS))
-    record = np.zeros((batch, MAX_STEPS, count))
+    times = np.zeros((batch, steps))
+    record = np.zeros((batch, steps, count))
     counts = np.ones(batch, dtype=int)
     record[:, 0] = initial
 
@@ -326,7 +330,7 @@ def transient(circuit, initial, vdd, stop=None, watch=None, longest=None):
         error = np.abs(volts[:, unknown] - predicted[:, unknown]).max(axis=1) / 3.0
         error = np.where(first, 0.0, error)
         moved = np.abs(volts[:, unknown] - volts_now[live][:, unknown]).max(axis=1)
-        accept = converged & (error <= LTE_TOLERANCE) & (moved <= 1.5 * limit)
+        accept = converged & (error <= tolerance) & (moved <= 1.5 * limit)
 
         rejected = live[~accept]
         halvings[rejected] += 1
@@ -347,12 +351,12 @@ def transient(circuit, initial, vdd, stop=None, watch=None, longest=None):
             previous_step[taken] = h_taken
             t[taken] = t_next[accept]
             slot = counts[taken]
-            if np.any(slot >= MAX_STEPS):
-                raise SolverError(f"more than {MAX_STEPS} steps in one run")
+            if np.any(slot >= steps):
+                raise SolverError(f"more than {steps} steps in one run")
             times[taken, slot] = t[taken]
             record[taken, slot] = volts[accept]
             counts[taken] += 1
-            grow = np.minimum(2.0, 0.9 * (LTE_TOLERANCE / np.maximum(error[accept], 1e-30)) ** (1 / 3))
+            grow = np.minimum(2.0, 0.9 * (tolerance / np.maximum(error[accept], 1e-30)) ** (1 / 3))
             grow = np.minimum(grow, 0.9 * limit / np.maximum(moved[accept], 1e-30))
             step[taken] = np.clip(h_taken * grow, 1e-18, longest)
             # a turning point also moves slowly for one step, so settling needs several long,

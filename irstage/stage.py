@@ -31,6 +31,10 @@ RECEIVER_GUESS = 10e-15
 # an input of the transistor deck must cross where the case puts it; ngspice's .meas finds a
 # ramp's crossing exactly between its breakpoints, and wrdata writes nine digits
 CROSSING_TOLERANCE = 10e-15
+# the solver's side of the playback comparison: a local truncation error of ngspice's relative
+# tolerance there, as a share of the supply
+TIGHT_TOLERANCE = 1e-5
+TIGHT_STEPS = 30000
 
 
 class StageError(Exception):
@@ -474,8 +478,9 @@ class Timing:
         return (self.delay_near, self.slew_near, self.delay_far, self.slew_far)
 
 
-def solve(cases, models, thresholds):
-    """timing of each case, solved as one batch"""
+def run_batch(cases, models, thresholds, tight=False, longest=None):
+    """the transient of the cases, which share a structure, as one batch; tight takes the
+    playback's tolerance, and longest, if given, bounds the step"""
     circuit = build_circuit(cases, models, thresholds)
     vdd = models[cases[0].driver].vdd
     guess = np.array([initial_guess(circuit, case, models) for case in cases])
@@ -483,8 +488,15 @@ def solve(cases, models, thresholds):
     far = far_node(cases[0].net)
     watch = sorted({NEAR, far} | {f"rx{k}.{receiver.output()}"
                                   for k, receiver in enumerate(cases[0].receivers)})
-    result = transient(circuit, initial, vdd, watch=watch)
+    if tight:
+        return transient(circuit, initial, vdd, watch=watch, tolerance=TIGHT_TOLERANCE * vdd,
+                         steps=TIGHT_STEPS, longest=longest)
+    return transient(circuit, initial, vdd, watch=watch, longest=longest)
+
+
+def timings_of(cases, result, vdd, thresholds):
     timings = []
+    far = far_node(cases[0].net)
     for member, case in enumerate(cases):
         start = reference_time(case, thresholds) + controlling(case).offset
         rising = case.output_rising()
@@ -492,6 +504,12 @@ def solve(cases, models, thresholds):
         distant = output_edge(*result.waveform(member, far), vdd, thresholds, rising, start)
         timings.append(Timing(*near, *distant))
     return timings
+
+
+def solve(cases, models, thresholds):
+    """timing of each case, solved as one batch"""
+    result = run_batch(cases, models, thresholds)
+    return timings_of(cases, result, models[cases[0].driver].vdd, thresholds)
 
 
 def batches(cases, size=None):
@@ -533,8 +551,11 @@ def deck_arrivals(case, thresholds, vdd):
     return points
 
 
-def deck_lines(case, thresholds, vdd, number_, driver):
-    """alter lines of one case and the measurements that follow its transient"""
+def deck_lines(case, thresholds, vdd, number_, driver, largest=None, watched=(), stop=None):
+    """alter lines of one case and the measurements that follow its transient; stop, if given,
+    is the end of the run and the time of the watched voltages, by default the settle time
+    and the end, the largest step is largest, by default a share of the run, and each watched
+    node's lowest, highest and stop voltage follow the timing columns"""
     lines = []
     arrivals = deck_arrivals(case, thresholds, vdd)
     for pin in driver.inputs:
@@ -556,9 +577,12 @@ def deck_lines(case, thresholds, vdd, number_, driver):
         for pin, level in receiver.side:
             lines.append(f"alter v_rx{k}_{pin.lower()} dc = {number(vdd * level)}")
         lines.append(f"alter c_rx{k} = {number(receiver.load)}")
-    stop = settle_time(case, thresholds)
-    step = stop / STEPS
-    lines.append(f"tran {number(step)} {number(stop)} 0 {number(step)}")
+    stop, at = (settle_time(case, thresholds),) * 2 if stop is None else stop
+    step = stop / STEPS if largest is None else largest
+    # ngspice finds no value at the very end of a run, so a run whose voltages are measured
+    # goes one step further
+    end = stop + step if watched else stop
+    lines.append(f"tran {number(step)} {number(end)} 0 {number(step)}")
 
     name = f"case{number_}"
     measured = []
@@ -572,6 +596,12 @@ def deck_lines(case, thresholds, vdd, number_, driver):
                                deck_node("drv." + control.pin), deck_node(where), vdd, thresholds,
                                control.rising, case.output_rising())
         measured += [f"{name}_delay_{where}", f"{name}_slew_{where}"]
+    for k, node_ in enumerate(watched):
+        for extreme in ("min", "max"):
+            lines.append(f"meas tran {name}_{extreme}{k} {extreme} v({node_})")
+            measured.append(f"{name}_{extreme}{k}")
+        lines.append(f"meas tran {name}_end{k} find v({node_}) at={number(at)}")
+        measured.append(f"{name}_end{k}")
     # the measurements live in the transient's plot; a plot of their own, whose first vector
     # is its scale, gives wrdata one row that starts with the case number
     lines += ["set run = $curplot", "setplot new", f"let case = {number_}"]
@@ -594,14 +624,16 @@ MEASURE_INPUTS = 4
 MEASURED_COLUMNS = 1 + MEASURE_INPUTS + 4
 
 
-def transistor_chunk(cases, corner, thresholds, name):
-    """one deck of cases that share a structure, a transient each, measured by ngspice"""
-    first = cases[0]
-    vdd = corner.vdd
-    driver = cells.read_cell(spec.netlist_path(first.driver), first.driver)
-    cell_list = [driver] + [cells.read_cell(spec.netlist_path(receiver.cell), receiver.cell)
-                            for receiver in first.receivers]
-    includes = sorted({str(Path(cell.path).resolve()) for cell in cell_list})
+def stage_cells(case):
+    """the driver's and each receiver's cell netlist"""
+    return [cells.read_cell(spec.netlist_path(cell), cell)
+            for cell in [case.driver] + [receiver.cell for receiver in case.receivers]]
+
+
+def circuit_lines(first, cell_list, vdd):
+    """rail sources, the driver with its input sources, the net, the load and the receivers
+    with their side sources and loads; the values are altered per case"""
+    driver = cell_list[0]
     rails = sorted({rail for cell in cell_list for rail in cell.rails})
     lines = [f"v_{rail.lower()} {rail_node(rail)} 0 {number(rail_voltage(rail, vdd))}"
              for rail in rails]
@@ -627,12 +659,27 @@ def transistor_chunk(cases, corner, thresholds, name):
             if pin != receiver.pin:
                 lines.append(f"v_rx{k}_{pin.lower()} {deck_node(f'rx{k}.{pin}')} 0 dc 0")
         lines.append(f"c_rx{k} {deck_node(f'rx{k}.{output}')} 0 0")
+    return lines
 
+
+def case_lines(cases, thresholds, vdd, driver, largest=None, watched=(), stops=None):
     controls = []
     for number_, case in enumerate(cases):
         if len(case.inputs) > MEASURE_INPUTS:
             raise StageError(f"{case.name}: more than {MEASURE_INPUTS} switching inputs")
-        controls += deck_lines(case, thresholds, vdd, number_, driver)
+        stop = None if stops is None else stops[case.name]
+        controls += deck_lines(case, thresholds, vdd, number_, driver, largest, watched, stop)
+    return controls
+
+
+def transistor_chunk(cases, corner, thresholds, name):
+    """one deck of cases that share a structure, a transient each, measured by ngspice"""
+    first = cases[0]
+    vdd = corner.vdd
+    cell_list = stage_cells(first)
+    includes = sorted({str(Path(cell.path).resolve()) for cell in cell_list})
+    lines = circuit_lines(first, cell_list, vdd)
+    controls = case_lines(cases, thresholds, vdd, cell_list[0])
     deck = fill(template("stage.sp"), driver=first.driver, corner=corner.name,
                 models=spec.model_library(), process=corner.process, temp=number(corner.temp),
                 gmin=number(GMIN), includes="\n".join(f'.include "{path}"' for path in includes),
@@ -781,9 +828,10 @@ def _solve_batch(work):
     return [case.name for case in cases], timings, time.monotonic() - started
 
 
-def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True):
+def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True, solver=None):
     """solver timing of each case by name, and the wall time of each batch with its cases;
-    checked refuses models made by other code"""
+    checked refuses models made by other code, and solver, if given, takes the place of
+    _solve_batch"""
     import multiprocessing
     from irstage import library
     paths = model_paths(cases, build)
@@ -794,7 +842,7 @@ def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True):
     seconds = []
     workers = max(1, min(jobs or spec.default_jobs(), len(work)))
     with multiprocessing.Pool(workers, initializer=library.ignore_interrupt) as pool:
-        for names, timings, taken in pool.imap_unordered(_solve_batch, work):
+        for names, timings, taken in pool.imap_unordered(solver or _solve_batch, work):
             seconds.append((names, taken))
             for name, timing in zip(names, timings):
                 found[name] = timing
@@ -931,10 +979,9 @@ def per_case(seconds):
 
 
 def run(paths, build="build", jobs=None, only=None, with_transistor=False, gate=False,
-        pending_path=None, log=print):
-    """solve the cases, and with the transistor form or as the gate compare them; returns the
-    exit status"""
-    import json
+        pending_path=None, log=print, with_playback=False):
+    """solve the cases, and with the transistor form, the playback or as the gate compare
+    them; returns the exit status"""
     from irstage import pending
 
     cases = read_cases(paths)
@@ -945,19 +992,21 @@ def run(paths, build="build", jobs=None, only=None, with_transistor=False, gate=
             raise StageError(f"no case named {unknown[0]} in {' '.join(map(str, paths))}")
         cases = [case for case in cases if case.name in only]
     listed = {}
+    listed_playback = {}
     if gate:
         with_transistor = True
         rows = pending.read(pending_path or spec.ROOT / "signoff" / "pending")
         listed = pending.stage_misses(rows)
+        listed_playback = pending.playback_misses(rows) if with_playback else {}
         known = {case.name for case in cases}
-        orphans = sorted(name for name in listed if name not in known)
+        orphans = sorted(name for name in {**listed, **listed_playback} if name not in known)
         if orphans and not only:
             raise StageError(f"signoff/pending lists {' '.join(orphans)}, which no case file of "
                              f"this run holds")
         for name, cell in left_out(cases, rows).items():
             log(f"{name}: left out, the model of {cell} stands in signoff/pending")
         out = left_out(cases, rows)
-        hidden = sorted(name for name in out if name in listed)
+        hidden = sorted(name for name in out if name in listed or name in listed_playback)
         if hidden:
             raise StageError(f"signoff/pending lists {' '.join(hidden)}, which the listed model "
                              f"of a cell leaves out, so its row says nothing")
@@ -965,6 +1014,20 @@ def run(paths, build="build", jobs=None, only=None, with_transistor=False, gate=
         if not cases:
             raise StageError("no case left to run")
     log(f"{len(cases)} stage case{'s' if len(cases) != 1 else ''}")
+
+    status = 0
+    if with_transistor or not with_playback:
+        status = against_transistor(cases, build, jobs, with_transistor, gate, listed, log)
+    if with_playback:
+        from irstage import playback
+        status |= playback.run(cases, build, jobs, gate, listed_playback, log)
+    return status
+
+
+def against_transistor(cases, build, jobs, with_transistor, gate, listed, log):
+    """the solver's timing, and with the transistor form or as the gate its errors against
+    ngspice on the cell netlists; returns the exit status"""
+    import json
 
     started = time.monotonic()
     solved, solver_seconds = solve_cases(cases, build, jobs, log=log)
@@ -997,11 +1060,6 @@ def run(paths, build="build", jobs=None, only=None, with_transistor=False, gate=
     if not gate:
         return 0
 
-    misses = [verdict for verdict in verdicts if not verdict.passed]
-    unlisted, stale = decide(verdicts, listed)
-    for verdict in misses:
-        if verdict.case.name in listed:
-            log(f"{verdict.case.name}: missed, and listed in signoff/pending")
     results = {"cases": [as_dict(verdict, {"solver_s": round(solver_share[verdict.case.name], 4),
                                            "ngspice_s": round(spice_share[verdict.case.name], 4),
                                            "listed": verdict.case.name in listed})
@@ -1012,16 +1070,29 @@ def run(paths, build="build", jobs=None, only=None, with_transistor=False, gate=
                "solver_wall_s": round(solver_wall, 1), "transistor_wall_s": round(transistor_wall, 1),
                "jobs": jobs or spec.default_jobs()}
     (folder / "gate.json").write_text(json.dumps(results, indent=1) + "\n")
+    return conclude(verdicts, listed, verdict_text, "stage", "",
+                    f"solver {solver_wall:.1f} s, transistor {transistor_wall:.1f} s", log)
+
+
+def conclude(verdicts, listed, text, gate_name, bound_name, walls, log):
+    """log the listed misses, the worst case and the count; the status is 1 when a miss is not
+    listed in signoff/pending or a listed case passes"""
+    misses = [verdict for verdict in verdicts if not verdict.passed]
+    unlisted, stale = decide(verdicts, listed)
+    prefix = f"{bound_name} " if bound_name else ""
+    for verdict in misses:
+        if verdict.case.name in listed:
+            log(f"{verdict.case.name}: {prefix}missed, and listed in signoff/pending")
     worst_case = max(verdicts, key=lambda verdict: verdict.worst[-1])
-    log(f"worst: {verdict_text(worst_case)}")
-    log(f"{len(verdicts) - len(misses)} of {len(verdicts)} cases within the bound, solver "
-        f"{solver_wall:.1f} s, transistor {transistor_wall:.1f} s")
+    log(f"worst{' ' + bound_name if bound_name else ''}: {text(worst_case)}")
+    log(f"{len(verdicts) - len(misses)} of {len(verdicts)} cases within the {prefix}bound, "
+        f"{walls}")
     status = 0
     if unlisted:
-        log(f"stage gate: {' '.join(unlisted)} over the bound")
+        log(f"{gate_name} gate: {' '.join(unlisted)} over the bound")
         status = 1
     if stale:
-        log(f"stage gate: {' '.join(stale)} within the bound, so their rows must leave "
+        log(f"{gate_name} gate: {' '.join(stale)} within the bound, so their rows must leave "
             f"signoff/pending")
         status = 1
     return status
