@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, and R58 onwards from the stage check and its review.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, and R71 onwards from the playback and its review.
 
 The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
@@ -37,7 +37,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R5
      - One a22oi_1 instance exported as tent-weighted slices is 1,690 table3D instances, and eight playback cases take 10 minutes.
      - high
-     - Every group table is at most 3-D, so each becomes one table2D or table3D source per terminal for its current and one for its charge, and a pin held at a rail or driven by a source is cut further (R72). The 102 gate cases played back in 142.6 s of wall time on two cores, table files included (``make stage`` on commit of this change, taskset -c 0,1).
+     - Every group table is at most 3-D, so each becomes one table2D or table3D source per terminal for its current and one for its charge, and the tables are cut to what a case can reach (R72, R77).
      - The playback gate in ``make stage``, reports/playback.md, reports/ci-times.md.
    * - R6
      - nand2_1 with both inputs falling and B ahead by the cell delay gives a delay from A of 0 to 4 ps, below what a 1% bound can resolve.
@@ -364,4 +364,58 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - low
      - Each chunk is printed as it ends with its cases, and the walls are kept unrounded.
      - tests/test_stage_gate.py (the time table against hand division).
-
+   * - R71
+     - gate01 (inv_4 A rising at 5.4 ps into 0.58 fF) played back on the tables' own voltage axes stopped with "Timestep too small; initial timepoint". ngspice's table models take each derivative in sample steps and divide it by the mean of the neighbouring steps, which is not the slope on the refined axes, and with the charge capacitors the wrong Jacobian kept Newton from converging.
+     - high
+     - Each table axis reads a node that a behavioural pwl source holds at the port's sample number, and the tables run over sample numbers, so values stay multilinear in the port voltages and every derivative is exact.
+     - tests/test_playback.py (the unit stages within the bound; with the mapping undone, once, this test failed on an ngspice error, and the off-grid reads of table2D and table3D against irstage's Table).
+   * - R72
+     - A chunk of six a22oi_1 cases took 53 s, 37 s of it in loading the tables, because ngspice loads every table model again for each transient, at about 1 us a value.
+     - high
+     - One case a process, no current or charge sources on a pin that a source drives, a held pin's axis cut to its rail sample and two neighbours, and the table files written once in a pool.
+     - tests/test_playback.py (the cut keeps the rail sample; a driven pin has no sources), the playback gate in ``make stage``, reports/playback.md (times).
+   * - R73
+     - With ngspice's default abstol of 1 pA and chgtol of 1e-14 C, two gate decks ended with "Timestep too small" at an input breakpoint, with the charge sense source of a receiver's stack node named (a22oi_1 into nor3_1, and nor3_1 into a22oi_1 and nand2_1). The sensed charge current moves by 1 fF over the step times any voltage change, far more than 1 pA.
+     - high
+     - abstol of 1e-8 A, about the voltage tolerance of 1 uV through 1 fF over 0.1 ps, and chgtol of 1e-20 C so that the truncation error test sees the table charges. A review run found abstol of 1e-8 and 1e-10 A to give the same figures within 0.0075%.
+     - The playback gate in ``make stage`` (every gate case).
+   * - R74
+     - The operating point of gate46 and gate48 (mux2i_1) gave "singular matrix" at xmux.sp0, a stack node between two devices that are off, before gmin stepping found it, and the runner fails on that line.
+     - medium
+     - ``noopiter``, so ngspice starts with gmin stepping.
+     - The playback gate in ``make stage``.
+   * - R75
+     - gate21 (nor3_1 B rising at 1388 ps) compared node voltages at the playback's stop, 2616 ps, with the solver's at its own end, 2379 ps, where the solver had stopped on its settled outputs. xnor.pbc, still discharging through the C device, differed by 31.6 mV.
+     - medium
+     - The state is compared at the stop or at the solver's end, whichever comes first; gate21 then differed by 4.4 uV.
+     - The playback gate in ``make stage``.
+   * - R76
+     - The solver at a largest step of 0.1 ps took 22 to 49 s a case (gate09, gate15, gate26) against 1 to 2 s at 10 ps, and the long cases need more than its 30,000 steps.
+     - medium
+     - The solver's side of the playback keeps its largest step of 10 ps and takes a truncation error of 1e-5 of the supply, ngspice's reltol. On the four cases the largest step of 0.1 ps moved a figure by at most 0.004% (gate09 delay, 29.1018 against 29.1029 ps, development runs).
+     - reports/playback.md (the first case of each driver at 0.1 ps and the longest at 1 ps).
+   * - R77
+     - The review's run of ``irstage stage --gate --playback`` on two cores, with other work on the machine's other cores, took 6 min 35 s (solver 32.6 s, transistor 122.5 s, solver at the playback's tolerance 81.2 s, playback 156.2 s), over the stage line before the alternatives study exists.
+     - high
+     - Every axis other than a held pin's keeps the span that the solver reached on its node, extended down to ground, widened by 50 mV, rounded out to 0.25 V, and one sample beyond each end; the range check fails a playback that leaves it. Without the extension to ground, gmin stepping drew mux2i_1's p-stack nodes out of kept axes that began at 1.35 V and above, and eight gate cases failed with a singular matrix.
+     - reports/ci-times.md (the stage step on two cores), tests/test_playback.py (spans and cuts).
+   * - R78
+     - A playback deck that failed (timestep too small at the default abstol, or a measurement out of interval in a deck whose load was tripled in the playback alone) stopped the whole set, named the run folder and not the case, and a row stage:playback:CASE could not cover it.
+     - medium
+     - Each case's run failure, missing measurement or node out of its tables is a miss of that case, named with its cause, and the other cases run on. The playback's stop stays with the solver, so a playback too slow to reach its crossing is such a miss.
+     - tests/test_playback.py (a failed run and a short row are misses; an output past its tables is a miss), tests/test_ngspice.py (run_chunks keeps going past a failure in either order).
+   * - R79
+     - With CHARGE_FARADS changed to 1.05e-15 and the playback folder of an earlier run kept, gate01, gate19 and gate55 passed at 0.03, 0.01 and 0.01 of the bound; a fresh folder gave 3.86, 3.69 and 44.12. Files were written with mode 0600, subcircuit files kept the paths of a moved build, and old folders stayed.
+     - medium
+     - The folder's digest covers the model file, playback.py and playback.sp, other folders of a cell are removed, subcircuit files are written on every run, and files take the mode of the umask.
+     - tests/test_playback.py (folders of other digests removed, mode, written once unless asked again).
+   * - R80
+     - With the charge of nand2_1's xnand.sn scaled by 1.5 in the playback alone, gate10 passed with its timing at 0.30 of the bound and its state 14.0 mV from the solver's, under the 18 mV then allowed (1% of the supply), while the worst honest state was 0.058 mV.
+     - low
+     - The state bound is 1 mV.
+     - tests/test_playback.py (the state just past 1 mV fails).
+   * - R81
+     - The finer-step evidence took the first case of each driver, whose playbacks stop at 87 to 125 ps, where the largest step of 10 ps never applies.
+     - low
+     - reports/playback.md also solves the case of each driver with the longest playback at 1 ps; at 0.1 ps those need more than 30,000 steps. A review run found a move of at most 0.0074% there (gate62 slew at 1 ps).
+     - reports/playback.md.

@@ -481,17 +481,17 @@ Each chunk of up to six cases with one structure is one ngspice process (deck te
 Playback form
 ~~~~~~~~~~~~~
 
-The playback proves that the solver integrates the model, apart from whether the model is accurate. Each case is one ngspice process (deck template playback.sp) with the circuit of the transistor deck, but every cell is a subcircuit of its group tables, written by ``playback.cell_subcircuit`` under BUILD/CORNER/playback/CELL-DIGEST, where DIGEST is the first 16 hex digits of the SHA-256 of the model file. A group's current into each terminal is an XSPICE table2D or table3D source (``order=2``), and each terminal's charge is a table voltage in fC across a 1 fF capacitor, whose current a 0 V source senses and an F source copies into the terminal. Table values are written to 17 significant digits, which give every double back exactly.
+The playback proves that the solver integrates the model, apart from whether the model is accurate. Each case is one ngspice process (deck template playback.sp) with the circuit of the transistor deck, but every cell is a subcircuit of its group tables, written by ``playback.cell_subcircuit`` under BUILD/CORNER/playback/CELL-DIGEST, where DIGEST is the first 16 hex digits of the SHA-256 of the model file, playback.py and playback.sp, so that new code never reads old tables. Folders of a cell with another digest are removed, table files are written once, and each subcircuit file, which names its tables by their paths, is written again on every run. A group's current into each terminal is an XSPICE table2D or table3D source (``order=2``), and each terminal's charge is a table voltage in fC across a 1 fF capacitor, whose current a 0 V source senses and an F source copies into the terminal. Table values are written to 17 significant digits, which give every double back exactly.
 
 ngspice's table models interpolate the value multilinearly, but take each derivative in sample steps and divide it by the mean of the two neighbouring steps, which is the slope only on an evenly spaced axis. On the refined axes that Jacobian stopped Newton at the first time point. Each table axis therefore reads a node that a behavioural ``pwl`` source holds at the port voltage's sample number, and the tables' axes are the sample numbers 0, 1, 2 and so on. The value stays exactly multilinear in the port voltages and every derivative is exact.
 
-ngspice loads every table again for each transient, at about 1 us a value, so a case gets a process of its own, and two cuts shrink the tables without changing a value the run can reach. A pin held at a rail by a source keeps the rail's sample and its two neighbours on its axes, and a pin driven by a source (every input of the driver and the receivers' held pins) gets no current or charge sources, because nothing could move with them.
+ngspice loads every table again for each transient, at about 1 us a value, so a case gets a process of its own, and three cuts shrink the tables without changing a value that the run reaches. A pin driven by a source (every input of the driver and the receivers' held pins) gets no current or charge sources, because nothing could move with them. A pin held at a rail keeps the rail's sample and its two neighbours on its axes. Every other axis keeps the span of voltages that the solver reached on its node, extended down to ground, widened by ``SPAN_MARGIN`` (50 mV), rounded out to a multiple of ``SPAN_STEP`` (0.25 V) so that cases share their files, and one sample beyond each end. The span reaches ground because gmin stepping, by which ngspice finds the operating point, draws every node toward 0 V first; kept axes that began at 1.35 V and above on mux2i_1's p-stack nodes gave a singular matrix in eight gate cases. A playback that leaves the kept samples fails the range check below.
 
-The deck runs at ``reltol=1e-5`` with a largest step of 0.1 ps. Three further options are needed. ``chgtol=1e-20`` makes ngspice's truncation error test see the table charges, which lie below its default of 1e-14 C. ``abstol=1e-8`` holds the sensed charge currents to about what the voltage tolerance of 1 uV gives at the largest step (1 fF over 0.1 ps is 0.01 S), because the default of 1 pA could not be met at a table's kink and ended runs with timestep too small. ``noopiter`` goes straight to gmin stepping for the operating point, because a stack node between two devices that are off gave a singular matrix on the first attempt, which the project's ngspice runner treats as a failure.
+The deck runs at ``reltol=1e-5`` with a largest step of 0.1 ps. Three further options are needed. ``chgtol=1e-20`` makes ngspice's truncation error test see the table charges, which lie below its default of 1e-14 C. ``abstol=1e-8`` holds the sensed charge currents to about what the voltage tolerance of 1 uV gives at the largest step (1 fF over 0.1 ps is 0.01 S), because the default of 1 pA could not be met at a table's kink and ended runs with timestep too small. ``noopiter`` goes straight to gmin stepping for the operating point, because a stack node between two devices that are off (mux2i_1's xmux.sp0) gave a singular matrix on the first attempt, which the project's ngspice runner treats as a failure.
 
-The solver's side runs with a local truncation error of 1e-5 of the supply (``stage.TIGHT_TOLERANCE``) and its own largest step of 10 ps; reports/playback.md gives the move of a set of cases at 0.1 ps. The playback runs to ``STOP_SHARE`` (1.1) times the later of the inputs' end and the solver's last output crossing of any threshold at the driver output and far end, plus ``STOP_MARGIN`` (50 ps). At that time, or at the solver's end where that comes first, every table-read node's voltage in the playback must lie within ``STATE_SHARE`` (1%) of the supply of the solver's, so that nothing after the stop can differ, and the playback's lowest and highest voltage of each such node must lie inside the range that every table on it covers, because ngspice's table models hold the edge value outside it instead of failing. A node outside its tables stops the run with an error that names the node and voltage.
+The solver's side runs with a local truncation error of 1e-5 of the supply (``stage.TIGHT_TOLERANCE``) and its own largest step of 10 ps; reports/playback.md gives the move of the first and of the longest case of each driver at finer steps. The playback runs to ``STOP_SHARE`` (1.1) times the later of the inputs' end and the solver's last output crossing of any threshold at the driver output and far end, plus ``STOP_MARGIN`` (50 ps). At that time, or at the solver's end where that comes first, every table-read node's voltage in the playback must lie within ``STATE_VOLTS`` (1 mV) of the solver's, so that nothing after the stop can differ, and the playback's lowest and highest voltage of each such node must lie inside the range that every kept table on it covers, because ngspice's table models hold the edge value outside it instead of failing.
 
-The bound is the specification's playback bound, 1% of each of the four playback figures with no floor, together with the state check. The input crossings are measured and checked as in the transistor form.
+The bound is the specification's playback bound, 1% of each of the four playback figures with no floor, together with the state check. The input crossings are measured and checked as in the transistor form. A case whose ngspice run fails, whose measurement is missing, or whose node leaves its tables is a miss that names the case and the cause, and the other cases run on.
 
 Gate
 ~~~~

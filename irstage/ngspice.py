@@ -234,11 +234,17 @@ def run_chunk(chunk, run_dir, ngspice="ngspice", runs=None):
     return tables
 
 
-def _run_or_stop(chunk, run_dir, ngspice, runs, seconds, done):
-    # a failing chunk stops the rest at once, before its thread takes the next chunk
+def _run_or_stop(chunk, run_dir, ngspice, runs, seconds, done, keep_going=False):
+    # a failing chunk stops the rest at once, before its thread takes the next chunk, unless
+    # each chunk's failure is to be kept as its result
     started = time.monotonic()
     try:
         tables = run_chunk(chunk, run_dir, ngspice, runs)
+    except SpiceError as error:
+        if not keep_going or runs.stopped:
+            runs.fail(error)
+            raise
+        tables = error
     except BaseException as error:
         runs.fail(error)
         raise
@@ -249,9 +255,11 @@ def _run_or_stop(chunk, run_dir, ngspice, runs, seconds, done):
     return tables
 
 
-def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None, done=None):
+def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None, done=None,
+               keep_going=False):
     """chunks started in the order given; seconds, if a dict, gets each chunk's wall time,
-    and done, if given, is called with each chunk's name as it ends"""
+    and done, if given, is called with each chunk's name as it ends; with keep_going a chunk
+    that fails has its SpiceError as its result and the others run on"""
     names = [chunk.name for chunk in chunks]
     if len(set(names)) != len(names):
         raise SpiceError("chunk names repeat")
@@ -260,7 +268,7 @@ def run_chunks(chunks, run_dir, jobs=None, ngspice="ngspice", seconds=None, done
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
         futures = {chunk.name: pool.submit(_run_or_stop, chunk, run_dir, ngspice, runs, seconds,
-                                           done)
+                                           done, keep_going)
                    for chunk in chunks}
         for future in as_completed(futures.values()):
             future.result()

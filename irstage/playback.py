@@ -1,7 +1,9 @@
 import dataclasses
 import functools
 import hashlib
+import math
 import os
+import shutil
 import tempfile
 import time
 from dataclasses import dataclass
@@ -10,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from irstage import cells, spec, stage
-from irstage.ngspice import Chunk, fill, node, ordered_table, rail_node, run_chunks, template
+from irstage.ngspice import (DECKS, Chunk, SpiceError, fill, node, ordered_table, rail_node,
+                             run_chunks, template)
 from irstage.solver import SolverError, crossing
 
 # charge enters as a table voltage in femtocoulombs across a 1 fF capacitor, whose current is
@@ -25,10 +28,14 @@ SHORTEST_AXIS = 3
 TABLE_MODELS = {2: "table2d", 3: "table3d"}
 # each case runs a little past the solver's last output crossing; the solver's and the
 # playback's node voltages must agree there, or at the solver's end where that comes first,
-# within a share of the supply, so that nothing after the stop can differ
+# so that nothing after the stop can differ
 STOP_SHARE = 1.1
 STOP_MARGIN = 50e-12
-STATE_SHARE = 0.01
+STATE_VOLTS = 1e-3
+# a table axis keeps the voltages that the solver reached on its node, widened by a margin
+# and rounded out to a step so that cases share their files, and one sample beyond
+SPAN_MARGIN = 0.05
+SPAN_STEP = 0.25
 # lowest, highest and stop voltage of each watched node
 WATCHED_COLUMNS = 3
 
@@ -71,17 +78,27 @@ def table_text(axes, values, title):
     return "\n".join(lines) + "\n"
 
 
-def write_once(path, text):
-    """the file, unless it is there already; written under another name and renamed, so a
-    reader never sees half of it"""
+def _umask():
+    found = os.umask(0o022)
+    os.umask(found)
+    return found
+
+
+UMASK = _umask()
+
+
+def write_once(path, text, again=False):
+    """the file, unless it is there already and again is false; written under another name
+    and renamed, so a reader never sees half of it"""
     path = Path(path)
-    if path.is_file():
+    if path.is_file() and not again:
         return
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, scratch = tempfile.mkstemp(prefix=f".{path.name}-", dir=path.parent)
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        os.chmod(scratch, 0o666 & ~UMASK)
         os.replace(scratch, path)
     finally:
         if os.path.exists(scratch):
@@ -109,13 +126,15 @@ class Subcircuit:
 
     A table takes about 1 us a value to load, and ngspice loads every table again for each
     transient, so an axis of a pin held at a rail keeps only the rail's sample and its two
-    neighbours, where the values are the same, and a pin driven by a source gets no current
-    or charge, which could move no node."""
+    neighbours, any other axis keeps its span of the port's voltages and one sample beyond,
+    and a pin driven by a source gets no current or charge, which could move no node. The
+    values kept are the same; a node that leaves them fails the range check."""
 
-    def __init__(self, folder, held, driven):
+    def __init__(self, folder, held, driven, spans=None):
         self.folder = Path(folder)
         self.held = dict(held)
         self.driven = set(driven)
+        self.spans = dict(spans or {})
         self.lines = []
         self.indices = {}
         self.ranges = {}
@@ -129,10 +148,13 @@ class Subcircuit:
         return self.indices[key]
 
     def crop(self, group, terminals, axes, values):
-        """axes and values with each held pin's axis cut to its rail's sample and the two
-        next to it, and a label of the cut"""
+        """axes and values with each spanned port's axis cut to its span, each held pin's to
+        its rail's sample and the two next to it, and a label of the cut"""
         cuts = []
         for terminal, axis in zip(terminals, axes):
+            if terminal in self.spans:
+                cuts.append(span_cut(axis, *self.spans[terminal]))
+                continue
             if terminal not in self.held:
                 cuts.append(slice(None))
                 continue
@@ -142,7 +164,7 @@ class Subcircuit:
                                     f"{self.held[terminal]:.6g} V, which is no sample of its axis")
             start = min(max(int(found[0]) - 1, 0), len(axis) - SHORTEST_AXIS)
             cuts.append(slice(start, start + SHORTEST_AXIS))
-        label = "_".join("all" if cut.start is None else str(cut.start) for cut in cuts)
+        label = "_".join("all" if cut.start is None else f"{cut.start}-{cut.stop}" for cut in cuts)
         return [axis[cut] for axis, cut in zip(axes, cuts)], values[tuple(cuts)], label
 
     def table(self, label, kind, group, axes, values, output, title):
@@ -182,32 +204,65 @@ class Subcircuit:
                            f"f_{label}q {port} 0 v_{label}q 1"]
 
 
+def span_cut(axis, low, high):
+    """the samples from low to high and one beyond each end, at least SHORTEST_AXIS of them,
+    or all of the axis where the span covers it"""
+    inside = np.flatnonzero((axis >= low) & (axis <= high))
+    if len(inside) == 0:
+        start = max(int(np.searchsorted(axis, low)) - 1, 0)
+        stop = start + 1
+    else:
+        start, stop = max(int(inside[0]) - 1, 0), min(int(inside[-1]) + 2, len(axis))
+    while stop - start < SHORTEST_AXIS:
+        if start > 0:
+            start -= 1
+        if stop - start < SHORTEST_AXIS and stop < len(axis):
+            stop += 1
+        if start == 0 and stop == len(axis):
+            break
+    if start == 0 and stop == len(axis):
+        return slice(None)
+    return slice(start, stop)
+
+
+def span(low, high):
+    """a node's reached voltages widened by SPAN_MARGIN and rounded out to SPAN_STEP"""
+    return (math.floor(round((low - SPAN_MARGIN) / SPAN_STEP, 9)) * SPAN_STEP,
+            math.ceil(round((high + SPAN_MARGIN) / SPAN_STEP, 9)) * SPAN_STEP)
+
+
 def model_digest(path):
+    """the model file's digest with that of the code and deck template that write its
+    tables, so a change to either gives a new folder"""
     found = Path(path).stat()
     return _digest(str(Path(path).resolve()), found.st_mtime_ns, found.st_size)
 
 
 @functools.lru_cache(maxsize=None)
 def _digest(path, mtime, size):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+    digest = hashlib.sha256(Path(path).read_bytes())
+    for code in (Path(__file__), DECKS / "playback.sp"):
+        digest.update(code.read_bytes())
+    return digest.hexdigest()[:16]
 
 
-def cell_subcircuit(cell_model, cell, folder, levels, driven):
-    """the subcircuit of the cell's tables with the pins of levels held at their rails and the
-    pins of driven driven by sources, in the cell's pin order, written to folder once, its
-    name, and the range its tables cover on each port"""
+def cell_subcircuit(cell_model, cell, folder, levels, driven, spans=None):
+    """the subcircuit of the cell's tables with the pins of levels held at their rails, the
+    pins of driven driven by sources and the ports of spans cut to their spans, in the cell's
+    pin order, written to folder, its name, and the range its tables cover on each port"""
     held = {pin: level * cell_model.vdd for pin, level in sorted(levels.items())}
-    state = "".join(f"_{pin.lower()}{level}" for pin, level in sorted(levels.items()))
-    state += "_" + "".join(sorted(pin.lower() for pin in set(driven) - set(levels)))
-    name = f"{cell.name}_playback{state}"
-    found = Subcircuit(folder, held, driven)
+    spans = dict(spans or {})
+    key = repr((sorted(levels.items()), sorted(driven), sorted(spans.items())))
+    name = f"{cell.name}_playback_{hashlib.sha256(key.encode()).hexdigest()[:12]}"
+    found = Subcircuit(folder, held, driven, spans)
     for number_, group in enumerate(cell_model.groups):
         found.group(number_, group)
     pins = [rail_node(pin) if pin in cells.RAILS else node(pin) for pin in cell.pins]
     lines = [f"* playback of the MCSM tables of {cell.name} at {cell_model.corner}, written "
              f"by irstage", f".subckt {name} {' '.join(pins)}", *found.lines, f".ends {name}"]
+    # written on every run, because it names its tables by their paths
     path = Path(folder) / f"{name}.sp"
-    write_once(path, "\n".join(lines) + "\n")
+    write_once(path, "\n".join(lines) + "\n", again=True)
     return path, name, found.ranges
 
 
@@ -215,12 +270,14 @@ def cell_subcircuit(cell_model, cell, folder, levels, driven):
 
 @dataclass
 class Tight:
-    """the solver at the playback's tolerance: timing, the playback's stop time, and every
-    node's voltage at the stop or at the solver's own end where that comes first"""
+    """the solver at the playback's tolerance: timing, the playback's stop time, every
+    node's voltage at the stop or at the solver's own end where that comes first, and each
+    node's lowest and highest voltage"""
     timing: stage.Timing
     stop: float
     state_at: float
     state: dict
+    extremes: dict = dataclasses.field(default_factory=dict)
 
 
 def stop_time(case, result, member, vdd, thresholds):
@@ -258,7 +315,11 @@ def _tight_batch(work, longest=None):
         at = min(stop, times[-1])
         state = {name: float(np.interp(at, *result.waveform(member, name)))
                  for name in result.nodes}
-        found.append(Tight(timing, stop, at, state))
+        extremes = {}
+        for name in result.nodes:
+            _, volts = result.waveform(member, name)
+            extremes[name] = (float(volts.min()), float(volts.max()))
+        found.append(Tight(timing, stop, at, state, extremes))
     return [case.name for case in cases], found, time.monotonic() - started
 
 
@@ -301,25 +362,47 @@ def watched_nodes(case, cell_list, ranges):
     return [Watched(deck, *found[deck]) for deck in sorted(found)]
 
 
-def subckt_requests(case, build, paths):
+def subckt_requests(case, build, paths, extremes):
     """what cell_subcircuit needs for the driver and each receiver of the case: model path,
-    cell, held levels, driven pins and folder"""
+    cell, held levels, driven pins, the span of each other port from the solver's extremes,
+    and folder"""
     found = []
-    for instance, cell_name, levels, _ in instances(case):
+    for instance, cell_name, levels, connections in instances(case):
         path = paths[(case.corner, cell_name)]
         cell = cells.read_cell(spec.netlist_path(cell_name), cell_name)
         driven = cell.inputs if instance == "drv" else tuple(sorted(levels))
-        folder = Path(build) / case.corner / "playback" / f"{cell_name}-{model_digest(path)}"
+        # ngspice finds the operating point by gmin stepping, whose conductances to ground
+        # draw every node toward 0 V first, so each span reaches down to ground
+        spans = []
+        for port in cell.ports:
+            if port not in levels:
+                low, high = extremes[connections.get(port, f"{instance}.{port}")]
+                spans.append((port, *span(min(low, 0.0), high)))
+        spans = tuple(sorted(spans))
         found.append((str(path), case.corner, cell_name, tuple(sorted(levels.items())),
-                      tuple(driven), str(folder)))
+                      tuple(driven), spans, str(cell_folder(build, case.corner, cell_name, path))))
     return found
 
 
+def cell_folder(build, corner_name, cell_name, model_path):
+    return Path(build) / corner_name / "playback" / f"{cell_name}-{model_digest(model_path)}"
+
+
+def clear_stale(build, paths):
+    """remove each cell's folders of other models or other playback code"""
+    for (corner_name, cell_name), path in paths.items():
+        keep = cell_folder(build, corner_name, cell_name, path)
+        for folder in keep.parent.glob(f"{cell_name}-*"):
+            if folder.is_dir() and folder != keep:
+                shutil.rmtree(folder)
+
+
 def _write_subckt(request):
-    path, corner_name, cell_name, levels, driven, folder = request
+    path, corner_name, cell_name, levels, driven, spans, folder = request
     cell_model = stage._models({(corner_name, cell_name): Path(path)}, corner_name)[cell_name]
     cell = cells.read_cell(spec.netlist_path(cell_name), cell_name)
-    return cell_subcircuit(cell_model, cell, folder, dict(levels), driven)
+    return cell_subcircuit(cell_model, cell, folder, dict(levels), driven,
+                           {port: (low, high) for port, low, high in spans})
 
 
 def write_subckts(requests, jobs=None):
@@ -359,10 +442,11 @@ def playback_chunk(case, corner, thresholds, name, written, tight):
 @dataclass
 class Played:
     """the playback's timing, and its largest departure from the solver's node voltages at
-    the time of the solver's state, with the node"""
-    timing: stage.Timing
+    the time of the solver's state, with the node; or why the playback gave no figures"""
+    timing: stage.Timing | None
     state_error: float
     state_node: str
+    failure: str = ""
 
 
 def read_playback(case, table, thresholds, watched, tight, where):
@@ -391,7 +475,9 @@ def playback(cases, build, run_dir, tight, jobs=None, seconds=None, log=None):
     for (corner_name, cell_name), path in paths.items():
         stage._models({(corner_name, cell_name): path}, corner_name)
     started = time.monotonic()
-    requests = {case.name: subckt_requests(case, build, paths) for case in cases}
+    clear_stale(build, paths)
+    requests = {case.name: subckt_requests(case, build, paths, tight[case.name].extremes)
+                for case in cases}
     written = write_subckts([request for found in requests.values() for request in found], jobs)
     chunks = []
     for number_, case in enumerate(cases):
@@ -414,12 +500,19 @@ def playback(cases, build, run_dir, tight, jobs=None, seconds=None, log=None):
             case = next(case for chunk, case, _ in chunks if chunk.name == name)
             log(f"[{len(ended)}/{len(chunks)}] {case.name}: played back")
 
-    tables = run_chunks([chunks[k][0] for k in order], run_dir, jobs, seconds=walls, done=done)
+    # a case whose run or reading fails is a miss of its own, so it can stand in the list
+    tables = run_chunks([chunks[k][0] for k in order], run_dir, jobs, seconds=walls, done=done,
+                        keep_going=True)
     found = {}
     for chunk, case, watched in chunks:
-        found[case.name] = read_playback(case, tables[chunk.name][stage.MEASURED],
-                                         stage.thresholds_of(case.corner), watched,
-                                         tight[case.name], f"{chunk.name}: {stage.MEASURED}")
+        try:
+            if isinstance(tables[chunk.name], SpiceError):
+                raise tables[chunk.name]
+            found[case.name] = read_playback(case, tables[chunk.name][stage.MEASURED],
+                                             stage.thresholds_of(case.corner), watched,
+                                             tight[case.name], f"{chunk.name}: {stage.MEASURED}")
+        except (SpiceError, PlaybackError, stage.StageError) as error:
+            found[case.name] = Played(None, math.nan, "", " ".join(str(error).split()))
         if seconds is not None:
             seconds[chunk.name] = ([case.name], walls[chunk.name])
     return found
@@ -427,19 +520,24 @@ def playback(cases, build, run_dir, tight, jobs=None, seconds=None, log=None):
 
 # comparison
 
-def judge(case, tight, played, vdd):
-    """the four timing figures against the playback bound, and the state against its share
-    of the supply"""
+def judge(case, tight, played):
+    """the four timing figures against the playback bound, and the state against
+    STATE_VOLTS; a playback that failed misses"""
+    if played.failure:
+        return stage.Verdict(case, tight.timing, None, [],
+                             (f"playback failed: {played.failure}", 0.0, 0.0, 0.0, math.inf))
     percent = spec.limit("stage", "playback_pct")
     rows = stage.errors(tight.timing, played.timing, percent, 0.0)
     rows.append((f"state at {played.state_node}", 0.0, played.state_error, played.state_error,
-                 played.state_error / (STATE_SHARE * vdd)))
+                 played.state_error / STATE_VOLTS))
     return stage.Verdict(case, tight.timing, played.timing, rows, stage.worst(rows))
 
 
 def verdict_text(verdict):
     name, got, want, error, share = verdict.worst
     state = "within the bound" if verdict.passed else "over the bound"
+    if name.startswith("playback failed"):
+        return f"{verdict.case.name}: {name}"
     if name.startswith("state"):
         return (f"{verdict.case.name}: worst {name}, {error * 1e3:.3f} mV from the solver, "
                 f"{share:.2f} of the bound, {state}")
@@ -460,11 +558,11 @@ def compare(cases, build, jobs=None, log=print):
     played = playback(cases, build, spec.writable_folder(folder / "playback"), tight, jobs,
                       seconds=played_seconds, log=log)
     played_wall = time.monotonic() - started
-    verdicts = [judge(case, tight[case.name], played[case.name], spec.corner(case.corner).vdd)
-                for case in cases]
+    verdicts = [judge(case, tight[case.name], played[case.name]) for case in cases]
     seconds = {"tight": tight_seconds, "played": list(played_seconds.values()),
                "tight_wall": tight_wall, "played_wall": played_wall,
-               "decks_wall": played_seconds["decks"][1]}
+               "decks_wall": played_seconds["decks"][1],
+               "stops": {name: entry.stop for name, entry in tight.items()}}
     return verdicts, played, seconds
 
 
@@ -473,9 +571,13 @@ def as_dict(verdict, played, extra):
     return {"name": case.name, "corner": case.corner, "driver": case.driver,
             "describe": stage.describe(case),
             "solver": [round(value * 1e12, 4) for value in verdict.solved.values()],
-            "playback": [round(value * 1e12, 4) for value in verdict.reference.values()],
-            "state_mv": round(played.state_error * 1e3, 6), "state_node": played.state_node,
-            "worst": {"figure": verdict.worst[0], "share": round(verdict.worst[4], 4)},
+            "playback": ([round(value * 1e12, 4) for value in verdict.reference.values()]
+                         if verdict.reference is not None else None),
+            "failure": played.failure or None,
+            "state_mv": (round(played.state_error * 1e3, 6) if not played.failure else None),
+            "state_node": played.state_node,
+            "worst": {"figure": verdict.worst[0],
+                      "share": round(verdict.worst[4], 4) if not played.failure else None},
             "shares": [round(row[4], 4) for row in verdict.rows],
             "passed": bool(verdict.passed), **extra}
 
@@ -492,7 +594,8 @@ def run(cases, build, jobs, gate, listed, log=print):
         case = verdict.case
         log(f"[{count}/{len(verdicts)}] {case.name}: {stage.describe(case)}")
         log(f"  solver:   {stage.timing_text(verdict.solved, stage.receiver_pins(case))}")
-        log(f"  playback: {stage.timing_text(verdict.reference, stage.receiver_pins(case))}")
+        if verdict.reference is not None:
+            log(f"  playback: {stage.timing_text(verdict.reference, stage.receiver_pins(case))}")
         log(f"  {verdict_text(verdict)}")
     if not gate:
         return 0
@@ -513,18 +616,23 @@ def run(cases, build, jobs, gate, listed, log=print):
 
 # the report's runs
 
-FINE_STEP = 0.1e-12
+# the first case of each driver with the solver's largest step at ngspice's, and the longest
+# case of each driver, at 0.1 ps more than TIGHT_STEPS steps, at 1 ps
+FINE_STEPS = {"first": 0.1e-12, "longest": 1e-12}
 
 
 def _fine_batch(work):
-    names, found, taken = _tight_batch(work, FINE_STEP)
+    cases, paths, checked, longest = work
+    names, found, taken = _tight_batch((cases, paths, checked), longest)
     return names, [entry.timing for entry in found], taken
 
 
 def benchmark(paths, build="build", jobs=None, log=print):
     """every case at the playback's tolerance against the playback, the solver at its own
-    tolerance against the same playback, and the first case of each driver with the solver's
-    largest step at ngspice's; returns the figures of reports/playback.md"""
+    tolerance against the same playback, and the first and the longest case of each driver at
+    finer largest steps; returns the figures of reports/playback.md"""
+    import multiprocessing
+    from irstage import library
     cases = stage.read_cases(paths)
     log(f"{len(cases)} cases: solver at the playback's tolerance, and the playback")
     verdicts, played, seconds = compare(cases, build, jobs, log)
@@ -532,9 +640,28 @@ def benchmark(paths, build="build", jobs=None, log=print):
     started = time.monotonic()
     own, _ = stage.solve_cases(cases, build, jobs)
     own_wall = time.monotonic() - started
-    firsts = list({case.driver: case for case in reversed(cases)}.values())[::-1]
-    log(f"{len(firsts)} cases with the solver's largest step at {FINE_STEP * 1e12:g} ps")
-    fine, _ = stage.solve_cases(firsts, build, jobs, size=1, solver=_fine_batch)
+
+    tight = {verdict.case.name: verdict.solved for verdict in verdicts}
+    stops = {verdict.case.name: seconds["stops"][verdict.case.name] for verdict in verdicts}
+    drivers = list(dict.fromkeys(case.driver for case in cases))
+    chosen = {"first": [next(case for case in cases if case.driver == driver)
+                        for driver in drivers],
+              "longest": [max((case for case in cases if case.driver == driver),
+                              key=lambda case: stops[case.name]) for driver in drivers]}
+    model_paths = stage.model_paths(cases, build)
+    work = [([case], model_paths, True, FINE_STEPS[kind])
+            for kind, found in chosen.items() for case in found]
+    log(f"{len(work)} cases with finer largest steps")
+    workers = max(1, min(jobs or spec.default_jobs(), len(work)))
+    with multiprocessing.Pool(workers, initializer=library.ignore_interrupt) as pool:
+        finer = pool.map(_fine_batch, work)
+    fine = []
+    for (found, _, _, step), (_, timings, _) in zip(work, finer):
+        name = found[0].name
+        fine.append({"name": name, "step_ps": step * 1e12, "stop_ps": stops[name] * 1e12,
+                     "at_tight": [round(value * 1e12, 4) for value in tight[name].values()],
+                     "finer": [round(value * 1e12, 4) for value in timings[0].values()]})
+
     percent = spec.limit("stage", "playback_pct")
     tight_share = stage.per_case(seconds["tight"])
     played_share = stage.per_case(seconds["played"])
@@ -545,12 +672,12 @@ def benchmark(paths, build="build", jobs=None, log=print):
             "solver_s": round(tight_share[case.name], 4),
             "ngspice_s": round(played_share[case.name], 4)})
         entry["own"] = [round(value * 1e12, 4) for value in own[case.name].values()]
-        entry["own_share"] = round(stage.worst(stage.errors(own[case.name], verdict.reference,
-                                                            percent, 0.0))[-1], 4)
-        if case.name in fine:
-            entry["fine"] = [round(value * 1e12, 4) for value in fine[case.name].values()]
+        entry["own_share"] = (round(stage.worst(stage.errors(own[case.name], verdict.reference,
+                                                             percent, 0.0))[-1], 4)
+                              if verdict.reference is not None else None)
         rows.append(entry)
-    return {"cases": rows, "files": [str(path) for path in paths], "percent": percent,
-            "state_share": STATE_SHARE, "jobs": jobs or spec.default_jobs(),
+    return {"cases": rows, "fine": fine, "files": [str(path) for path in paths],
+            "percent": percent, "state_mv": STATE_VOLTS * 1e3, "jobs": jobs or spec.default_jobs(),
             "walls": {"solver": seconds["tight_wall"], "decks": seconds["decks_wall"],
-                      "playback": seconds["played_wall"], "solver at its own tolerance": own_wall}}
+                      "playback": seconds["played_wall"] - seconds["decks_wall"],
+                      "solver at its own tolerance": own_wall}}

@@ -172,6 +172,16 @@ def test_run_chunks_passes_failure_on(tmp_path):
 
 
 @pytest.mark.ngspice
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_chunks_keeps_going_past_a_failure(tmp_path, order):
+    broken = Chunk("broken", deck("unknown_vector.sp"), {"divider.txt": (1, 2)})
+    results = run_chunks([divider_chunk(), broken][::order], tmp_path, jobs=1, keep_going=True)
+    assert isinstance(results["broken"], SpiceError)
+    assert "no such vector" in str(results["broken"])
+    np.testing.assert_allclose(results["divider"]["divider.txt"], DIVIDER, rtol=1e-6, atol=1e-12)
+
+
+@pytest.mark.ngspice
 def test_interrupt_kills_running_chunks_and_starts_no_more(tmp_path):
     chunks = [long_chunk(f"long{number}") for number in range(4)]
     seen = []

@@ -1,5 +1,6 @@
 import collections
 import dataclasses
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import pytest
 
 from irstage import model, pending, playback, stage
 from irstage.model import GroupTable
-from irstage.ngspice import SPICEINIT, SpiceError
+from irstage.ngspice import SPICEINIT, Chunk, SpiceError
 from irstage.solver import Result
 from irstage.tables import Table
 from irstage.timing import Thresholds
@@ -104,14 +105,14 @@ def test_held_pin_keeps_its_rail_sample_and_two_neighbours(tmp_path):
     axes, cut, label = found.crop(group(3), ["A", "Y", "S"], AXES, table)
     assert np.array_equal(axes[0], AXES[0][3:6])
     assert np.array_equal(cut, table[3:6])
-    assert label == "3_all_all"
+    assert label == "3-6_all_all"
 
 
 def test_held_pin_at_the_first_sample_still_gets_three(tmp_path):
     found = playback.Subcircuit(tmp_path, {"Y": -0.5}, {"Y"})
     axes, _, label = found.crop(group(3), ["A", "Y", "S"], AXES, values((6, 5, 7), 5))
     assert np.array_equal(axes[1], AXES[1][0:3])
-    assert label == "all_0_all"
+    assert label == "all_0-3_all"
 
 
 def test_held_level_off_every_sample_fails(tmp_path):
@@ -215,7 +216,7 @@ def verdict_of(solved, played, state_error=0.0):
     case = single_case()
     tight_side = playback.Tight(stage.Timing(*solved), 1e-9, 1e-9, {})
     found = playback.Played(stage.Timing(*played), state_error, "n_near")
-    return playback.judge(case, tight_side, found, VDD)
+    return playback.judge(case, tight_side, found)
 
 
 @pytest.mark.parametrize("figure", range(4))
@@ -232,10 +233,10 @@ def test_just_past_the_playback_bound(figure, sign):
     assert verdict.worst[0] == ("delay near", "slew near", "delay far", "slew far")[figure]
 
 
-def test_state_just_past_its_share_fails():
+def test_state_just_past_its_bound_fails():
     reference = [30e-12, 20e-12, 40e-12, 25e-12]
-    assert verdict_of(reference, reference, 0.0099 * VDD).passed
-    verdict = verdict_of(reference, reference, 0.0101 * VDD)
+    assert verdict_of(reference, reference, 0.99e-3).passed
+    verdict = verdict_of(reference, reference, 1.01e-3)
     assert not verdict.passed
     assert verdict.worst[0] == "state at n_near"
     assert "mV from the solver" in playback.verdict_text(verdict)
@@ -376,7 +377,7 @@ def test_stage_plays_back_within_the_bound(saved_models):
 @pytest.mark.ngspice
 def test_output_past_its_tables_stops_the_playback(saved_models, tmp_path):
     """inv_4's output overshoots above 2 V on a fast rising input; with its tables cut there,
-    ngspice would hold the edge value, so the playback must fail instead"""
+    ngspice would hold the edge value, so the case's playback must fail instead"""
     inverter = model.load(saved_models / "tt" / "mcsm" / f"{INV}.npz")
     for table_group in inverter.groups:
         column = table_group.terminals.index("Y")
@@ -394,10 +395,14 @@ def test_output_past_its_tables_stops_the_playback(saved_models, tmp_path):
     model.save(inverter, saved_models / "tt" / "mcsm" / f"{INV}.npz")
     case = [case for case in fast_inv4_case() if case.driver == INV][0]
     state = collections.defaultdict(float)
-    side = {case.name: playback.Tight(None, 150e-12, 150e-12, state)}
-    with pytest.raises(playback.PlaybackError, match=r"n_near reached \d+\.\d+ V, outside its "
-                                                     r"tables' -0\.9 V to 1\.9125 V"):
-        playback.playback([case], saved_models, tmp_path / "runs", side, jobs=1)
+    # every node reached far past the tables, so no axis is cut to a span
+    reached = collections.defaultdict(lambda: (-5.0, 5.0))
+    side = {case.name: playback.Tight(None, 150e-12, 150e-12, state, reached)}
+    found = playback.playback([case], saved_models, tmp_path / "runs", side, jobs=1)
+    assert found[case.name].timing is None
+    assert re.search(r"unit_playback_inv4: n_near reached \d+\.\d+ V, outside its tables' "
+                     r"-0\.9 V to 1\.9125 V", found[case.name].failure)
+    assert not playback.judge(case, side[case.name], found[case.name]).passed
 
 
 # the gate
@@ -426,7 +431,7 @@ def playback_gate(monkeypatch, tmp_path, shares, pending_text=""):
             solved = stage.Timing(*[300 * PICO * (1 + share / 100)] * 4)
             played[case.name] = playback.Played(reference, 0.0, "n_near")
             verdicts.append(playback.judge(case, playback.Tight(solved, 1e-9, 1e-9, {}),
-                                           played[case.name], VDD))
+                                           played[case.name]))
         seconds = {"tight": [(names, 1.0)], "played": [([name], 1.0) for name in names],
                    "tight_wall": 1.0, "played_wall": 2.0, "decks_wall": 0.1}
         return verdicts, played, seconds
@@ -523,13 +528,16 @@ def test_watched_nodes_name_inner_ports_inside_the_instance():
 def report_results():
     row = {"name": "gate01", "corner": "tt", "driver": INV, "describe": "inv_4 A rise 5 ps",
            "solver": [7.3118, 3.0001, 7.3118, 3.0001],
-           "playback": [7.3116, 3.0012, 7.3116, 3.0012], "state_mv": 0.0001,
+           "playback": [7.3116, 3.0012, 7.3116, 3.0012], "failure": None, "state_mv": 0.0001,
            "state_node": "n_near", "worst": {"figure": "slew near", "share": 0.0367},
            "shares": [0.003, 0.0367, 0.003, 0.0367, 0.0], "passed": True,
            "solver_s": 1.0, "ngspice_s": 0.5, "own": [7.3121, 3.0005, 7.3121, 3.0005],
-           "own_share": 0.02, "fine": [7.3117, 3.0001, 7.3117, 3.0001]}
-    return {"cases": [row], "files": ["tests/cases/stages/gate.toml"], "percent": 1.0,
-            "state_share": 0.01, "jobs": 2,
+           "own_share": 0.02}
+    fine = {"name": "gate01", "step_ps": 0.1, "stop_ps": 120.0,
+            "at_tight": [7.3118, 3.0001, 7.3118, 3.0001],
+            "finer": [7.3125, 3.0001, 7.3125, 3.0001]}
+    return {"cases": [row], "fine": [fine], "files": ["tests/cases/stages/gate.toml"],
+            "percent": 1.0, "state_mv": 1.0, "jobs": 2,
             "walls": {"solver": 1.0, "decks": 0.2, "playback": 0.5,
                       "solver at its own tolerance": 0.3}}
 
@@ -542,6 +550,21 @@ def test_report_names_the_run_and_the_smallest_delay():
     assert "The smallest delay in the set is 7.312 ps (gate01), so 1% there is 73.1 fs" in text
     assert "| gate01 | inv_4 A rise 5 ps | slew near | 3.0001 ps | 3.0012 ps | 0.0367 |" in text
     assert "1 of 1 cases are within the bound" in text
+    # (7.3125 - 7.3118) / 7.3118 is 0.0096%
+    assert "The largest move of a figure was 0.0096% (gate01, delay near, at 0.1 ps)" in text
+
+
+def test_report_names_a_case_without_figures():
+    from irstage import report
+    results = report_results()
+    failed = dict(results["cases"][0], name="gate02", playback=None, passed=False,
+                  failure="ngspice: timestep too small", state_mv=None, own_share=None,
+                  worst={"figure": "playback failed: ngspice: timestep too small", "share": None})
+    results["cases"].append(failed)
+    text = report.playback(results, "a run")
+    assert "gate02 gave no figures: ngspice: timestep too small" in text
+    assert "| gate02 | inv_4 A rise 5 ps | failed | - | - | - | - |" in text
+    assert "1 of 2 cases are within the bound on all four figures and the state; gate02 miss" in text
 
 
 @pytest.mark.parametrize("damage", ["no cases", "no walls", "garbled share"])
@@ -556,3 +579,106 @@ def test_report_of_missing_or_garbled_figures_fails(damage):
         results["cases"][0]["worst"]["share"] = "high"
     with pytest.raises(report.ReportError):
         report.playback(results, "a run")
+
+
+# spans of reached voltages
+
+@pytest.mark.parametrize("low, high, expected", [
+    (0.0, 1.8, (-0.25, 2.0)),
+    (-0.2, 1.95, (-0.25, 2.0)),
+    (-0.21, 1.96, (-0.5, 2.25)),
+    (0.3, 0.31, (0.25, 0.5)),
+])
+def test_span_widens_by_the_margin_and_rounds_out(low, high, expected):
+    assert playback.span(low, high) == pytest.approx(expected)
+
+
+def test_span_cut_keeps_one_sample_beyond_each_end():
+    axis = AXES[2]
+    cut = playback.span_cut(axis, 0.1, 1.5)
+    assert np.array_equal(axis[cut], [0.0, 0.5, 1.1, 1.8])
+    assert playback.span_cut(axis, -1.0, 3.0) == slice(None)
+
+
+@pytest.mark.parametrize("low, high", [(2.7, 2.9), (-0.9, -0.5), (1.2, 1.3)])
+def test_span_cut_keeps_three_samples_at_an_end_or_between_two(low, high):
+    axis = AXES[2]
+    cut = playback.span_cut(axis, low, high)
+    kept = axis[cut]
+    assert len(kept) == playback.SHORTEST_AXIS
+    assert kept[0] <= max(low, axis[0]) and kept[-1] >= min(high, axis[-1])
+
+
+def test_spanned_port_is_cut_and_its_range_follows(tmp_path):
+    found = playback.Subcircuit(tmp_path, {}, set(), {"Y": (0.0, 1.5)})
+    found.group(0, group(3))
+    assert found.ranges["Y"] == (-0.5, 1.8)
+    assert found.ranges["A"] == (AXES[0][0], AXES[0][-1])
+
+
+# a playback that fails
+
+def test_failed_run_or_reading_is_a_miss_with_its_case_and_cause(monkeypatch, tmp_path):
+    cases = stage.read_cases([UNIT])
+    monkeypatch.setattr(stage, "_models", lambda paths, corner, checked=True: {})
+    monkeypatch.setattr(playback, "clear_stale", lambda build, paths: None)
+    monkeypatch.setattr(playback, "subckt_requests",
+                        lambda case, build, paths, extremes: [case.name])
+    monkeypatch.setattr(playback, "write_subckts",
+                        lambda requests, jobs=None: {request: request for request in requests})
+    monkeypatch.setattr(playback, "playback_chunk",
+                        lambda case, corner, thresholds, name, written, tight:
+                        (Chunk(name, "", {}), []))
+
+    def run_chunks(chunks, run_dir, jobs=None, seconds=None, done=None, keep_going=False):
+        assert keep_going
+        first, second = chunks
+        seconds.update({chunk.name: 1.0 for chunk in chunks})
+        # one run fails, the other writes a row too short
+        return {first.name: SpiceError(f"{first.name}/deck.sp: timestep too small"),
+                second.name: {stage.MEASURED: [[0.0, 1.0]]}}
+
+    monkeypatch.setattr(playback, "run_chunks", run_chunks)
+    side = {case.name: playback.Tight(stage.Timing(*[30 * PICO] * 4), 1e-9 * (k + 1), 1e-9, {})
+            for k, case in enumerate(cases)}
+    found = playback.playback(cases, tmp_path, tmp_path / "runs", side, jobs=1)
+    failures = sorted(entry.failure for entry in found.values())
+    assert "timestep too small" in failures[1] and "shape" in failures[0]
+    for case in cases:
+        verdict = playback.judge(case, side[case.name], found[case.name])
+        assert not verdict.passed
+        assert playback.verdict_text(verdict).startswith(f"{case.name}: playback failed: ")
+
+
+# table folders
+
+def test_folders_of_other_digests_are_removed(tmp_path):
+    path = tmp_path / "tt" / "mcsm" / f"{INV}.npz"
+    path.parent.mkdir(parents=True)
+    path.write_bytes(b"first model")
+    paths = {("tt", INV): path}
+    old = playback.cell_folder(tmp_path, "tt", INV, path)
+    old.mkdir(parents=True)
+    other = old.parent / f"{NAND2}-0123456789abcdef"
+    other.mkdir()
+    path.write_bytes(b"second model, longer")
+    new = playback.cell_folder(tmp_path, "tt", INV, path)
+    assert new != old
+    new.mkdir()
+    playback.clear_stale(tmp_path, paths)
+    assert new.is_dir() and not old.exists() and other.is_dir()
+
+
+def test_written_files_follow_the_umask(tmp_path):
+    playback.write_once(tmp_path / "table.tbl", "1\n")
+    assert (tmp_path / "table.tbl").stat().st_mode & 0o777 == 0o666 & ~playback.UMASK
+
+
+def test_written_once_unless_asked_again(tmp_path):
+    path = tmp_path / "subckt.sp"
+    playback.write_once(path, "first\n")
+    playback.write_once(path, "second\n")
+    assert path.read_text() == "first\n"
+    playback.write_once(path, "third\n", again=True)
+    assert path.read_text() == "third\n"
+    assert [found.name for found in tmp_path.iterdir()] == ["subckt.sp"]
