@@ -553,8 +553,8 @@ def deck_arrivals(case, thresholds, vdd):
 
 def deck_lines(case, thresholds, vdd, number_, driver, largest=None, watched=(), stop=None):
     """alter lines of one case and the measurements that follow its transient; stop, if given,
-    is the end of the run and the time of the watched voltages, by default the settle time
-    and the end, the largest step is largest, by default a share of the run, and each watched
+    is the pair of the run's end and the time of the watched voltages, by default both the
+    settle time, the largest step is largest, by default a share of the run, and each watched
     node's lowest, highest and stop voltage follow the timing columns"""
     lines = []
     arrivals = deck_arrivals(case, thresholds, vdd)
