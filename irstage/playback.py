@@ -313,11 +313,11 @@ def _tight_batch(work, longest=None):
         stop = stop_time(case, result, member, vdd, thresholds)
         times, _ = result.waveform(member, stage.NEAR)
         at = min(stop, times[-1])
-        state = {name: float(np.interp(at, *result.waveform(member, name)))
-                 for name in result.nodes}
+        state = {}
         extremes = {}
         for name in result.nodes:
-            _, volts = result.waveform(member, name)
+            times, volts = result.waveform(member, name)
+            state[name] = float(np.interp(at, times, volts))
             extremes[name] = (float(volts.min()), float(volts.max()))
         found.append(Tight(timing, stop, at, state, extremes))
     return [case.name for case in cases], found, time.monotonic() - started
@@ -472,8 +472,6 @@ def playback(cases, build, run_dir, tight, jobs=None, seconds=None, log=None):
     """Played of each case by name from ngspice on the cells' tables, one process a case, each
     run to its stop in tight"""
     paths = stage.model_paths(cases, build)
-    for (corner_name, cell_name), path in paths.items():
-        stage._models({(corner_name, cell_name): path}, corner_name)
     started = time.monotonic()
     clear_stale(build, paths)
     requests = {case.name: subckt_requests(case, build, paths, tight[case.name].extremes)

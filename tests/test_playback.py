@@ -620,7 +620,6 @@ def test_spanned_port_is_cut_and_its_range_follows(tmp_path):
 
 def test_failed_run_or_reading_is_a_miss_with_its_case_and_cause(monkeypatch, tmp_path):
     cases = stage.read_cases([UNIT])
-    monkeypatch.setattr(stage, "_models", lambda paths, corner, checked=True: {})
     monkeypatch.setattr(playback, "clear_stale", lambda build, paths: None)
     monkeypatch.setattr(playback, "subckt_requests",
                         lambda case, build, paths, extremes: [case.name])
