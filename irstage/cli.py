@@ -19,13 +19,14 @@ from irstage.pincap import PinCapError
 from irstage.report import ReportError
 from irstage.samples import SamplesError
 from irstage.solver import SolverError
+from irstage.speed import SpeedError
 from irstage.stage import StageError
 from irstage.tables import TableError
 
 FAILURES = (spec.SpecError, PendingError, NetlistError, KitError, ModelError, LibertyError, SpiceError,
             TableError, SolverError, LogicError, CharacteriseError, LibraryError, CurrentError,
             PinCapError, LeakageError, SamplesError, ReportError, StageError, PlaybackError,
-            OSError)
+            SpeedError, OSError)
 
 COMMANDS = {
     "characterise": "DC current and charge tables of each cell from ngspice, written to "
@@ -105,6 +106,16 @@ def parser():
     command.add_argument("--only", action="append", metavar="NAME",
                          help="run only the named case; may be given again")
     command.add_argument("cases", nargs="+", metavar="CASE", help="stage case file (TOML)")
+    text = ("the solver's speed against ngspice on stage cases and on one Liberty arc of "
+            "nand2_1 at tt; writes reports/solver-speed.md")
+    command = commands.add_parser("speed", help=text, description=text)
+    _build_and_jobs(command, jobs)
+    command.add_argument("--run", required=True,
+                         help="the run that made the figures, as the report names it")
+    command.add_argument("--before", metavar="LIBRARY",
+                         help="a library of the same models from earlier code, whose tables "
+                              "are set against BUILD/tt/irstage_tt.lib")
+    command.add_argument("cases", nargs="+", metavar="CASE", help="stage case file (TOML)")
     return top
 
 
@@ -129,6 +140,15 @@ def main(argv=None):
             (folder / "playback-report.json").write_text(json.dumps(results, indent=1) + "\n")
             (spec.ROOT / "reports" / "playback.md").write_text(
                 report.playback(results, arguments.report))
+            return 0
+        if arguments.command == "speed":
+            from irstage import speed
+            results = speed.run(arguments.cases, Path(arguments.build), arguments.jobs,
+                                arguments.before, log=_log)
+            folder = spec.writable_folder(Path(arguments.build) / "speed")
+            (folder / "speed.json").write_text(json.dumps(results, indent=1) + "\n")
+            (spec.ROOT / "reports" / "solver-speed.md").write_text(
+                report.solver_speed(results, arguments.run))
             return 0
         if arguments.command == "stage" and arguments.report:
             results = stage.benchmark(arguments.cases, Path(arguments.build), arguments.jobs,

@@ -1,6 +1,8 @@
 import multiprocessing
+import queue
 import signal
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,9 @@ TRIAL_LOAD = 50e-15
 # linear interpolation between index points may take half the arc bound; the model the rest
 REFINE_SHARE = 0.5
 REFINE_ROUNDS = 4
+# members of one solve: a run gathers crossings rather than keeping its steps, so its memory
+# grows with the batch alone, and a task of this size keeps both cores busy to the end
+LARGEST_BATCH = 1000
 
 
 class LibraryError(ValueError):
@@ -66,19 +71,29 @@ class Index:
         self.cases = cases
         self.thresholds = thresholds
         self.solved = {}
+        self.rounds = 0
 
-    def solve(self, pairs):
-        members = [(number, slew, load) for number in range(len(self.cases)) for slew, load in pairs
-                   if (number, slew, load) not in self.solved]
-        if not members:
-            return
-        delay, transition, rising, _ = measure_members(
-            self.cell_model, self.output,
-            [(self.cases[number], slew, load) for number, slew, load in members], self.thresholds)
+    def wanted(self, slews, loads):
+        """members of this round not solved yet: every case at every index point and every
+        middle of an interval"""
+        every_slew = np.concatenate([slews, (slews[1:] + slews[:-1]) / 2])
+        every_load = np.concatenate([loads, (loads[1:] + loads[:-1]) / 2])
+        return [(number, slew, load) for number in range(len(self.cases)) for slew in every_slew
+                for load in every_load if (number, slew, load) not in self.solved]
+
+    def store(self, members, delay, transition, rising):
         if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(transition))):
             raise LibraryError(f"{self.cell_model.cell}: a solved delay or transition is not finite")
         for k, key in enumerate(members):
             self.solved[key] = (delay[k], transition[k], bool(rising[k]))
+
+    def solve(self, members):
+        for first in range(0, len(members), LARGEST_BATCH):
+            part = members[first:first + LARGEST_BATCH]
+            delay, transition, rising, _ = measure_members(
+                self.cell_model, self.output,
+                [(self.cases[number], slew, load) for number, slew, load in part], self.thresholds)
+            self.store(part, delay, transition, rising)
 
     def table(self, number, slews, loads, column):
         return np.array([[self.solved[(number, slew, load)][column] for load in loads]
@@ -98,89 +113,244 @@ class Index:
         return [np.abs(estimate - actual) / np.maximum(percent / 100 * np.abs(actual), floor)
                 for estimate, actual in zip(estimates, actuals)]
 
-    def refine(self, slews, loads):
+    def judge(self, slews, loads):
+        """once a round's members are solved: the worst interpolation error as a share of the
+        arc bound, and the index of the next round, or None when this one holds"""
         percent, floor = spec.arc_limits()
-        for _ in range(REFINE_ROUNDS):
-            slew_middles = (slews[1:] + slews[:-1]) / 2
-            load_middles = (loads[1:] + loads[:-1]) / 2
-            every_slew = np.concatenate([slews, slew_middles])
-            every_load = np.concatenate([loads, load_middles])
-            self.solve([(s, l) for s in every_slew for l in every_load])
-            along_slews = np.zeros(len(slew_middles))
-            along_loads = np.zeros(len(load_middles))
-            for number in range(len(self.cases)):
-                for column in (0, 1):
-                    slew_error, load_error, centre_error = self.errors(number, slews, loads, column,
-                                                                       percent, floor)
-                    # a cell's centre is charged to the direction whose edges miss more
-                    slew_side = np.maximum(slew_error[:, :-1], slew_error[:, 1:])
-                    load_side = np.maximum(load_error[:-1, :], load_error[1:, :])
-                    by_slew = np.where(slew_side >= load_side, centre_error, 0.0)
-                    by_load = np.where(slew_side >= load_side, 0.0, centre_error)
-                    along_slews = np.maximum.reduce([along_slews, slew_error.max(axis=1),
-                                                     by_slew.max(axis=1)])
-                    along_loads = np.maximum.reduce([along_loads, load_error.max(axis=0),
-                                                     by_load.max(axis=0)])
-            worst = max(along_slews.max(), along_loads.max())
-            if worst <= REFINE_SHARE:
+        slew_middles = (slews[1:] + slews[:-1]) / 2
+        load_middles = (loads[1:] + loads[:-1]) / 2
+        along_slews = np.zeros(len(slew_middles))
+        along_loads = np.zeros(len(load_middles))
+        for number in range(len(self.cases)):
+            for column in (0, 1):
+                slew_error, load_error, centre_error = self.errors(number, slews, loads, column,
+                                                                   percent, floor)
+                # a cell's centre is charged to the direction whose edges miss more
+                slew_side = np.maximum(slew_error[:, :-1], slew_error[:, 1:])
+                load_side = np.maximum(load_error[:-1, :], load_error[1:, :])
+                by_slew = np.where(slew_side >= load_side, centre_error, 0.0)
+                by_load = np.where(slew_side >= load_side, 0.0, centre_error)
+                along_slews = np.maximum.reduce([along_slews, slew_error.max(axis=1),
+                                                 by_slew.max(axis=1)])
+                along_loads = np.maximum.reduce([along_loads, load_error.max(axis=0),
+                                                 by_load.max(axis=0)])
+        worst = max(along_slews.max(), along_loads.max())
+        if worst <= REFINE_SHARE:
+            return worst, None
+        self.rounds += 1
+        if self.rounds >= REFINE_ROUNDS:
+            raise LibraryError(f"{self.cell_model.cell}: index still misses linear interpolation "
+                               f"by {worst:.2f} of the arc bound after {REFINE_ROUNDS} rounds")
+        slews = np.sort(np.concatenate([slews, slew_middles[along_slews > REFINE_SHARE]]))
+        loads = np.sort(np.concatenate([loads, load_middles[along_loads > REFINE_SHARE]]))
+        return worst, (slews, loads)
+
+    def refine(self, slews, loads):
+        while True:
+            self.solve(self.wanted(slews, loads))
+            worst, following = self.judge(slews, loads)
+            if following is None:
                 return slews, loads, worst
-            slews = np.sort(np.concatenate([slews, slew_middles[along_slews > REFINE_SHARE]]))
-            loads = np.sort(np.concatenate([loads, load_middles[along_loads > REFINE_SHARE]]))
-        raise LibraryError(f"{self.cell_model.cell}: index still misses linear interpolation by "
-                         f"{worst:.2f} of the arc bound after {REFINE_ROUNDS} rounds")
+            slews, loads = following
 
 
 def cell_view(cell_model, thresholds, area, slews):
+    """the cell's view solved here, one batch after another"""
     largest = largest_load(cell_model, thresholds)
+    loads = index_loads(cell_model, largest)
+    output = only_output(cell_model)
+    cases = arc_cases(cell_model, output)
+    grid = Index(cell_model, output, [case for case, _ in cases], thresholds)
+    slews, loads, interpolation = grid.refine(slews, loads)
+    capacitances = {pin: pin_capacitance(cell_model, pin) for pin in cell_model.inputs}
+    return assemble(cell_model, area, grid, cases, slews, loads, interpolation, largest,
+                    capacitances)
+
+
+def index_loads(cell_model, largest):
     try:
-        loads = index.loads(largest)
+        return index.loads(largest)
     except ValueError as error:
         raise LibraryError(f"{cell_model.cell}: {error}") from None
-    pins = []
-    worst_transition = 0.0
-    arcs = {}
+
+
+def only_output(cell_model):
     if len(cell_model.outputs) != 1:
         raise LibraryError(f"{cell_model.cell}: one output per cell is supported")
-    for output in cell_model.outputs:
-        cases = arc_cases(cell_model, output)
-        grid = Index(cell_model, output, [case for case, _ in cases], thresholds)
-        slews, loads, interpolation = grid.refine(slews, loads)
-        edges = []
-        for number in range(len(cases)):
-            edges.append(Edge(grid.table(number, slews, loads, 0), grid.table(number, slews, loads, 1),
-                              grid.solved[(number, slews[0], loads[0])][2]))
-        arcs[output] = []
-        for (case, sense), edge in zip(cases, edges):
-            key = (case.pin, tuple(sorted(case.state.items())))
-            kind = "rise" if edge.output_rising else "fall"
-            found = next((arc for arc in arcs[output] if arc[0] == key), None)
-            if found is None:
-                found = (key, liberty.Arc(case.pin, sense, logic.when(case.state),
-                                          logic.sdf_cond(case.state), {}))
-                arcs[output].append(found)
-            found[1].tables[f"cell_{kind}"] = edge.delay
-            found[1].tables[f"{kind}_transition"] = edge.transition
-            worst_transition = max(worst_transition, float(edge.transition.max()))
+    return cell_model.outputs[0]
+
+
+def assemble(cell_model, area, grid, cases, slews, loads, interpolation, largest, capacitances):
+    """the cell's Liberty view from its refined index, and a line that sums it up"""
+    output = grid.output
+    worst_transition = 0.0
+    arcs = []
+    for number, (case, sense) in enumerate(cases):
+        edge = Edge(grid.table(number, slews, loads, 0), grid.table(number, slews, loads, 1),
+                    grid.solved[(number, slews[0], loads[0])][2])
+        key = (case.pin, tuple(sorted(case.state.items())))
+        kind = "rise" if edge.output_rising else "fall"
+        found = next((arc for arc in arcs if arc[0] == key), None)
+        if found is None:
+            found = (key, liberty.Arc(case.pin, sense, logic.when(case.state),
+                                      logic.sdf_cond(case.state), {}))
+            arcs.append(found)
+        found[1].tables[f"cell_{kind}"] = edge.delay
+        found[1].tables[f"{kind}_transition"] = edge.transition
+        worst_transition = max(worst_transition, float(edge.transition.max()))
     if worst_transition > index.OUTPUT_SLEW_MAX * 1.001:
         raise LibraryError(f"{cell_model.cell}: output slew {worst_transition * 1e12:.1f} ps "
-                         f"passes the {index.OUTPUT_SLEW_MAX * 1e12:.0f} ps limit")
+                           f"passes the {index.OUTPUT_SLEW_MAX * 1e12:.0f} ps limit")
+    pins = []
     for pin in cell_model.inputs:
-        capacitance = pin_capacitance(cell_model, pin)
+        capacitance = capacitances[pin]
         pins.append(liberty.Pin(pin, "input", capacitance, capacitance, capacitance))
-    for output in cell_model.outputs:
-        pins.append(liberty.Pin(output, "output", function=logic.function(cell_model.cell, output),
-                                arcs=[arc for _, arc in arcs[output]]))
+    pins.append(liberty.Pin(output, "output", function=logic.function(cell_model.cell, output),
+                            arcs=[arc for _, arc in arcs]))
     note = (f"{cell_model.cell} {cell_model.corner}: {len(slews)} slews, {len(loads)} loads to "
             f"{largest * 1e15:.1f} fF, largest output slew {worst_transition * 1e12:.0f} ps, "
             f"interpolation within {interpolation:.2f} of the arc bound")
     return liberty.CellView(cell_model.cell, area, pins, dict(PG_PINS), loads, slews), note
 
 
-def _view(arguments):
-    position, path, thresholds, area, slews = arguments
-    started = time.monotonic()
-    view, note = cell_view(model.load(path), thresholds, area, slews)
-    return position, view, f"{note}, {time.monotonic() - started:.0f} s"
+# work of the pool: each worker loads a model once and solves arc cases of any cell
+
+_LOADED = {}
+
+
+def _model(path):
+    if path not in _LOADED:
+        _LOADED[path] = model.load(path)
+    return _LOADED[path]
+
+
+def _largest(path, thresholds):
+    return largest_load(_model(path), thresholds)
+
+
+def _members(path, output, members, thresholds):
+    delay, transition, rising, _ = measure_members(_model(path), output, members, thresholds)
+    return delay, transition, rising
+
+
+def _capacitance(path, pin):
+    return pin_capacitance(_model(path), pin)
+
+
+@dataclass
+class Pins:
+    """what the parent keeps of a model: its names, not its tables"""
+    cell: str
+    corner: str
+    inputs: list
+    outputs: list
+    vdd: float
+
+
+class CellWork:
+    """one cell's way through the pool: its largest load, the index rounds of its arc cases,
+    and its pin capacitances"""
+
+    def __init__(self, position, path, cell_model, thresholds, area, slews):
+        self.position = position
+        self.path = path
+        self.pins = Pins(cell_model.cell, cell_model.corner, list(cell_model.inputs),
+                         list(cell_model.outputs), cell_model.vdd)
+        self.thresholds = thresholds
+        self.area = area
+        self.slews = slews
+        self.output = only_output(self.pins)
+        self.cases = arc_cases(self.pins, self.output)
+        self.grid = Index(self.pins, self.output, [case for case, _ in self.cases], thresholds)
+        self.largest = None
+        self.loads = None
+        self.outstanding = 0
+        self.capacitances = {}
+        self.started = time.monotonic()
+
+    def first(self):
+        return [(("largest",), _largest, (self.path, self.thresholds))]
+
+    def round(self):
+        """tasks of the index round: each arc case's members, cut to the largest batch"""
+        tasks = []
+        wanted = self.grid.wanted(self.slews, self.loads)
+        for number in range(len(self.cases)):
+            members = [member for member in wanted if member[0] == number]
+            for first in range(0, len(members), LARGEST_BATCH):
+                part = members[first:first + LARGEST_BATCH]
+                arguments = (self.path, self.output,
+                             [(self.cases[number][0], slew, load) for _, slew, load in part],
+                             self.thresholds)
+                tasks.append((("members", part), _members, arguments))
+        return tasks
+
+    def advance(self):
+        """tasks of the next index round, those of the pin capacitances once the index holds,
+        or None once the view can be made"""
+        while True:
+            tasks = self.round()
+            if tasks:
+                return tasks
+            self.interpolation, following = self.grid.judge(self.slews, self.loads)
+            if following is None:
+                break
+            self.slews, self.loads = following
+        tasks = [(("capacitance", pin), _capacitance, (self.path, pin))
+                 for pin in self.pins.inputs if pin not in self.capacitances]
+        return tasks or None
+
+    def take(self, what, value):
+        """stores a task's answer; returns the next tasks, none while others are out, or
+        None once the view can be made"""
+        self.outstanding -= 1
+        if what[0] == "largest":
+            self.largest = value
+            self.loads = index_loads(self.pins, value)
+        elif what[0] == "capacitance":
+            self.capacitances[what[1]] = value
+        else:
+            self.grid.store(what[1], *value)
+        if self.outstanding:
+            return []
+        return self.advance()
+
+    def view(self):
+        view, note = assemble(self.pins, self.area, self.grid, self.cases, self.slews,
+                              self.loads, self.interpolation, self.largest, self.capacitances)
+        return view, f"{note}, {time.monotonic() - self.started:.0f} s"
+
+
+def solve_views(work, jobs, log):
+    """every cell's view, its arc cases solved as tasks of one pool, so a cell with many
+    cases cannot hold one core while the other idles"""
+    answers = queue.Queue()
+    views = [None] * len(work)
+    with multiprocessing.Pool(jobs, initializer=ignore_interrupt) as pool:
+        def submit(cell, tasks):
+            for what, function, arguments in tasks:
+                cell.outstanding += 1
+                pool.apply_async(function, arguments,
+                                 callback=lambda value, what_=what: answers.put((cell, what_,
+                                                                                 value, None)),
+                                 error_callback=lambda error: answers.put((cell, None, None,
+                                                                           error)))
+
+        for cell in work:
+            submit(cell, cell.first())
+        done = 0
+        while done < len(work):
+            cell, what, value, error = answers.get()
+            if error is not None:
+                raise error
+            tasks = cell.take(what, value)
+            if tasks is None:
+                views[cell.position], note = cell.view()
+                done += 1
+                log(f"[{done}/{len(work)}] {note}")
+            else:
+                submit(cell, tasks)
+    return views
 
 
 def ignore_interrupt():
@@ -223,17 +393,15 @@ def build(corner_name, cell_names, build_dir="build", jobs=None, log=print):
     work = []
     for position, name in enumerate(cell_names):
         path = folder / "mcsm" / f"{name}.npz"
-        checked_model(path, name, corner)
-        work.append((position, path, thresholds, liberty.cell_area(name, lef), slews))
+        cell_model = checked_model(path, name, corner)
+        work.append(CellWork(position, path, cell_model, thresholds, liberty.cell_area(name, lef),
+                             slews))
+        del cell_model
 
     # notes come as each cell ends, the library keeps the order given
-    workers = max(1, min(jobs or spec.default_jobs(), len(work)))
-    log(f"{corner.name}: solving {len(work)} cells on {workers} workers")
-    views = [None] * len(work)
-    with multiprocessing.Pool(workers, initializer=ignore_interrupt) as pool:
-        for count, (position, view, note) in enumerate(pool.imap_unordered(_view, work), 1):
-            log(f"[{count}/{len(work)}] {note}")
-            views[position] = view
+    workers = max(1, jobs or spec.default_jobs())
+    log(f"{corner.name}: solving the arc cases of {len(work)} cells on {workers} workers")
+    views = solve_views(work, workers, log)
 
     path = folder / f"irstage_{corner.name}.lib"
     liberty.write_library(path, f"irstage_{corner.name}", header, slews, views[0].loads, views,

@@ -255,18 +255,13 @@ def ramp_charges(cell_model, batch, driven):
         guesses.append([guess.get(name, vdd / 2) for name in circuit.nodes])
 
     initial = solve_dc(circuit, np.array(guesses))
-    result = transient(circuit, initial, vdd, stop=STOP, watch=[], longest=MODEL_STEP)
-    charges = []
-    for member, case in enumerate(batch):
-        count = result.counts[member]
-        column = circuit.nodes.index(case.pin)
-        current, _, charge, _ = circuit.evaluate(result.volts[member, :count],
-                                                 np.full(count, member))
-        # a disabled output charges the inner node behind a device that is on through the
-        # device's dc current, so that current is integrated as well as the charge
-        flow = np.trapezoid(current[:, column], result.times[member, :count])
-        charges.append(charge[-1, column] - charge[0, column] + flow)
-    return np.array(charges)
+    # a disabled output charges the inner node behind a device that is on through the
+    # device's dc current, so the run's charge holds that current's integral as well as the
+    # change of the table charge
+    result = transient(circuit, initial, vdd, stop=STOP, watch=[], longest=MODEL_STEP,
+                       record=False)
+    return np.array([result.charges[member, circuit.nodes.index(case.pin)]
+                     for member, case in enumerate(batch)])
 
 
 # check

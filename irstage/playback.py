@@ -303,7 +303,8 @@ def _tight_batch(work, longest=None):
     thresholds = stage.thresholds_of(corner)
     vdd = models[cases[0].driver].vdd
     try:
-        result = stage.run_batch(cases, models, thresholds, tight=True, longest=longest)
+        result = stage.run_batch(cases, models, thresholds, tight=True, longest=longest,
+                                 record=True)
         timings = stage.timings_of(cases, result, vdd, thresholds)
     except SolverError as error:
         names = " ".join(case.name for case in cases)

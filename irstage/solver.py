@@ -1,6 +1,7 @@
 import numpy as np
 
-from irstage.tables import Table
+from irstage import kernel
+from irstage.tables import OutOfTable, Table
 
 NEWTON_ITERATIONS = 30
 NEWTON_TOLERANCE = 1e-7   # volts
@@ -13,6 +14,9 @@ FIRST_STEP = 0.05e-12
 MAX_STEPS = 6000
 SETTLED_RATE = 1e6        # volts per second on every watched node once the sources stop
 SETTLED_STEPS = 3
+# a record of every step takes batch x steps x nodes values, so a run keeps one only up to
+# this size and otherwise gathers crossings, extremes, charges and energies as it goes
+RECORD_BYTES = 256 * 2 ** 20
 
 # dc operating point
 DC_LIMIT = 0.2            # volts, largest move of one node in one iteration
@@ -23,9 +27,89 @@ DC_TOLERANCE = 1e-9       # volts
 # nothing, leads such a node to its operating point.
 DC_SHUNTS = tuple(10.0 ** -k for k in range(3, 16))
 
+# every model in use has its tables stacked once into one arena that all circuits index; the
+# arena starts afresh when it would pass either bound
+ARENA_MODELS = 16
+ARENA_BYTES = 2 ** 30
+_ARENA = {"entries": {}, "axes": np.zeros(0), "values": np.zeros(0)}
+
 
 class SolverError(Exception):
     pass
+
+
+class Stacked:
+    """a model's tables in the arena: layout rows with ports for nodes, and each table's
+    label, axis names and axes"""
+
+    def __init__(self, model, layout, tables):
+        self.model = model
+        self.layout = layout
+        self.tables = tables
+
+
+def _stack(model, axis_base, value_base):
+    """the model's layout, axes and values, its first axis and value at the given bases"""
+    rows = []
+    axes = []
+    values = []
+    tables = []
+    for group in model.groups:
+        terminals = list(group.terminals)
+        label = f"{model.cell} {group.name}"
+        if len(terminals) > kernel.MAX_AXES:
+            raise SolverError(f"{label}: {len(terminals)} terminals, at most {kernel.MAX_AXES}")
+        for kind, (grid, found) in enumerate(((group.axes, group.current),
+                                              (group.charge_axes, group.charge))):
+            # the table checks its axes and values
+            table = Table(grid, np.stack([found[t] for t in terminals], axis=-1), terminals, label)
+            row = np.zeros(kernel.COLUMNS, dtype=np.int64)
+            row[kernel.KIND] = kind
+            row[kernel.DIMS] = len(terminals)
+            row[kernel.OFFSET] = value_base
+            for k, terminal in enumerate(terminals):
+                row[kernel.NODES + k] = model.ports.index(terminal)
+                row[kernel.STARTS + k] = axis_base + table._starts[k]
+                row[kernel.LENGTHS + k] = table._lengths[k]
+                row[kernel.STRIDES + k] = table._strides[k]
+            rows.append(row)
+            tables.append((label, terminals, table.axes))
+            axes.append(table._axes)
+            values.append(table._rows.reshape(-1))
+            axis_base += len(table._axes)
+            value_base += table._rows.size
+    layout = np.array(rows).reshape(-1, kernel.COLUMNS)
+    return Stacked(model, layout, tables), axes, values
+
+
+def arena(models):
+    """the arena's axes and values, and the entry of each model, stacking those not in it"""
+    entries = _ARENA["entries"]
+    missing = [model for model in models
+               if not (id(model) in entries and entries[id(model)].model is model)]
+    if missing:
+        size = sum(values.size for model in missing for group in model.groups
+                   for values in group.current.values())
+        if (len(entries) + len(missing) > ARENA_MODELS
+                or (len(_ARENA["values"]) + 2 * size) * 8 > ARENA_BYTES):
+            entries.clear()
+            _ARENA["axes"], _ARENA["values"] = np.zeros(0), np.zeros(0)
+            missing = list({id(model): model for model in models}.values())
+        axes = [_ARENA["axes"]]
+        values = [_ARENA["values"]]
+        axis_base, value_base = len(axes[0]), len(values[0])
+        for model in missing:
+            if id(model) in entries and entries[id(model)].model is model:
+                continue
+            entry, found_axes, found_values = _stack(model, axis_base, value_base)
+            entries[id(model)] = entry
+            axes += found_axes
+            values += found_values
+            axis_base += sum(len(axis) for axis in found_axes)
+            value_base += sum(len(value) for value in found_values)
+        _ARENA["axes"] = np.concatenate(axes)
+        _ARENA["values"] = np.concatenate(values)
+    return _ARENA["axes"], _ARENA["values"], [entries[id(model)] for model in models]
 
 
 class Instance:
@@ -37,15 +121,6 @@ class Instance:
         self.nodes = {}
         for port in model.ports:
             self.nodes[port] = connections.get(port, f"{name}.{port}")
-        self.groups = []
-        for group in model.groups:
-            terminals = list(group.terminals)
-            label = f"{name} {model.cell} {group.name}"
-            current = Table(group.axes, np.stack([group.current[t] for t in terminals], axis=-1),
-                            terminals, label)
-            charge = Table(group.charge_axes, np.stack([group.charge[t] for t in terminals], axis=-1),
-                           terminals, label)
-            self.groups.append((terminals, current, charge))
 
 
 class Circuit:
@@ -59,13 +134,14 @@ class Circuit:
         self.resistors = []
         self.capacitors = []
         self.instances = []
-        self.groups = []
+        self._compiled = None
 
     def node(self, name):
         if name in ("0", "gnd"):
             return -1
         if name not in self.nodes:
             self.nodes.append(name)
+            self._compiled = None
         return self.nodes.index(name)
 
     def values(self, value):
@@ -77,10 +153,7 @@ class Circuit:
         for port in model.ports:
             self.node(instance.nodes[port])
         self.instances.append(instance)
-        # nodes are only ever appended, so each group's node numbers hold from here on
-        for terminals, current_table, charge_table in instance.groups:
-            index = np.array([self.nodes.index(instance.nodes[t]) for t in terminals])
-            self.groups.append((index, current_table, charge_table))
+        self._compiled = None
         return instance
 
     def add_resistor(self, a, b, ohms):
@@ -88,12 +161,14 @@ class Circuit:
         if np.any(ohms <= 0):
             raise SolverError("a resistor needs a positive value")
         self.resistors.append((self.node(a), self.node(b), ohms))
+        self._compiled = None
 
     def add_capacitor(self, a, b, farads):
         farads = self.values(farads)
         if np.any(farads < 0):
             raise SolverError("a capacitor cannot be negative")
         self.capacitors.append((self.node(a), self.node(b), farads))
+        self._compiled = None
 
     def add_source(self, node, times, volts):
         """piecewise-linear source; times and volts of shape (batch, points), held after the last"""
@@ -102,6 +177,58 @@ class Circuit:
         if np.any(np.diff(times, axis=1) < 0):
             raise SolverError(f"source on {node}: times must not descend")
         self.sources[self.node(node)] = (times.copy(), volts.copy())
+        self._compiled = None
+
+    def compiled(self):
+        """the circuit as the kernel takes it: every table of every instance in one layout over
+        stacked axes and values, and the elements and sources as arrays"""
+        if self._compiled is not None:
+            return self._compiled
+        models = [instance.model for instance in self.instances]
+        axes, values, entries = arena(models)
+        rows = []
+        labels = []
+        for instance, entry in zip(self.instances, entries):
+            ports = np.array([self.nodes.index(instance.nodes[port])
+                              for port in instance.model.ports], dtype=np.int64)
+            layout = entry.layout.copy()
+            for row in layout:
+                dims = row[kernel.DIMS]
+                row[kernel.NODES:kernel.NODES + dims] = ports[row[kernel.NODES:kernel.NODES + dims]]
+            rows.append(layout)
+            labels += [(f"{instance.name} {label}", terminals, table_axes)
+                       for label, terminals, table_axes in entry.tables]
+        layout = np.concatenate(rows) if rows else np.zeros((0, kernel.COLUMNS), dtype=np.int64)
+        if not len(values):
+            axes, values = np.zeros(1), np.zeros(1)
+
+        def elements(found):
+            ends = np.array([(a, b) for a, b, _ in found], dtype=np.int64).reshape(-1, 2)
+            values_ = (np.stack([value for _, _, value in found], axis=1) if found
+                       else np.zeros((self.batch, 0)))
+            return ends, np.ascontiguousarray(values_)
+
+        resistors, ohms = elements(self.resistors)
+        capacitors, farads = elements(self.capacitors)
+        nodes = np.array(list(self.sources), dtype=np.int64)
+        points = np.array([times.shape[1] for times, _ in self.sources.values()], dtype=np.int64)
+        width = max(points, default=1)
+        times = np.zeros((self.batch, len(nodes), width))
+        volts = np.zeros((self.batch, len(nodes), width))
+        for s, (found_times, found_volts) in enumerate(self.sources.values()):
+            times[:, s, :points[s]] = found_times
+            volts[:, s, :points[s]] = found_volts
+        self._compiled = {"layout": np.ascontiguousarray(layout), "axes": axes, "values": values,
+                          "labels": labels, "resistors": resistors, "conductances": 1.0 / ohms,
+                          "capacitors": capacitors, "farads": farads, "source_nodes": nodes,
+                          "source_points": points, "source_times": times, "source_volts": volts}
+        return self._compiled
+
+    def out_of_table(self, fault):
+        table, axis, volts = int(fault[0]), int(fault[1]), fault[2]
+        label, names, axes = self.compiled()["labels"][table]
+        return OutOfTable(f"{label}: {names[axis]} at {volts:.9g} V is outside "
+                          f"{axes[axis][0]:.9g} V to {axes[axis][-1]:.9g} V")
 
     # evaluation
 
@@ -122,14 +249,6 @@ class Circuit:
             values[index] = v0 + (v1 - v0) * fraction
         return values
 
-    def next_break(self, t, members):
-        upcoming = np.full(len(t), np.inf)
-        for times, _ in self.sources.values():
-            times = times[members]
-            later = np.where(times > t[:, None] * (1 + 1e-12) + 1e-21, times, np.inf)
-            upcoming = np.minimum(upcoming, later.min(axis=1))
-        return upcoming
-
     def quiet_after(self, members):
         end = np.zeros(len(members))
         for times, _ in self.sources.values():
@@ -138,70 +257,79 @@ class Circuit:
 
     def evaluate(self, volts, members):
         """currents and charges into the elements at every node, with their derivatives"""
+        # no conductance to ground of the solver's own: the tables hold ngspice's gmin across
+        # every junction, and a further 1e-12 S pulled the floating p stack of nor3_1 from
+        # 1.799 V to 1.207 V
+        parts = self.compiled()
         count = len(self.nodes)
+        volts = np.ascontiguousarray(volts, dtype=float)
         size = volts.shape[0]
         current = np.zeros((size, count))
         charge = np.zeros((size, count))
         conductance = np.zeros((size, count, count))
         capacitance = np.zeros((size, count, count))
-        for index, current_table, charge_table in self.groups:
-            rows, columns = index[:, None], index[None, :]
-            points = volts[:, index]
-            value, gradient = current_table.evaluate(points)
-            current[:, index] += value
-            conductance[:, rows, columns] += gradient
-            value, gradient = charge_table.evaluate(points)
-            charge[:, index] += value
-            capacitance[:, rows, columns] += gradient
-        for a, b, ohms in self.resistors:
-            g = 1.0 / ohms[members]
-            stamp(current, conductance, a, b, g, volts)
-        for a, b, farads in self.capacitors:
-            stamp(charge, capacitance, a, b, farads[members], volts)
-        # no conductance to ground of the solver's own: the tables hold ngspice's gmin across
-        # every junction, and a further 1e-12 S pulled the floating p stack of nor3_1 from
-        # 1.799 V to 1.207 V
+        fault = np.zeros(3)
+        row = kernel.evaluate_rows(volts, np.ascontiguousarray(members, dtype=np.int64),
+                                   parts["layout"], parts["axes"], parts["values"],
+                                   parts["resistors"], parts["conductances"],
+                                   parts["capacitors"], parts["farads"], current, conductance,
+                                   charge, capacitance, fault)
+        if row >= 0:
+            raise self.out_of_table(fault)
         return current, conductance, charge, capacitance
 
     def bounds(self):
         """lowest and highest voltage of each node that every table on it covers"""
         low = np.full(len(self.nodes), -np.inf)
         high = np.full(len(self.nodes), np.inf)
-        for instance in self.instances:
-            for terminals, current_table, charge_table in instance.groups:
-                for table in (current_table, charge_table):
-                    for terminal, axis in zip(terminals, table.axes):
-                        index = self.nodes.index(instance.nodes[terminal])
-                        low[index] = max(low[index], axis[0])
-                        high[index] = min(high[index], axis[-1])
+        _, _, entries = arena([instance.model for instance in self.instances])
+        for instance, entry in zip(self.instances, entries):
+            for _, terminals, axes in entry.tables:
+                for terminal, axis in zip(terminals, axes):
+                    index = self.nodes.index(instance.nodes[terminal])
+                    low[index] = max(low[index], axis[0])
+                    high[index] = min(high[index], axis[-1])
         return low, high
 
 
-def stamp(flow, derivative, a, b, value, volts):
-    va = volts[:, a] if a >= 0 else 0.0
-    vb = volts[:, b] if b >= 0 else 0.0
-    through = value * (va - vb)
-    if a >= 0:
-        flow[:, a] += through
-        derivative[:, a, a] += value
-    if b >= 0:
-        flow[:, b] -= through
-        derivative[:, b, b] += value
-    if a >= 0 and b >= 0:
-        derivative[:, a, b] -= value
-        derivative[:, b, a] -= value
-
-
 class Result:
-    def __init__(self, nodes, times, volts, counts):
+    """what a transient gathered for each member: the end time, the final, lowest and
+    highest voltage, the charge and energy taken by the elements at each node, the last rising
+    and falling time through each level, and every step when a record was kept"""
+
+    def __init__(self, nodes, times, volts, counts, levels=(), ends=None, finals=None,
+                 lows=None, highs=None, charges=None, energies=None, rises=None, falls=None):
         self.nodes = nodes
         self.times = times
         self.volts = volts
         self.counts = counts
+        self.levels = list(levels)
+        self.ends = ends
+        self.finals = finals
+        self.lows = lows
+        self.highs = highs
+        self.charges = charges
+        self.energies = energies
+        self.rises = rises
+        self.falls = falls
 
     def waveform(self, member, node):
+        if self.times is None:
+            raise SolverError("the run kept no record of its steps")
         count = self.counts[member]
         return self.times[member, :count], self.volts[member, :count, self.nodes.index(node)]
+
+    def crossing(self, member, node, level, rising):
+        """last time the node passes level in the given direction, between accepted steps"""
+        try:
+            column = self.levels.index((node, float(level)))
+        except ValueError:
+            raise SolverError(f"the run kept no level of {level:.4g} V on {node}") from None
+        found = (self.rises if rising else self.falls)[member, column]
+        if not np.isfinite(found):
+            raise SolverError(f"waveform never {'rises' if rising else 'falls'} through "
+                              f"{level:.4g} V")
+        return float(found)
 
 
 def solve_dc(circuit, guess, t=0.0, members=None):
@@ -249,127 +377,73 @@ def solve_dc(circuit, guess, t=0.0, members=None):
 
 
 def transient(circuit, initial, vdd, stop=None, watch=None, longest=None, tolerance=None,
-              steps=None):
+              steps=None, record=True, levels=()):
     """BDF2 from a dc state, started by one backward Euler step; initial is the dc solution.
     A member ends at its stop time or once its sources are quiet and the watched nodes have
     settled; with no node watched it runs to its stop time. Steps are at most longest, by
     default LARGEST_STEP, the local truncation error at most tolerance volts, by default
-    LTE_TOLERANCE, and a run at most steps steps long, by default MAX_STEPS."""
+    LTE_TOLERANCE, and a run at most steps steps long, by default MAX_STEPS. levels are
+    (node, volts) pairs whose crossings are kept; record keeps every step as well."""
     batch = circuit.batch
     count = len(circuit.nodes)
-    unknown = np.array([k for k in range(count) if k not in circuit.sources], dtype=int)
-    watched = (np.array([circuit.nodes.index(name) for name in watch], dtype=int)
+    unknown = np.array([k for k in range(count) if k not in circuit.sources], dtype=np.int64)
+    watched = (np.array([circuit.nodes.index(name) for name in watch], dtype=np.int64)
                if watch is not None else unknown)
-    members = np.arange(batch)
-    quiet = circuit.quiet_after(members)
-    stop = np.full(batch, np.inf) if stop is None else np.broadcast_to(stop, (batch,)).copy()
+    quiet = circuit.quiet_after(np.arange(batch))
+    stop = (np.full(batch, np.inf) if stop is None
+            else np.broadcast_to(np.asarray(stop, dtype=float), (batch,)).copy())
     longest = LARGEST_STEP if longest is None else longest
     tolerance = LTE_TOLERANCE if tolerance is None else tolerance
     steps = MAX_STEPS if steps is None else steps
     if len(watched) == 0 and not np.all(np.isfinite(stop)):
         raise SolverError("a run that watches no node needs a stop time")
+    levels = [(node, float(level)) for node, level in levels]
+    level_nodes = np.array([circuit.nodes.index(node) for node, _ in levels], dtype=np.int64)
+    level_volts = np.array([level for _, level in levels], dtype=float)
+    if record:
+        needed = batch * steps * (count + 1) * 8
+        if needed > RECORD_BYTES:
+            raise SolverError(f"a record of {batch} members over {steps} steps would take "
+                              f"{needed / 2 ** 20:.0f} MiB, more than "
+                              f"{RECORD_BYTES / 2 ** 20:.0f} MiB")
+        times = np.zeros((batch, steps))
+        volts = np.zeros((batch, steps, count))
+    else:
+        times = np.zeros((1, 1))
+        volts = np.zeros((1, 1, count))
 
-    times = np.zeros((batch, steps))
-    record = np.zeros((batch, steps, count))
-    counts = np.ones(batch, dtype=int)
-    record[:, 0] = initial
-
-    t = np.zeros(batch)
-    step = np.full(batch, FIRST_STEP)
-    previous_step = np.zeros(batch)
-    volts_now = initial.copy()
-    volts_before = initial.copy()
-    _, _, charge_now, _ = circuit.evaluate(volts_now, members)
-    charge_before = charge_now.copy()
-    halvings = np.zeros(batch, dtype=int)
-    calm = np.zeros(batch, dtype=int)
-    active = np.ones(batch, dtype=bool)
-    limit = STEP_VOLTS * vdd
-
-    while np.any(active):
-        live = np.nonzero(active)[0]
-        h = np.minimum(step[live], longest)
-        upcoming = circuit.next_break(t[live], live)
-        upcoming = np.minimum(upcoming, stop[live])
-        h = np.where(t[live] + h > upcoming, upcoming - t[live], h)
-        h = np.maximum(h, 1e-18)
-        t_next = t[live] + h
-        first = previous_step[live] == 0
-        ratio = np.where(first, 0.0, h / np.where(first, 1.0, previous_step[live]))
-        # bdf2 with variable steps; ratio 0 gives backward euler
-        a0 = (1 + 2 * ratio) / ((1 + ratio) * h)
-        a1 = -(1 + ratio) / h
-        a2 = ratio ** 2 / ((1 + ratio) * h)
-
-        slope = (volts_now[live] - volts_before[live]) / np.where(first, 1.0, previous_step[live])[:, None]
-        predicted = volts_now[live] + np.where(first[:, None], 0.0, slope * h[:, None])
-        volts = predicted.copy()
-        for index, value in circuit.source_values(t_next, live).items():
-            volts[:, index] = value
-        converged = np.zeros(len(live), dtype=bool)
-        pending = np.arange(len(live))
-        for _ in range(NEWTON_ITERATIONS):
-            who = live[pending]
-            current, conductance, charge, capacitance = circuit.evaluate(volts[pending], who)
-            flow = (current + a0[pending, None] * charge + a1[pending, None] * charge_now[who]
-                    + a2[pending, None] * charge_before[who])
-            jacobian = conductance + a0[pending, None, None] * capacitance
-            residual = flow[:, unknown]
-            matrix = jacobian[:, unknown[:, None], unknown[None, :]]
-            update = np.linalg.solve(matrix, -residual[..., None])[..., 0]
-            largest = np.abs(update).max(axis=1)
-            update *= np.minimum(1.0, NEWTON_LIMIT / np.maximum(largest, 1e-30))[:, None]
-            volts[pending[:, None], unknown[None, :]] += update
-            done = largest < NEWTON_TOLERANCE
-            converged[pending[done]] = True
-            pending = pending[~done]
-            if len(pending) == 0:
-                break
-        _, _, charge, _ = circuit.evaluate(volts, live)
-
-        error = np.abs(volts[:, unknown] - predicted[:, unknown]).max(axis=1) / 3.0
-        error = np.where(first, 0.0, error)
-        moved = np.abs(volts[:, unknown] - volts_now[live][:, unknown]).max(axis=1)
-        accept = converged & (error <= tolerance) & (moved <= 1.5 * limit)
-
-        rejected = live[~accept]
-        halvings[rejected] += 1
-        step[rejected] = h[~accept] * 0.5
-        if np.any(halvings > HALVINGS):
-            worst = np.nonzero(halvings > HALVINGS)[0][0]
-            raise SolverError(f"member {worst}: step halved {HALVINGS} times at "
-                              f"{t[worst] * 1e12:.4g} ps without convergence")
-
-        taken = live[accept]
-        if len(taken):
-            h_taken = h[accept]
-            halvings[taken] = 0
-            volts_before[taken] = volts_now[taken]
-            volts_now[taken] = volts[accept]
-            charge_before[taken] = charge_now[taken]
-            charge_now[taken] = charge[accept]
-            previous_step[taken] = h_taken
-            t[taken] = t_next[accept]
-            slot = counts[taken]
-            if np.any(slot >= steps):
-                raise SolverError(f"more than {steps} steps in one run")
-            times[taken, slot] = t[taken]
-            record[taken, slot] = volts[accept]
-            counts[taken] += 1
-            grow = np.minimum(2.0, 0.9 * (tolerance / np.maximum(error[accept], 1e-30)) ** (1 / 3))
-            grow = np.minimum(grow, 0.9 * limit / np.maximum(moved[accept], 1e-30))
-            step[taken] = np.clip(h_taken * grow, 1e-18, longest)
-            # a turning point also moves slowly for one step, so settling needs several long,
-            # slow steps in a row
-            if len(watched):
-                rate = (np.abs(volts[accept][:, watched] - volts_before[taken][:, watched]).max(axis=1)
-                        / h_taken)
-                slow = ((t[taken] >= quiet[taken]) & (rate < SETTLED_RATE)
-                        & (h_taken >= longest / 2))
-                calm[taken] = np.where(slow, calm[taken] + 1, 0)
-            done = (t[taken] >= stop[taken]) | (calm[taken] >= SETTLED_STEPS)
-            active[taken[done]] = False
-    return Result(list(circuit.nodes), times, record, counts)
+    parts = circuit.compiled()
+    settings = np.array([vdd, longest, tolerance, steps, NEWTON_ITERATIONS, NEWTON_TOLERANCE,
+                         NEWTON_LIMIT, HALVINGS, STEP_VOLTS, FIRST_STEP, SETTLED_RATE,
+                         SETTLED_STEPS, float(record)], dtype=float)
+    counts = np.ones(batch, dtype=np.int64)
+    ends = np.zeros(batch)
+    finals, lows, highs, charges, energies = (np.zeros((batch, count)) for _ in range(5))
+    rises, falls = (np.full((batch, len(levels)), np.nan) for _ in range(2))
+    status = np.zeros((batch, 6))
+    kernel.transient(
+        np.ascontiguousarray(initial, dtype=float), unknown, watched, parts["source_nodes"],
+        parts["source_points"], parts["source_times"], parts["source_volts"], stop, quiet,
+        settings, parts["layout"], parts["axes"], parts["values"], parts["resistors"],
+        parts["conductances"], parts["capacitors"], parts["farads"], level_nodes, level_volts,
+        times, volts, counts, ends, finals, lows, highs, charges, energies, rises, falls, status)
+    failed = np.nonzero(status[:, 0] != kernel.FINE)[0]
+    if len(failed):
+        # the member that fails after the fewest tried steps, as a batch run in step would
+        # meet it first
+        member = failed[np.argmin(status[failed, 1])]
+        code, _, at = status[member, :3]
+        if code == kernel.OUT_OF_TABLE:
+            raise circuit.out_of_table(status[member, 3:])
+        if code == kernel.HALVED:
+            raise SolverError(f"member {member}: step halved {HALVINGS} times at "
+                              f"{at * 1e12:.4g} ps without convergence")
+        if code == kernel.TOO_MANY_STEPS:
+            raise SolverError(f"more than {steps} steps in one run")
+        raise SolverError(f"member {member}: singular matrix at {at * 1e12:.4g} ps, a node "
+                          f"without a path to a source")
+    return Result(list(circuit.nodes), times if record else None, volts if record else None,
+                  counts, levels, ends, finals, lows, highs, charges, energies, rises, falls)
 
 
 def crossing(times, volts, level, rising):

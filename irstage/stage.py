@@ -12,7 +12,7 @@ from irstage.ngspice import (GMIN, Chunk, fill, number, ordered_table, rail_node
                              rail_voltage, run_chunks, template)
 from irstage.reference import crossing_measure, edge_measures
 from irstage.solver import Circuit, SolverError, solve_dc, transient
-from irstage.timing import input_crossing, output_edge
+from irstage.timing import edge_of, every_level, input_crossing
 
 EDGES = {"rise": True, "fall": False}
 NET_KINDS = {"none": (), "pi": ("c1_ff", "r_ohm", "c2_ff"), "ladder": ("r_ohm", "c_ff", "sections")}
@@ -478,9 +478,10 @@ class Timing:
         return (self.delay_near, self.slew_near, self.delay_far, self.slew_far)
 
 
-def run_batch(cases, models, thresholds, tight=False, longest=None):
-    """the transient of the cases, which share a structure, as one batch; tight takes the
-    playback's tolerance, and longest, if given, bounds the step"""
+def run_batch(cases, models, thresholds, tight=False, longest=None, record=False):
+    """the transient of the cases, which share a structure, as one batch, keeping the
+    crossings of the output levels at the driver output and the far end; tight takes the
+    playback's tolerance, longest, if given, bounds the step, and record keeps every step"""
     circuit = build_circuit(cases, models, thresholds)
     vdd = models[cases[0].driver].vdd
     guess = np.array([initial_guess(circuit, case, models) for case in cases])
@@ -488,10 +489,12 @@ def run_batch(cases, models, thresholds, tight=False, longest=None):
     far = far_node(cases[0].net)
     watch = sorted({NEAR, far} | {f"rx{k}.{receiver.output()}"
                                   for k, receiver in enumerate(cases[0].receivers)})
+    levels = [(node, level) for node in (NEAR, far) for level in every_level(vdd, thresholds)]
     if tight:
         return transient(circuit, initial, vdd, watch=watch, tolerance=TIGHT_TOLERANCE * vdd,
-                         steps=TIGHT_STEPS, longest=longest)
-    return transient(circuit, initial, vdd, watch=watch, longest=longest)
+                         steps=TIGHT_STEPS, longest=longest, record=record, levels=levels)
+    return transient(circuit, initial, vdd, watch=watch, longest=longest, record=record,
+                     levels=levels)
 
 
 def timings_of(cases, result, vdd, thresholds):
@@ -500,9 +503,12 @@ def timings_of(cases, result, vdd, thresholds):
     for member, case in enumerate(cases):
         start = reference_time(case, thresholds) + controlling(case).offset
         rising = case.output_rising()
-        near = output_edge(*result.waveform(member, NEAR), vdd, thresholds, rising, start)
-        distant = output_edge(*result.waveform(member, far), vdd, thresholds, rising, start)
-        timings.append(Timing(*near, *distant))
+        found = []
+        for node in (NEAR, far):
+            found += edge_of(lambda level, rising_, node_=node:
+                             result.crossing(member, node_, level, rising_),
+                             vdd, thresholds, rising, start)
+        timings.append(Timing(*found))
     return timings
 
 

@@ -62,15 +62,33 @@ def input_crossing(thresholds, input_rising, ramp):
     return (threshold / 100.0 if input_rising else 1.0 - threshold / 100.0) * ramp
 
 
-def output_edge(times, volts, vdd, thresholds, rising, start):
-    """delay of the output threshold after start, and transition between the slew thresholds"""
+def edge_levels(vdd, thresholds, rising):
+    """output threshold, lower and upper slew threshold of an edge, in volts"""
     threshold = thresholds.output_rise if rising else thresholds.output_fall
     lower, upper = ((thresholds.slew_lower_rise, thresholds.slew_upper_rise) if rising
                     else (thresholds.slew_lower_fall, thresholds.slew_upper_fall))
-    delay = crossing(times, volts, vdd * threshold / 100.0, rising) - start
-    low = crossing(times, volts, vdd * lower / 100.0, rising)
-    high = crossing(times, volts, vdd * upper / 100.0, rising)
+    return tuple(vdd * share / 100.0 for share in (threshold, lower, upper))
+
+
+def every_level(vdd, thresholds):
+    """the levels of both edges, each once"""
+    return sorted(set(edge_levels(vdd, thresholds, True) + edge_levels(vdd, thresholds, False)))
+
+
+def edge_of(passes, vdd, thresholds, rising, start):
+    """delay of the output threshold after start, and transition between the slew thresholds;
+    passes gives the last time through a level in a direction"""
+    threshold, lower, upper = edge_levels(vdd, thresholds, rising)
+    delay = passes(threshold, rising) - start
+    low = passes(lower, rising)
+    high = passes(upper, rising)
     return delay, abs(high - low) / thresholds.derate
+
+
+def output_edge(times, volts, vdd, thresholds, rising, start):
+    """delay and transition of a waveform"""
+    return edge_of(lambda level, rising_: crossing(times, volts, level, rising_), vdd, thresholds,
+                   rising, start)
 
 
 def measure(times, volts, vdd, thresholds, input_rising, output_rising, ramp):
@@ -121,14 +139,16 @@ def measure_members(model, output, members, thresholds):
                               {output: before})
         guesses.append([guess.get(node, vdd / 2) for node in circuit.nodes])
     initial = solve_dc(circuit, np.array(guesses))
-    result = transient(circuit, initial, vdd, watch=[output])
+    result = transient(circuit, initial, vdd, watch=[output], record=False,
+                       levels=[(output, level) for level in every_level(vdd, thresholds)])
 
     delay = np.zeros(batch)
     transition = np.zeros(batch)
     for number, (case, _, _) in enumerate(members):
-        t, v = result.waveform(number, output)
-        delay[number], transition[number] = measure(t, v, vdd, thresholds, case.input_rising,
-                                                    rising_outputs[number], ramp[number])
+        start = input_crossing(thresholds, case.input_rising, ramp[number])
+        delay[number], transition[number] = edge_of(
+            lambda level, rising, number_=number: result.crossing(number_, output, level, rising),
+            vdd, thresholds, rising_outputs[number], start)
     return delay, transition, np.array(rising_outputs), result
 
 

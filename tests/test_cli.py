@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from irstage import characterise, checks, cli, library, model, spec
-from irstage.liberty import TABLE_NAMES, Arc, CellView, LibertyError, Pin
+from irstage.liberty import LibertyError
 from irstage.ngspice import SpiceError
 
 INV = "sky130_fd_sc_hd__inv_4"
@@ -18,7 +18,7 @@ NAND = "sky130_fd_sc_hd__nand2_1"
 SLEWS = np.array([5e-12, 50e-12, 500e-12])
 LOADS = np.array([1e-15, 4e-15])
 
-# read by the fake cell_view in the forked workers: seconds to wait, and cells that fail
+# read by the fake solver in the forked workers: seconds to wait, and cells that fail
 FAKE = {"seconds": {}, "failing": set(), "markers": None}
 
 
@@ -31,22 +31,30 @@ def run(capsys, *argv):
 def fake_model(name, netlist_hash=None):
     if netlist_hash is None:
         netlist_hash = model.netlist_hash(spec.netlist_path(name))
-    return SimpleNamespace(cell=name, corner="tt", vdd=1.8, netlist_hash=netlist_hash)
+    inputs = {INV: ["A"], NAND: ["A", "B"]}.get(name, ["A"])
+    return SimpleNamespace(cell=name, corner="tt", vdd=1.8, netlist_hash=netlist_hash,
+                           inputs=inputs, outputs=["Y"])
 
 
-def fake_cell_view(cell_model, thresholds, area, slews):
+def fake_largest(cell_model, thresholds):
     name = cell_model.cell
     if name in FAKE["failing"]:
         raise LibertyError(f"{name}: fake failure")
     time.sleep(FAKE["seconds"].get(name, 0.0))
+    return LOADS[-1]
+
+
+def fake_members(cell_model, output, members, thresholds):
+    """delay and transition flat in slew and load, so the index holds at once"""
+    delay = np.array([10e-12 + 0.1 * slew + 1e3 * load for _, slew, load in members])
+    rising = np.array([not case.input_rising for case, _, _ in members])
+    return delay, delay, rising, None
+
+
+def fake_capacitance(cell_model, pin):
     if FAKE["markers"] is not None:
-        (Path(FAKE["markers"]) / name).write_text("done")
-    rows, columns = np.indices((len(SLEWS), len(LOADS)))
-    tables = {table: (10 + rows + 2 * columns) * 1e-12 for table in TABLE_NAMES}
-    pins = [Pin("A", "input", 2e-15, 2e-15, 2e-15),
-            Pin("Y", "output", function="!A", arcs=[Arc("A", "negative_unate", None, None, tables)])]
-    view = CellView(name, area, pins, dict(library.PG_PINS), LOADS, SLEWS)
-    return view, f"{name} tt: fake view"
+        (Path(FAKE["markers"]) / f"{cell_model.cell}.{pin}").write_text("done")
+    return 2e-15
 
 
 @pytest.fixture
@@ -57,7 +65,10 @@ def fake_solver(monkeypatch, tmp_path):
     FAKE["markers"] = str(tmp_path / "markers")
     (tmp_path / "markers").mkdir()
     monkeypatch.setattr(model, "load", lambda path: fake_model(Path(path).stem))
-    monkeypatch.setattr(library, "cell_view", fake_cell_view)
+    monkeypatch.setattr(library, "largest_load", fake_largest)
+    monkeypatch.setattr(library, "measure_members", fake_members)
+    monkeypatch.setattr(library, "pin_capacitance", fake_capacitance)
+    monkeypatch.setattr(library.index, "slews", lambda: SLEWS)
     return FAKE
 
 
@@ -191,7 +202,7 @@ def test_progress_per_cell_as_it_ends(monkeypatch, tmp_path, fake_solver):
     path = library.build("tt", [NAND, INV], "build", jobs=2,
                          log=lambda text: notes.append((time.monotonic(), text)))
 
-    ended = {name: at for at, text in notes for name in (INV, NAND) if f"{name} tt: fake view" in text}
+    ended = {name: at for at, text in notes for name in (INV, NAND) if f"] {name} tt: " in text}
     assert ended[NAND] - ended[INV] > 2.0
     assert [text.split("] ")[0] for _, text in notes[1:3]] == ["[1/2", "[2/2"]
     assert len(notes) == 4
@@ -205,7 +216,7 @@ def test_progress_through_the_command_line(capsys, tmp_path, fake_solver):
                             "--jobs", "2", INV, NAND)
     assert (code, errors) == (0, [])
     lines = out.splitlines()
-    assert sum("fake view" in line for line in lines) == 2
+    assert sum(f"] {name} tt: " in line for line in lines for name in (INV, NAND)) == 2
     assert lines[-1].startswith(str(tmp_path / "tt" / "irstage_tt.lib"))
 
 
@@ -261,8 +272,8 @@ def test_bad_jobs(capsys, jobs):
 def test_help_of_every_option(capsys):
     top = cli.parser()
     commands = next(action for action in top._actions if action.dest == "command")
-    assert sorted(commands.choices) == ["characterise", "check", "liberty", "report", "stage",
-                                        "study"]
+    assert sorted(commands.choices) == ["characterise", "check", "liberty", "report", "speed",
+                                        "stage", "study"]
     for name, command in commands.choices.items():
         for action in command._actions:
             assert action.help, (name, action.dest)
@@ -274,6 +285,8 @@ def test_help_of_every_option(capsys):
         if name == "stage":
             # a stage case names its own corner and cells
             assert "--transistor" in text and "--gate" in text and "CASE" in text
+        elif name == "speed":
+            assert "--run" in text and "--before" in text and "CASE" in text
         else:
             assert "one of tt, ss, ff" in text
             assert INV in text and NAND in text

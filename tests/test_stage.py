@@ -85,10 +85,10 @@ def test_runs_end_after_the_output_settles(tt_models):
     loads = index.loads(largest_load(nand2, thresholds))
     _, result = measure_edges(nand2, "Y", [Case("B", {"A": 1}, True)], [index.SLEW_MIN],
                                   loads, thresholds)
+    column = result.nodes.index("Y")
     for member in range(len(loads)):
-        _, volts = result.waveform(member, "Y")
-        assert volts.max() > nand2.vdd
-        assert abs(volts[-1]) < 0.02 * nand2.vdd
+        assert result.highs[member, column] > nand2.vdd
+        assert abs(result.finals[member, column]) < 0.02 * nand2.vdd
 
 
 def near_corners(slews, loads):
