@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, and R71 onwards from the playback and its review.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, R71 to R81 from the playback and its review, and R82 onwards from the solver kernel and its review.
 
 The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
@@ -167,13 +167,13 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R31
      - At 19 ms a member, six cells' 52 arc cases at about 675 first-round points take 339 s a corner on two cores against a 120 s line.
      - high
-     - Not built yet.
-     - Pending row plan:solver:speed.
+     - Every table of every instance is stacked into one array and evaluated in one compiled pass, and each member is integrated start to end in one compiled loop (numba), so a member costs about 1 to 4 ms of one core. The Liberty's pool takes a cell's arc cases as tasks, in batches of at most 1000 members, so no cell holds one core alone.
+     - reports/solver-speed.md (the first index round of all six cells, per cell and in all), reports/ci-times.md (irstage liberty before and after), tests/test_library.py (the pool gives the serial views).
    * - R32
      - The solver keeps every node of every member over up to 6,000 steps, so a22oi_1's 16,200 members would need about 1.6 GiB with one node.
      - medium
-     - Not built yet.
-     - Pending row plan:solver:memory.
+     - A run gathers the crossings of its levels, the extremes and final voltages, the charge and energy at each node and the charge of each rail in the time loop. The Liberty, the stage timing and the pin-capacitance check keep no record, a record is refused past 256 MiB, and the Liberty's batches hold at most 1000 members.
+     - reports/solver-speed.md (peak memory of one batch), tests/test_kernel.py (gathered figures against the record and by hand, the record just past its bound).
    * - R33
      - ABC skips three-state cells and refuses fewer than three function classes while returning 0, so a library of inv_4, nand2_1 and einvp_1 would skip the mapping silently.
      - medium
@@ -419,3 +419,53 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - low
      - reports/playback.md also solves the case of each driver with the longest playback at 1 ps; at 0.1 ps those need more than 30,000 steps. A review run found a move of at most 0.0074% there (gate62 slew at 1 ps).
      - reports/playback.md.
+   * - R82
+     - The playback keeps a record of every step at up to 30,000 steps, so 90 cases of one stage structure asked for 309 MiB and were refused by the record bound that the Liberty's batches made necessary (review run).
+     - medium
+     - The playback solves at most 24 cases a batch, which fits the bound up to 45 nodes a stage.
+     - tests/test_playback.py (the largest gate structure fits, 25 cases would not, the solve passes the size).
+   * - R83
+     - The library comparison divided by each earlier value, so a value of 0 gave NaN, which hid a 50% change elsewhere in the same table (review run).
+     - medium
+     - A value of 0 fails the comparison.
+     - tests/test_speed.py (a zero value refused, changes of known share found in either order).
+   * - R84
+     - The speed report named the code that wrote the earlier library and the library that it was compared with, and checked neither (review run: a file set against itself was reported as the earlier code's).
+     - medium
+     - The benchmark writes the library of the same cells from the build's models itself, and the earlier library's origin is given on the command line with the file.
+     - reports/solver-speed.md.
+   * - R85
+     - The kernel takes about 30 to 40 s to compile with an empty numba cache, and each pool worker compiled it again.
+     - medium
+     - ``solver.warm()`` loads or compiles the kernel in the parent before a pool forks, numba keeps it in irstage/__pycache__, and the benchmark measures the first compile in a process of its own. The builtins min and max and whole-array copies in the kernel were replaced, which took the compile from 46 s to 37 s; leaving the member evaluation uninlined saved about 18 s more but cost 60% of the run time, so it stays inlined.
+     - reports/solver-speed.md (first compile), reports/ci-times.md.
+   * - R86
+     - numba's builtin max drops a NaN, so a member whose source ended at NaN took 12 steps to a NaN output without an error, where the NumPy solver halved its step until it failed (review run).
+     - low
+     - The kernel's larger and smaller of two values return NaN when either is NaN, so such a step is never accepted, and sources, resistors and capacitors must be finite.
+     - tests/test_kernel.py (a NaN put into a compiled source halves to the limit, and the test failed with the builtins put back, tried once; non-finite sources and elements refused).
+   * - R87
+     - The table arena is keyed by the model object, so a model edited in place after its first solve kept its old tables (review run: 1.8806 V before and after scaling inv_4's currents by 4).
+     - low
+     - Stacking makes the model's axes and tables read-only, so an edit after a solve fails.
+     - tests/test_kernel.py (an edit after a solve raises).
+   * - R88
+     - build no longer calls cell_view, so a test that guarded the build against an unwritable folder through cell_view guarded nothing, and the pool's refinement rounds were tested only with fakes that never refine (review).
+     - low
+     - The guard is on the pool, and a test runs two cells whose index grows along both axes through the pool and serially, in both orders. The stage test that read a record now reads the gathered extremes and final voltage, because the Liberty's measurement keeps no record.
+     - tests/test_cli.py, tests/test_library.py.
+   * - R89
+     - The speed report judged the cost per member on nand2_1 alone (1.8 ms) while mux2i_1 costs about 5 ms, and did not state ngspice's step settings (review).
+     - low
+     - The report gives the first index round of all six cells, each case's members in batches as the pool's tasks take them, and states ngspice's largest step.
+     - reports/solver-speed.md, tests/test_speed.py (ratios, cost and library change by hand, each just past its goal).
+   * - R90
+     - The gathered energies were those of circuit nodes, while internal power needs the charge that each rail gives, which no table of the arena held (review).
+     - low
+     - Each table carries its group's rails after its terminals, evaluated at accepted steps only, and a run gathers the charge each rail of each instance gives.
+     - tests/test_kernel.py (supply charge into a capacitor by hand, rail charge of random tables against the record and the NumPy tables).
+   * - R91
+     - Members integrated one after another named a different failing member than a batch run in step: the 100 ps ramp failed at 101 ps and was named before the 1 fs ramp that fails first.
+     - low
+     - The member named is the one that failed after the fewest tried steps.
+     - tests/test_solver.py, tests/test_kernel.py (both member orders; the test failed with the first failing member named instead, tried once).

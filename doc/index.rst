@@ -16,8 +16,8 @@ step         code                      input                                    
 netlist      ``irstage.cells``         cells/sky130/CELL.spice                   flattened cell with pins, inner ports and device groups
 characterise ``irstage.characterise``  cells, corner, kit device models          current and charge tables per group and leakage per input vector in build/CORNER/mcsm/CELL.npz
 check        ``irstage.checks``        model file, netlist, kit device models    current and pin-capacitance errors in build/CORNER/checks/CELL.json
-solve        ``irstage.solver``        model file, input ramps, load capacitor   node waveforms of a batch of cases
-measure      ``irstage.timing``        waveforms, kit Liberty thresholds         delay and output slew at each index point
+solve        ``irstage.solver``        model file, input ramps, load capacitor   threshold crossings of a batch of cases
+measure      ``irstage.timing``        crossings, kit Liberty thresholds         delay and output slew at each index point
 Liberty      ``irstage.library``       measurements, kit Liberty header, kit LEF build/CORNER/irstage_CORNER.lib
 sign-off     signoff                   library, netlists                         verdict of the signoff tool
 ============ ========================= ========================================= ==============================================
@@ -297,9 +297,13 @@ Solver
 
 A ``Circuit`` holds cell instances, resistors, grounded or floating capacitors and piecewise-linear voltage sources, which hold their last value. A port that is not connected becomes a separate node named after the instance and port. Resistors must be positive, capacitors must not be negative and source times must not descend. The circuit is solved as a batch. All members share the topology, while element values, sources, time and step size are kept per member.
 
+The tables of every model in use are stacked once into one array of axes and one of values, which all circuits of the process index. A circuit's layout holds one row per table of each instance: its kind, its axis count, where its axes and values begin, its grid strides and the circuit node of each axis. One compiled function (``irstage.kernel``, numba) evaluates every table of every instance at a member's node voltages in one pass, finding each cell by bisection and taking the value and exact gradient by nested linear interpolation, and stamps the resistors and capacitors. ``Circuit.evaluate`` applies it to a batch of rows, and the DC solve uses it so. The transient integrates each member in turn, start to end, in another compiled function, so no member waits on another and a batch costs its members' steps and no more. numba compiles both functions on their first call, which took about 40 s on one core of the 2.0 GHz Xeon of the CI runs, and keeps them in irstage/__pycache__; ``solver.warm()`` loads or compiles them before a pool forks its workers, so each worker has them.
+
 Each node that no source drives obeys KCL. The current into the elements at a node is the sum of the group currents, the resistor currents and the time derivative of the group and capacitor charges. Integration uses BDF2 with variable steps, and the first step is backward Euler. Each step is solved by Newton iteration on the node voltages with the exact Jacobian of the tables, the conductance matrix plus the BDF2 coefficient times the capacitance matrix. The Newton start is a linear extrapolation of the last two points.
 
 A step is accepted when Newton converges, the local truncation error is within its tolerance and no node moves more than 1.5 times the step move limit. The error estimate is a third of the largest difference between the solved and the extrapolated voltages, and it is not checked on the first step. A rejected step is halved. After acceptance the step is multiplied by the least of 2, 0.9 (tolerance / error)^(1/3) and 0.9 times the move limit over the node move, kept below the largest step, and cut at each source breakpoint. A member ends when it passes its stop time, or when its sources have reached their last points and each watched node has changed more slowly than the settling rate over three steps in a row, each at least half the largest step. One slow step is not enough, because a node also moves slowly at the top of a Miller bump. Without a watch list, all solved nodes are watched. With an empty watch list a member runs to its stop time, which must then be given, and ``transient(..., longest=...)`` lowers the largest step of one run.
+
+Each member gathers as it goes: the last rising and the last falling time through each level asked for (``levels``, pairs of node and voltage, interpolated linearly between accepted steps as ``crossing`` does on a waveform), the lowest, highest and final voltage of each node, its end time, and for each node the charge and energy that the elements on it took. The charge is the trapezoid integral of the table and resistor current plus the change of the table and capacitor charge, and the energy the trapezoid integral of voltage times that current plus the charge changes times the mean voltage of each step. Each table also holds its group's rails after its terminals, evaluated at accepted steps only, so a run gathers the charge that each rail of each instance gives its groups in the same way (``Result.rails`` and ``rail_charges``). A record of every step (``record=True``, the default) keeps the times and all node voltages for ``waveform``, and is refused when batch times steps times nodes would pass ``RECORD_BYTES``. The Liberty, the stage timing and the pin-capacitance check run without it, so their memory grows with the batch alone. When members fail, the error named is that of the member that failed after the fewest tried steps, which a batch run in step would meet first.
 
 ``solve_dc(circuit, guess, t=0.0, members=None)`` gives the operating point by Newton iteration with the same tables. Each iteration moves every node by at most 0.2 V and keeps it inside the range that every table on it covers. A node between two devices that are off carries picoamperes, so Newton from a plain guess takes volt-sized steps there. A temporary shunt from every solved node to its starting guess therefore leads such a node to its operating point. It starts at 1e-3 S, falls by a decade to 1e-15 S and is then removed, with up to 200 iterations at each value, and a member has converged when its largest update is below 1e-9 V. A singular matrix (a node without a DC path) and a member that has not converged without the shunt raise ``SolverError``, naming the member and node where known.
 
@@ -316,7 +320,8 @@ NEWTON_LIMIT        0.5 V            largest update per iteration
 LTE_TOLERANCE       2e-4 V           local truncation error per step
 STEP_VOLTS          0.01             step move limit as a share of the supply
 HALVINGS            40               successive halvings before the run fails
-MAX_STEPS           6000             time points stored per member, past which the run fails
+MAX_STEPS           6000             accepted steps per member, past which the run fails
+RECORD_BYTES        256 MiB          largest record of every step of a batch
 SETTLED_RATE        1e6 V/s          settling rate of watched nodes
 SETTLED_STEPS       3                slow steps in a row that end a run
 DC_LIMIT            0.2 V            largest move of one node in one DC iteration
@@ -325,7 +330,7 @@ DC_TOLERANCE        1e-9 V           largest DC update at convergence
 DC_SHUNTS           1e-3 to 1e-15 S  shunt values toward the guess, a decade apart, before none
 =================== ================ =========================================================
 
-``SolverError`` is raised when Newton fails at the operating point, when the step is halved too often (naming the member and time), and when the stored points run out.
+``SolverError`` is raised when Newton fails at the operating point, when the step is halved too often (naming the member and time), when a member takes more than its steps, and on a singular matrix in the transient (a node without a path). A node that leaves a table raises ``OutOfTable`` as ``Table.evaluate`` does.
 
 Model checks
 ------------
@@ -394,7 +399,7 @@ On the tt models of commit dc1a8c2, with 17 samples inside the rails on every gr
 Liberty
 -------
 
-``build(corner_name, cell_names, build_dir="build", jobs=1)`` reads each model, checks that its supply is the corner's and that its netlist hash is that of the cell's netlist, checks that the output folder is writable, solves the cells in a pool of up to ``--jobs`` worker processes and writes build/CORNER/irstage_CORNER.lib with the library name irstage_CORNER. Each cell's line is printed as it ends, and the library keeps the cells in the order given. The first failing cell or a Ctrl-C stops the pool.
+``build(corner_name, cell_names, build_dir="build", jobs=1)`` reads each model, checks that its supply is the corner's and that its netlist hash is that of the cell's netlist, checks that the output folder is writable, solves the cells in a pool of ``--jobs`` worker processes and writes build/CORNER/irstage_CORNER.lib with the library name irstage_CORNER. The pool's tasks are pieces of cells, not whole cells, so a cell with many arc cases cannot hold one worker while another idles: a cell's largest load, then for each index round the members of each arc case in batches of at most ``LARGEST_BATCH`` (1000), then its pin capacitances. The parent keeps each cell's index and starts its next round once every task of the round has come back. Each worker loads a model once. Each cell's line is printed as it ends, and the library keeps the cells in the order given. The first failing task or a Ctrl-C stops the pool. ``cell_view`` makes one cell's view the same way in a single process.
 
 Header and area
 ~~~~~~~~~~~~~~~
@@ -439,6 +444,8 @@ Stage check
 -----------
 
 ``python -m irstage stage [--transistor | --gate] [--playback] [--report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset in ngspice, checks every slew and total load against the index found from the models and against the development cases, and writes reports/stage.md and its figures to BUILD/stage/report.json. ``--playback`` plays every case back in ngspice on the models' own tables beside the solver, and with ``--gate`` also judges the playback and writes BUILD/stage/playback.json. ``--playback --report RUN`` writes reports/playback.md and its figures to BUILD/stage/playback-report.json instead of the stage report.
+
+``python -m irstage speed --run RUN [--before LIBRARY WHENCE] CASE...`` is the solver's benchmark. It solves the stage cases in one process on one core, batched by structure and then one case a batch, and runs them in ngspice in the gate's chunks. It does the same with nand2_1's first arc case over the index of BUILD/tt/irstage_tt.lib, then solves nand2_1's first index round in batches of ``LARGEST_BATCH`` and measures, with Python's tracemalloc, the peak memory of one such batch. ngspice's transient time is the ``rusage trantime`` figure that each process prints before it quits. With ``--before`` every timing table value of BUILD/tt/irstage_tt.lib is set against LIBRARY, written from the same models by the code that WHENCE names. It writes reports/solver-speed.md and its figures to BUILD/speed/speed.json.
 
 Case files
 ~~~~~~~~~~

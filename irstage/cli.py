@@ -112,9 +112,10 @@ def parser():
     _build_and_jobs(command, jobs)
     command.add_argument("--run", required=True,
                          help="the run that made the figures, as the report names it")
-    command.add_argument("--before", metavar="LIBRARY",
+    command.add_argument("--before", nargs=2, metavar=("LIBRARY", "WHENCE"),
                          help="a library of the same models from earlier code, whose tables "
-                              "are set against BUILD/tt/irstage_tt.lib")
+                              "are set against BUILD/tt/irstage_tt.lib, and the run that wrote "
+                              "it, as the report names it")
     command.add_argument("cases", nargs="+", metavar="CASE", help="stage case file (TOML)")
     return top
 
@@ -143,8 +144,11 @@ def main(argv=None):
             return 0
         if arguments.command == "speed":
             from irstage import speed
+            before, whence = arguments.before or (None, None)
             results = speed.run(arguments.cases, Path(arguments.build), arguments.jobs,
-                                arguments.before, log=_log)
+                                before, log=_log)
+            if whence is not None:
+                results["library_whence"] = whence
             folder = spec.writable_folder(Path(arguments.build) / "speed")
             (folder / "speed.json").write_text(json.dumps(results, indent=1) + "\n")
             (spec.ROOT / "reports" / "solver-speed.md").write_text(

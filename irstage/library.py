@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import index, liberty, logic, model, pending, spec
+from irstage import index, liberty, logic, model, pending, solver, spec
 from irstage.timing import Case, Edge, Thresholds, measure_edges, measure_members, pin_charge
 
 PENDING = spec.ROOT / "signoff" / "pending"
@@ -326,6 +326,7 @@ def solve_views(work, jobs, log):
     cases cannot hold one core while the other idles"""
     answers = queue.Queue()
     views = [None] * len(work)
+    solver.warm()
     with multiprocessing.Pool(jobs, initializer=ignore_interrupt) as pool:
         def submit(cell, tasks):
             for what, function, arguments in tasks:
@@ -372,7 +373,9 @@ def checked_model(path, cell_name, corner):
     return cell_model
 
 
-def build(corner_name, cell_names, build_dir="build", jobs=None, log=print):
+def build(corner_name, cell_names, build_dir="build", jobs=None, log=print, path=None):
+    """the library of the cells from the models in BUILD/CORNER/mcsm, written to path or to
+    BUILD/CORNER/irstage_CORNER.lib"""
     if not cell_names:
         raise liberty.LibertyError("no cells given")
     if len(set(cell_names)) != len(cell_names):
@@ -392,10 +395,10 @@ def build(corner_name, cell_names, build_dir="build", jobs=None, log=print):
     started = time.monotonic()
     work = []
     for position, name in enumerate(cell_names):
-        path = folder / "mcsm" / f"{name}.npz"
-        cell_model = checked_model(path, name, corner)
-        work.append(CellWork(position, path, cell_model, thresholds, liberty.cell_area(name, lef),
-                             slews))
+        model_path = folder / "mcsm" / f"{name}.npz"
+        cell_model = checked_model(model_path, name, corner)
+        work.append(CellWork(position, model_path, cell_model, thresholds,
+                             liberty.cell_area(name, lef), slews))
         del cell_model
 
     # notes come as each cell ends, the library keeps the order given
@@ -403,7 +406,7 @@ def build(corner_name, cell_names, build_dir="build", jobs=None, log=print):
     log(f"{corner.name}: solving the arc cases of {len(work)} cells on {workers} workers")
     views = solve_views(work, workers, log)
 
-    path = folder / f"irstage_{corner.name}.lib"
+    path = Path(path) if path is not None else folder / f"irstage_{corner.name}.lib"
     liberty.write_library(path, f"irstage_{corner.name}", header, slews, views[0].loads, views,
                           f"written by irstage from its own MCSM solver runs, corner {corner.name}")
     log(f"{path}: {len(views)} cells in {time.monotonic() - started:.0f} s")

@@ -38,6 +38,10 @@ SPAN_MARGIN = 0.05
 SPAN_STEP = 0.25
 # lowest, highest and stop voltage of each watched node
 WATCHED_COLUMNS = 3
+# the solver's side keeps a record of every step for the state check, so a batch holds at
+# most as many cases as fit the solver's record bound at its step count (24 cases of up to
+# 45 nodes)
+TIGHT_BATCH = 24
 
 
 class PlaybackError(Exception):
@@ -326,7 +330,7 @@ def _tight_batch(work, longest=None):
 
 def solve_tight(cases, build, jobs=None, log=None):
     """Tight of each case by name, and the wall time of each batch with its cases"""
-    return stage.solve_cases(cases, build, jobs, log=log, solver=_tight_batch)
+    return stage.solve_cases(cases, build, jobs, size=TIGHT_BATCH, log=log, solver=_tight_batch)
 
 
 # the stage deck

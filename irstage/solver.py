@@ -39,8 +39,8 @@ class SolverError(Exception):
 
 
 class Stacked:
-    """a model's tables in the arena: layout rows with ports for nodes, and each table's
-    label, axis names and axes"""
+    """a model's tables in the arena: layout rows with ports for nodes and the model's rails
+    for rail slots, and each table's label, axis names and axes"""
 
     def __init__(self, model, layout, tables):
         self.model = model
@@ -56,28 +56,40 @@ def _stack(model, axis_base, value_base):
     tables = []
     for group in model.groups:
         terminals = list(group.terminals)
+        rails = list(group.rails)
         label = f"{model.cell} {group.name}"
         if len(terminals) > kernel.MAX_AXES:
             raise SolverError(f"{label}: {len(terminals)} terminals, at most {kernel.MAX_AXES}")
+        if len(rails) > kernel.MAX_RAILS:
+            raise SolverError(f"{label}: {len(rails)} rails, at most {kernel.MAX_RAILS}")
         for kind, (grid, found) in enumerate(((group.axes, group.current),
                                               (group.charge_axes, group.charge))):
             # the table checks its axes and values
-            table = Table(grid, np.stack([found[t] for t in terminals], axis=-1), terminals, label)
+            table = Table(grid, np.stack([found[name] for name in terminals + rails], axis=-1),
+                          terminals, label)
             row = np.zeros(kernel.COLUMNS, dtype=np.int64)
             row[kernel.KIND] = kind
             row[kernel.DIMS] = len(terminals)
+            row[kernel.WIDTH] = len(terminals) + len(rails)
             row[kernel.OFFSET] = value_base
             for k, terminal in enumerate(terminals):
                 row[kernel.NODES + k] = model.ports.index(terminal)
                 row[kernel.STARTS + k] = axis_base + table._starts[k]
                 row[kernel.LENGTHS + k] = table._lengths[k]
                 row[kernel.STRIDES + k] = table._strides[k]
+            for k, rail in enumerate(rails):
+                row[kernel.SLOTS + k] = model.rails.index(rail)
             rows.append(row)
             tables.append((label, terminals, table.axes))
             axes.append(table._axes)
             values.append(table._rows.reshape(-1))
             axis_base += len(table._axes)
             value_base += table._rows.size
+    # the arena is keyed by the model object, so its tables must not change under it
+    for group in model.groups:
+        for array in [*group.axes, *group.charge_axes, *group.current.values(),
+                      *group.charge.values()]:
+            array.setflags(write=False)
     layout = np.array(rows).reshape(-1, kernel.COLUMNS)
     return Stacked(model, layout, tables), axes, values
 
@@ -134,6 +146,7 @@ class Circuit:
         self.resistors = []
         self.capacitors = []
         self.instances = []
+        self.rails = []
         self._compiled = None
 
     def node(self, name):
@@ -158,15 +171,15 @@ class Circuit:
 
     def add_resistor(self, a, b, ohms):
         ohms = self.values(ohms)
-        if np.any(ohms <= 0):
-            raise SolverError("a resistor needs a positive value")
+        if not np.all(np.isfinite(ohms)) or np.any(ohms <= 0):
+            raise SolverError("a resistor needs a finite positive value")
         self.resistors.append((self.node(a), self.node(b), ohms))
         self._compiled = None
 
     def add_capacitor(self, a, b, farads):
         farads = self.values(farads)
-        if np.any(farads < 0):
-            raise SolverError("a capacitor cannot be negative")
+        if not np.all(np.isfinite(farads)) or np.any(farads < 0):
+            raise SolverError("a capacitor needs a finite value that is not negative")
         self.capacitors.append((self.node(a), self.node(b), farads))
         self._compiled = None
 
@@ -174,6 +187,8 @@ class Circuit:
         """piecewise-linear source; times and volts of shape (batch, points), held after the last"""
         times = np.broadcast_to(np.asarray(times, dtype=float), (self.batch, np.shape(times)[-1]))
         volts = np.broadcast_to(np.asarray(volts, dtype=float), times.shape)
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(volts))):
+            raise SolverError(f"source on {node}: times and volts must be finite")
         if np.any(np.diff(times, axis=1) < 0):
             raise SolverError(f"source on {node}: times must not descend")
         self.sources[self.node(node)] = (times.copy(), volts.copy())
@@ -188,13 +203,18 @@ class Circuit:
         axes, values, entries = arena(models)
         rows = []
         labels = []
+        self.rails = []
         for instance, entry in zip(self.instances, entries):
             ports = np.array([self.nodes.index(instance.nodes[port])
                               for port in instance.model.ports], dtype=np.int64)
+            first = len(self.rails)
+            self.rails += [f"{instance.name}.{rail}" for rail in instance.model.rails]
             layout = entry.layout.copy()
             for row in layout:
                 dims = row[kernel.DIMS]
                 row[kernel.NODES:kernel.NODES + dims] = ports[row[kernel.NODES:kernel.NODES + dims]]
+                rails = row[kernel.WIDTH] - dims
+                row[kernel.SLOTS:kernel.SLOTS + rails] += first
             rows.append(layout)
             labels += [(f"{instance.name} {label}", terminals, table_axes)
                        for label, terminals, table_axes in entry.tables]
@@ -294,11 +314,13 @@ class Circuit:
 
 class Result:
     """what a transient gathered for each member: the end time, the final, lowest and
-    highest voltage, the charge and energy taken by the elements at each node, the last rising
-    and falling time through each level, and every step when a record was kept"""
+    highest voltage, the charge and energy taken by the elements at each node, the charge that
+    each rail of each instance gave its groups, the last rising and falling time through each
+    level, and every step when a record was kept"""
 
     def __init__(self, nodes, times, volts, counts, levels=(), ends=None, finals=None,
-                 lows=None, highs=None, charges=None, energies=None, rises=None, falls=None):
+                 lows=None, highs=None, charges=None, energies=None, rises=None, falls=None,
+                 rails=(), rail_charges=None):
         self.nodes = nodes
         self.times = times
         self.volts = volts
@@ -312,6 +334,8 @@ class Result:
         self.energies = energies
         self.rises = rises
         self.falls = falls
+        self.rails = list(rails)
+        self.rail_charges = rail_charges
 
     def waveform(self, member, node):
         if self.times is None:
@@ -413,20 +437,25 @@ def transient(circuit, initial, vdd, stop=None, watch=None, longest=None, tolera
         volts = np.zeros((1, 1, count))
 
     parts = circuit.compiled()
-    settings = np.array([vdd, longest, tolerance, steps, NEWTON_ITERATIONS, NEWTON_TOLERANCE,
-                         NEWTON_LIMIT, HALVINGS, STEP_VOLTS, FIRST_STEP, SETTLED_RATE,
-                         SETTLED_STEPS, float(record)], dtype=float)
+    values = {"vdd": vdd, "longest": longest, "tolerance": tolerance, "steps": steps,
+              "newton_iterations": NEWTON_ITERATIONS, "newton_tolerance": NEWTON_TOLERANCE,
+              "newton_limit": NEWTON_LIMIT, "halvings": HALVINGS, "step_volts": STEP_VOLTS,
+              "first_step": FIRST_STEP, "settled_rate": SETTLED_RATE,
+              "settled_steps": SETTLED_STEPS, "record": float(record)}
+    settings = np.array([values[name] for name in kernel.SETTINGS], dtype=float)
     counts = np.ones(batch, dtype=np.int64)
     ends = np.zeros(batch)
     finals, lows, highs, charges, energies = (np.zeros((batch, count)) for _ in range(5))
     rises, falls = (np.full((batch, len(levels)), np.nan) for _ in range(2))
+    rail_charges = np.zeros((batch, len(circuit.rails)))
     status = np.zeros((batch, 6))
     kernel.transient(
         np.ascontiguousarray(initial, dtype=float), unknown, watched, parts["source_nodes"],
         parts["source_points"], parts["source_times"], parts["source_volts"], stop, quiet,
         settings, parts["layout"], parts["axes"], parts["values"], parts["resistors"],
         parts["conductances"], parts["capacitors"], parts["farads"], level_nodes, level_volts,
-        times, volts, counts, ends, finals, lows, highs, charges, energies, rises, falls, status)
+        times, volts, counts, ends, finals, lows, highs, charges, energies, rail_charges, rises,
+        falls, status)
     failed = np.nonzero(status[:, 0] != kernel.FINE)[0]
     if len(failed):
         # the member that fails after the fewest tried steps, as a batch run in step would
@@ -443,7 +472,8 @@ def transient(circuit, initial, vdd, stop=None, watch=None, longest=None, tolera
         raise SolverError(f"member {member}: singular matrix at {at * 1e12:.4g} ps, a node "
                           f"without a path to a source")
     return Result(list(circuit.nodes), times if record else None, volts if record else None,
-                  counts, levels, ends, finals, lows, highs, charges, energies, rises, falls)
+                  counts, levels, ends, finals, lows, highs, charges, energies, rises, falls,
+                  circuit.rails, rail_charges)
 
 
 def crossing(times, volts, level, rising):
@@ -458,3 +488,14 @@ def crossing(times, volts, level, rising):
     k = edges[-1]
     v0, v1 = volts[k], volts[k + 1]
     return times[k] + (level - v0) / (v1 - v0) * (times[k + 1] - times[k])
+
+
+def warm():
+    """loads the compiled kernel, or compiles it once, so that workers forked after this
+    have it"""
+    circuit = Circuit(1)
+    circuit.add_source("in", [0.0, 1e-12], [0.0, 1.0])
+    circuit.add_resistor("in", "out", 1e3)
+    circuit.add_capacitor("out", "0", 1e-15)
+    initial = solve_dc(circuit, np.zeros((1, 2)))
+    transient(circuit, initial, 1.0, stop=10e-12, record=False, levels=[("out", 0.5)])

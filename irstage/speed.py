@@ -1,4 +1,8 @@
+import os
 import re
+import subprocess
+import sys
+import tempfile
 import time
 import tracemalloc
 from pathlib import Path
@@ -6,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from irstage import cells, index, library, liberty, reference, spec, stage
+from irstage import cells, index, library, liberty, reference, solver, spec, stage
 from irstage.ngspice import run_chunks
 from irstage.timing import measure_members
 
@@ -14,7 +18,7 @@ from irstage.timing import measure_members
 TRANSIENT_TIME = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 ARC_CELL = "sky130_fd_sc_hd__nand2_1"
 ARC_CHUNKS = 6
-GOALS = {"batched": 100.0, "single": 1.0, "member_ms": 7.0}
+GOALS = {"batched": 100.0, "single": 1.0, "member_ms": 7.0, "library_change": 1e-3}
 
 
 class SpeedError(Exception):
@@ -109,31 +113,28 @@ def written_index(path, cell):
 
 
 def arc_figures(build, run_dir, jobs, log):
-    """nand2_1's first arc case over the index of the written library: solved as one batch,
-    member by member, and in ngspice; then the first index round of all its cases in batches
-    of the Liberty's largest size, with the peak memory of one such batch"""
+    """nand2_1's first arc case over the index of the written library, solved as one batch,
+    member by member, and in ngspice"""
     corner = spec.corner("tt")
     path = Path(build) / corner.name / f"irstage_{corner.name}.lib"
     slews, loads = written_index(path, ARC_CELL)
     cell_model = library.checked_model(Path(build) / corner.name / "mcsm" / f"{ARC_CELL}.npz",
                                        ARC_CELL, corner)
-    header = liberty.read_header(spec.kit_liberty(corner.name))
-    thresholds = library.Thresholds.from_header(header.thresholds)
+    thresholds = library.Thresholds.from_header(
+        liberty.read_header(spec.kit_liberty(corner.name)).thresholds)
     output = cell_model.outputs[0]
-    cases = [case for case, _ in library.arc_cases(cell_model, output)]
-    case = cases[0]
+    case = library.arc_cases(cell_model, output)[0][0]
     members = [(case, slew, load) for slew in slews for load in loads]
     measure_members(cell_model, output, members[:1], thresholds)
 
     log(f"solver: {case.pin} of {ARC_CELL} over {len(members)} index points")
-    (delay, transition, _, _), batched_seconds = core_seconds(
+    (delay, _, _, _), batched_seconds = core_seconds(
         lambda: measure_members(cell_model, output, members, thresholds))
     alone = []
     _, single_seconds = core_seconds(
-        lambda: alone.extend(measure_members(cell_model, output, [member], thresholds)[:2]
+        lambda: alone.extend(measure_members(cell_model, output, [member], thresholds)[0][0]
                              for member in members))
-    alone_delay = np.array([float(found[0][0]) for found in alone])
-    agree = float(np.max(np.abs(alone_delay - delay)))
+    agree = float(np.max(np.abs(np.array(alone) - delay)))
 
     log("ngspice: the same index points")
     # the stop of the transistor-level arc tests: three ramps, the load through 60 kohm, 1 ns
@@ -148,26 +149,65 @@ def arc_figures(build, run_dir, jobs, log):
                                   f"arc{k // size:02d}")
               for k in range(0, len(arcs), size)]
     _, walls, transient = timed_chunks(chunks, run_dir, jobs)
-
-    grid = library.Index(cell_model, output, cases, thresholds)
-    base = library.index_loads(cell_model, library.largest_load(cell_model, thresholds))
-    first_round = grid.wanted(index.slews(), base)
-    log(f"solver: the first index round of {ARC_CELL}, {len(first_round)} members in batches "
-        f"of at most {library.LARGEST_BATCH}")
-    _, round_seconds = core_seconds(lambda: grid.solve(first_round))
-    largest = first_round[:library.LARGEST_BATCH]
-    tracemalloc.start()
-    measure_members(cell_model, output, [(cases[number], slew, load)
-                                         for number, slew, load in largest], thresholds)
-    _, peak = tracemalloc.get_traced_memory()
-    tracemalloc.stop()
     return {"cell": ARC_CELL, "pin": case.pin, "rising": case.input_rising,
             "members": len(members), "slews": len(slews), "loads": len(loads),
             "solver_batched_s": batched_seconds, "solver_single_s": single_seconds,
             "single_against_batched_s": agree, "ngspice_s": sum(walls.values()),
-            "ngspice_transient_s": sum(transient.values()), "chunks": len(chunks),
-            "round_members": len(first_round), "round_s": round_seconds,
-            "largest_batch": len(largest), "peak_bytes": peak}
+            "ngspice_transient_s": sum(transient.values()), "chunks": len(chunks)}
+
+
+def round_figures(build, log):
+    """the first index round of every cell in this process, each arc case's members in
+    batches of the Liberty's largest size as its workers take them, with the peak memory that
+    one batch of the cell with most ports allocated"""
+    corner = spec.corner("tt")
+    thresholds = library.Thresholds.from_header(
+        liberty.read_header(spec.kit_liberty(corner.name)).thresholds)
+    found = []
+    largest = None
+    for name in spec.cell_names():
+        cell_model = library.checked_model(Path(build) / corner.name / "mcsm" / f"{name}.npz",
+                                           name, corner)
+        output = library.only_output(cell_model)
+        cases = [case for case, _ in library.arc_cases(cell_model, output)]
+        loads = library.index_loads(cell_model, library.largest_load(cell_model, thresholds))
+        wanted = library.Index(cell_model, output, cases, thresholds).wanted(index.slews(), loads)
+        batches = []
+        for number, case in enumerate(cases):
+            members = [(case, slew, load) for case_number, slew, load in wanted
+                       if case_number == number]
+            batches += [members[k:k + library.LARGEST_BATCH]
+                        for k in range(0, len(members), library.LARGEST_BATCH)]
+        log(f"solver: the first index round of {name}, {len(wanted)} members in "
+            f"{len(batches)} batches")
+        _, seconds = core_seconds(lambda: [measure_members(cell_model, output, batch, thresholds)
+                                           for batch in batches])
+        found.append({"cell": name, "cases": len(cases), "members": len(wanted),
+                      "batches": len(batches), "seconds": seconds})
+        if largest is None or len(cell_model.ports) > len(largest[0].ports):
+            largest = (cell_model, output, max(batches, key=len))
+    cell_model, output, batch = largest
+    tracemalloc.start()
+    measure_members(cell_model, output, batch, thresholds)
+    _, peak = tracemalloc.get_traced_memory()
+    tracemalloc.stop()
+    nodes = len(cell_model.ports)
+    return {"cells": found, "largest_batch": library.LARGEST_BATCH,
+            "memory": {"cell": cell_model.cell, "members": len(batch), "peak_bytes": peak,
+                       "nodes": nodes, "steps": solver.MAX_STEPS,
+                       "record_bytes": len(batch) * solver.MAX_STEPS * (nodes + 1) * 8}}
+
+
+def compile_seconds():
+    """the first compile of the kernel in a fresh process with an empty numba cache"""
+    with tempfile.TemporaryDirectory() as folder:
+        started = time.monotonic()
+        done = subprocess.run([sys.executable, "-c", "from irstage import solver; solver.warm()"],
+                              env=dict(os.environ, NUMBA_CACHE_DIR=folder), capture_output=True,
+                              text=True)
+        if done.returncode != 0:
+            raise SpeedError(f"the kernel did not compile: {done.stderr.strip()[-300:]}")
+        return time.monotonic() - started
 
 
 def library_tables(path):
@@ -200,6 +240,8 @@ def compare_libraries(before, after):
         if values.shape != new[key].shape:
             raise SpeedError(f"{key}: table of shape {values.shape} before, {new[key].shape} "
                              f"after")
+        if np.any(values == 0):
+            raise SpeedError(f"{key}: a value of 0 has no relative change")
         change = float(np.max(np.abs(new[key] - values) / np.abs(values)))
         count, worst = cells.get(key[0], (0, 0.0))
         cells[key[0]] = (count + values.size, max(worst, change))
@@ -210,10 +252,19 @@ def compare_libraries(before, after):
 def run(paths, build="build", jobs=None, before=None, log=print):
     cases = stage.read_cases(paths)
     folder = spec.writable_folder(Path(build) / "speed")
+    log("compiling the kernel in a process of its own")
     figures = {"jobs": jobs or spec.default_jobs(), "files": [str(path) for path in paths],
+               "compile_s": compile_seconds(),
                "stage": stage_figures(cases, build, spec.writable_folder(folder / "stage"),
                                       jobs, log),
-               "arc": arc_figures(build, spec.writable_folder(folder / "arc"), jobs, log)}
+               "arc": arc_figures(build, spec.writable_folder(folder / "arc"), jobs, log),
+               "round": round_figures(build, log)}
     if before is not None:
-        figures["library"] = compare_libraries(before, Path(build) / "tt" / "irstage_tt.lib")
+        names = sorted({key[0] for key in library_tables(before)})
+        log(f"the library of {', '.join(names)}, set against {before}")
+        path = folder / "irstage_tt.lib"
+        started = time.monotonic()
+        library.build("tt", names, build, jobs, log, path=path)
+        figures["library_s"] = time.monotonic() - started
+        figures["library"] = compare_libraries(before, path)
     return figures

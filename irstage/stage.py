@@ -11,7 +11,7 @@ from irstage import cells, logic, spec
 from irstage.ngspice import (GMIN, Chunk, fill, number, ordered_table, rail_node,
                              rail_voltage, run_chunks, template)
 from irstage.reference import crossing_measure, edge_measures
-from irstage.solver import Circuit, SolverError, solve_dc, transient
+from irstage.solver import Circuit, SolverError, solve_dc, transient, warm
 from irstage.timing import edge_of, every_level, input_crossing
 
 EDGES = {"rise": True, "fall": False}
@@ -847,6 +847,7 @@ def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True, solv
     found = {}
     seconds = []
     workers = max(1, min(jobs or spec.default_jobs(), len(work)))
+    warm()
     with multiprocessing.Pool(workers, initializer=library.ignore_interrupt) as pool:
         for names, timings, taken in pool.imap_unordered(solver or _solve_batch, work):
             seconds.append((names, taken))

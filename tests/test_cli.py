@@ -111,7 +111,7 @@ def test_build_folder_not_writable(capsys, monkeypatch, tmp_path, command, block
     # root may write into a folder without write permission, so a file stands in the way instead
     started = []
     monkeypatch.setattr(characterise, "characterise_cells", lambda *a, **k: started.append(a))
-    monkeypatch.setattr(library, "cell_view", lambda *a, **k: started.append(a))
+    monkeypatch.setattr(library, "solve_views", lambda *a, **k: started.append(a))
     if blocked == "parent":
         (tmp_path / "file").write_text("")
         build = tmp_path / "file" / "build"

@@ -239,3 +239,75 @@ def test_model_supply_against_the_corner(monkeypatch, tmp_path, offset, refused)
     expected = ((ValueError, model.ModelError), "model at") if refused else (Reached, "inv_4")
     with pytest.raises(expected[0], match=expected[1]):
         library.build("tt", ["sky130_fd_sc_hd__inv_4"], build_dir=tmp_path, log=lambda text: None)
+
+
+# the pool of arc cases
+
+class PoolModel:
+    corner = "tt"
+    outputs = ["Y"]
+    vdd = 1.8
+
+    def __init__(self, cell, inputs):
+        self.cell = cell
+        self.inputs = inputs
+
+
+POOL_MODELS = {"sky130_fd_sc_hd__inv_4": ["A"], "sky130_fd_sc_hd__nand2_1": ["A", "B"]}
+
+
+def pool_fakes(monkeypatch, bad=None):
+    """a solver whose delay bows in slew for B's cases and in load for the others, so that
+    the index grows along both axes; bad, if given, is a cell whose delays come back
+    non-finite"""
+    def measure(cell_model, output, members, thresholds):
+        delay = np.array([flat(0, slew, load) + (4e-12 * (slew / 1e-10) ** 2 if case.pin == "B"
+                                                 else 4e-11 * (load / 1e-15) ** 2)
+                          for case, slew, load in members])
+        if cell_model.cell == bad:
+            delay[-1] = np.nan
+        rising = np.array([not case.input_rising for case, _, _ in members])
+        return delay, delay / 2, rising, None
+    monkeypatch.setattr(library, "measure_members", measure)
+    monkeypatch.setattr(library, "largest_load", lambda cell_model, thresholds: LOADS[-1] * 1.5)
+    monkeypatch.setattr(library, "pin_capacitance",
+                        lambda cell_model, pin: 1e-15 * (1 + cell_model.inputs.index(pin)))
+    monkeypatch.setattr(library.model, "load",
+                        lambda path: PoolModel(Path(path).stem, POOL_MODELS[Path(path).stem]))
+    monkeypatch.setattr(library, "LARGEST_BATCH", 7)
+    monkeypatch.setattr(library.spec, "arc_limits", lambda: (0.1, 1e-12))
+
+
+@pytest.mark.parametrize("order", [["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1"],
+                                   ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_4"]])
+def test_pool_of_arc_cases_gives_the_serial_views(monkeypatch, order):
+    pool_fakes(monkeypatch)
+    work = [library.CellWork(position, f"{name}.npz", PoolModel(name, POOL_MODELS[name]), None,
+                             1.0 + position, SLEWS) for position, name in enumerate(order)]
+    notes = []
+    views = library.solve_views(work, 2, notes.append)
+    assert [view.name for view in views] == order
+    assert len(notes) == 2
+    for position, (name, view) in enumerate(zip(order, views)):
+        serial, _ = library.cell_view(PoolModel(name, POOL_MODELS[name]), None, 1.0 + position,
+                                      SLEWS)
+        assert len(view.slews) > len(SLEWS) or name.endswith("inv_4")
+        assert len(view.loads) > index.LOAD_COUNT
+        assert np.array_equal(view.slews, serial.slews)
+        assert np.array_equal(view.loads, serial.loads)
+        for pin, expected in zip(view.pins, serial.pins):
+            assert (pin.name, pin.capacitance) == (expected.name, expected.capacitance)
+            for arc, twin in zip(pin.arcs, expected.arcs):
+                assert (arc.related_pin, arc.when) == (twin.related_pin, twin.when)
+                assert arc.tables.keys() == twin.tables.keys()
+                for name_ in arc.tables:
+                    assert np.array_equal(arc.tables[name_], twin.tables[name_])
+
+
+def test_pool_refuses_a_non_finite_member(monkeypatch):
+    pool_fakes(monkeypatch, bad="sky130_fd_sc_hd__nand2_1")
+    work = [library.CellWork(position, f"{name}.npz", PoolModel(name, POOL_MODELS[name]), None,
+                             1.0, SLEWS) for position, name in enumerate(POOL_MODELS)]
+    with pytest.raises(library.LibraryError, match="nand2_1: a solved delay or transition is "
+                                                   "not finite"):
+        library.solve_views(work, 2, lambda text: None)

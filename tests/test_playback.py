@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from irstage import model, pending, playback, stage
+from irstage import model, pending, playback, solver, stage
 from irstage.model import GroupTable
 from irstage.ngspice import SPICEINIT, Chunk, SpiceError
 from irstage.solver import Result
@@ -681,3 +681,32 @@ def test_written_once_unless_asked_again(tmp_path):
     playback.write_once(path, "third\n", again=True)
     assert path.read_text() == "third\n"
     assert [found.name for found in tmp_path.iterdir()] == ["subckt.sp"]
+
+
+def test_tight_batches_fit_the_record_bound():
+    """the largest stage structure of the gate files, with room to spare, at the playback's
+    batch size and step count"""
+    cases = stage.read_cases([CASES.parent / name
+                              for name in ("gate.toml", "gate-more.toml")])
+
+    def nodes(case):
+        # the driver's output is the net's first node, each receiver's pin its last
+        driver, *receivers = stage.stage_cells(case)
+        return (len(driver.ports) - 1 + len(stage.net_nodes(case.net))
+                + sum(len(cell.ports) - 1 for cell in receivers))
+    largest = max(nodes(case) for case in cases)
+    needed = playback.TIGHT_BATCH * stage.TIGHT_STEPS * (45 + 1) * 8
+    assert largest <= 45
+    assert needed <= solver.RECORD_BYTES
+    assert (playback.TIGHT_BATCH + 1) * stage.TIGHT_STEPS * (45 + 1) * 8 > solver.RECORD_BYTES
+
+
+def test_tight_solve_cuts_batches_to_the_bound(monkeypatch):
+    seen = {}
+
+    def solve_cases(cases, build, jobs=None, size=None, log=None, checked=True, solver=None):
+        seen["size"] = size
+        return {}, []
+    monkeypatch.setattr(stage, "solve_cases", solve_cases)
+    playback.solve_tight([], "build")
+    assert seen["size"] == playback.TIGHT_BATCH
