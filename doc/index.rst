@@ -297,7 +297,7 @@ Solver
 
 A ``Circuit`` holds cell instances, resistors, grounded or floating capacitors and piecewise-linear voltage sources, which hold their last value. A port that is not connected becomes a separate node named after the instance and port. Resistors must be positive, capacitors must not be negative and source times must not descend. The circuit is solved as a batch. All members share the topology, while element values, sources, time and step size are kept per member.
 
-The tables of every model in use are stacked once into one array of axes and one of values, which all circuits of the process index. A circuit's layout holds one row per table of each instance: its kind, its axis count, where its axes and values begin, its grid strides and the circuit node of each axis. One compiled function (``irstage.kernel``, numba) evaluates every table of every instance at a member's node voltages in one pass, finding each cell by bisection and taking the value and exact gradient by nested linear interpolation, and stamps the resistors and capacitors. ``Circuit.evaluate`` applies it to a batch of rows, and the DC solve uses it so. The transient integrates each member in turn, start to end, in another compiled function, so no member waits on another and a batch costs its members' steps and no more. numba compiles both functions on their first call, which took about 40 s on one core of the 2.0 GHz Xeon of the CI runs, and keeps them in irstage/__pycache__; ``solver.warm()`` loads or compiles them before a pool forks its workers, so each worker has them.
+The tables of every model in use are stacked once into one array of axes and one of values, which all circuits of the process index. A circuit's layout holds one row per table of each instance: its kind, its axis count, where its axes and values begin, its grid strides and the circuit node of each axis. One compiled function (``irstage.kernel``, numba) evaluates every table of every instance at a member's node voltages in one pass, finding each cell by bisection and taking the value and exact gradient by nested linear interpolation, and stamps the resistors and capacitors. ``Circuit.evaluate`` applies it to a batch of rows, and the DC solve uses it so. The transient integrates each member in turn, start to end, in another compiled function, so no member waits on another and a batch costs its members' steps and no more. numba compiles both functions on their first call, which took 40 to 60 s on one core of the 2.0 GHz Xeon of the CI runs (reports/solver-speed.md), and keeps them in irstage/__pycache__; ``solver.warm()`` loads or compiles them before a pool forks its workers, so each worker has them.
 
 Each node that no source drives obeys KCL. The current into the elements at a node is the sum of the group currents, the resistor currents and the time derivative of the group and capacitor charges. Integration uses BDF2 with variable steps, and the first step is backward Euler. Each step is solved by Newton iteration on the node voltages with the exact Jacobian of the tables, the conductance matrix plus the BDF2 coefficient times the capacitance matrix. The Newton start is a linear extrapolation of the last two points.
 
