@@ -445,7 +445,7 @@ Stage check
 
 ``python -m irstage stage [--transistor | --gate] [--playback] [--report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset in ngspice, checks every slew and total load against the index found from the models and against the development cases, and writes reports/stage.md and its figures to BUILD/stage/report.json. ``--playback`` plays every case back in ngspice on the models' own tables beside the solver, and with ``--gate`` also judges the playback and writes BUILD/stage/playback.json. ``--playback --report RUN`` writes reports/playback.md and its figures to BUILD/stage/playback-report.json instead of the stage report.
 
-``python -m irstage speed --run RUN [--before LIBRARY WHENCE] CASE...`` is the solver's benchmark. It solves the stage cases in one process on one core, batched by structure and then one case a batch, and runs them in ngspice in the gate's chunks. It does the same with nand2_1's first arc case over the index of BUILD/tt/irstage_tt.lib, then solves nand2_1's first index round in batches of ``LARGEST_BATCH`` and measures, with Python's tracemalloc, the peak memory of one such batch. ngspice's transient time is the ``rusage trantime`` figure that each process prints before it quits. With ``--before`` every timing table value of BUILD/tt/irstage_tt.lib is set against LIBRARY, written from the same models by the code that WHENCE names. It writes reports/solver-speed.md and its figures to BUILD/speed/speed.json.
+``python -m irstage speed --run RUN [--before LIBRARY WHENCE] CASE...`` is the solver's benchmark. It solves the stage cases in one process on one core, batched by structure and then one case a batch, and runs them in ngspice in the gate's chunks. It does the same with nand2_1's first arc case over the index of BUILD/tt/irstage_tt.lib. It then runs, one after another, the tasks of the first index round of every cell that the Liberty's pool would hand its workers, and measures with Python's tracemalloc the peak memory of the largest batch of the cell with most ports. It also compiles the kernel once in a process of its own with an empty numba cache. ngspice's transient time is the ``rusage trantime`` figure that each process prints before it quits. With ``--before`` the command writes the library of LIBRARY's cells from the build's models to BUILD/speed/irstage_tt.lib and sets every timing table value of it against LIBRARY, written from the same models by the code that WHENCE names. It writes reports/solver-speed.md and its figures to BUILD/speed/speed.json.
 
 Case files
 ~~~~~~~~~~

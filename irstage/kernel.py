@@ -3,6 +3,8 @@ import math
 import numba
 import numpy as np
 
+from irstage.tables import locate
+
 MAX_AXES = 3
 MAX_RAILS = 4
 
@@ -68,15 +70,7 @@ def _tables(volts, derivatives, layout, axes, values, current, conductance, char
                 fault[1] = k
                 fault[2] = x
                 return False
-            # last sample at or below x, at most the second to last
-            low = 0
-            high = size - 1
-            while high - low > 1:
-                middle = (low + high) // 2
-                if axes[start + middle] <= x:
-                    low = middle
-                else:
-                    high = middle
+            low = locate(axes, start, size, x)
             inverse = 1.0 / (axes[start + low + 1] - axes[start + low])
             share = (x - axes[start + low]) * inverse
             if k == 0:

@@ -155,16 +155,19 @@ class Index:
 
 
 def cell_view(cell_model, thresholds, area, slews):
-    """the cell's view solved here, one batch after another"""
-    largest = largest_load(cell_model, thresholds)
-    loads = index_loads(cell_model, largest)
-    output = only_output(cell_model)
-    cases = arc_cases(cell_model, output)
-    grid = Index(cell_model, output, [case for case, _ in cases], thresholds)
-    slews, loads, interpolation = grid.refine(slews, loads)
-    capacitances = {pin: pin_capacitance(cell_model, pin) for pin in cell_model.inputs}
-    return assemble(cell_model, area, grid, cases, slews, loads, interpolation, largest,
-                    capacitances)
+    """the cell's view solved here, its tasks one after another in the order the pool would
+    start them"""
+    cell = CellWork(0, cell_model, cell_model, thresholds, area, slews)
+    waiting = list(cell.first())
+    cell.outstanding = len(waiting)
+    while waiting:
+        what, function, arguments = waiting.pop(0)
+        tasks = cell.take(what, function(*arguments))
+        if tasks is None:
+            return cell.view()
+        cell.outstanding += len(tasks)
+        waiting += tasks
+    raise LibraryError(f"{cell_model.cell}: its tasks ended before its view was made")
 
 
 def index_loads(cell_model, largest):
@@ -218,23 +221,26 @@ def assemble(cell_model, area, grid, cases, slews, loads, interpolation, largest
 _LOADED = {}
 
 
-def _model(path):
-    if path not in _LOADED:
-        _LOADED[path] = model.load(path)
-    return _LOADED[path]
+def _model(source):
+    """the model of a path, loaded once a worker, or the model itself in one process"""
+    if not isinstance(source, (str, Path)):
+        return source
+    if source not in _LOADED:
+        _LOADED[source] = model.load(source)
+    return _LOADED[source]
 
 
-def _largest(path, thresholds):
-    return largest_load(_model(path), thresholds)
+def _largest(source, thresholds):
+    return largest_load(_model(source), thresholds)
 
 
-def _members(path, output, members, thresholds):
-    delay, transition, rising, _ = measure_members(_model(path), output, members, thresholds)
+def _members(source, output, members, thresholds):
+    delay, transition, rising, _ = measure_members(_model(source), output, members, thresholds)
     return delay, transition, rising
 
 
-def _capacitance(path, pin):
-    return pin_capacitance(_model(path), pin)
+def _capacitance(source, pin):
+    return pin_capacitance(_model(source), pin)
 
 
 @dataclass
@@ -249,11 +255,12 @@ class Pins:
 
 class CellWork:
     """one cell's way through the pool: its largest load, the index rounds of its arc cases,
-    and its pin capacitances"""
+    and its pin capacitances; source is the model's path, or the model when its tasks run in
+    this process"""
 
-    def __init__(self, position, path, cell_model, thresholds, area, slews):
+    def __init__(self, position, source, cell_model, thresholds, area, slews):
         self.position = position
-        self.path = path
+        self.source = source
         self.pins = Pins(cell_model.cell, cell_model.corner, list(cell_model.inputs),
                          list(cell_model.outputs), cell_model.vdd)
         self.thresholds = thresholds
@@ -269,7 +276,7 @@ class CellWork:
         self.started = time.monotonic()
 
     def first(self):
-        return [(("largest",), _largest, (self.path, self.thresholds))]
+        return [(("largest",), _largest, (self.source, self.thresholds))]
 
     def round(self):
         """tasks of the index round: each arc case's members, cut to the largest batch"""
@@ -279,7 +286,7 @@ class CellWork:
             members = [member for member in wanted if member[0] == number]
             for first in range(0, len(members), LARGEST_BATCH):
                 part = members[first:first + LARGEST_BATCH]
-                arguments = (self.path, self.output,
+                arguments = (self.source, self.output,
                              [(self.cases[number][0], slew, load) for _, slew, load in part],
                              self.thresholds)
                 tasks.append((("members", part), _members, arguments))
@@ -296,7 +303,7 @@ class CellWork:
             if following is None:
                 break
             self.slews, self.loads = following
-        tasks = [(("capacitance", pin), _capacitance, (self.path, pin))
+        tasks = [(("capacitance", pin), _capacitance, (self.source, pin))
                  for pin in self.pins.inputs if pin not in self.capacitances]
         return tasks or None
 

@@ -120,8 +120,7 @@ def arc_figures(build, run_dir, jobs, log):
     slews, loads = written_index(path, ARC_CELL)
     cell_model = library.checked_model(Path(build) / corner.name / "mcsm" / f"{ARC_CELL}.npz",
                                        ARC_CELL, corner)
-    thresholds = library.Thresholds.from_header(
-        liberty.read_header(spec.kit_liberty(corner.name)).thresholds)
+    thresholds = stage.thresholds_of(corner.name)
     output = cell_model.outputs[0]
     case = library.arc_cases(cell_model, output)[0][0]
     members = [(case, slew, load) for slew in slews for load in loads]
@@ -157,45 +156,41 @@ def arc_figures(build, run_dir, jobs, log):
 
 
 def round_figures(build, log):
-    """the first index round of every cell in this process, each arc case's members in
-    batches of the Liberty's largest size as its workers take them, with the peak memory that
-    one batch of the cell with most ports allocated"""
+    """the first index round of every cell in this process, made of the same tasks that the
+    Liberty's workers take, with the peak memory that the largest batch of the cell with most
+    ports allocated"""
     corner = spec.corner("tt")
-    thresholds = library.Thresholds.from_header(
-        liberty.read_header(spec.kit_liberty(corner.name)).thresholds)
+    thresholds = stage.thresholds_of(corner.name)
     found = []
     largest = None
     for name in spec.cell_names():
         cell_model = library.checked_model(Path(build) / corner.name / "mcsm" / f"{name}.npz",
                                            name, corner)
-        output = library.only_output(cell_model)
-        cases = [case for case, _ in library.arc_cases(cell_model, output)]
-        loads = library.index_loads(cell_model, library.largest_load(cell_model, thresholds))
-        wanted = library.Index(cell_model, output, cases, thresholds).wanted(index.slews(), loads)
-        batches = []
-        for number, case in enumerate(cases):
-            members = [(case, slew, load) for case_number, slew, load in wanted
-                       if case_number == number]
-            batches += [members[k:k + library.LARGEST_BATCH]
-                        for k in range(0, len(members), library.LARGEST_BATCH)]
-        log(f"solver: the first index round of {name}, {len(wanted)} members in "
-            f"{len(batches)} batches")
-        _, seconds = core_seconds(lambda: [measure_members(cell_model, output, batch, thresholds)
-                                           for batch in batches])
-        found.append({"cell": name, "cases": len(cases), "members": len(wanted),
-                      "batches": len(batches), "seconds": seconds})
+        cell = library.CellWork(0, cell_model, cell_model, thresholds, 1.0, index.slews())
+        cell.loads = library.index_loads(cell_model, library.largest_load(cell_model,
+                                                                          thresholds))
+        tasks = cell.round()
+        members = sum(len(arguments[2]) for _, _, arguments in tasks)
+        log(f"solver: the first index round of {name}, {members} members in {len(tasks)} "
+            f"batches")
+        _, seconds = core_seconds(lambda: [function(*arguments)
+                                           for _, function, arguments in tasks])
+        found.append({"cell": name, "cases": len(cell.cases), "members": members,
+                      "batches": len(tasks), "seconds": seconds})
         if largest is None or len(cell_model.ports) > len(largest[0].ports):
-            largest = (cell_model, output, max(batches, key=len))
-    cell_model, output, batch = largest
+            largest = (cell_model, max((arguments for _, _, arguments in tasks),
+                                       key=lambda arguments: len(arguments[2])))
+    cell_model, arguments = largest
     tracemalloc.start()
-    measure_members(cell_model, output, batch, thresholds)
+    measure_members(*arguments)
     _, peak = tracemalloc.get_traced_memory()
     tracemalloc.stop()
     nodes = len(cell_model.ports)
+    batch = len(arguments[2])
     return {"cells": found, "largest_batch": library.LARGEST_BATCH,
-            "memory": {"cell": cell_model.cell, "members": len(batch), "peak_bytes": peak,
+            "memory": {"cell": cell_model.cell, "members": batch, "peak_bytes": peak,
                        "nodes": nodes, "steps": solver.MAX_STEPS,
-                       "record_bytes": len(batch) * solver.MAX_STEPS * (nodes + 1) * 8}}
+                       "record_bytes": batch * solver.MAX_STEPS * (nodes + 1) * 8}}
 
 
 def compile_seconds():

@@ -12,7 +12,7 @@ from irstage.ngspice import (GMIN, Chunk, fill, number, ordered_table, rail_node
                              rail_voltage, run_chunks, template)
 from irstage.reference import crossing_measure, edge_measures
 from irstage.solver import Circuit, SolverError, solve_dc, transient, warm
-from irstage.timing import edge_of, every_level, input_crossing
+from irstage.timing import every_level, gathered_edge, input_crossing
 
 EDGES = {"rise": True, "fall": False}
 NET_KINDS = {"none": (), "pi": ("c1_ff", "r_ohm", "c2_ff"), "ladder": ("r_ohm", "c_ff", "sections")}
@@ -503,12 +503,9 @@ def timings_of(cases, result, vdd, thresholds):
     for member, case in enumerate(cases):
         start = reference_time(case, thresholds) + controlling(case).offset
         rising = case.output_rising()
-        found = []
-        for node in (NEAR, far):
-            found += edge_of(lambda level, rising_, node_=node:
-                             result.crossing(member, node_, level, rising_),
-                             vdd, thresholds, rising, start)
-        timings.append(Timing(*found))
+        near = gathered_edge(result, member, NEAR, vdd, thresholds, rising, start)
+        distant = gathered_edge(result, member, far, vdd, thresholds, rising, start)
+        timings.append(Timing(*near, *distant))
     return timings
 
 

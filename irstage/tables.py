@@ -10,6 +10,20 @@ class OutOfTable(TableError):
     pass
 
 
+@numba.njit(cache=True, nogil=True, inline="always")
+def locate(axes, start, size, x):
+    """last sample at or below x of the axis at start, at most the second to last"""
+    low = 0
+    high = size - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if axes[start + middle] <= x:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 @numba.njit(cache=True, nogil=True)
 def _multilinear(flat, axes, starts, lengths, strides, points, value, gradient):
     """value and gradient at each point; returns the first point and axis outside the table,
@@ -26,15 +40,7 @@ def _multilinear(flat, axes, starts, lengths, strides, points, value, gradient):
             x = points[row, k]
             if not (x >= axes[start] and x <= axes[start + size - 1]):
                 return row, k
-            low = 0
-            high = size - 1
-            # last sample at or below x, at most the second to last
-            while high - low > 1:
-                middle = (low + high) // 2
-                if axes[start + middle] <= x:
-                    low = middle
-                else:
-                    high = middle
+            low = locate(axes, start, size, x)
             index[k] = low
             width[k] = axes[start + low + 1] - axes[start + low]
             fraction[k] = (x - axes[start + low]) / width[k]

@@ -91,6 +91,12 @@ def output_edge(times, volts, vdd, thresholds, rising, start):
                    rising, start)
 
 
+def gathered_edge(result, member, node, vdd, thresholds, rising, start):
+    """delay and transition of a node from the crossings that a run gathered"""
+    return edge_of(lambda level, rising_: result.crossing(member, node, level, rising_), vdd,
+                   thresholds, rising, start)
+
+
 def measure(times, volts, vdd, thresholds, input_rising, output_rising, ramp):
     """delay from the input threshold and transition between the slew thresholds"""
     return output_edge(times, volts, vdd, thresholds, output_rising,
@@ -146,9 +152,9 @@ def measure_members(model, output, members, thresholds):
     transition = np.zeros(batch)
     for number, (case, _, _) in enumerate(members):
         start = input_crossing(thresholds, case.input_rising, ramp[number])
-        delay[number], transition[number] = edge_of(
-            lambda level, rising, number_=number: result.crossing(number_, output, level, rising),
-            vdd, thresholds, rising_outputs[number], start)
+        delay[number], transition[number] = gathered_edge(result, number, output, vdd,
+                                                          thresholds, rising_outputs[number],
+                                                          start)
     return delay, transition, np.array(rising_outputs), result
 
 
