@@ -5,8 +5,7 @@ JOBS ?=
 CORNERS := tt
 CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 \
 	sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__einvp_1
-# the Liberty of the other four cells is not written yet
-LIB_CELLS := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1
+LIB_CELLS := $(CELLS)
 
 .PHONY: lib models accuracy stage check test signoff plots clean
 
@@ -14,6 +13,8 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e .
+	# the solver's kernel compiles once here, into numba's cache beside its source
+	$(PY) -c "from irstage import solver; solver.warm()"
 	touch $@
 
 models: $(VENV)/installed

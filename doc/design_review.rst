@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, R71 to R81 from the playback and its review, and R82 onwards from the solver kernel and its review.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, R71 to R81 from the playback and its review, R82 to R91 from the solver kernel and its review, and R92 onwards from the Liberty of the six cells and its review.
 
 The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
@@ -62,8 +62,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R10
      - einvp_1 with TE low and 5 fF on Z sits where leakage leaves it, so neither enable nor disable arc crosses a threshold.
      - high
-     - Not built yet. Enable arcs start at the opposite rail, disable arcs use a pull to the opposite rail (see R17).
-     - Pending row irstage:liberty:sky130_fd_sc_hd__einvp_1/tt/present.
+     - Enable arcs start with Z held at the opposite rail for the DC solution alone. Disable arcs load Z with a pull to the opposite rail and end on the pin current (R17, R92). A disable case without a pull fails.
+     - signoff arcs (enable arcs against ngspice), tests/test_threestate.py (a capacitor-only disable fails, both disable arcs against ngspice at a 10 ps slew).
    * - R11
      - A sign flip planted in shared case code moves the solver, playback and transistor deck alike, so nothing fails.
      - medium
@@ -97,8 +97,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R17
      - einvp_1 at tt with TE high and a 5 kOhm pull to the opposite rail settles Z at 0.992 V (A high) and 0.305 V (A low), so a point 10% of the supply from the rail is passed before TE moves, and a point 10% from the settled level comes up to 677 ps before TE's 50% crossing at a 1.5 ns slew, while the driver still carries 76% of its current.
      - high
-     - The disable arc is to start from the DC-settled output and end when the current at the Z pin has fallen to 10% of its enabled value, in the solver and the transistor run alike. That end point measured +14.5 ps to +389 ps after TE's crossing. The pull resistance must be chosen with the cell, because 5 kOhm moves the enabled level past half the supply.
-     - reports/einvp-disable-study.md. Pending row irstage:liberty:sky130_fd_sc_hd__einvp_1/tt/present.
+     - The disable arc starts from the DC-settled output and ends when the current at the Z pin has fallen to 10% of its enabled value, in the solver and the transistor run alike. The pull is chosen per cell from the output's own capacitance (R92), 1.02 kOhm for einvp_1 at tt.
+     - reports/einvp-disable-study.md, tests/test_threestate.py.
    * - R18
      - Sample counts set from the error at the committed unseen points, and then gated on the same points, must pass by construction and leave other points unreported.
      - medium
@@ -117,8 +117,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R21
      - einvp_1 with 5 kOhm and 5 fF on Z: the 10% point of the total current at Z comes 4 to 12 ps after the 10% point of the driver's channel current (16.9 ps against 10.5 ps at a 10 ps TE slew, reports/einvp-disable-study.md), so a solver that used one and a transistor run that used the other would miss 5% or 2 ps.
      - medium
-     - Not built yet. The end point is the total current at the Z pin, the table current plus the charge derivative at Z in the solver and the current of a 0 V source at Z in the transistor run, and the one-point comparison is made at a 10 ps TE slew, where the two definitions lie furthest apart.
-     - Pending row irstage:liberty:sky130_fd_sc_hd__einvp_1/tt/present.
+     - The end point is the total current at the Z pin, minus the table current and charge derivative of the cell at Z in the solver and the current of a 0 V source at Z in the transistor run, and the one-point comparison is made at a 10 ps TE slew into 5 fF for both levels of A.
+     - tests/test_threestate.py (against ngspice, and the cell's pin current against the pull's and the load's by KCL).
    * - R22
      - An nfet_01v8 of 0.65/0.15 at tt with 0.9 V on its drain and its gate overshooting to 2.326 V: interpolating between gate samples at 1.8 V and 2.745 V is off by 7.0 uA, 2.4% of its 296 uA peak, while inside the rails the worst is 0.44% (review run).
      - medium
@@ -177,8 +177,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R33
      - ABC skips three-state cells and refuses fewer than three function classes while returning 0, so a library of inv_4, nand2_1 and einvp_1 would skip the mapping silently.
      - medium
-     - ABC's refusal of fewer than three classes is a failure in the test that has yosys-abc read the written library. The mapping test is not built yet and starts with the third cell.
-     - tests/test_liberty.py (a two-class library fails the ABC check). Pending row plan:datasheet:yosys.
+     - ABC's refusal of fewer than three classes is a failure in the test that has yosys-abc read the written library, and the mapping test counts classes as ABC does, three-state, sequential and dont_use cells left out, and fails below three.
+     - tests/test_liberty.py (a two-class library fails the ABC check), tests/test_mapping.py (the count against ABC's at 2, 3 and 5 classes; two classes fail, three pass).
    * - R34
      - nand2_1 A rising with B high at tt, 1.4 ns into 0.6 fF: the solver gave -26.78 ps against -15.21 ps from the transistor run, and the Liberty at 1.5 ns and 0.5 fF -39.63 ps against -27.42 ps (review at commit ac12e2b). Falling inputs stayed within the bound. Cause: linear interpolation along the 0.1125 V gate step overestimates a device's current between samples near its threshold, where the current is most convex (inv_4's pull-down with Y at 0.9 V read 34% high at the middle of 0.675 to 0.7875 V, review run), and a slow rising edge crosses 50% with the input 50 to 100 mV past the switching point, where both devices read high. Measured here with the base axes alone (refinement off in a copy, 2026-12-20): the quasi-static check gave 4.27 mV for inv_4 A, 8.33 mV for nand2_1 A and 4.29 mV for nand2_1 B against 1.44 to 3.27 mV, and at 1435.6 ps into 0.52 fF the solver gave -33.43 ps against -21.65 ps for nand2_1 A, -11.19 ps against -4.56 ps for B and -84.47 ps against -79.49 ps for inv_4 A (tests/test_quasistatic.py and tests/test_stage.py).
      - high
@@ -469,3 +469,28 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - low
      - The member named is the one that failed after the fewest tried steps.
      - tests/test_solver.py, tests/test_kernel.py (both member orders; the test failed with the first failing member named instead, tried once).
+   * - R92
+     - einvp_1 at tt, disable arc of A low at a 10 ps TE slew: under an 82.7 kOhm pull, which leaves each enabled output within 10% of its rail, the pin current's end point came 307 ps after TE's threshold into 0.5 fF and 76 ps into 50 fF, and its index missed interpolation by 19.65 of the arc bound after four rounds. The pull drains the output's own charge through the pin after the driver is off, and a driver in its linear region follows the output that the pull moves.
+     - high
+     - The pull is the arc floor divided by ln(10) times the output's own capacitance (1.02 kOhm), so the drain of that charge lasts at most 2 ps past the driver's turn-off. With it the same arc measures 63.0 to 64.0 ps at the fastest slew over every load.
+     - tests/test_threestate.py (the pull by hand; both disable arcs against ngspice at 10 ps), the six-cell build (index within 0.50 of the bound).
+   * - R93
+     - einvp_1 disable arc of A high at 1.02 kOhm: where its end point meets the end of the TE ramp (TE slews of 12 to 30 ps), the TE gate charge stops flowing, the pin current steps up, and the last fall through a tenth jumps by up to 3.4 ps; ngspice gives 12.73 ps at a 14 ps slew into 2 fF and 11.88 ps at 16 ps.
+     - medium
+     - None in the end point, which the issue fixes. The arc is left out of the Liberty and listed as liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable with its miss, 1.73 of the arc bound. A listed arc is solved on the index but does not refine it, and the build fails when a listed arc interpolates within the share or names no arc.
+     - tests/test_library.py (a stepped arc left out when listed, failing when not listed, a stale row and an unknown row failing).
+   * - R94
+     - A disable arc with cell_rise or cell_fall alone: OpenSTA warns "missing fall_transition" (Warning 1210), which fails the sign-off's liberty check, and the kit's scalar transition of 0 is refused by its table check (a slew of zero or less).
+     - medium
+     - A disable arc's transition is the output's move under the pull, between the slew thresholds of its move from the enabled level to the pulled rail, measured in the solver and in ngspice alike.
+     - tests/test_liberty.py (OpenSTA's warning on a disable arc without its transition), tests/test_threestate.py (an exponential's 20 to 80% time by hand in both senses, and against ngspice).
+   * - R95
+     - The sign-off does not simulate three_state_disable arcs (its note "entry types that are not simulated"), so a disable table could be of any size.
+     - medium
+     - tests/test_threestate.py runs both disable arcs at one point in ngspice with the cell's netlist, its own measures and the same pull, and holds delay and transition to the arc bound.
+     - tests/test_threestate.py.
+   * - R96
+     - Six cells in the Liberty step on two cores: 98 s of solving with the kernel compiled, and 40 to 60 s more for numba's first compile, past the 2-minute line.
+     - medium
+     - The kernel compiles when the virtual environment is made, into numba's cache beside the source.
+     - reports/ci-times.md.

@@ -6,7 +6,7 @@ Design
 
 irstage characterises sky130A standard cells as multi-port current source models (MCSM) in ngspice, times each cell driving a capacitive load with the project's transient solver, and writes the results as NLDM Liberty. The model follows "A Multi-port Current Source Model for Multiple Input Switching Effects in CMOS Library Cells" (Amin et al., DAC 2006). A cell model has a port on each signal pin and on each inner net of the netlist. The current and the charge into a port are sums over device-group tables, and a group table has at most three voltage axes (gate, drain and source) because the body sits at its rail.
 
-The release characterises six cells at the tt corner (sky130_fd_sc_hd__inv_4, nand2_1, nor3_1, a22oi_1, mux2i_1 and einvp_1) and checks every model against ngspice, at unseen voltage points for its currents and over a full swing for its pin capacitance. The Liberty is written for inv_4 and nand2_1 only (``LIB_CELLS`` in the Makefile). The Liberty of the other four stands in signoff/pending, where every part of the plan that is not built yet has a row of its own.
+The release characterises six cells at the tt corner (sky130_fd_sc_hd__inv_4, nand2_1, nor3_1, a22oi_1, mux2i_1 and einvp_1), checks every model against ngspice, at unseen voltage points for its currents and over a full swing for its pin capacitance, and writes the Liberty of all six (``LIB_CELLS`` in the Makefile). Every part of the plan that is not built yet has a row of its own in signoff/pending.
 
 Data flows in one direction through these steps:
 
@@ -399,7 +399,7 @@ On the tt models of commit dc1a8c2, with 17 samples inside the rails on every gr
 Liberty
 -------
 
-``build(corner_name, cell_names, build_dir="build", jobs=1)`` reads each model, checks that its supply is the corner's and that its netlist hash is that of the cell's netlist, checks that the output folder is writable, solves the cells in a pool of ``--jobs`` worker processes and writes build/CORNER/irstage_CORNER.lib with the library name irstage_CORNER. The pool's tasks are pieces of cells, not whole cells, so a cell with many arc cases cannot hold one worker while another idles: a cell's largest load, then for each index round the members of each arc case in batches of at most ``LARGEST_BATCH`` (1000), then its pin capacitances. The parent keeps each cell's index and starts its next round once every task of the round has come back. Each worker loads a model once. Each cell's line is printed as it ends, and the library keeps the cells in the order given. The first failing task or a Ctrl-C stops the pool. ``cell_view`` makes one cell's view the same way in a single process.
+``build(corner_name, cell_names, build_dir="build", jobs=1)`` reads each model, checks that its supply is the corner's and that its netlist hash is that of the cell's netlist, checks that the output folder is writable, solves the cells in a pool of ``--jobs`` worker processes and writes build/CORNER/irstage_CORNER.lib with the library name irstage_CORNER. The pool's tasks are pieces of cells, not whole cells, so a cell with many arc cases cannot hold one worker while another idles: a cell's largest load and, for a three-state cell, its disable pull, then for each index round the members of each arc case in batches of at most ``LARGEST_BATCH`` (1000, and ``DISABLE_BATCH``, 200, for disable arcs, which keep a record), then its pin capacitances. The parent keeps each cell's index and starts its next round once every task of the round has come back. Each worker loads a model once. Each cell's line is printed as it ends, and the library keeps the cells in the order given. The first failing task or a Ctrl-C stops the pool. ``cell_view`` makes one cell's view the same way in a single process.
 
 Header and area
 ~~~~~~~~~~~~~~~
@@ -418,27 +418,33 @@ slew     14      geometric from 5 ps to 1.5 ns to start with
 load     13      geometric from 0.5 fF to the largest load of the cell to start with
 ======== ======= ======================================================
 
-The largest load of a cell follows from a 1.5 ns limit on the output slew, from the cell's model at the corner being written. All arc cases are solved at the fastest index slew into a 50 fF trial load, and the largest load is 0.9 times the trial load times the ratio of the limit to the slowest output slew, on the assumption that output slew grows in proportion to load. After the full tables are solved, a cell whose output slew passes the limit by more than 0.1% fails the build.
+The largest load of a cell follows from a 1.5 ns limit on the output slew, from the cell's model at the corner being written. All combinational and enable arc cases are solved at the fastest index slew into a 50 fF trial load, and the largest load is 0.9 times the trial load times the ratio of the limit to the slowest output slew, on the assumption that output slew grows in proportion to load. After the full tables are solved, a cell whose output slew passes the limit by more than 0.1% fails the build.
 
-Each cell's index is then refined where linear interpolation between index points would miss. Every case is solved at the middle of every slew interval, of every load interval and of every grid cell, and the difference from the mean of the neighbouring table entries is taken as a share of the sign-off's arc bound (5% or 2 ps, from signoff/irstage.limits.toml). Where a share passes 0.5, the middle of that slew or load interval becomes an index point, a cell's centre counting against the direction whose edges miss more, and the check runs again on the new points, at most four rounds. The other half of the bound is left to the model. Solved points are kept, so a round solves only what is new. An index that still misses after four rounds, or a solved value that is not finite, fails the build. Each table states its own ``index_1`` and ``index_2``, and each distinct pair of indices has its own ``lu_table_template`` with those indices, named by its size (``delay_template_16x17``, with a suffix where two pairs share a size). ABC's Liberty reader stops on an assertion (sclLiberty.c, ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)``) when a table's index length differs from its template's, and a test has yosys-abc read the written library.
+Each cell's index is then refined where linear interpolation between index points would miss. Every case is solved at the middle of every slew interval, of every load interval and of every grid cell, and the difference from the mean of the neighbouring table entries is taken as a share of the sign-off's arc bound (5% or 2 ps, from signoff/irstage.limits.toml). Where a share passes 0.5, the middle of that slew or load interval becomes an index point, a cell's centre counting against the direction whose edges miss more, and the check runs again on the new points, at most four rounds. The other half of the bound is left to the model. Solved points are kept, so a round solves only what is new. An index that still misses after four rounds fails the build, naming the case that misses most, and so does a solved value that is not finite. An arc listed in signoff/pending as ``liberty-arc:CELL/CORNER:PIN-OUTPUT@WHEN/TIMING_TYPE`` (``@always`` for a cell without side inputs) is solved on the index but does not refine it. Once the index holds, its own worst share is taken, and the arc is left out of the library while that share passes 0.5. A listed arc that interpolates within 0.5 fails the build, because its row must be removed, and so does a row that names no arc of the cell. Each table states its own ``index_1`` and ``index_2``, and each distinct pair of indices has its own ``lu_table_template`` with those indices, named by its size (``delay_template_16x17``, with a suffix where two pairs share a size). ABC's Liberty reader stops on an assertion (sclLiberty.c, ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)``) when a table's index length differs from its template's, and a test has yosys-abc read the written library.
 
 Arcs and pins
 ~~~~~~~~~~~~~
 
-The output pin holds one ``timing`` group per input and per side state that makes the input switch the output, leaving out the states that turn a three-state output off. It carries ``timing_sense`` for that state, ``timing_type`` combinational, ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``, and a ``when`` and ``sdf_cond`` for the state. The B arc of nand2_1, for example, has ``when : "A"`` and ``sdf_cond : "A == 1'b1"``. A single-input cell has neither.
+The output pin holds one ``timing`` group per input and per side state that makes the input switch the output, leaving out the states that turn a three-state output off. It carries ``timing_sense`` for that state, ``timing_type`` combinational, ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``, and a ``when`` and ``sdf_cond`` for the state. The B arc of nand2_1, for example, has ``when : "A"`` and ``sdf_cond : "A == 1'b1"``. A single-input cell has neither. A pin can have side states of both senses: S of mux2i_1 is non-unate as a pin, and its arc with ``when : "A0&!A1"`` is positive_unate while the one with ``when : "!A0&A1"`` is negative_unate.
+
+A three-state output (Z of einvp_1) has ``three_state : "!TE"`` and its capacitance with the driver off: the largest settled charge over Z's swing with TE low, among the levels of A, divided by the supply. Its enable pin has a ``three_state_enable`` group (positive_unate, TE rising) and a ``three_state_disable`` group (negative_unate, TE falling) per side state. As in OpenSTA, the rise tables of an enable arc are Z to 1 and of a disable arc 0 to Z, so the enable arc with ``when : "!A"`` and the disable arc with ``when : "A"`` fill the rise tables, and the other two the fall tables.
+
+An enable arc starts with the output held at the rail opposite the level it is driven to for the DC solution alone, as an initial condition holds a node, because a disabled output sits wherever leakage leaves it. It is then measured as a combinational arc. A disable arc loads the output with its capacitor and with a resistor to that opposite rail, and starts from the operating point with the driver on. Its delay runs from the enable pin's threshold to the last time the current out of the cell at the output falls through a tenth of its enabled value, which the solver takes as minus the tables' current into the cell at the output and the derivative of the cell's charge there, along a record of the run. Its transition is the output's move under the pull, between the slew thresholds of the move from its enabled level to the pulled rail. A disable arc without a pull has no end and fails.
+
+The pull is chosen per cell and corner. After the driver turns off, the pull still draws the output's own charge through the pin, which keeps the pin current above a tenth of its enabled value for ln(10) R C_own. The pull is the resistance that holds this to the floor of the arc bound (2 ps), 1.02 kOhm for einvp_1 at tt, so the end point marks the driver's turn-off. The driver then runs saturated against the pull, far from its rail, and its current follows its gates alone. Under a weak pull it would run in its linear region near its rail, where its current follows the output that the pull and the load move: at 82.7 kOhm, which leaves every enabled output within 10% of its rail, the end point at a 10 ps slew came 307 ps after TE's threshold into 0.5 fF and 76 ps into 50 fF, not monotonic in load, and the index could not be refined. tests/test_threestate.py compares both disable arcs at a 10 ps TE slew into 5 fF with ngspice, which measures the pin current through a 0 V source at Z and the output's move with its own ``meas`` statements on the cell's netlist.
 
 =========== ===================================================================================
 pin         attributes
 =========== ===================================================================================
 input       ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` (all equal), ``max_transition`` at the largest slew
-output      ``function``, ``max_capacitance`` at the cell's largest load, the timing groups
+output      ``function``, ``max_capacitance`` at the cell's largest load, the timing groups; a three-state output also ``three_state`` and its capacitance
 both        ``related_power_pin`` VPWR, ``related_ground_pin`` VGND
 VPWR        ``pg_type`` primary_power, ``related_bias_pin`` VPB
 VGND        ``pg_type`` primary_ground, ``related_bias_pin`` VNB
 VPB, VNB    ``pg_type`` nwell and pwell, ``physical_connection`` device_layer
 =========== ===================================================================================
 
-The pin capacitance is the largest settled charge change from ``pin_charge`` among the side states in which the pin switches an output, divided by the supply. Those states hold the Miller charge and leave no inner node floating. Rise and fall carry the same value, because the settled charge does not depend on the direction. The writer refuses non-finite values, tables of the wrong shape, negative transitions, indices that are not strictly ascending or start below zero, and unknown directions, senses or supply pin types. Negative delays are written as they are. Index and table values are written in the header's units with 10 significant digits.
+The pin capacitance is the largest settled charge change from ``pin_charge`` among the side states in which the pin switches an output, divided by the supply. Those states hold the Miller charge and leave no inner node floating. A data pin of a three-state cell is measured with the output off instead (A of einvp_1 with TE low), and an enable pin in the states in which it turns the output on and off. Rise and fall carry the same value, because the settled charge does not depend on the direction. The writer refuses non-finite values, tables of the wrong shape, negative transitions, indices that are not strictly ascending or start below zero, and unknown directions, senses or supply pin types. Negative delays are written as they are. Index and table values are written in the header's units with 10 significant digits.
 
 Stage check
 -----------
@@ -503,7 +509,7 @@ The bound is the specification's playback bound, 1% of each of the four playback
 Gate
 ~~~~
 
-The gate's 102 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in two parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). TE of einvp_1 is left to the three-state arcs, which stand in signoff/pending. The files were drawn while einvp_1 had 5 samples a group. Its largest load moved when its count went to 9, so a draw from today's models gives loads of einvp_1's cases that differ by up to 0.2%, and every other case to the digit; the committed files stay as drawn.
+The gate's 102 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in two parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). TE of einvp_1 switches in no gate case: stage cases of the three-state arcs stand in signoff/pending (plan:stage:three-state). The files were drawn while einvp_1 had 5 samples a group. Its largest load moved when its count went to 9, so a draw from today's models gives loads of einvp_1's cases that differ by up to 0.2%, and every other case to the digit; the committed files stay as drawn.
 
 The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. ``make stage`` also plays every gate case back, and a case whose playback misses its bound fails in the same way unless it stands as ``stage:playback:CASE``. A case whose driver or receiver has a model listed as a miss at its corner is left out and named. A row that names a case of no file in the run, or a case so left out, fails the gate. The solver prints each case as its batch ends and ngspice each chunk as it ends.
 
@@ -512,12 +518,12 @@ Sign-off and CI
 
 signoff/irstage.toml configures the external signoff tool. It includes the locked signoff/irstage.limits.toml with the kind, kit, corners and limits, lists the tt library, names the six library cells of the plan, gives the netlist path cells/sky130/{cell}.spice and holds the planted faults nand2_vout_reversed and mis_offset_flipped as ``[[fault]]`` entries. The second flips the sign of the arrival offset in ``solver_sources`` alone and runs the stage gate on three nand2_1 cases with both inputs switching, which must fail by the bound. A run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that each failure stands in signoff/pending.
 
-Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. A key ``stage:gate:CASE`` names a gate case that misses the stage bound, ``stage:playback:CASE`` one whose playback misses the playback bound, and ``stage:development:CASE`` or ``stage:review:CASE`` a case of the development or review files that does (tests/cases/stages/development.toml and review.toml, run by hand), each with its measured error. A key ``ci:time:STEP`` names a CI step over its budget line, with its measured time and the run that measured it. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
+Each row of signoff/pending is a key of two or three colon-separated parts and a reason. Keys starting with ``irstage:liberty:`` name parts that the signoff tool checks, and keys starting with ``plan:`` name parts of the project's plan. A key ``irstage:model:CELL/CORNER`` names a model that misses a bound of the model checks, with its measured error as the reason. A key ``stage:gate:CASE`` names a gate case that misses the stage bound, ``stage:playback:CASE`` one whose playback misses the playback bound, and ``stage:development:CASE`` or ``stage:review:CASE`` a case of the development or review files that does (tests/cases/stages/development.toml and review.toml, run by hand), each with its measured error. A key ``liberty-arc:CELL/CORNER:ARC`` names an arc left out of the Liberty because it misses, with its measured error. A key ``ci:time:STEP`` names a CI step over its budget line, with its measured time and the run that measured it. ``irstage check`` reads these rows. ``irstage.pending.read(path)`` fails on a missing file, a row without a reason, a garbled key or a repeated key. No accuracy gate may stand on the list. A row whose key has a part arcs, reference, kit-median, unseen-points or timed-paths is a gate, and a test fails when one is present. A second test requires that each cell named in a pending Liberty row is one of the library cells. The specification's bounds stand in spec/limits.toml, which is locked, and ``spec.limit(section, key)`` reads one and fails on a missing or non-numeric entry.
 
 ================= ===============================================================
 make target       action
 ================= ===============================================================
-``lib``           ``models``, then write the library of ``LIB_CELLS`` (inv_4 and nand2_1) for each of ``CORNERS`` (tt)
+``lib``           ``models``, then write the library of ``LIB_CELLS`` (the six cells) for each of ``CORNERS`` (tt)
 ``models``        characterise ``CELLS`` (the six cells) for each of ``CORNERS``
 ``accuracy``      ``irstage check`` on ``CELLS`` for each of ``CORNERS``, on the models already built
 ``stage``         ``irstage stage --gate --playback`` on tests/cases/stages/gate.toml and gate-more.toml, on the models already built
@@ -528,7 +534,7 @@ make target       action
 ``clean``         removes build
 ================= ===============================================================
 
-The targets that run Python first make the virtual environment .venv with Python 3.11 and install the package into it. ``JOBS`` sets the worker count; when it is empty the command's own default applies, the CPUs in the process's affinity mask.
+The targets that run Python first make the virtual environment .venv with Python 3.11, install the package into it, and compile the solver's kernel into numba's cache beside its source. ``JOBS`` sets the worker count; when it is empty the command's own default applies, the CPUs in the process's affinity mask.
 
 .ci/run works from a clean state and fails on the first error.
 
@@ -542,4 +548,6 @@ step action
 5    run ``signoff run signoff/irstage.toml``, print the step times, and fail unless the last line is SIGNOFF PASS or SIGNOFF OPEN
 ==== ===============================================================================
 
-The tests that run ngspice are marked ``ngspice`` and need the kit. They reuse the tt models in build only when both the stored netlist hash and the stored code hash match, and otherwise characterise inv_4 and nand2_1 in a temporary folder. tests/test_faults.py applies each planted fault with ``patch --dry-run`` and requires its first line to begin with "Deliberate test bug" and one ``[[fault]]`` entry per patch. The Liberty tests write small libraries with the kit header and have OpenSTA, Yosys and yosys-abc read them. OpenSTA runs tcl/read_lib.tcl, which fails on any warning, and the ABC test fails on an assertion, a non-zero exit, a file it cannot open, or its refusal of a library with fewer than three cell classes.
+The tests that run ngspice are marked ``ngspice`` and need the kit. They reuse the tt models in build only when both the stored netlist hash and the stored code hash match, and otherwise characterise the cells they need in a temporary folder. They reuse build/tt/irstage_tt.lib when it holds the six cells from current models and is newer than the package and signoff/pending, and otherwise write it again. tests/test_faults.py applies each planted fault with ``patch --dry-run`` and requires its first line to begin with "Deliberate test bug" and one ``[[fault]]`` entry per patch. The Liberty tests write small libraries with the kit header and have OpenSTA, Yosys and yosys-abc read them. OpenSTA runs tcl/read_lib.tcl, which fails on any warning, and the ABC test fails on an assertion, a non-zero exit, a file it cannot open, or its refusal of a library with fewer than three cell classes. ABC skips three-state cells, so it reads five of the six. tests/test_mapping.py has Yosys map tests/cases/designs/mux_of_gates.v onto the written library with ``abc -liberty`` and the script ``+strash;map;topo``, because ABC's default mapper stops with status B on a library without a buffer. The mapping fails unless Yosys exits 0, the netlist holds only cells of the library and at least one, a SAT proof finds the netlist equal to the design, and the library has three or more function classes, counted as ABC counts them: cells that are neither three-state, sequential nor ``dont_use``, grouped by input count and truth table in pin order.
+
+``irstage liberty-report --lib LIB --signoff REPORT_JSON --reference CSV --log LIBERTY_LOG --run RUN`` writes reports/liberty.md from a written library, the sign-off's report.json and models/reference.CORNER.csv of that library, and the output of the ``irstage liberty`` run that wrote it. It fails when a cell of the library has no arc items, reference rows or log line, when the median over the CSV differs from report.json's by more than 0.01 points, or when the log's index sizes differ from the library's.

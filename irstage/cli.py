@@ -117,6 +117,22 @@ def parser():
                               "are set against BUILD/tt/irstage_tt.lib, and the run that wrote "
                               "it, as the report names it")
     command.add_argument("cases", nargs="+", metavar="CASE", help="stage case file (TOML)")
+    text = ("reports/liberty.md from a written library, the sign-off's report and reference "
+            "table of it, and the log of the irstage liberty run that wrote it")
+    command = commands.add_parser("liberty-report", help=text, description=text)
+    command.add_argument("--lib", required=True, metavar="LIB",
+                         help="the written library, such as build/tt/irstage_tt.lib")
+    command.add_argument("--signoff", required=True, metavar="REPORT_JSON",
+                         help="the sign-off's report, such as build/signoff/irstage/report.json")
+    command.add_argument("--reference", required=True, metavar="CSV",
+                         help="the sign-off's table of own against kit figures, such as "
+                              "build/signoff/irstage/models/reference.tt.csv")
+    command.add_argument("--log", required=True, metavar="LIBERTY_LOG",
+                         help="what irstage liberty printed while it wrote LIB")
+    command.add_argument("--run", required=True,
+                         help="the run that made the files, as the report names it")
+    command.add_argument("--corner", default="tt", help=f"corner, one of {corners} "
+                                                        f"(default: %(default)s)")
     return top
 
 
@@ -153,6 +169,11 @@ def main(argv=None):
             (folder / "speed.json").write_text(json.dumps(results, indent=1) + "\n")
             (spec.ROOT / "reports" / "solver-speed.md").write_text(
                 report.solver_speed(results, arguments.run))
+            return 0
+        if arguments.command == "liberty-report":
+            results = report.liberty_figures(arguments.lib, arguments.signoff,
+                                             arguments.reference, arguments.log, arguments.corner)
+            (spec.ROOT / "reports" / "liberty.md").write_text(report.liberty(results, arguments.run))
             return 0
         if arguments.command == "stage" and arguments.report:
             results = stage.benchmark(arguments.cases, Path(arguments.build), arguments.jobs,

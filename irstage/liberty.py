@@ -36,6 +36,7 @@ UNIT_NAMES = (
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITION_NAMES = ("rise_transition", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 DIRECTIONS = ("input", "output", "inout")
 PG_TYPES = ("primary_power", "primary_ground", "backup_power", "backup_ground",
             "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell")
@@ -83,6 +84,7 @@ class Arc:
     when: str | None
     sdf_cond: str | None
     tables: dict
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -94,6 +96,7 @@ class Pin:
     fall_capacitance: float | None = None
     function: str | None = None
     arcs: list[Arc] = field(default_factory=list)
+    three_state: str | None = None
 
 
 @dataclass
@@ -543,6 +546,10 @@ def _cell(out, cell, header, slews, loads, template, waveform):
                 out.attribute(name, _num(value / header.cap_unit_f))
         if pin.function is not None:
             out.attribute("function", _quoted(pin.function, f"{here} function"))
+        if pin.three_state is not None:
+            if pin.direction == "input":
+                raise LibertyError(f"{here}: an input pin cannot be three-state")
+            out.attribute("three_state", _quoted(pin.three_state, f"{here} three_state"))
         out.attribute("related_power_pin", _quoted(roles["primary_power"], here))
         out.attribute("related_ground_pin", _quoted(roles["primary_ground"], here))
 
@@ -562,10 +569,14 @@ def _cell(out, cell, header, slews, loads, template, waveform):
                 raise LibertyError(f"{label}: timing_sense {arc.timing_sense!r}")
             if not arc.tables or set(arc.tables) - set(TABLE_NAMES):
                 raise LibertyError(f"{label}: tables must be some of {', '.join(TABLE_NAMES)}")
+            if arc.timing_type not in TIMING_TYPES:
+                raise LibertyError(f"{label}: timing_type {arc.timing_type!r}")
+            if arc.timing_type != "combinational" and pin.three_state is None:
+                raise LibertyError(f"{label}: a {arc.timing_type} arc needs a three_state pin")
             out.open("timing")
             out.attribute("related_pin", _quoted(arc.related_pin, label))
             out.attribute("timing_sense", arc.timing_sense)
-            out.attribute("timing_type", "combinational")
+            out.attribute("timing_type", arc.timing_type)
             if arc.when is not None:
                 out.attribute("when", _quoted(arc.when, f"{label} when"))
             if arc.sdf_cond is not None:

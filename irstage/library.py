@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from irstage import index, liberty, logic, model, pending, solver, spec
+from irstage import index, liberty, logic, model, pending, solver, spec, threestate
 from irstage.timing import Case, Edge, Thresholds, measure_edges, measure_members, pin_charge
 
 PENDING = spec.ROOT / "signoff" / "pending"
@@ -35,26 +35,63 @@ def arc_cases(cell_model, output):
     return cases
 
 
+def arc_label(output, case, kind):
+    """an arc's name in signoff/pending: PIN-OUTPUT@WHEN/TIMING_TYPE"""
+    return f"{case.pin}-{output}@{logic.when(case.state) or 'always'}/{kind}"
+
+
+def every_arc_case(cell_model, output):
+    """(case, sense, kind) of the combinational arcs, then of the enable and disable arcs"""
+    return ([(case, sense, threestate.COMBINATIONAL) for case, sense in arc_cases(cell_model, output)]
+            + threestate.arc_cases(cell_model, output))
+
+
 def largest_load(cell_model, thresholds):
-    """load at which the slowest output edge, at the fastest index slew, reaches the slew limit"""
+    """load at which the slowest driven output edge (combinational or enable), at the fastest
+    index slew, reaches the slew limit"""
     worst = 0.0
     for output in cell_model.outputs:
         cases = [case for case, _ in arc_cases(cell_model, output)]
         edges, _ = measure_edges(cell_model, output, cases, [index.SLEW_MIN], [TRIAL_LOAD],
                                  thresholds)
         worst = max([worst] + [float(edge.transition.max()) for edge in edges])
+        enables = [(case, index.SLEW_MIN, TRIAL_LOAD)
+                   for case, _, kind in threestate.arc_cases(cell_model, output)
+                   if kind == threestate.ENABLE]
+        if enables:
+            _, transition, _ = threestate.measure_enable(cell_model, output, enables, thresholds)
+            worst = max(worst, float(transition.max()))
     # the output slew grows in proportion to the load well past the trial load
     return 0.9 * TRIAL_LOAD * index.OUTPUT_SLEW_MAX / worst
 
 
-def pin_capacitance(cell_model, pin):
-    """largest settled charge over the swing, in the side states where the pin switches an
-    output, so the Miller charge is in and no floating inner node is"""
+def capacitance_states(cell_model, pin):
+    """side states in which a pin's capacitance is measured: those where it switches an output,
+    so the Miller charge is in and no floating inner node is; an enable pin's are those where
+    it turns its output on and off, and a data pin of a three-state output is measured with
+    that output turned off"""
     states = []
     for output in cell_model.outputs:
-        for state, _sense in logic.side_states(cell_model.cell, cell_model.inputs, output, pin):
+        off = threestate.off_levels(cell_model.cell, output)
+        if pin in off:
+            found = [state for state, _ in logic.enable_states(cell_model.cell, cell_model.inputs,
+                                                               output, pin)]
+        elif off:
+            found = [state for state, _ in logic.side_states(cell_model.cell, cell_model.inputs,
+                                                             output, pin)
+                     if logic.disabled(cell_model.cell, output, state)]
+        else:
+            found = [state for state, _ in logic.side_states(cell_model.cell, cell_model.inputs,
+                                                             output, pin)]
+        for state in found:
             if state not in states:
                 states.append(state)
+    return states
+
+
+def pin_capacitance(cell_model, pin):
+    """largest settled charge over the swing among the pin's capacitance states"""
+    states = capacitance_states(cell_model, pin)
     if not states:
         raise LibraryError(f"{cell_model.cell}: {pin} switches no output")
     charges = [pin_charge(cell_model, pin, state, cell_model.vdd) for state in states]
@@ -65,11 +102,13 @@ class Index:
     """slew and load index of one output, refined until linear interpolation between index
     points stays within a share of the sign-off's arc bound"""
 
-    def __init__(self, cell_model, output, cases, thresholds):
+    def __init__(self, cell_model, output, cases, thresholds, judged=None):
         self.cell_model = cell_model
         self.output = output
         self.cases = cases
         self.thresholds = thresholds
+        # cases whose interpolation refines the index; the others are solved on it alone
+        self.judged = [True] * len(cases) if judged is None else list(judged)
         self.solved = {}
         self.rounds = 0
 
@@ -113,6 +152,12 @@ class Index:
         return [np.abs(estimate - actual) / np.maximum(percent / 100 * np.abs(actual), floor)
                 for estimate, actual in zip(estimates, actuals)]
 
+    def worst(self, number, slews, loads):
+        """a case's worst interpolation error as a share of the arc bound, delay or transition"""
+        percent, floor = spec.arc_limits()
+        return max(float(error.max()) for column in (0, 1)
+                   for error in self.errors(number, slews, loads, column, percent, floor))
+
     def judge(self, slews, loads):
         """once a round's members are solved: the worst interpolation error as a share of the
         arc bound, and the index of the next round, or None when this one holds"""
@@ -122,6 +167,8 @@ class Index:
         along_slews = np.zeros(len(slew_middles))
         along_loads = np.zeros(len(load_middles))
         for number in range(len(self.cases)):
+            if not self.judged[number]:
+                continue
             for column in (0, 1):
                 slew_error, load_error, centre_error = self.errors(number, slews, loads, column,
                                                                    percent, floor)
@@ -139,8 +186,13 @@ class Index:
             return worst, None
         self.rounds += 1
         if self.rounds >= REFINE_ROUNDS:
+            found = max((number for number in range(len(self.cases)) if self.judged[number]),
+                        key=lambda number: self.worst(number, slews, loads))
+            case = self.cases[found]
             raise LibraryError(f"{self.cell_model.cell}: index still misses linear interpolation "
-                               f"by {worst:.2f} of the arc bound after {REFINE_ROUNDS} rounds")
+                               f"by {worst:.2f} of the arc bound after {REFINE_ROUNDS} rounds, "
+                               f"worst at {case.pin} {'rising' if case.input_rising else 'falling'}"
+                               f" with {case.state}")
         slews = np.sort(np.concatenate([slews, slew_middles[along_slews > REFINE_SHARE]]))
         loads = np.sort(np.concatenate([loads, load_middles[along_loads > REFINE_SHARE]]))
         return worst, (slews, loads)
@@ -154,10 +206,10 @@ class Index:
             slews, loads = following
 
 
-def cell_view(cell_model, thresholds, area, slews):
+def cell_view(cell_model, thresholds, area, slews, listed=None):
     """the cell's view solved here, its tasks one after another in the order the pool would
     start them"""
-    cell = CellWork(0, cell_model, cell_model, thresholds, area, slews)
+    cell = CellWork(0, cell_model, cell_model, thresholds, area, slews, listed)
     waiting = list(cell.first())
     cell.outstanding = len(waiting)
     while waiting:
@@ -183,24 +235,34 @@ def only_output(cell_model):
     return cell_model.outputs[0]
 
 
-def assemble(cell_model, area, grid, cases, slews, loads, interpolation, largest, capacitances):
-    """the cell's Liberty view from its refined index, and a line that sums it up"""
+def assemble(cell_model, area, grid, cases, slews, loads, interpolation, largest, capacitances,
+             pull=None, kept=None):
+    """the cell's Liberty view from its refined index, and a line that sums it up; cases are
+    (case, sense, kind), of which the numbers kept are written, by default all"""
     output = grid.output
     worst_transition = 0.0
     arcs = []
-    for number, (case, sense) in enumerate(cases):
+    kept = range(len(cases)) if kept is None else kept
+    for number, (case, sense, kind) in enumerate(cases):
+        if number not in kept:
+            continue
         edge = Edge(grid.table(number, slews, loads, 0), grid.table(number, slews, loads, 1),
                     grid.solved[(number, slews[0], loads[0])][2])
-        key = (case.pin, tuple(sorted(case.state.items())))
-        kind = "rise" if edge.output_rising else "fall"
+        key = (case.pin, tuple(sorted(case.state.items())), kind)
+        side = "rise" if edge.output_rising else "fall"
         found = next((arc for arc in arcs if arc[0] == key), None)
         if found is None:
             found = (key, liberty.Arc(case.pin, sense, logic.when(case.state),
-                                      logic.sdf_cond(case.state), {}))
+                                      logic.sdf_cond(case.state), {}, kind))
             arcs.append(found)
-        found[1].tables[f"cell_{kind}"] = edge.delay
-        found[1].tables[f"{kind}_transition"] = edge.transition
-        worst_transition = max(worst_transition, float(edge.transition.max()))
+        if f"cell_{side}" in found[1].tables:
+            raise LibraryError(f"{cell_model.cell}: two cases fill cell_{side} of {case.pin} "
+                               f"with {case.state}")
+        found[1].tables[f"cell_{side}"] = edge.delay
+        found[1].tables[f"{side}_transition"] = edge.transition
+        # a disable arc's transition is the pull's, not the driver's
+        if kind != threestate.DISABLE:
+            worst_transition = max(worst_transition, float(edge.transition.max()))
     if worst_transition > index.OUTPUT_SLEW_MAX * 1.001:
         raise LibraryError(f"{cell_model.cell}: output slew {worst_transition * 1e12:.1f} ps "
                            f"passes the {index.OUTPUT_SLEW_MAX * 1e12:.0f} ps limit")
@@ -208,11 +270,16 @@ def assemble(cell_model, area, grid, cases, slews, loads, interpolation, largest
     for pin in cell_model.inputs:
         capacitance = capacitances[pin]
         pins.append(liberty.Pin(pin, "input", capacitance, capacitance, capacitance))
-    pins.append(liberty.Pin(output, "output", function=logic.function(cell_model.cell, output),
-                            arcs=[arc for _, arc in arcs]))
+    three_state = logic.three_state(cell_model.cell, output)
+    own = capacitances.get(output) if three_state else None
+    pins.append(liberty.Pin(output, "output", own, own, own,
+                            function=logic.function(cell_model.cell, output),
+                            arcs=[arc for _, arc in arcs], three_state=three_state))
     note = (f"{cell_model.cell} {cell_model.corner}: {len(slews)} slews, {len(loads)} loads to "
             f"{largest * 1e15:.1f} fF, largest output slew {worst_transition * 1e12:.0f} ps, "
             f"interpolation within {interpolation:.2f} of the arc bound")
+    if pull is not None:
+        note += f", disable arcs under a {pull / 1e3:.2f} kOhm pull"
     return liberty.CellView(cell_model.cell, area, pins, dict(PG_PINS), loads, slews), note
 
 
@@ -234,13 +301,24 @@ def _largest(source, thresholds):
     return largest_load(_model(source), thresholds)
 
 
-def _members(source, output, members, thresholds):
-    delay, transition, rising, _ = measure_members(_model(source), output, members, thresholds)
-    return delay, transition, rising
+def _members(source, output, members, thresholds, kind=threestate.COMBINATIONAL, pull=None):
+    if kind == threestate.COMBINATIONAL:
+        delay, transition, rising, _ = measure_members(_model(source), output, members,
+                                                       thresholds)
+        return delay, transition, rising
+    return threestate.measure(_model(source), output, members, thresholds, pull)
 
 
 def _capacitance(source, pin):
     return pin_capacitance(_model(source), pin)
+
+
+def _output_capacitance(source, output):
+    return threestate.output_capacitance(_model(source), output)
+
+
+def _pull(source, output):
+    return threestate.pull_resistance(_model(source), output)
 
 
 @dataclass
@@ -258,7 +336,7 @@ class CellWork:
     and its pin capacitances; source is the model's path, or the model when its tasks run in
     this process"""
 
-    def __init__(self, position, source, cell_model, thresholds, area, slews):
+    def __init__(self, position, source, cell_model, thresholds, area, slews, listed=None):
         self.position = position
         self.source = source
         self.pins = Pins(cell_model.cell, cell_model.corner, list(cell_model.inputs),
@@ -267,28 +345,46 @@ class CellWork:
         self.area = area
         self.slews = slews
         self.output = only_output(self.pins)
-        self.cases = arc_cases(self.pins, self.output)
-        self.grid = Index(self.pins, self.output, [case for case, _ in self.cases], thresholds)
+        self.cases = every_arc_case(self.pins, self.output)
+        self.three_state = logic.three_state(self.pins.cell, self.output) is not None
+        # arcs listed in signoff/pending as misses are solved on the index but do not refine
+        # it, and are left out of the view while they still miss
+        self.listed = dict(listed or {})
+        labels = [arc_label(self.output, case, kind) for case, _, kind in self.cases]
+        unknown = sorted(set(self.listed) - set(labels))
+        if unknown:
+            raise LibraryError(f"{self.pins.cell}: signoff/pending lists {', '.join(unknown)}, "
+                               f"which is no arc of the cell")
+        self.labels = labels
+        self.left_out = {}
+        self.grid = Index(self.pins, self.output, [case for case, _, _ in self.cases], thresholds,
+                          [label not in self.listed for label in labels])
         self.largest = None
+        self.pull = None
         self.loads = None
         self.outstanding = 0
         self.capacitances = {}
         self.started = time.monotonic()
 
     def first(self):
-        return [(("largest",), _largest, (self.source, self.thresholds))]
+        tasks = [(("largest",), _largest, (self.source, self.thresholds))]
+        if self.three_state:
+            tasks.append((("pull",), _pull, (self.source, self.output)))
+        return tasks
 
     def round(self):
-        """tasks of the index round: each arc case's members, cut to the largest batch"""
+        """tasks of the index round: each arc case's members, cut to the largest batch of its
+        kind"""
         tasks = []
         wanted = self.grid.wanted(self.slews, self.loads)
-        for number in range(len(self.cases)):
+        for number, (case, _, kind) in enumerate(self.cases):
             members = [member for member in wanted if member[0] == number]
-            for first in range(0, len(members), LARGEST_BATCH):
-                part = members[first:first + LARGEST_BATCH]
+            batch = threestate.DISABLE_BATCH if kind == threestate.DISABLE else LARGEST_BATCH
+            for first in range(0, len(members), batch):
+                part = members[first:first + batch]
                 arguments = (self.source, self.output,
-                             [(self.cases[number][0], slew, load) for _, slew, load in part],
-                             self.thresholds)
+                             [(case, slew, load) for _, slew, load in part], self.thresholds,
+                             kind, self.pull)
                 tasks.append((("members", part), _members, arguments))
         return tasks
 
@@ -303,8 +399,20 @@ class CellWork:
             if following is None:
                 break
             self.slews, self.loads = following
+        for number, label in enumerate(self.labels):
+            if label not in self.listed:
+                continue
+            worst = self.grid.worst(number, self.slews, self.loads)
+            if worst <= REFINE_SHARE:
+                raise LibraryError(f"{self.pins.cell}: {label} stands in signoff/pending as a "
+                                   f"miss but interpolates within {worst:.2f} of the arc bound, "
+                                   f"so its row must be removed")
+            self.left_out[label] = worst
         tasks = [(("capacitance", pin), _capacitance, (self.source, pin))
                  for pin in self.pins.inputs if pin not in self.capacitances]
+        if self.three_state and self.output not in self.capacitances:
+            tasks.append((("capacitance", self.output), _output_capacitance,
+                          (self.source, self.output)))
         return tasks or None
 
     def take(self, what, value):
@@ -314,6 +422,8 @@ class CellWork:
         if what[0] == "largest":
             self.largest = value
             self.loads = index_loads(self.pins, value)
+        elif what[0] == "pull":
+            self.pull = value
         elif what[0] == "capacitance":
             self.capacitances[what[1]] = value
         else:
@@ -323,8 +433,12 @@ class CellWork:
         return self.advance()
 
     def view(self):
+        kept = [number for number, label in enumerate(self.labels) if label not in self.left_out]
         view, note = assemble(self.pins, self.area, self.grid, self.cases, self.slews,
-                              self.loads, self.interpolation, self.largest, self.capacitances)
+                              self.loads, self.interpolation, self.largest, self.capacitances,
+                              self.pull, kept)
+        for label, worst in self.left_out.items():
+            note += f", {label} left out as listed, interpolation {worst:.2f} of the arc bound"
         return view, f"{note}, {time.monotonic() - self.started:.0f} s"
 
 
@@ -400,12 +514,13 @@ def build(corner_name, cell_names, build_dir="build", jobs=None, log=print, path
     slews = index.slews()
     lef = spec.kit_lef()
     started = time.monotonic()
+    arcs = pending.arc_misses(pending.read(PENDING), corner.name)
     work = []
     for position, name in enumerate(cell_names):
         model_path = folder / "mcsm" / f"{name}.npz"
         cell_model = checked_model(model_path, name, corner)
         work.append(CellWork(position, model_path, cell_model, thresholds,
-                             liberty.cell_area(name, lef), slews))
+                             liberty.cell_area(name, lef), slews, arcs.get(name)))
         del cell_model
 
     # notes come as each cell ends, the library keeps the order given

@@ -60,6 +60,31 @@ def enabled_side_states(cell, inputs, output, pin):
             if not disabled(cell, output, state)]
 
 
+def three_state(cell, output):
+    """Liberty's three_state expression of an output: true while its driver is off"""
+    off = DISABLED.get(cell, {}).get(output)
+    if not off:
+        return None
+    return "&".join(pin if level else f"!{pin}" for pin, level in off.items())
+
+
+def enable_states(cell, inputs, output, pin):
+    """side states in which the pin turns a three-state output on and off, each with the level
+    the output is driven to while on"""
+    off = DISABLED.get(cell, {}).get(output, {})
+    if pin not in off:
+        return []
+    others = [name for name in inputs if name != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, levels))
+        on = {**state, pin: 1 - off[pin]}
+        if disabled(cell, output, on):
+            continue
+        states.append((state, evaluate(function(cell, output), on)))
+    return states
+
+
 def when(state):
     return "&".join(name if level else f"!{name}" for name, level in state.items()) or None
 

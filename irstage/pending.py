@@ -72,3 +72,22 @@ def playback_misses(rows):
     """gate cases whose playback missed the playback bound, listed as stage:playback:CASE with
     the measured error"""
     return _listed(rows, "stage", "playback")
+
+
+def arc_misses(rows, corner_name):
+    """arcs that missed and are left out of a cell's Liberty, listed as
+    liberty-arc:CELL/CORNER:PIN-OUTPUT@WHEN/TIMING_TYPE, by cell and then by arc, each with its
+    reason, which must state the measured error"""
+    found = {}
+    for key, reason in rows:
+        parts = key.split(":")
+        if parts[0] != "liberty-arc":
+            continue
+        if len(parts) != 3:
+            raise PendingError(f"{key}: an arc row is liberty-arc:CELL/CORNER:ARC")
+        cell, _, corner = parts[1].partition("/")
+        if not re.search(r"\d", reason):
+            raise PendingError(f"{key}: a listed miss must state its measured error")
+        if corner == corner_name:
+            found.setdefault(cell, {})[parts[2]] = reason
+    return found

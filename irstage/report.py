@@ -1,9 +1,15 @@
+import csv
 import json
+import math
+import re
+import statistics
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import LibertyParserError, parse_liberty
 
 from irstage import characterise, model, spec
+from irstage.liberty import LibertyError, read_header
 
 # slide 18 of the reference, Characterization Complexity: seconds on a 3 GHz machine by the
 # number of inputs
@@ -493,4 +499,307 @@ def _solver_speed(results, run):
             lines.append(f"| {_short(cell)} | {found['values']} | "
                          f"{found['largest_change']:.2g} |")
         lines.append("")
+    return "\n".join(lines)
+
+
+LOG_CELL = re.compile(r"\[(\d+)/(\d+)\] (\S+) (\S+): (\d+) slews, (\d+) loads to "
+                      r"(\d+(?:\.\d+)?) fF(?:, .*)?, (\d+(?:\.\d+)?) s")
+LOG_START = re.compile(r"(\S+): solving the arc cases of (\d+) cells on (\d+) workers")
+LOG_END = re.compile(r"(\S+): (\d+) cells in (\d+(?:\.\d+)?) s")
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+TIMED_KINDS = ("delay", "slew")
+
+
+def _project_path(path):
+    """the path as the project names it; a file of another checkout is named from its build
+    folder on, so no scratch folder of the machine shows in a report"""
+    path = Path(path).resolve()
+    if path.is_relative_to(spec.ROOT):
+        return path.relative_to(spec.ROOT).as_posix()
+    parts = path.parts
+    if "build" in parts:
+        start = len(parts) - 1 - parts[::-1].index("build")
+        return Path(*parts[start:]).as_posix()
+    return path.name
+
+
+def _index_length(text, where):
+    try:
+        return len([float(value) for value in str(text).strip('"').split(",")])
+    except ValueError:
+        raise ReportError(f"{where}: unreadable index {text!r}") from None
+
+
+def _liberty_cells(path):
+    """slews, loads, largest load in farads and timing groups by timing_type of each cell of a
+    Liberty file, in the file's order"""
+    try:
+        header = read_header(path)
+        library_ = parse_liberty(Path(path).read_text())
+    except LibertyError as error:
+        raise ReportError(str(error)) from None
+    except (LibertyParserError, AssertionError, ValueError) as error:
+        raise ReportError(f"{path}: garbled Liberty: {error}") from None
+    templates = {str(group.args[0]).strip('"'): group
+                 for group in library_.get_groups("lu_table_template")}
+
+    cells = {}
+    for cell in library_.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        sizes, arcs, largest = set(), {}, []
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            where = f"{path}: {name} pin {pin_name}"
+            if pin["direction"] == "output":
+                found = pin.get_attributes("max_capacitance")
+                if len(found) != 1 or not isinstance(found[0], (int, float)):
+                    raise ReportError(f"{where}: expected one max_capacitance")
+                largest.append(float(found[0]) * header.cap_unit_f)
+            for timing in pin.get_groups("timing"):
+                kind = str(timing["timing_type"]) if "timing_type" in timing else "combinational"
+                arcs[kind] = arcs.get(kind, 0) + 1
+                for table in timing.groups:
+                    # a table without its own index takes its template's
+                    source = table
+                    if "index_1" not in table or "index_2" not in table:
+                        source = templates.get(str(table.args[0]).strip('"')) if table.args else None
+                        if source is None or "index_1" not in source or "index_2" not in source:
+                            raise ReportError(f"{where}: {table.group_name} has no index")
+                    sizes.add((_index_length(source["index_1"][0], where),
+                               _index_length(source["index_2"][0], where)))
+        if not largest:
+            raise ReportError(f"{path}: {name} has no output pin with a max_capacitance")
+        if len(sizes) != 1:
+            raise ReportError(f"{path}: {name} has tables of {len(sizes)} sizes, not one")
+        slews, loads = sizes.pop()
+        cells[name] = {"slews": slews, "loads": loads, "largest_load_f": max(largest),
+                       "arcs": arcs}
+    if not cells:
+        raise ReportError(f"{path}: no cells")
+    return cells
+
+
+def arc_share(table_ps, ngspice_ps, percent, floor_ps):
+    """a Liberty figure's error against ngspice as a share of the sign-off's arc bound"""
+    return abs(table_ps - ngspice_ps) / max(percent / 100 * abs(ngspice_ps), floor_ps)
+
+
+def worst_arc(items, percent, floor_ps):
+    """the delay or slew item, and the ngspice figure of it, with the largest share of the arc
+    bound; ties keep the first"""
+    worst = None
+    for item in items:
+        table, figures = item.get("table_ps"), item.get("ngspice_ps")
+        if not isinstance(figures, list) or not figures:
+            raise ReportError(f"{item['name']}: no ngspice figures")
+        for figure in [table] + figures:
+            if not isinstance(figure, (int, float)) or isinstance(figure, bool) \
+                    or not math.isfinite(figure):
+                raise ReportError(f"{item['name']}: {figure!r} is not a figure in ps")
+        for figure in figures:
+            share = arc_share(table, figure, percent, floor_ps)
+            if worst is None or share > worst["share"]:
+                worst = {"item": item["name"], "share": share, "table_ps": table,
+                         "ngspice_ps": figure}
+    if worst is None:
+        raise ReportError("no delay or slew item")
+    return worst
+
+
+def _signoff_items(data, path, corner_name):
+    """the arc items of each cell at the corner, and the kit median's figure and text"""
+    try:
+        items = data["checks"]["arcs"]["items"]
+        figure = data["figures"][f"kit_median_error_{corner_name}_plain_pct"]
+        reference = data["checks"]["reference"]["items"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{path}: no entry {error}") from None
+    if not isinstance(figure, (int, float)) or isinstance(figure, bool):
+        raise ReportError(f"{path}: the kit median {figure!r} is not a number")
+    if not isinstance(items, list) or not isinstance(reference, list):
+        raise ReportError(f"{path}: the arc and reference items are not lists")
+    text = [item.get("text") for item in reference
+            if isinstance(item, dict) and item.get("name") == f"{corner_name}/plain"]
+    if len(text) != 1 or not isinstance(text[0], str):
+        raise ReportError(f"{path}: no reference item {corner_name}/plain with a text")
+
+    cells = {}
+    for item in items:
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str) or not isinstance(item.get("status"), str) \
+                or name.count("/") < 3:
+            raise ReportError(f"{path}: garbled arc item {item!r}")
+        cell, corner, kind, _ = name.split("/", 3)
+        if corner == corner_name:
+            cells.setdefault(cell, []).append((kind, item))
+    return cells, float(figure), text[0]
+
+
+def _kit_errors(path):
+    """|own - kit| / |kit| in percent of every row of the sign-off's reference table, by cell"""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    errors = {}
+    try:
+        with open(path, newline="", encoding="utf-8") as handle:
+            reader = csv.reader(handle)
+            header = next(reader, None)
+            if header is None or tuple(header[:len(REFERENCE_COLUMNS)]) != REFERENCE_COLUMNS:
+                raise ReportError(f"{path}: columns {header}, not {', '.join(REFERENCE_COLUMNS)}")
+            for row in reader:
+                if not row:
+                    continue
+                where = f"{path} line {reader.line_num}"
+                if len(row) != len(header):
+                    raise ReportError(f"{where}: {len(row)} fields, not {len(header)}")
+                try:
+                    own, kit = float(row[5]), float(row[6])
+                except ValueError as error:
+                    raise ReportError(f"{where}: {error}") from None
+                if not math.isfinite(own) or not math.isfinite(kit) or kit == 0:
+                    raise ReportError(f"{where}: own {own} or kit {kit} gives no relative error")
+                errors.setdefault(row[0], []).append(abs(own - kit) / abs(kit) * 100)
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: {error}") from None
+    if not errors:
+        raise ReportError(f"{path}: no rows")
+    return errors
+
+
+def _library_log(path, corner_name):
+    """each cell's log line at the corner, and the first and last lines of an irstage liberty
+    run; every line that opens with a cell counter must read as one"""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    start = end = None
+    cells = {}
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        where = f"{path} line {number}"
+        if match := LOG_START.fullmatch(line):
+            start = {"workers": int(match[3]), "cells": int(match[2])}
+        elif match := LOG_END.fullmatch(line):
+            end = {"cells": int(match[2]), "seconds": float(match[3])}
+        elif line.startswith("["):
+            match = LOG_CELL.fullmatch(line)
+            if match is None:
+                raise ReportError(f"{where}: garbled cell line {line!r}")
+            if end is not None:
+                raise ReportError(f"{where}: a cell line after the library's last line")
+            if match[4] == corner_name:
+                if match[3] in cells:
+                    raise ReportError(f"{where}: a second line of {match[3]}")
+                cells[match[3]] = {"slews": int(match[5]), "loads": int(match[6]),
+                                   "largest_load_ff": float(match[7]), "done_s": float(match[8]),
+                                   "count": int(match[2])}
+    if start is None:
+        raise ReportError(f"{path}: no line giving the workers of the run")
+    if end is None:
+        raise ReportError(f"{path}: no last line giving the library's cells and wall time")
+    counts = {cell["count"] for cell in cells.values()} | {start["cells"], end["cells"]}
+    if counts != {len(cells)}:
+        raise ReportError(f"{path}: {len(cells)} cell lines at {corner_name}, but the run "
+                          f"counts {', '.join(str(count) for count in sorted(counts))}")
+    return cells, start["workers"], end
+
+
+def liberty_figures(lib, signoff, reference, log, corner_name="tt", limits=None):
+    """figures of reports/liberty.md from a written Liberty, the sign-off's report.json and
+    reference table of it, and the log of the irstage liberty run that wrote it"""
+    corner = spec.corner(corner_name)
+    percent, floor = limits or spec.arc_limits()
+    floor_ps = floor * 1e12
+    cells = _liberty_cells(lib)
+    items, figure, text = _signoff_items(_load_json(signoff), signoff, corner.name)
+    errors = _kit_errors(reference)
+    logged, workers, end = _library_log(log, corner.name)
+
+    # both medians come from one sign-off run, up to the CSV's rounding
+    every = [error for found in errors.values() for error in found]
+    median = statistics.median(every)
+    if abs(median - figure) > 0.01:
+        raise ReportError(f"the median kit error of {reference} is {median:.4f}%, and "
+                          f"{signoff} gives {figure:.4f}%, so they are not from one run")
+    unknown = sorted(set(logged) - set(cells))
+    if unknown:
+        raise ReportError(f"{log}: {', '.join(unknown)} at {corner.name} are not in {lib}")
+
+    rows = []
+    for name, found in cells.items():
+        if name not in items:
+            raise ReportError(f"{signoff}: no arc item of {name} at {corner.name}")
+        if name not in errors:
+            raise ReportError(f"{reference}: no row of {name}")
+        if name not in logged:
+            raise ReportError(f"{log}: no line of {name} at {corner.name}")
+        line = logged[name]
+        largest_ff = found["largest_load_f"] * 1e15
+        if (line["slews"], line["loads"]) != (found["slews"], found["loads"]) \
+                or abs(line["largest_load_ff"] - largest_ff) > 0.051:
+            raise ReportError(f"{name}: {log} gives {line['slews']} slews and {line['loads']} "
+                              f"loads to {line['largest_load_ff']} fF, {lib} {found['slews']} "
+                              f"and {found['loads']} to {largest_ff:.3f} fF")
+        timed = [item for kind, item in items[name] if kind in TIMED_KINDS]
+        if not timed:
+            raise ReportError(f"{signoff}: no delay or slew item of {name} at {corner.name}")
+        worst = worst_arc(timed, percent, floor_ps)
+        worst["item"] = worst["item"].split("/", 2)[2]
+        rows.append({"cell": name, "slews": found["slews"], "loads": found["loads"],
+                     "largest_load_ff": largest_ff, "arcs": found["arcs"], "worst": worst,
+                     "items": len(items[name]),
+                     "passed": sum(item["status"] == "pass" for _, item in items[name]),
+                     "kit_median_pct": statistics.median(errors[name]),
+                     "kit_rows": len(errors[name]), "done_s": line["done_s"]})
+    return {"corner": corner.name, "percent": percent, "floor_ps": floor_ps, "cells": rows,
+            "files": {"liberty": _project_path(lib), "signoff": _project_path(signoff),
+                      "reference": _project_path(reference), "log": _project_path(log)},
+            "kit": {"median_pct": median, "rows": len(every), "figure_pct": figure,
+                    "text": text},
+            "library_s": end["seconds"], "workers": workers}
+
+
+def liberty(results, run):
+    """reports/liberty.md from liberty_figures"""
+    return _guarded(_liberty, results, run, "Liberty")
+
+
+def _liberty(results, run):
+    rows = results["cells"]
+    if not rows:
+        raise ReportError("no cells")
+    files, kit = results["files"], results["kit"]
+    lines = ["# Liberty", "",
+             f"This report is generated by `irstage liberty-report` from {run}. It reads the "
+             f"library {files['liberty']} at {results['corner']}, the sign-off's "
+             f"{files['signoff']} and {files['reference']} of that library, and the log "
+             f"{files['log']} of the `irstage liberty` run that wrote it.", "",
+             f"Slews and loads are the index lengths of the cell's timing tables, the largest "
+             f"load is its output's max_capacitance, and the arcs are its timing groups by "
+             f"timing_type. The worst arc is the sign-off's delay or slew item whose table figure "
+             f"lies furthest from ngspice, as a share of the bound of {results['percent']:g}% of "
+             f"the ngspice figure or {results['floor_ps']:g} ps, whichever is larger. The passed "
+             f"count takes every arc item of the cell, capacitance included. The kit median is "
+             f"the median of |own - kit| / |kit| over the cell's rows of the reference table, "
+             f"and the view time is the log's, from the start of the run.", "",
+             "| cell | slews | loads | largest load | arcs | worst arc | table | ngspice | share "
+             "of the bound | arc items passed | kit median | view done |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        worst = row["worst"]
+        arcs = ", ".join(f"{count} {kind}" for kind, count in row["arcs"].items())
+        lines.append(f"| {row['cell']} | {row['slews']} | {row['loads']} | "
+                     f"{row['largest_load_ff']:.1f} fF | {arcs} | `{worst['item']}` | "
+                     f"{worst['table_ps']:.2f} ps | {worst['ngspice_ps']:.2f} ps | "
+                     f"{worst['share']:.2f} | {row['passed']} of {row['items']} | "
+                     f"{row['kit_median_pct']:.2f}% | {row['done_s']:.0f} s |")
+    lines += ["", f"Over all {kit['rows']:,} rows of the reference table the kit median is "
+              f"{kit['median_pct']:.3f}%, and the sign-off gives {kit['figure_pct']:.3f}% "
+              f"(\"{kit['text']}\"). The library of {len(rows)} cells took "
+              f"{results['library_s']:.0f} s on {results['workers']} workers.", ""]
     return "\n".join(lines)

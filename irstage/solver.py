@@ -356,15 +356,30 @@ class Result:
         return float(found)
 
 
-def solve_dc(circuit, guess, t=0.0, members=None):
+def solve_dc(circuit, guess, t=0.0, members=None, held=None):
     """operating point of the solved nodes with the sources at time t, reached from the guess
     through the shunt stepping of DC_SHUNTS; every node moves at most DC_LIMIT an iteration
-    and stays inside its tables"""
+    and stays inside its tables. held maps nodes to the volts of each member at which they are
+    held for this solution alone, as an initial condition holds them before a transient."""
     members = np.arange(circuit.batch) if members is None else np.asarray(members)
-    unknown = np.array([k for k in range(len(circuit.nodes)) if k not in circuit.sources], dtype=int)
+    held = {} if held is None else held
+    missing = [name for name in held if name not in circuit.nodes]
+    if missing:
+        raise SolverError(f"no node {', '.join(missing)} to hold")
+    fixed = {circuit.nodes.index(name): np.broadcast_to(np.asarray(value, dtype=float),
+                                                          (circuit.batch,))[members]
+             for name, value in held.items()}
+    unknown = np.array([k for k in range(len(circuit.nodes))
+                        if k not in circuit.sources and k not in fixed], dtype=int)
     volts = np.array(guess, dtype=float)[members].copy()
     times = np.full(len(members), t)
     for index, value in circuit.source_values(times, members).items():
+        volts[:, index] = value
+    for index, value in fixed.items():
+        if index in circuit.sources:
+            raise SolverError(f"{circuit.nodes[index]} is a source and cannot be held")
+        if not np.all(np.isfinite(value)):
+            raise SolverError(f"{circuit.nodes[index]} is held at a value that is not finite")
         volts[:, index] = value
     if len(unknown) == 0:
         return volts

@@ -110,6 +110,24 @@ class Case:
     input_rising: bool
 
 
+def add_input_sources(circuit, model, cases, ramp, vdd):
+    """each input of the cell a source: the case's pin ramped rail to rail over its ramp time,
+    the others held at their side state"""
+    batch = len(cases)
+    for pin in model.inputs:
+        start = np.zeros(batch)
+        end = np.zeros(batch)
+        for number, case in enumerate(cases):
+            if pin == case.pin:
+                start[number], end[number] = (0.0, vdd) if case.input_rising else (vdd, 0.0)
+            elif pin in case.state:
+                start[number] = end[number] = vdd * case.state[pin]
+            else:
+                raise SolverError(f"{model.cell}: case for {case.pin} leaves {pin} unset")
+        times, volts = ramp_source(start, end, ramp)
+        circuit.add_source(pin, times, volts)
+
+
 def measure_members(model, output, members, thresholds):
     """delay, transition and output edge of each (case, slew, load), solved as one batch"""
     vdd = model.vdd
@@ -121,20 +139,9 @@ def measure_members(model, output, members, thresholds):
     circuit = Circuit(batch)
     circuit.add_instance("x", model, {port: port for port in model.ports})
     circuit.add_capacitor(output, "0", load_values)
+    add_input_sources(circuit, model, [case for case, _, _ in members], ramp, vdd)
     guesses = []
     rising_outputs = []
-    for pin in model.inputs:
-        start = np.zeros(batch)
-        end = np.zeros(batch)
-        for number, (case, _, _) in enumerate(members):
-            if pin == case.pin:
-                start[number], end[number] = (0.0, vdd) if case.input_rising else (vdd, 0.0)
-            elif pin in case.state:
-                start[number] = end[number] = vdd * case.state[pin]
-            else:
-                raise SolverError(f"{model.cell}: case for {case.pin} leaves {pin} unset")
-        times, volts = ramp_source(start, end, ramp)
-        circuit.add_source(pin, times, volts)
     for case, _, _ in members:
         before = logic.evaluate(expression, {**case.state, case.pin: 0 if case.input_rising else 1})
         after = logic.evaluate(expression, {**case.state, case.pin: 1 if case.input_rising else 0})

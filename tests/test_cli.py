@@ -272,14 +272,18 @@ def test_bad_jobs(capsys, jobs):
 def test_help_of_every_option(capsys):
     top = cli.parser()
     commands = next(action for action in top._actions if action.dest == "command")
-    assert sorted(commands.choices) == ["characterise", "check", "liberty", "report", "speed",
-                                        "stage", "study"]
+    assert sorted(commands.choices) == ["characterise", "check", "liberty", "liberty-report",
+                                        "report", "speed", "stage", "study"]
     for name, command in commands.choices.items():
         for action in command._actions:
             assert action.help, (name, action.dest)
         with pytest.raises(SystemExit):
             cli.main([name, "--help"])
         text = " ".join(capsys.readouterr().out.split())
+        if name == "liberty-report":
+            # it reads files that others wrote, and runs nothing
+            assert "--signoff" in text and "(default: tt)" in text
+            continue
         assert "(default: build)" in text
         assert f"(default: {spec.default_jobs()}," in text
         if name == "stage":

@@ -371,13 +371,13 @@ def _abc(path):
     return result.returncode, result.stdout + result.stderr
 
 
-def _abc_problems(code, output, cells):
+def _abc_problems(code, output, cells, skipped=0):
     # ABC returns 0 on a missing file and on a library of too few cell classes
     problems = [f"exit {code}"] if code != 0 else []
     problems += [line.strip() for line in output.splitlines()
                  if "Assertion" in line or "cannot be used" in line or "Cannot open" in line]
-    if not re.search(rf"has {cells} cells \(0 skipped", output):
-        problems.append(f"no report of {cells} cells read")
+    if not re.search(rf"has {cells} cells \({skipped} skipped", output):
+        problems.append(f"no report of {cells} cells read and {skipped} skipped")
     return problems
 
 
@@ -410,22 +410,21 @@ def test_abc_check_fails_on_two_cell_classes(tmp_path, kit_header):
 
 @pytest.mark.ngspice
 def test_abc_reads_the_built_library(tt_library):
-    """the library of the tt models with no assertion; ABC counts a class per function, and
-    inv_4 and nand2_1 are two, which it refuses while returning 0"""
+    """the library of the tt models with no assertion; ABC skips the three-state einvp_1 and
+    reads the other five"""
     library = parse_liberty(tt_library.read_text())
-    functions = {pin["function"].value for cell in library.get_groups("cell")
-                 for pin in cell.get_groups("pin") if "function" in pin}
-    expected = [] if len(functions) >= 3 else [
-        f"Library with only {len(functions)} cell classes cannot be used."]
+    three_state = [cell for cell in library.get_groups("cell")
+                   if any("three_state" in pin for pin in cell.get_groups("pin"))]
+    cells = len(library.get_groups("cell")) - len(three_state)
+    assert len(three_state) == 1 and cells == 5
     code, output = _abc(tt_library)
-    cells = len(library.get_groups("cell"))
-    assert _abc_problems(code, output, cells) == expected, output
+    assert _abc_problems(code, output, cells, len(three_state)) == [], output
 
 
 def test_abc_check_fails_on_a_missing_file(tmp_path):
     code, output = _abc(tmp_path / "absent.lib")
     problems = _abc_problems(code, output, 4)
-    assert "no report of 4 cells read" in problems
+    assert "no report of 4 cells read and 0 skipped" in problems
     assert any("Cannot open" in problem for problem in problems), output
 
 
@@ -515,3 +514,74 @@ def test_bad_comment_refused(tmp_path, kit_header):
         with pytest.raises(LibertyError, match="comment"):
             write_library(tmp_path / "bad.lib", "irstage_case", kit_header, SLEWS, LOADS,
                           _cells(), comment)
+
+
+# three-state outputs
+
+def _three_state_cell(enable_type="three_state_enable", three_state="!TE"):
+    tables = _tables(40000)
+    rise = {name: tables[name] for name in ("cell_rise", "rise_transition")}
+    fall = {name: tables[name] for name in ("cell_fall", "fall_transition")}
+    return CellView(
+        name="irstage_case_einv",
+        area=3.75,
+        pins=[
+            Pin("A", "input", capacitance=1.5e-15),
+            Pin("TE", "input", capacitance=1.9e-15),
+            Pin("Z", "output", 0.85e-15, 0.85e-15, 0.85e-15, function="!A",
+                three_state=three_state, arcs=[
+                    Arc("A", "negative_unate", "TE", "TE == 1'b1", _tables(30000)),
+                    Arc("TE", "positive_unate", "!A", "A == 1'b0", rise, enable_type),
+                    Arc("TE", "positive_unate", "A", "A == 1'b1", fall, enable_type),
+                    Arc("TE", "negative_unate", "!A", "A == 1'b0", fall, "three_state_disable"),
+                    Arc("TE", "negative_unate", "A", "A == 1'b1", rise, "three_state_disable"),
+                ]),
+        ],
+        pg_pins=dict(PG_PINS),
+    )
+
+
+def test_three_state_cell_written(tmp_path, kit_header):
+    path = _write(tmp_path / "einv.lib", kit_header, _cells() + [_three_state_cell()])
+    library = parse_liberty(path.read_text())
+    cell = [group for group in library.get_groups("cell") if group.args[0] == "irstage_case_einv"][0]
+    pin = [group for group in cell.get_groups("pin") if group.args[0] == "Z"][0]
+    assert pin["three_state"].value == "!TE"
+    assert pin["capacitance"] == pytest.approx(0.85e-3)
+    timings = pin.get_groups("timing")
+    assert [(str(timing["related_pin"].value), str(timing["timing_type"]),
+             str(timing["when"].value)) for timing in timings[1:]] == [
+        ("TE", "three_state_enable", "!A"), ("TE", "three_state_enable", "A"),
+        ("TE", "three_state_disable", "!A"), ("TE", "three_state_disable", "A")]
+    disable = timings[3]
+    assert sorted(group.group_name for group in disable.groups) == ["cell_fall", "fall_transition"]
+
+
+def test_opensta_reads_a_three_state_cell(tmp_path, monkeypatch, kit_header):
+    _sta_reads(_write(tmp_path / "einv.lib", kit_header, _cells() + [_three_state_cell()]),
+               monkeypatch, 3)
+
+
+@pytest.mark.parametrize("cell, message", [
+    (_three_state_cell(enable_type="tristate"), "timing_type"),
+    (_three_state_cell(three_state=None), "needs a three_state pin"),
+])
+def test_bad_three_state_cell_refused(tmp_path, kit_header, cell, message):
+    with pytest.raises(LibertyError, match=message):
+        _write(tmp_path / "bad.lib", kit_header, [cell])
+
+
+def test_three_state_input_refused(tmp_path, kit_header):
+    cell = _three_state_cell()
+    cell.pins[0].three_state = "!TE"
+    with pytest.raises(LibertyError, match="input pin cannot be three-state"):
+        _write(tmp_path / "bad.lib", kit_header, [cell])
+
+
+def test_opensta_warns_of_a_disable_arc_without_its_transition(tmp_path, monkeypatch, kit_header):
+    cell = _three_state_cell()
+    del cell.pins[-1].arcs[-1].tables["rise_transition"]
+    monkeypatch.setenv("LIBERTY_FILE", str(_write(tmp_path / "einv.lib", kit_header, [cell])))
+    result = _sta(str(READ_LIB))
+    assert result.returncode != 0
+    assert "missing rise_transition" in result.stdout + result.stderr

@@ -160,14 +160,24 @@ def test_pin_capacitance_takes_the_largest_state(monkeypatch, largest):
     assert len(seen) == 3 and all(state["A2"] == 1 for state in seen)
 
 
+class EnableInverter:
+    cell = "sky130_fd_sc_hd__einvp_1"
+    inputs = ["A", "TE", "X"]
+    outputs = ["Z"]
+    vdd = 1.8
+
+
+def test_three_state_pins_measured_with_the_output_off_or_switching():
+    # A with the driver off, TE where it turns Z on and off
+    assert library.capacitance_states(EnableInverter(), "A") == [{"TE": 0, "X": 0},
+                                                                 {"TE": 0, "X": 1}]
+    assert library.capacitance_states(EnableInverter(), "TE") == [
+        {"A": 0, "X": 0}, {"A": 0, "X": 1}, {"A": 1, "X": 0}, {"A": 1, "X": 1}]
+
+
 def test_pin_that_switches_nothing_refused():
-    class ThreeState:
-        cell = "sky130_fd_sc_hd__einvp_1"
-        inputs = ["A", "TE"]
-        outputs = ["Z"]
-        vdd = 1.8
-    with pytest.raises(ValueError, match="TE switches no output"):
-        library.pin_capacitance(ThreeState(), "TE")
+    with pytest.raises(ValueError, match="X switches no output"):
+        library.pin_capacitance(EnableInverter(), "X")
 
 
 # output slew limit of a view
@@ -311,3 +321,78 @@ def test_pool_refuses_a_non_finite_member(monkeypatch):
     with pytest.raises(library.LibraryError, match="nand2_1: a solved delay or transition is "
                                                    "not finite"):
         library.solve_views(work, 2, lambda text: None)
+
+
+# arcs listed as misses
+
+class ThreeStateModel:
+    cell = "sky130_fd_sc_hd__einvp_1"
+    corner = "tt"
+    inputs = ["A", "TE"]
+    outputs = ["Z"]
+    vdd = 1.8
+
+
+DISABLE_A = "TE-Z@A/three_state_disable"
+
+
+def three_state_view(monkeypatch, listed, stepped=True):
+    """cell_view of a three-state cell on fake solvers, every table flat but the disable arc
+    with A high, whose delay steps by 5 ps at 150 ps of slew when stepped, which no index
+    refinement can follow"""
+    def step(case, slew):
+        return 5e-12 * (slew > 150e-12) if stepped and case == Case("TE", {"A": 1}, False) else 0.0
+
+    def combinational(cell_model, output, members, thresholds):
+        delay = np.array([flat(0, slew, load) for _, slew, load in members])
+        return delay, delay / 2, np.array([not case.input_rising for case, _, _ in members]), None
+
+    def three_state(cell_model, output, members, thresholds, pull=None):
+        assert pull == 1e3
+        delay = np.array([flat(0, slew, load) + step(case, slew) for case, slew, load in members])
+        rising = np.array([library.threestate.rise_table(cell_model.cell, output, case)
+                           for case, _, _ in members])
+        return delay, delay / 2, rising
+    monkeypatch.setattr(library, "measure_members", combinational)
+    monkeypatch.setattr(library.threestate, "measure", three_state)
+    monkeypatch.setattr(library.threestate, "pull_resistance", lambda cell_model, output: 1e3)
+    monkeypatch.setattr(library.threestate, "output_capacitance",
+                        lambda cell_model, output: 0.8e-15)
+    monkeypatch.setattr(library, "largest_load", lambda cell_model, thresholds: 10e-15)
+    monkeypatch.setattr(library, "pin_capacitance", lambda cell_model, pin: 2e-15)
+    return library.cell_view(ThreeStateModel(), None, 3.75, np.array([5e-12, 50e-12, 500e-12]),
+                             listed)
+
+
+def test_listed_arc_left_out(monkeypatch):
+    view, note = three_state_view(monkeypatch, {DISABLE_A: "steps by 5 ps"})
+    pin = view.pins[-1]
+    assert pin.three_state == "!TE" and pin.capacitance == 0.8e-15
+    kept = [(arc.related_pin, arc.when, arc.timing_type, sorted(arc.tables)) for arc in pin.arcs]
+    assert ("TE", "A", "three_state_disable", ["cell_rise", "rise_transition"]) not in kept
+    assert ("TE", "!A", "three_state_disable", ["cell_fall", "fall_transition"]) in kept
+    assert ("TE", "A", "three_state_enable", ["cell_fall", "fall_transition"]) in kept
+    assert len(kept) == 4
+    assert f"{DISABLE_A} left out as listed" in note
+    assert "1.00 kOhm pull" in note
+
+
+def test_unlisted_arc_that_cannot_be_refined_fails(monkeypatch):
+    with pytest.raises(library.LibraryError, match=r"TE falling with \{'A': 1\}"):
+        three_state_view(monkeypatch, None)
+
+
+def test_listed_arc_that_interpolates_fails_as_stale(monkeypatch):
+    with pytest.raises(library.LibraryError, match="row must be removed"):
+        three_state_view(monkeypatch, {DISABLE_A: "steps by 5 ps"}, stepped=False)
+
+
+def test_listed_arc_of_no_such_name_fails(monkeypatch):
+    with pytest.raises(library.LibraryError, match="no arc of the cell"):
+        three_state_view(monkeypatch, {"TE-Z@A/three_state_enable_rise": "5 ps"})
+
+
+def test_three_state_cell_unlisted_and_flat_keeps_every_arc(monkeypatch):
+    view, note = three_state_view(monkeypatch, None, stepped=False)
+    assert len(view.pins[-1].arcs) == 5
+    assert "left out" not in note

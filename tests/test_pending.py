@@ -17,6 +17,8 @@ def test_pending_cells_are_library_cells():
     for key, _ in pending.read("signoff/pending"):
         if key.startswith("irstage:liberty:") and key.count("/") == 2:
             assert key.split(":")[2].split("/")[0] in cells
+        if key.startswith("liberty-arc:"):
+            assert key.split(":")[1].split("/")[0] in cells
 
 
 @pytest.mark.parametrize("key", [
@@ -61,3 +63,30 @@ def test_arc_limits_read_from_the_locked_limits(tmp_path):
         spec.arc_limits(garbled)
     with pytest.raises(spec.SpecError, match="missing"):
         spec.arc_limits(tmp_path / "absent.toml")
+
+
+def test_arc_misses_by_cell_and_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable  "
+                    "misses by 1.73 of the bound\n"
+                    "liberty-arc:sky130_fd_sc_hd__einvp_1/ss:TE-Z@!A/three_state_enable  "
+                    "misses by 1.2 of the bound\n"
+                    "irstage:model:sky130_fd_sc_hd__nand2_1/tt  current 2.4% of peak\n")
+    rows = pending.read(path)
+    assert pending.arc_misses(rows, "tt") == {
+        "sky130_fd_sc_hd__einvp_1": {"TE-Z@A/three_state_disable": "misses by 1.73 of the bound"}}
+    assert list(pending.arc_misses(rows, "ss")["sky130_fd_sc_hd__einvp_1"]) == [
+        "TE-Z@!A/three_state_enable"]
+    assert pending.arc_misses(rows, "ff") == {}
+
+
+@pytest.mark.parametrize("row, message", [
+    ("liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable  misses the bound",
+     "measured error"),
+    ("liberty-arc:sky130_fd_sc_hd__einvp_1/tt  misses by 1.7", "liberty-arc:CELL/CORNER:ARC"),
+])
+def test_arc_miss_without_its_error_or_arc_refused(tmp_path, row, message):
+    path = tmp_path / "pending"
+    path.write_text(row + "\n")
+    with pytest.raises(pending.PendingError, match=message):
+        pending.arc_misses(pending.read(path), "tt")

@@ -197,6 +197,35 @@ def test_dc_divider_per_member(order):
     np.testing.assert_allclose(volts[:, circuit.nodes.index("mid")], expected, rtol=1e-6)
 
 
+@pytest.mark.parametrize("held", [(0.3, 0.9), (0.9, 0.3)])
+def test_dc_with_a_node_held_per_member(held):
+    # in - 1k - mid - 3k - low - 2k - ground, with mid held as an initial condition holds it
+    circuit = Circuit(2)
+    circuit.add_source("in", [0.0], [1.0])
+    circuit.add_resistor("in", "mid", 1e3)
+    circuit.add_resistor("mid", "low", 3e3)
+    circuit.add_resistor("low", "0", 2e3)
+
+    volts = solve_dc(circuit, np.zeros((2, len(circuit.nodes))), held={"mid": np.array(held)})
+
+    np.testing.assert_array_equal(volts[:, circuit.nodes.index("mid")], held)
+    np.testing.assert_allclose(volts[:, circuit.nodes.index("low")], np.array(held) * 2 / 5,
+                               rtol=1e-6)
+    assert circuit.nodes.index("mid") not in circuit.sources
+
+
+@pytest.mark.parametrize("held, message", [({"in": 0.5}, "is a source"),
+                                           ({"nowhere": 0.5}, "no node nowhere"),
+                                           ({"mid": math.nan}, "not finite")])
+def test_dc_hold_refused(held, message):
+    circuit = Circuit(1)
+    circuit.add_source("in", [0.0], [1.0])
+    circuit.add_resistor("in", "mid", 1e3)
+    circuit.add_resistor("mid", "0", 1e3)
+    with pytest.raises(SolverError, match=message):
+        solve_dc(circuit, np.zeros((1, len(circuit.nodes))), held=held)
+
+
 def test_dc_chain_of_three():
     circuit = Circuit(1)
     circuit.add_source("in", [0.0], [1.0])
