@@ -477,7 +477,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R93
      - einvp_1 disable arc of A high at 1.02 kOhm: where its end point meets the end of the TE ramp (TE slews of 12 to 30 ps), the TE gate charge stops flowing, the pin current steps up, and the last fall through a tenth jumps by up to 3.4 ps; ngspice gives 12.73 ps at a 14 ps slew into 2 fF and 11.88 ps at 16 ps.
      - medium
-     - None in the end point, which the issue fixes. The arc is left out of the Liberty and listed as liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable with its miss, 1.73 of the arc bound. A listed arc is solved on the index but does not refine it, and the build fails when a listed arc interpolates within the share or names no arc.
+     - None in the end point, which the issue fixes. The arc is left out of the Liberty and listed as liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable with its miss, 1.00 of the arc bound on the index that the other arcs refine and 1.73 when it refined the index itself. A listed arc is solved on the index but does not refine it, and the build fails when a listed arc interpolates within the share or names no arc.
      - tests/test_library.py (a stepped arc left out when listed, failing when not listed, a stale row and an unknown row failing).
    * - R94
      - A disable arc with cell_rise or cell_fall alone: OpenSTA warns "missing fall_transition" (Warning 1210), which fails the sign-off's liberty check, and the kit's scalar transition of 0 is refused by its table check (a slew of zero or less).
