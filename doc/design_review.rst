@@ -97,7 +97,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R17
      - einvp_1 at tt with TE high and a 5 kOhm pull to the opposite rail settles Z at 0.992 V (A high) and 0.305 V (A low), so a point 10% of the supply from the rail is passed before TE moves, and a point 10% from the settled level comes up to 677 ps before TE's 50% crossing at a 1.5 ns slew, while the driver still carries 76% of its current.
      - high
-     - The disable arc starts from the DC-settled output and ends when the current at the Z pin has fallen to 10% of its enabled value, in the solver and the transistor run alike. The pull is chosen per cell from the output's own capacitance (R92), 1.02 kOhm for einvp_1 at tt.
+     - The disable arc starts from the DC-settled output and ends when the current at the Z pin has fallen to 10% of its enabled value, in the solver and the transistor run alike. The pull is chosen per cell from the output's own capacitance (R92, R98), 0.34 kOhm for einvp_1 at tt.
      - reports/einvp-disable-study.md, tests/test_threestate.py.
    * - R18
      - Sample counts set from the error at the committed unseen points, and then gated on the same points, must pass by construction and leave other points unreported.
@@ -472,12 +472,12 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R92
      - einvp_1 at tt, disable arc of A low at a 10 ps TE slew: under an 82.7 kOhm pull, which leaves each enabled output within 10% of its rail, the pin current's end point came 307 ps after TE's threshold into 0.5 fF and 76 ps into 50 fF, and its index missed interpolation by 19.65 of the arc bound after four rounds. The pull drains the output's own charge through the pin after the driver is off, and a driver in its linear region follows the output that the pull moves.
      - high
-     - The pull is the arc floor divided by ln(10) times the output's own capacitance (1.02 kOhm), so the drain of that charge lasts at most 2 ps past the driver's turn-off. With it the same arc measures 63.0 to 64.0 ps at the fastest slew over every load.
+     - The pull is chosen from the output's own capacitance so that the drain of that charge lasts at most 2 ps past the driver's turn-off (R98 gives the rule). With 1.02 kOhm the same arc measured 63.0 to 64.0 ps at the fastest slew over every load, and with the 0.34 kOhm of R98 62.4 to 62.8 ps.
      - tests/test_threestate.py (the pull by hand; both disable arcs against ngspice at 10 ps), the six-cell build (index within 0.50 of the bound).
    * - R93
-     - einvp_1 disable arc of A high at 1.02 kOhm: where its end point meets the end of the TE ramp (TE slews of 12 to 30 ps), the TE gate charge stops flowing, the pin current steps up, and the last fall through a tenth jumps by up to 3.4 ps; ngspice gives 12.73 ps at a 14 ps slew into 2 fF and 11.88 ps at 16 ps.
+     - einvp_1 disable arc of A high: where its end point meets the end of the TE ramp (TE slews of 12 to 30 ps), the TE gate charge stops flowing, the pin current steps up, and the last fall through a tenth jumps by 2 to 3.4 ps. Under 0.34 kOhm ngspice gives 12.73 ps at a 15 ps slew into 2 fF and 10.69 ps at 16 ps, and the solver 12.87 ps and 10.85 ps.
      - medium
-     - None in the end point, which the issue fixes. The arc is left out of the Liberty and listed as liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable with its miss, 1.00 of the arc bound on the index that the other arcs refine and 1.73 when it refined the index itself. A listed arc is solved on the index but does not refine it, and the build fails when a listed arc interpolates within the share or names no arc.
+     - None in the end point, which the issue fixes. The arc is left out of the Liberty and listed as liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable with its miss, 1.05 of the arc bound on the index that the other arcs refine (1.73 at 1.02 kOhm when it refined the index itself). A listed arc is solved on the index but does not refine it, and the build fails when a listed arc interpolates within the share or names no arc.
      - tests/test_library.py (a stepped arc left out when listed, failing when not listed, a stale row and an unknown row failing).
    * - R94
      - A disable arc with cell_rise or cell_fall alone: OpenSTA warns "missing fall_transition" (Warning 1210), which fails the sign-off's liberty check, and the kit's scalar transition of 0 is refused by its table check (a slew of zero or less).
@@ -490,7 +490,37 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - tests/test_threestate.py runs both disable arcs at one point in ngspice with the cell's netlist, its own measures and the same pull, and holds delay and transition to the arc bound.
      - tests/test_threestate.py.
    * - R96
-     - Six cells in the Liberty step on two cores: 98 s of solving with the kernel compiled, and 40 to 60 s more for numba's first compile, past the 2-minute line.
+     - Six cells in the Liberty step on two cores: 73 to 98 s of solving with the kernel compiled, and 35 to 60 s more for numba's first compile, past the 2-minute line (137 s in a fresh folder at review).
      - medium
      - The kernel compiles when the virtual environment is made, into numba's cache beside the source.
      - reports/ci-times.md.
+   * - R97
+     - einvp_1 at tt, Z with TE low: its capacitance from the settled charge of the Z port was 0.852 fF, while ngspice's charge through the pin over a 2 ns ramp gave 1.600 fF (A low) and 1.270 fF (A high); the device gated by A stays on, and Z charges the stack node behind it, 0.752 fF more (review).
+     - high
+     - The output's capacitance is the charge that a 2 ns ramp of Z draws through the pin in a solver run, 1.604 fF.
+     - tests/test_threestate.py (against ngspice's charge through the pin, within the pin-capacitance bound).
+   * - R98
+     - The pull rule of R92 bounded the drain of the output's own charge by ln(10) R C_own, which holds with no load; with C_load beside C_own it lasts R (C_own + C_load) ln(10 C_own / (C_own + C_load)), up to 3.68 R C_own at C_load = 2.68 C_own, 3.65 ps with the capacitance of R97 (review).
+     - medium
+     - R = 0.1 e times the floor over C_own, so the worst load drains for exactly the floor: 0.34 kOhm.
+     - tests/test_threestate.py (the pull by hand, and the drain at the worst load and at half and twice it).
+   * - R99
+     - No stage gate case switches TE, and the test that every pin of the gate switches on both edges leaves TE out, so the three-state arcs have no stage case (review).
+     - medium
+     - None yet: stage cases of the three-state arcs stand in signoff/pending as plan:stage:three-state. The disable arcs are compared with ngspice by tests/test_threestate.py and the enable arcs by the sign-off.
+     - Pending row plan:stage:three-state.
+   * - R100
+     - The gate's corner cases were tested to lie in the outermost slew cells, and nothing tested their loads against the outermost load cells (review).
+     - low
+     - A test reads each cell's largest load from the written library and requires corner cases in its lightest and heaviest index cells.
+     - tests/test_stage_gate.py.
+   * - R101
+     - A listed arc's row could state a miss that the build no longer measures (a row said 1.73 while the build printed 1.00), and a row of a misspelt corner (``/TT``) was skipped (review).
+     - low
+     - The build fails unless a listed arc's row states the share it measures, to two decimals, and a row of a corner that the limits do not name fails.
+     - tests/test_library.py (a row with another figure and one with none fail), tests/test_pending.py (an unknown corner fails).
+   * - R102
+     - reports/liberty.md gave each cell the time its view was done, which in a shared pool is the library's time for every cell, and said nothing of an arc left out (review).
+     - low
+     - The report gives the library's wall time alone and a column of the arcs left out, each with its miss from the log.
+     - tests/test_report.py.

@@ -427,11 +427,11 @@ Arcs and pins
 
 The output pin holds one ``timing`` group per input and per side state that makes the input switch the output, leaving out the states that turn a three-state output off. It carries ``timing_sense`` for that state, ``timing_type`` combinational, ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``, and a ``when`` and ``sdf_cond`` for the state. The B arc of nand2_1, for example, has ``when : "A"`` and ``sdf_cond : "A == 1'b1"``. A single-input cell has neither. A pin can have side states of both senses: S of mux2i_1 is non-unate as a pin, and its arc with ``when : "A0&!A1"`` is positive_unate while the one with ``when : "!A0&A1"`` is negative_unate.
 
-A three-state output (Z of einvp_1) has ``three_state : "!TE"`` and its capacitance with the driver off: the largest settled charge over Z's swing with TE low, among the levels of A, divided by the supply. Its enable pin has a ``three_state_enable`` group (positive_unate, TE rising) and a ``three_state_disable`` group (negative_unate, TE falling) per side state. As in OpenSTA, the rise tables of an enable arc are Z to 1 and of a disable arc 0 to Z, so the enable arc with ``when : "!A"`` and the disable arc with ``when : "A"`` fill the rise tables, and the other two the fall tables.
+A three-state output (Z of einvp_1) has ``three_state : "!TE"`` and its capacitance with the driver off: the largest charge that a 2 ns ramp of Z over its swing draws through the pin with TE low, among the levels of A, divided by the supply, from a solver run that ends 18 ns after the ramp or once settled. The charge is taken from a run rather than from the settled charge of the Z port, because the device gated by A stays on and Z charges the inner stack node behind it: 1.60 fF for einvp_1 at tt, of which the Z port holds 0.85 fF. Its enable pin has a ``three_state_enable`` group (positive_unate, TE rising) and a ``three_state_disable`` group (negative_unate, TE falling) per side state. As in OpenSTA, the rise tables of an enable arc are Z to 1 and of a disable arc 0 to Z, so the enable arc with ``when : "!A"`` and the disable arc with ``when : "A"`` fill the rise tables, and the other two the fall tables.
 
 An enable arc starts with the output held at the rail opposite the level it is driven to for the DC solution alone, as an initial condition holds a node, because a disabled output sits wherever leakage leaves it. It is then measured as a combinational arc. A disable arc loads the output with its capacitor and with a resistor to that opposite rail, and starts from the operating point with the driver on. Its delay runs from the enable pin's threshold to the last time the current out of the cell at the output falls through a tenth of its enabled value, which the solver takes as minus the tables' current into the cell at the output and the derivative of the cell's charge there, along a record of the run. Its transition is the output's move under the pull, between the slew thresholds of the move from its enabled level to the pulled rail. A disable arc without a pull has no end and fails.
 
-The pull is chosen per cell and corner. After the driver turns off, the pull still draws the output's own charge through the pin, which keeps the pin current above a tenth of its enabled value for ln(10) R C_own. The pull is the resistance that holds this to the floor of the arc bound (2 ps), 1.02 kOhm for einvp_1 at tt, so the end point marks the driver's turn-off. The driver then runs saturated against the pull, far from its rail, and its current follows its gates alone. Under a weak pull it would run in its linear region near its rail, where its current follows the output that the pull and the load move: at 82.7 kOhm, which leaves every enabled output within 10% of its rail, the end point at a 10 ps slew came 307 ps after TE's threshold into 0.5 fF and 76 ps into 50 fF, not monotonic in load, and the index could not be refined. tests/test_threestate.py compares both disable arcs at a 10 ps TE slew into 5 fF with ngspice, which measures the pin current through a 0 V source at Z and the output's move with its own ``meas`` statements on the cell's netlist.
+The pull is chosen per cell and corner. After the driver turns off, the pull still draws the output's own charge C_own through the pin. With a load C_load beside it, the pin current starts at C_own / (C_own + C_load) of its enabled value and decays with R (C_own + C_load), so it stays above a tenth for R (C_own + C_load) ln(10 C_own / (C_own + C_load)), which is largest, (10 / e) R C_own, at C_load = (10 / e - 1) C_own. The pull is the resistance that holds this to the floor of the arc bound (2 ps), R = 0.2 e ps / C_own, 0.34 kOhm for einvp_1 at tt, so the end point marks the driver's turn-off. The driver then runs saturated against the pull, far from its rail, and its current follows its gates alone. Under a weak pull it would run in its linear region near its rail, where its current follows the output that the pull and the load move: at 82.7 kOhm, which leaves every enabled output within 10% of its rail, the end point at a 10 ps slew came 307 ps after TE's threshold into 0.5 fF and 76 ps into 50 fF, not monotonic in load, and the index could not be refined. tests/test_threestate.py compares both disable arcs at a 10 ps TE slew into 5 fF with ngspice, which measures the pin current through a 0 V source at Z and the output's move with its own ``meas`` statements on the cell's netlist.
 
 =========== ===================================================================================
 pin         attributes

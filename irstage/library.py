@@ -407,6 +407,11 @@ class CellWork:
                 raise LibraryError(f"{self.pins.cell}: {label} stands in signoff/pending as a "
                                    f"miss but interpolates within {worst:.2f} of the arc bound, "
                                    f"so its row must be removed")
+            # the row must state the miss that this build measures
+            if f"{worst:.2f} of" not in self.listed[label]:
+                raise LibraryError(f"{self.pins.cell}: {label} misses by {worst:.2f} of the arc "
+                                   f"bound, which its row in signoff/pending must state as "
+                                   f"'{worst:.2f} of'")
             self.left_out[label] = worst
         tasks = [(("capacitance", pin), _capacitance, (self.source, pin))
                  for pin in self.pins.inputs if pin not in self.capacitances]
@@ -514,7 +519,7 @@ def build(corner_name, cell_names, build_dir="build", jobs=None, log=print, path
     slews = index.slews()
     lef = spec.kit_lef()
     started = time.monotonic()
-    arcs = pending.arc_misses(pending.read(PENDING), corner.name)
+    arcs = pending.arc_misses(pending.read(PENDING), corner.name, list(spec.corners()))
     work = []
     for position, name in enumerate(cell_names):
         model_path = folder / "mcsm" / f"{name}.npz"

@@ -74,10 +74,11 @@ def playback_misses(rows):
     return _listed(rows, "stage", "playback")
 
 
-def arc_misses(rows, corner_name):
+def arc_misses(rows, corner_name, corners=None):
     """arcs that missed and are left out of a cell's Liberty, listed as
     liberty-arc:CELL/CORNER:PIN-OUTPUT@WHEN/TIMING_TYPE, by cell and then by arc, each with its
-    reason, which must state the measured error"""
+    reason, which must state the measured error; a row of a corner not among corners, when
+    they are given, fails"""
     found = {}
     for key, reason in rows:
         parts = key.split(":")
@@ -88,6 +89,8 @@ def arc_misses(rows, corner_name):
         cell, _, corner = parts[1].partition("/")
         if not re.search(r"\d", reason):
             raise PendingError(f"{key}: a listed miss must state its measured error")
+        if corners is not None and corner not in corners:
+            raise PendingError(f"{key}: no corner {corner!r}, only {', '.join(corners)}")
         if corner == corner_name:
             found.setdefault(cell, {})[parts[2]] = reason
     return found

@@ -506,6 +506,8 @@ LOG_CELL = re.compile(r"\[(\d+)/(\d+)\] (\S+) (\S+): (\d+) slews, (\d+) loads to
                       r"(\d+(?:\.\d+)?) fF(?:, .*)?, (\d+(?:\.\d+)?) s")
 LOG_START = re.compile(r"(\S+): solving the arc cases of (\d+) cells on (\d+) workers")
 LOG_END = re.compile(r"(\S+): (\d+) cells in (\d+(?:\.\d+)?) s")
+LOG_LEFT_OUT = re.compile(r", (\S+) left out as listed, interpolation (\d+(?:\.\d+)?) of the "
+                          r"arc bound")
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TIMED_KINDS = ("delay", "slew")
 
@@ -695,9 +697,10 @@ def _library_log(path, corner_name):
             if match[4] == corner_name:
                 if match[3] in cells:
                     raise ReportError(f"{where}: a second line of {match[3]}")
+                left_out = {arc: float(share) for arc, share in LOG_LEFT_OUT.findall(line)}
                 cells[match[3]] = {"slews": int(match[5]), "loads": int(match[6]),
                                    "largest_load_ff": float(match[7]), "done_s": float(match[8]),
-                                   "count": int(match[2])}
+                                   "count": int(match[2]), "left_out": left_out}
     if start is None:
         raise ReportError(f"{path}: no line giving the workers of the run")
     if end is None:
@@ -755,7 +758,8 @@ def liberty_figures(lib, signoff, reference, log, corner_name="tt", limits=None)
                      "items": len(items[name]),
                      "passed": sum(item["status"] == "pass" for _, item in items[name]),
                      "kit_median_pct": statistics.median(errors[name]),
-                     "kit_rows": len(errors[name]), "done_s": line["done_s"]})
+                     "kit_rows": len(errors[name]), "done_s": line["done_s"],
+                     "left_out": line["left_out"]})
     return {"corner": corner.name, "percent": percent, "floor_ps": floor_ps, "cells": rows,
             "files": {"liberty": _project_path(lib), "signoff": _project_path(signoff),
                       "reference": _project_path(reference), "log": _project_path(log)},
@@ -785,21 +789,24 @@ def _liberty(results, run):
              f"lies furthest from ngspice, as a share of the bound of {results['percent']:g}% of "
              f"the ngspice figure or {results['floor_ps']:g} ps, whichever is larger. The passed "
              f"count takes every arc item of the cell, capacitance included. The kit median is "
-             f"the median of |own - kit| / |kit| over the cell's rows of the reference table, "
-             f"and the view time is the log's, from the start of the run.", "",
-             "| cell | slews | loads | largest load | arcs | worst arc | table | ngspice | share "
-             "of the bound | arc items passed | kit median | view done |",
+             f"the median of |own - kit| / |kit| over the cell's rows of the reference table. "
+             f"An arc that stands in signoff/pending as a miss is left out of the library, and "
+             f"the log gives its interpolation error as a share of the same bound.", "",
+             "| cell | slews | loads | largest load | arcs | left out | worst arc | table | "
+             "ngspice | share of the bound | arc items passed | kit median |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         worst = row["worst"]
         arcs = ", ".join(f"{count} {kind}" for kind, count in row["arcs"].items())
+        left_out = ", ".join(f"`{arc}` ({share:.2f})" for arc, share in row["left_out"].items())
         lines.append(f"| {row['cell']} | {row['slews']} | {row['loads']} | "
-                     f"{row['largest_load_ff']:.1f} fF | {arcs} | `{worst['item']}` | "
-                     f"{worst['table_ps']:.2f} ps | {worst['ngspice_ps']:.2f} ps | "
-                     f"{worst['share']:.2f} | {row['passed']} of {row['items']} | "
-                     f"{row['kit_median_pct']:.2f}% | {row['done_s']:.0f} s |")
+                     f"{row['largest_load_ff']:.1f} fF | {arcs} | {left_out or 'none'} | "
+                     f"`{worst['item']}` | {worst['table_ps']:.2f} ps | "
+                     f"{worst['ngspice_ps']:.2f} ps | {worst['share']:.2f} | {row['passed']} of "
+                     f"{row['items']} | {row['kit_median_pct']:.2f}% |")
     lines += ["", f"Over all {kit['rows']:,} rows of the reference table the kit median is "
               f"{kit['median_pct']:.3f}%, and the sign-off gives {kit['figure_pct']:.3f}% "
               f"(\"{kit['text']}\"). The library of {len(rows)} cells took "
-              f"{results['library_s']:.0f} s on {results['workers']} workers.", ""]
+              f"{results['library_s']:.0f} s on {results['workers']} workers. The workers take "
+              f"pieces of every cell as they come, so a cell has no wall time of its own.", ""]
     return "\n".join(lines)

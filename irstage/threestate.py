@@ -5,7 +5,7 @@ import numpy as np
 from irstage import logic, spec
 from irstage.solver import Circuit, SolverError, crossing, solve_dc, transient
 from irstage.timing import (Case, add_input_sources, every_level, gathered_edge, initial_guess,
-                            input_crossing, pin_charge)
+                            input_crossing)
 
 # a disable arc ends when the current at the output pin has fallen to this share of its value
 # with the output enabled; the output's voltage cannot mark the end, because under a pull of
@@ -18,6 +18,10 @@ DISABLE_TAIL = 1e-9
 PULL_SPANS = 5
 # members of one disable run: it keeps a record of every step, which the solver bounds
 DISABLE_BATCH = 200
+# the output's ramp of its capacitance run, and the longest the run goes on after it, as
+# the transistor-level pin charge runs do
+OUTPUT_RAMP = 2e-9
+OUTPUT_SETTLE = 18e-9
 
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
@@ -73,14 +77,16 @@ def arc_cases(cell_model, output):
 
 def pull_resistance(model, output):
     """the pull to the opposite rail of the disable arcs. Once the driver is off, the pull
-    still draws the output's own charge through the pin, which holds the pin current above
-    END_SHARE of its enabled value for ln(1 / END_SHARE) R C_own; the pull is the resistance
-    that keeps this within the floor of the arc bound, so that the end point marks the
-    driver's turn-off. The driver then runs saturated against the pull, and its current
-    follows its gates alone; under a weaker pull it runs in its linear region, where its
-    current follows the output that the pull and the load move."""
+    still draws the output's own charge through the pin: with C_load beside C_own the pin
+    current starts at C_own / (C_own + C_load) of its enabled value and decays with
+    R (C_own + C_load), so it stays above END_SHARE for at most R C_own / (END_SHARE e), at
+    C_load = C_own (1 / (END_SHARE e) - 1). The pull is the resistance that keeps this within
+    the floor of the arc bound, so that the end point marks the driver's turn-off. The driver
+    then runs saturated against the pull, and its current follows its gates alone; under a
+    weaker pull it runs in its linear region, where its current follows the output that the
+    pull and the load move."""
     _, floor = spec.arc_limits()
-    return floor / (math.log(1 / END_SHARE) * output_capacitance(model, output))
+    return floor * END_SHARE * math.e / output_capacitance(model, output)
 
 
 def measure_enable(model, output, members, thresholds):
@@ -263,14 +269,28 @@ def measure(model, output, members, thresholds, pull=None):
 
 
 def output_capacitance(model, output):
-    """capacitance of a three-state output with its driver off: the largest settled charge over
-    the output's swing among the side states of the other inputs, divided by the swing"""
+    """capacitance of a three-state output with its driver off: the largest charge that a ramp
+    of the output over its swing draws through the pin, among the levels of the other inputs,
+    divided by the swing. The charge is taken from a run, not from the settled port charge,
+    because an input that keeps its device on lets the output charge an inner node of the
+    stack through that device."""
     off = off_levels(model.cell, output)
     if not off:
         raise ThreeStateError(f"{model.cell}: {output} is not a three-state output")
+    vdd = model.vdd
     others = [pin for pin in model.inputs if pin not in off]
-    charges = []
-    for values in np.ndindex(*(2,) * len(others)):
-        state = {**dict(zip(others, (int(v) for v in values))), **off}
-        charges.append(pin_charge(model, output, state, model.vdd))
-    return max(charges) / model.vdd
+    states = [{**dict(zip(others, (int(value) for value in values))), **off}
+              for values in np.ndindex(*(2,) * len(others))]
+    circuit = Circuit(len(states))
+    circuit.add_instance("x", model, {port: port for port in model.ports})
+    for pin in model.inputs:
+        level = np.array([vdd * state[pin] for state in states])
+        circuit.add_source(pin, np.zeros((len(states), 1)), level[:, None])
+    circuit.add_source(output, [0.0, OUTPUT_RAMP], [0.0, vdd])
+    guesses = []
+    for state in states:
+        guess = initial_guess(model, state, vdd, {output: 0})
+        guesses.append([guess.get(node, vdd / 2) for node in circuit.nodes])
+    initial = solve_dc(circuit, np.array(guesses))
+    result = transient(circuit, initial, vdd, stop=OUTPUT_RAMP + OUTPUT_SETTLE, record=False)
+    return float(result.charges[:, circuit.nodes.index(output)].max()) / vdd

@@ -334,6 +334,8 @@ class ThreeStateModel:
 
 
 DISABLE_A = "TE-Z@A/three_state_disable"
+# a 5 ps step against the 2 ps floor, halved by the interpolation across it
+STEP_SHARE = "1.25"
 
 
 def three_state_view(monkeypatch, listed, stepped=True):
@@ -365,7 +367,7 @@ def three_state_view(monkeypatch, listed, stepped=True):
 
 
 def test_listed_arc_left_out(monkeypatch):
-    view, note = three_state_view(monkeypatch, {DISABLE_A: "steps by 5 ps"})
+    view, note = three_state_view(monkeypatch, {DISABLE_A: f"steps by 5 ps, {STEP_SHARE} of it"})
     pin = view.pins[-1]
     assert pin.three_state == "!TE" and pin.capacitance == 0.8e-15
     kept = [(arc.related_pin, arc.when, arc.timing_type, sorted(arc.tables)) for arc in pin.arcs]
@@ -384,7 +386,8 @@ def test_unlisted_arc_that_cannot_be_refined_fails(monkeypatch):
 
 def test_listed_arc_that_interpolates_fails_as_stale(monkeypatch):
     with pytest.raises(library.LibraryError, match="row must be removed"):
-        three_state_view(monkeypatch, {DISABLE_A: "steps by 5 ps"}, stepped=False)
+        three_state_view(monkeypatch, {DISABLE_A: f"steps by 5 ps, {STEP_SHARE} of it"},
+                         stepped=False)
 
 
 def test_listed_arc_of_no_such_name_fails(monkeypatch):
@@ -396,3 +399,9 @@ def test_three_state_cell_unlisted_and_flat_keeps_every_arc(monkeypatch):
     view, note = three_state_view(monkeypatch, None, stepped=False)
     assert len(view.pins[-1].arcs) == 5
     assert "left out" not in note
+
+
+@pytest.mark.parametrize("reason", ["steps by 5 ps, 1.20 of it", "steps by 5 ps"])
+def test_listed_arc_whose_row_states_another_miss_fails(monkeypatch, reason):
+    with pytest.raises(library.LibraryError, match="must state as '1.25 of'"):
+        three_state_view(monkeypatch, {DISABLE_A: reason})

@@ -90,3 +90,13 @@ def test_arc_miss_without_its_error_or_arc_refused(tmp_path, row, message):
     path.write_text(row + "\n")
     with pytest.raises(pending.PendingError, match=message):
         pending.arc_misses(pending.read(path), "tt")
+
+
+def test_arc_miss_of_an_unknown_corner_refused(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("liberty-arc:sky130_fd_sc_hd__einvp_1/TT:TE-Z@A/three_state_disable  "
+                    "misses by 1.00 of the bound\n")
+    rows = pending.read(path)
+    assert pending.arc_misses(rows, "tt") == {}
+    with pytest.raises(pending.PendingError, match="no corner 'TT'"):
+        pending.arc_misses(rows, "tt", ["tt", "ss", "ff"])

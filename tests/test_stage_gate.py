@@ -265,6 +265,31 @@ def test_gate_corner_cases_inside_the_outer_slew_cells(gate):
         assert cells_met == {"lowest", "highest"}, cell
 
 
+@pytest.mark.ngspice
+def test_gate_corner_cases_inside_the_outer_load_cells(tt_library):
+    """each cell's corner cases, in both gate files, lie inside the lightest and the heaviest
+    cell of the index that the written library's largest load gives"""
+    from liberty.parser import parse_liberty
+
+    written = parse_liberty(tt_library.read_text())
+    corners = [case for case in stage.read_cases([GATE, GATE.with_name("gate-more.toml")])
+               if case.net.kind == "none" and not case.receivers]
+    for cell in spec.cell_names():
+        group = next(group for group in written.get_groups("cell") if group.args[0] == cell)
+        largest = max(float(pin["max_capacitance"]) for pin in group.get_groups("pin")
+                      if "max_capacitance" in pin) * 1e-12
+        loads = index.loads(largest)
+        met = set()
+        for case in (case for case in corners if case.driver == cell):
+            if loads[0] < case.load < loads[1]:
+                met.add("lightest")
+            elif loads[-2] < case.load < loads[-1]:
+                met.add("heaviest")
+            else:
+                pytest.fail(f"{case.name}: load {case.load:g} F is in no outer cell of {cell}")
+        assert met == {"lightest", "heaviest"}, cell
+
+
 def test_gate_slews_clear_of_the_index_and_the_development_cases(gate, developed):
     slews = index.slews()
     avoid = (stagedraw.with_midpoints(slews) + stagedraw.developed(slews)

@@ -6,7 +6,7 @@ import pytest
 from irstage import cells, liberty, logic, spec, threestate
 from irstage.ngspice import run_chunks
 from irstage.timing import Case, Thresholds
-from transistor import disable_chunk, disable_result
+from transistor import disable_chunk, disable_result, pin_charge_chunk
 
 EINVP = "sky130_fd_sc_hd__einvp_1"
 
@@ -140,8 +140,16 @@ def test_pulled_edge_refuses_a_move_against_its_sense():
 def test_pull_keeps_the_own_charge_within_the_arc_floor(monkeypatch):
     monkeypatch.setattr(threestate, "output_capacitance", lambda model, output: 1e-15)
     monkeypatch.setattr(threestate.spec, "arc_limits", lambda: (5.0, 2e-12))
-    # 2 ps over ln(10) times 1 fF
-    assert threestate.pull_resistance(ThreeStateModel, "Z") == pytest.approx(868.589, rel=1e-5)
+    # 2 ps times 0.1 e over 1 fF
+    pull = threestate.pull_resistance(ThreeStateModel, "Z")
+    assert pull == pytest.approx(543.656, rel=1e-5)
+    # the worst load drains the own charge for exactly the floor, lighter and heavier ones less
+    own = 1e-15
+    worst = own * (10 / math.e - 1)
+    for load, share in ((worst, 1.0), (0.5 * worst, 0.97), (2 * worst, 0.97)):
+        drain = pull * (own + load) * math.log(10 * own / (own + load))
+        assert drain <= 2e-12 * share * (1 + 1e-9)
+    assert pull * (own + worst) * math.log(10 * own / (own + worst)) == pytest.approx(2e-12)
 
 
 @pytest.mark.parametrize("pull", [None, 0.0, -1e3, math.inf])
@@ -180,6 +188,7 @@ def test_pin_current_from_the_tables_equals_the_loads(einvp_model, monkeypatch):
     thresholds = kit_thresholds()
     pull = threestate.pull_resistance(einvp_model, "Z")
     load = 5e-15
+    runs.clear()
     threestate.measure(einvp_model, "Z", [(Case("TE", {"A": 1}, False), 10e-12, load)],
                        thresholds, pull)
     result = runs[0]
@@ -229,3 +238,21 @@ def test_enable_starts_at_the_opposite_rail(einvp_model, monkeypatch):
     assert starts[0].tolist() == [0.0, einvp_model.vdd]
     assert rise.tolist() == [True, False]
     assert np.all(delay > 0) and np.all(transition > 0)
+
+
+@pytest.mark.ngspice
+def test_output_capacitance_against_ngspice(einvp_model, tmp_path):
+    """Z with TE low ramped over its swing: the charge through the pin in ngspice, the largest
+    over A's levels, against the solver's"""
+    cell = cells.read_cell(spec.netlist_path(EINVP), EINVP)
+    corner = spec.corner("tt")
+    chunks = [pin_charge_chunk(cell, corner, "Z", {"A": level, "TE": 0}, f"z{level}")
+              for level in (0, 1)]
+    results = run_chunks(chunks, tmp_path, jobs=2)
+    simulated = max(results[chunk.name]["charge.txt"][-1, 1] for chunk in chunks) / corner.vdd
+    own = threestate.output_capacitance(einvp_model, "Z")
+    percent = spec.limit("characterisation", "pin_capacitance_pct")
+    floor = spec.limit("characterisation", "pin_capacitance_ff") * 1e-15
+    # the inner node behind the on device holds about half of it
+    assert simulated > 1.2e-15
+    assert abs(own - simulated) <= max(percent / 100 * simulated, floor), (own, simulated)

@@ -5,11 +5,11 @@ from irstage.ngspice import GMIN, Chunk, cell_instance, node, number
 
 
 def pin_charge_chunk(cell, corner, pin, state, name):
-    """the pin ramped over its full swing with the side inputs held, and the charge that
-    entered it, integrated until every node has settled"""
+    """the pin, an input or an output, ramped over its full swing with the inputs held, and
+    the charge that entered it, integrated until every node has settled"""
     vdd = corner.vdd
     pins, sources = cell_instance(cell, vdd)
-    for other in cell.inputs:
+    for other in list(cell.inputs) + [output for output in cell.outputs if output == pin]:
         if other == pin:
             sources.append(f"v_{other.lower()} {node(other)} 0 dc 0 pwl(0 0 1n 0 3n {number(vdd)})")
         else:
