@@ -52,8 +52,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R8
      - ABC's default mapper fails with status B on a library without a buffer while Yosys exits 0.
      - high
-     - Not built yet. The mapping is to use the classic script.
-     - Pending row plan:datasheet:yosys.
+     - The mapping test runs abc -liberty with the classic script (+strash;map;topo) and fails unless Yosys exits 0 and the netlist holds only library cells.
+     - tests/test_mapping.py.
    * - R9
      - A CCS vector with its time index doubled and its values halved keeps its charge, so a charge check alone passes it.
      - medium
@@ -103,7 +103,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - Sample counts set from the error at the committed unseen points, and then gated on the same points, must pass by construction and leave other points unreported.
      - medium
      - Sample counts are to be chosen on a separate development draw, and the committed gate draw only passes or fails. A new gate draw is made if a gate draw ever shapes a grid.
-     - Pending row plan:characterisation:current-check.
+     - tests/test_samples.py, tests/test_currents.py (the current check on its gate draw).
    * - R19
      - nand2_1 at tt, group n_A_Y_xnand.sn: Y ramped with A at 1.8 V and the stack node at 0.9 V gives charges up to 1.7% of the Y charge swing and 3.8% of the stack node's away from the table, which was assembled through the stack node at 0 V. With A at 0 V, a loop of four lines with Y from -1.125 V to -0.45 V and the stack node from 0 V to 0.9 V closes with 0.0045 fC on Y (1.9% of the 0.24 fC line). Each of its lines gives the same charge at reltol 3e-5 and 1e-7, and the lines along the stack node also with 400 ps and 1.6 ns ramps. The charges of the kit's devices are therefore not path independent where the drain junction is forward biased, and the method adds nothing measurable. The gate charge is path independent within 0.01%. Measured on 2026-12-19 with the lines of the covering test and of that loop.
      - low
@@ -113,7 +113,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - nand2_1 pin A at tt: the mean over side states of the settled charge over the swing, about 1.74 fF, is 15% below the 2.056 fF seen whenever A switches Y (B high). With B low the stack node floats, and its DC state is one that leakage reaches only after microseconds.
      - medium
      - The pin capacitance is the largest settled charge over the swing among the side states in which the pin switches an output, so the Miller charge is in and no floating inner node is. Rise and fall carry the same value, because the settled charge of a state function does not depend on the direction. Rise and fall over a real input ramp, which differ by the Miller charge that arrives after the edge, are left to the pin-capacitance check.
-     - tests/test_characterise.py (pin charge of inv_4 A and of nand2_1 A and B against the integrated pin current of the whole cell in ngspice), signoff arcs (capacitance). Rise and fall apart: pending row plan:characterisation:pin-capacitance.
+     - tests/test_characterise.py (pin charge of inv_4 A and of nand2_1 A and B against the integrated pin current of the whole cell in ngspice), signoff arcs (capacitance). Rise and fall apart: the pin-capacitance check (tests/test_pincap.py).
    * - R21
      - einvp_1 with 5 kOhm and 5 fF on Z: the 10% point of the total current at Z comes 4 to 12 ps after the 10% point of the driver's channel current (16.9 ps against 10.5 ps at a 10 ps TE slew, reports/einvp-disable-study.md), so a solver that used one and a transistor run that used the other would miss 5% or 2 ps.
      - medium
@@ -123,7 +123,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - An nfet_01v8 of 0.65/0.15 at tt with 0.9 V on its drain and its gate overshooting to 2.326 V: interpolating between gate samples at 1.8 V and 2.745 V is off by 7.0 uA, 2.4% of its 296 uA peak, while inside the rails the worst is 0.44% (review run).
      - medium
      - Gate axes take the channel step beyond the rails too, so every axis of a group is the same uniform axis. nand2_1 went from 28,120 to 54,760 DC points (model files before and after commit ba94dea).
-     - tests/test_characterise.py (axes hold the rails and the probed range). Points beyond the rails in the current check: pending row plan:characterisation:current-check.
+     - tests/test_characterise.py (axes hold the rails and the probed range). Points beyond the rails: the band draw of the current check (tests/test_currents.py, reports/characterisation.md).
    * - R23
      - Charge lines of 50 ps: a line of nand2_1's pull-up with its gate on and Y ramped differed by 2.0% between T and 4T and by 2.4% from a line eight times slower, so the 0.5% test passed only on the lines it happened to pick.
      - low
@@ -238,7 +238,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - group_chunk without charge axes thinned the refined, uneven current axes. Each solver instance also copies its tables, which the refinement made larger (nand2_1's three-terminal current table from 1.2 MB to 6.7 MB at 0.3 mV, review run).
      - low
      - group_chunk takes its charge axes, and charge_grid builds them from the base axis. Table memory belongs to the solver's memory bound.
-     - tests/test_characterise.py (charge lines through charge_grid). Memory: pending row plan:solver:memory.
+     - tests/test_characterise.py (charge lines through charge_grid). Memory: reports/solver-speed.md.
    * - R46
      - The DC solve scaled its whole Newton update to its largest entry, so a stack node between two devices that are off ran off its table while the gate node barely moved: 176 of 200 points of mux2i_1 and 74 of 200 of einvp_1 did not settle in the current check.
      - high
@@ -263,7 +263,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - Beyond the rails the current error is far larger than inside them: up to 31.4% of peak at the cell (mux2i_1) and 20.9% at a group (einvp_1 n_TE_VGND_xdriver.sn) on the band draw, from forward-biased junction current interpolated over the 0.1125 V outer step.
      - medium
      - None in this issue. The band is reported beside the gate figure and is not bound by the specification. The step beyond the rails no longer follows the inside count, so the sample study cannot coarsen it. Fast edges into light loads, where nodes overshoot, are held by the stage check.
-     - reports/characterisation.md (band error per group). Stage check: pending row plan:stage:cases.
+     - reports/characterisation.md (band error per group). Stage check: the stage gate (make stage, reports/stage.md).
    * - R51
      - When one chunk failed, a chunk that the failure had stopped could end first, and run_chunks raised its "not started, the run was stopped" instead of the cause. The CI run of commit 3da2bfb failed test_first_failing_chunk_stops_the_others this way.
      - medium
@@ -303,7 +303,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - The solver took 7 to 12 s a stage case alone, 27 ms a step for a22oi_1 with no net (262 steps), because each of its 16 tables cost 0.54 ms a call in NumPy, and the 49 development cases kept two cores busy for over 4 minutes before ngspice started.
      - high
      - Each table's multilinear interpolation runs in a kernel compiled with numba, 7.8 us a call against 251 us. The development cases then solved in 30 s on two cores with the same delays and slews to 0.001 ps. Evaluating every group together stays with the solver speed work.
-     - tests/test_tables.py (the compiled kernel against a plain NumPy evaluation kept in the tests, off the grid, in the last interval and on the edges; nine kernel faults planted in a scratch copy were each caught), reports/stage.md (time). Pending row plan:solver:speed.
+     - tests/test_tables.py (the compiled kernel against a plain NumPy evaluation kept in the tests, off the grid, in the last interval and on the edges; nine kernel faults planted in a scratch copy were each caught), reports/stage.md (time), reports/solver-speed.md.
    * - R59
      - With the reference time taken from the signed offsets, a flipped offset would start the second ramp before zero, the solver would refuse the descending source times, and the planted fault would end in a crash, which is no catch.
      - medium

@@ -4,8 +4,8 @@ import numpy as np
 
 from irstage import logic, spec
 from irstage.solver import Circuit, SolverError, crossing, solve_dc, transient
-from irstage.timing import (Case, add_input_sources, every_level, gathered_edge, initial_guess,
-                            input_crossing)
+from irstage.timing import (Case, add_input_sources, initial_guess, input_crossing,
+                            measure_members)
 
 # a disable arc ends when the current at the output pin has fallen to this share of its value
 # with the output enabled; the output's voltage cannot mark the end, because under a pull of
@@ -92,33 +92,13 @@ def pull_resistance(model, output):
 def measure_enable(model, output, members, thresholds):
     """delay, transition and whether the rise tables take it, for each (case, slew, load) of
     enable edges; the output starts at the opposite rail, held there for the dc solution alone"""
-    vdd = model.vdd
-    batch = len(members)
-    cases = [case for case, _, _ in members]
-    for case in cases:
+    for case, _, _ in members:
         if kind(model.cell, output, case) != ENABLE:
             raise ThreeStateError(f"{model.cell}: {case} is not an enable edge of {output}")
-    ramp = np.array([thresholds.ramp_time(slew, case.input_rising) for case, slew, _ in members])
-    levels = np.array([driven_level(model.cell, output, case) for case in cases])
-    circuit = Circuit(batch)
-    circuit.add_instance("x", model, {port: port for port in model.ports})
-    circuit.add_capacitor(output, "0", np.array([load for _, _, load in members]))
-    add_input_sources(circuit, model, cases, ramp, vdd)
-    guesses = []
-    for case, level in zip(cases, levels):
-        before = {**case.state, case.pin: 0 if case.input_rising else 1}
-        guess = initial_guess(model, before, vdd, {output: 1 - level})
-        guesses.append([guess.get(node, vdd / 2) for node in circuit.nodes])
-    initial = solve_dc(circuit, np.array(guesses), held={output: vdd * (1 - levels)})
-    result = transient(circuit, initial, vdd, watch=[output], record=False,
-                       levels=[(output, level) for level in every_level(vdd, thresholds)])
-    delay = np.zeros(batch)
-    transition = np.zeros(batch)
-    for number, case in enumerate(cases):
-        start = input_crossing(thresholds, case.input_rising, ramp[number])
-        delay[number], transition[number] = gathered_edge(result, number, output, vdd,
-                                                          thresholds, bool(levels[number]), start)
-    return delay, transition, levels == 1
+    levels = np.array([driven_level(model.cell, output, case) for case, _, _ in members])
+    delay, transition, rising, _ = measure_members(model, output, members, thresholds,
+                                                   starts=1 - levels)
+    return delay, transition, rising
 
 
 def derivative(times, values):
@@ -168,19 +148,13 @@ def disable_end(times, current, share=END_SHARE):
     current = np.asarray(current, dtype=float)
     if times.shape != current.shape or len(times) < 2:
         raise ThreeStateError("times and currents must be of one length of two or more")
-    if not (np.all(np.isfinite(current)) and np.isfinite(current[0]) and current[0] != 0):
+    if not np.all(np.isfinite(current)) or current[0] == 0:
         raise ThreeStateError("the enabled current must be finite and not zero")
     ratio = current / current[0]
-    above = ratio >= share
-    if above[-1]:
+    if ratio[-1] >= share:
         raise ThreeStateError(f"the output current is still {ratio[-1]:.3g} of its enabled value "
                               f"at the end of the run, above {share:g}")
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(falls) == 0:
-        raise ThreeStateError(f"the output current never falls through {share:g} of its "
-                              f"enabled value")
-    k = falls[-1]
-    return times[k] + (share - ratio[k]) / (ratio[k + 1] - ratio[k]) * (times[k + 1] - times[k])
+    return crossing(times, ratio, share, False)
 
 
 def pulled_edge(times, volts, start, end, thresholds, rising):

@@ -128,8 +128,11 @@ def add_input_sources(circuit, model, cases, ramp, vdd):
         circuit.add_source(pin, times, volts)
 
 
-def measure_members(model, output, members, thresholds):
-    """delay, transition and output edge of each (case, slew, load), solved as one batch"""
+def measure_members(model, output, members, thresholds, starts=None):
+    """delay, transition and output edge of each (case, slew, load), solved as one batch;
+    starts, when given, is each member's output level (0 or 1) before its edge, at which the
+    output is held for the dc solution alone, as an enable edge starts a three-state output
+    at the rail opposite its driven level"""
     vdd = model.vdd
     expression = logic.function(model.cell, output)
     batch = len(members)
@@ -142,16 +145,23 @@ def measure_members(model, output, members, thresholds):
     add_input_sources(circuit, model, [case for case, _, _ in members], ramp, vdd)
     guesses = []
     rising_outputs = []
-    for case, _, _ in members:
-        before = logic.evaluate(expression, {**case.state, case.pin: 0 if case.input_rising else 1})
-        after = logic.evaluate(expression, {**case.state, case.pin: 1 if case.input_rising else 0})
-        if before == after:
-            raise SolverError(f"{model.cell}: {case.pin} does not switch {output} with {case.state}")
+    for number, (case, _, _) in enumerate(members):
+        if starts is None:
+            before = logic.evaluate(expression, {**case.state,
+                                                 case.pin: 0 if case.input_rising else 1})
+            after = logic.evaluate(expression, {**case.state,
+                                                case.pin: 1 if case.input_rising else 0})
+            if before == after:
+                raise SolverError(f"{model.cell}: {case.pin} does not switch {output} with "
+                                  f"{case.state}")
+        else:
+            before, after = starts[number], 1 - starts[number]
         rising_outputs.append(after > before)
         guess = initial_guess(model, {**case.state, case.pin: 0 if case.input_rising else 1}, vdd,
                               {output: before})
         guesses.append([guess.get(node, vdd / 2) for node in circuit.nodes])
-    initial = solve_dc(circuit, np.array(guesses))
+    held = None if starts is None else {output: vdd * np.asarray(starts, dtype=float)}
+    initial = solve_dc(circuit, np.array(guesses), held=held)
     result = transient(circuit, initial, vdd, watch=[output], record=False,
                        levels=[(output, level) for level in every_level(vdd, thresholds)])
 

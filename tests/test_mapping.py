@@ -8,6 +8,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import LibertyParserError, parse_liberty
 
+from irstage import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "tests" / "cases" / "designs" / "mux_of_gates.v"
 TOP = "mux_of_gates"
@@ -19,123 +21,19 @@ CELLS = ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd_
 MAPPER = '"+strash;map;topo"'
 
 SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]\.]*|[01])|([!'&*|+^()]))")
+# the library writes functions of logic.FUNCTIONS: pins, !, &, | and parentheses
+FUNCTION = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[!&|() ]")
 PROOF = "SAT proof finished - no model found: SUCCESS!"
 
 
-# liberty functions
-
-def _tokens(text):
-    tokens = []
-    position = 0
-    text = text.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None:
-            raise ValueError(f"cannot read function {text!r} at {text[position:]!r}")
-        tokens.append(match.group(1) or match.group(2))
-        position = match.end()
-    return tokens
-
-
-def _parse_function(text):
-    """expression tree of a Liberty function, where ! and ' bind first, then ^, then & * and a
-    space, then | and +"""
-    tokens = _tokens(text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        if position == len(tokens):
-            raise ValueError(f"function {text!r} ends early")
-        position += 1
-        return tokens[position - 1]
-
-    def operand_follows():
-        token = peek()
-        return token is not None and (token in "!(" or token[0].isalnum() or token[0] == "_")
-
-    def either():
-        tree = both()
-        while peek() in ("|", "+"):
-            take()
-            tree = ("or", tree, both())
-        return tree
-
-    def both():
-        tree = exclusive()
-        while peek() in ("&", "*") or operand_follows():
-            if peek() in ("&", "*"):
-                take()
-            tree = ("and", tree, exclusive())
-        return tree
-
-    def exclusive():
-        tree = inverted()
-        while peek() == "^":
-            take()
-            tree = ("xor", tree, inverted())
-        return tree
-
-    def inverted():
-        if peek() == "!":
-            take()
-            return ("not", inverted())
-        tree = primary()
-        while peek() == "'":
-            take()
-            tree = ("not", tree)
-        return tree
-
-    def primary():
-        token = take()
-        if token == "(":
-            tree = either()
-            if take() != ")":
-                raise ValueError(f"unbalanced parentheses in function {text!r}")
-            return tree
-        if token in ("0", "1"):
-            return ("constant", token == "1")
-        if token[0].isalpha() or token[0] == "_":
-            return ("pin", token)
-        raise ValueError(f"unexpected {token!r} in function {text!r}")
-
-    tree = either()
-    if position != len(tokens):
-        raise ValueError(f"unexpected {tokens[position]!r} in function {text!r}")
-    return tree
-
-
-def _pins(tree):
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "constant":
-        return set()
-    return set().union(*(_pins(branch) for branch in tree[1:]))
-
-
-def _evaluate(tree, values):
-    kind = tree[0]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "constant":
-        return tree[1]
-    if kind == "not":
-        return not _evaluate(tree[1], values)
-    left, right = (_evaluate(branch, values) for branch in tree[1:])
-    return {"and": left and right, "or": left or right, "xor": left != right}[kind]
-
-
 def _truth_table(function, inputs):
-    tree = _parse_function(function)
-    unknown = _pins(tree) - set(inputs)
-    if unknown:
-        raise ValueError(f"function {function!r} names {sorted(unknown)}, not an input")
-    return tuple(_evaluate(tree, dict(zip(inputs, vector)))
-                 for vector in itertools.product((False, True), repeat=len(inputs)))
+    if not function.strip() or "".join(FUNCTION.findall(function)) != function:
+        raise ValueError(f"cannot read function {function!r}")
+    try:
+        return tuple(logic.evaluate(function, dict(zip(inputs, vector)))
+                     for vector in itertools.product((0, 1), repeat=len(inputs)))
+    except (logic.LogicError, SyntaxError) as error:
+        raise ValueError(f"function {function!r}: {error}") from None
 
 
 # class counter and netlist checker
@@ -273,17 +171,14 @@ def _mapping_problems(design, library, folder):
 # small libraries
 
 INV = ("case_inv", "A", '"!A"')
-INV_PRIME = ("case_inv_2", "A", "\"A'\"")
-NAND2 = ("case_nand2", "A B", "\"A' + B'\"")
+INV_BRACKETED = ("case_inv_2", "A", '"!(A)"')
+NAND2 = ("case_nand2", "A B", '"!(A&B)"')
 NOR3 = ("case_nor3", "A B C", '"!(A|B|C)"')
 A22OI = ("case_a22oi", "A1 A2 B1 B2", '"!(A1&A2 | B1&B2)"')
 MUX2I = ("case_mux2i", "A0 A1 S", '"!(A0&!S | A1&S)"')
 EINV = ("case_einv", "A TE", '"!A"; three_state : "!TE"')
-AND_NOT = ("case_and_not", "A B", '"A !B"')
-NOT_AND = ("case_not_and", "A B", '"!A * B"')
-XOR2 = ("case_xor2", "A B", '"A^B"')
-XNOR2 = ("case_xnor2", "A B", '"!(A^B)"')
-EQUAL2 = ("case_equal2", "A B", '"A B + !A !B"')
+AND_NOT = ("case_and_not", "A B", '"A&!B"')
+NOT_AND = ("case_not_and", "A B", '"!A&B"')
 DFF = ("case_dff", "CLK D", '"IQ"', 'ff (IQ, IQN) { next_state : "D"; clocked_on : "CLK"; }')
 UNUSED_NOR3 = ("case_unused_nor3", "A B C", '"!(A|B|C)"', "dont_use : true;")
 SMALL = (INV, NAND2, NOR3, A22OI, MUX2I, EINV)
@@ -313,9 +208,8 @@ def _filtered_library(source, names, path):
 
 @pytest.mark.parametrize("cells, count", [
     (SMALL, 5),
-    ((INV, INV_PRIME, NAND2, EINV), 2),
+    ((INV, INV_BRACKETED, NAND2, EINV), 2),
     ((INV, AND_NOT, NOT_AND), 3),
-    ((INV, XOR2, XNOR2, EQUAL2), 3),
     ((INV, NAND2, EINV, DFF, UNUSED_NOR3), 2),
 ])
 def test_class_count_matches_abc(tmp_path, cells, count):
@@ -335,6 +229,7 @@ def test_two_classes_fail_and_three_pass(tmp_path):
     ("!(A&", "A B"),
     ("A&B)", "A B"),
     ("A % B", "A B"),
+    ("A' + B'", "A B"),
     ("!(A&Q)", "A B"),
     ("", "A"),
 ])
@@ -343,12 +238,9 @@ def test_garbled_function_refused(function, inputs):
         _truth_table(function, inputs.split())
 
 
-def test_function_operators():
-    assert _truth_table("A B + !A !B", ["A", "B"]) == _truth_table("!(A^B)", ["A", "B"])
-    assert _truth_table("A' + B'", ["A", "B"]) == _truth_table("!(A*B)", ["A", "B"])
-    assert _truth_table("!A'", ["A"]) == (False, True)
-    assert _truth_table("A | B ^ C", list("ABC")) == _truth_table("A | (B ^ C)", list("ABC"))
-    assert _truth_table("1 & !0", []) == (True,)
+def test_truth_table_in_pin_order():
+    assert _truth_table("A&!B", ["A", "B"]) == (0, 0, 1, 0)
+    assert _truth_table("!(A0&!S | A1&S)", ["A0", "A1", "S"]) == (1, 1, 1, 0, 0, 1, 0, 0)
 
 
 def test_class_counter_fails_on_missing_library(tmp_path):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from irstage import cells, liberty, logic, spec, threestate
+from irstage import cells, liberty, logic, spec, threestate, timing
 from irstage.ngspice import run_chunks
 from irstage.timing import Case, Thresholds
 from transistor import disable_chunk, disable_result, pin_charge_chunk
@@ -227,12 +227,12 @@ def test_disable_against_ngspice_at_ten_picoseconds(einvp_model, tmp_path):
 @pytest.mark.ngspice
 def test_enable_starts_at_the_opposite_rail(einvp_model, monkeypatch):
     starts = []
-    real = threestate.transient
+    real = timing.transient
 
     def keep(circuit, initial, *arguments, **keywords):
         starts.append(initial[:, circuit.nodes.index("Z")].copy())
         return real(circuit, initial, *arguments, **keywords)
-    monkeypatch.setattr(threestate, "transient", keep)
+    monkeypatch.setattr(timing, "transient", keep)
     members = [(Case("TE", {"A": level}, True), 10e-12, 5e-15) for level in (0, 1)]
     delay, transition, rise = threestate.measure(einvp_model, "Z", members, kit_thresholds())
     assert starts[0].tolist() == [0.0, einvp_model.vdd]
