@@ -32,9 +32,10 @@ accuracy: $(VENV)/installed
 	  $(PY) -m irstage check --corner $$corner $(if $(JOBS),--jobs $(JOBS)) $(CELLS) || exit 1; \
 	done
 
-# the stage gate: committed cases against transistor-level ngspice, and played back in ngspice
-# on the models' own tables
-STAGE_CASES := tests/cases/stages/gate.toml tests/cases/stages/gate-more.toml
+# the stage gate and the light-load development cases against transistor-level ngspice, and
+# played back in ngspice on the models' own tables
+STAGE_CASES := tests/cases/stages/gate.toml tests/cases/stages/gate-more.toml \
+	tests/cases/stages/light.toml
 
 stage: $(VENV)/installed
 	$(PY) -m irstage stage --gate --playback $(if $(JOBS),--jobs $(JOBS)) $(STAGE_CASES)

@@ -1119,7 +1119,7 @@ def benchmark(paths, build="build", jobs=None, log=print):
     percent = spec.limit("stage", "transistor_pct")
     floor = spec.limit("stage", "transistor_ps") * 1e-12
     developed = read_cases([spec.ROOT / "tests" / "cases" / "stages" / name
-                            for name in ("tried.toml", "development.toml")])
+                            for name in ("tried.toml", "development.toml", "light.toml")])
     corners = {case.corner for case in cases}
     if len(corners) != 1:
         raise StageError("the report's cases must share one corner")

@@ -322,6 +322,55 @@ def draw_more(seed, models, thresholds, avoid=(), prefix="gate", first=1):
     return found
 
 
+# light loads at middle slews: each input on each edge at three slews, the smallest index load
+# and a load inside the lightest index cell of every cell, and each pair of the two-input cells
+LIGHT_SLEWS = (36.0, 150.0, 500.0)
+LIGHT_LOADS = (0.6, 0.5, 0.6)
+LIGHT_PAIR_SLEW = 120.0
+LIGHT_PAIR_OFFSET = 25.0
+LIGHT_PAIR_LOAD = 0.6
+# the misses first reported against the tt models of commit ae278c8, as they were run
+LIGHT_REPORTED = [
+    ("sky130_fd_sc_hd__a22oi_1", [("A1", "rise", 167.2, 0.0)], {"A2": 1, "B1": 0, "B2": 1}, 0.5),
+    ("sky130_fd_sc_hd__a22oi_1", [("A1", "rise", 140.0, 0.0)], {"A2": 1, "B1": 0, "B2": 1}, 0.62),
+    ("sky130_fd_sc_hd__mux2i_1", [("A1", "rise", 167.2, 0.0)], {"A0": 0, "S": 1}, 0.5),
+    ("sky130_fd_sc_hd__a22oi_1", [("B1", "fall", 120.0, 0.0), ("B2", "fall", 120.0, -20.0)],
+     {"A1": 0, "A2": 1}, 0.8),
+]
+
+
+def light(seed, prefix="light"):
+    """single edges and pairs at middle slews into the lightest loads; the seed draws only the
+    side states"""
+    rng = np.random.default_rng(seed)
+    found = Draw.__new__(Draw)
+    found.prefix, found.first, found.cases = prefix, 1, []
+    for driver, inputs, side, load in LIGHT_REPORTED:
+        found.add(driver, inputs, side, {"kind": "none"}, load * 1e-15, [])
+    for driver in WIRED:
+        inputs = stage._inputs_of(driver)
+        output = list(logic.FUNCTIONS[driver])[0]
+        combos = [(pin, edge) for pin in inputs for edge in ("rise", "fall")
+                  if logic.enabled_side_states(driver, inputs, output, pin)]
+        for pin, edge in combos:
+            for slew, load in zip(LIGHT_SLEWS, LIGHT_LOADS):
+                side = sensitising(rng, driver, inputs, output, pin)
+                found.add(driver, [(pin, edge, slew, 0.0)], side, {"kind": "none"},
+                          load * 1e-15, [])
+    for driver, pairs in MORE_PAIRS.items():
+        inputs = stage._inputs_of(driver)
+        output = list(logic.FUNCTIONS[driver])[0]
+        for number_, pair in enumerate(pairs):
+            for edge in ("rise", "fall"):
+                states = switching_states(driver, inputs, output, pair, edge == "rise")
+                side = states[rng.integers(len(states))]
+                offset = LIGHT_PAIR_OFFSET if number_ % 2 == 0 else -LIGHT_PAIR_OFFSET
+                found.add(driver, [(pair[0], edge, LIGHT_PAIR_SLEW, 0.0),
+                                   (pair[1], edge, LIGHT_PAIR_SLEW, offset)],
+                          side, {"kind": "none"}, LIGHT_PAIR_LOAD * 1e-15, [])
+    return found
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(prog="python -m irstage.stagedraw",
                                   description="draw the stage cases once, from a seed")
@@ -335,7 +384,17 @@ def main(argv=None):
     top.add_argument("--build", default="build")
     top.add_argument("--avoid", action="append", default=[], metavar="CASES",
                      help="case file whose slews and loads the draw keeps clear of")
+    top.add_argument("--light", action="store_true",
+                     help="the light-load cases at middle slews, which need no models")
     arguments = top.parse_args(argv)
+    command = " ".join(["python -m irstage.stagedraw"] + (argv if argv is not None else sys.argv[1:]))
+    if arguments.light:
+        found = light(arguments.seed, arguments.prefix)
+        print(f"# written by `{command}`; fixed slews and loads, side states drawn once")
+        for case in found.cases:
+            print()
+            print(case_text(case))
+        return 0
     thresholds = stage.thresholds_of("tt")
     paths = {("tt", cell): Path(arguments.build) / "tt" / "mcsm" / f"{cell}.npz"
              for cell in WIRED}
@@ -347,7 +406,6 @@ def main(argv=None):
     else:
         found = draw(arguments.seed, models, thresholds, avoid, arguments.prefix, arguments.first,
                      arguments.development)
-    command = " ".join(["python -m irstage.stagedraw"] + (argv if argv is not None else sys.argv[1:]))
     print(f"# written by `{command}` from the tt models; drawn once, never redrawn to pass")
     for case in found.cases:
         print()

@@ -10,7 +10,7 @@ from irstage import cells, index, pending, report, spec, stage, stagedraw
 
 STAGES = Path(__file__).resolve().parent / "cases" / "stages"
 GATE = STAGES / "gate.toml"
-DEVELOPED = [STAGES / "development.toml", STAGES / "tried.toml"]
+DEVELOPED = [STAGES / "development.toml", STAGES / "tried.toml", STAGES / "light.toml"]
 UNIT = STAGES / "unit" / "two_cases.toml"
 INV = "sky130_fd_sc_hd__inv_4"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -288,6 +288,50 @@ def test_gate_corner_cases_inside_the_outer_load_cells(tt_library):
             else:
                 pytest.fail(f"{case.name}: load {case.load:g} F is in no outer cell of {cell}")
         assert met == {"lightest", "heaviest"}, cell
+
+
+def test_light_cases_switch_every_pin_on_both_edges_and_every_pair():
+    light = stage.read_cases([STAGES / "light.toml"])
+    switched = defaultdict(set)
+    for case in light:
+        assert not case.receivers and case.net.kind == "none"
+        switched[case.driver].add(tuple((entry.pin, edge(entry)) for entry in case.inputs))
+    for cell in spec.cell_names():
+        inputs = cells.read_cell(spec.netlist_path(cell), cell).inputs
+        for pin in (pin for pin in inputs if not (cell == EINVP and pin == "TE")):
+            assert {((pin, "rise"),), ((pin, "fall"),)} <= switched[cell], (cell, pin)
+    for cell, pairs in stagedraw.MORE_PAIRS.items():
+        for first, second in pairs:
+            for rising in ("rise", "fall"):
+                assert ((first, rising), (second, rising)) in switched[cell], (cell, first, second)
+
+
+def test_light_cases_lie_in_the_lightest_load_cell(tt_library):
+    """every light case drawn by the rule, after the reported misses, at or inside the lightest
+    cell of its driver's index"""
+    from liberty.parser import parse_liberty
+
+    written = parse_liberty(tt_library.read_text())
+    light = stage.read_cases([STAGES / "light.toml"])[len(stagedraw.LIGHT_REPORTED):]
+    for cell in spec.cell_names():
+        group = next(group for group in written.get_groups("cell") if group.args[0] == cell)
+        largest = max(float(pin["max_capacitance"]) for pin in group.get_groups("pin")
+                      if "max_capacitance" in pin) * 1e-12
+        loads = index.loads(largest)
+        drives = [case for case in light if case.driver == cell]
+        assert drives
+        for case in drives:
+            assert loads[0] * (1 - 1e-9) <= case.load < loads[1], (case.name, case.load)
+
+
+def test_light_cases_are_their_draw_as_written():
+    text = (STAGES / "light.toml").read_text()
+    first = text.splitlines()[0]
+    found = re.match(r"# written by `python -m irstage\.stagedraw --light --seed (\d+) "
+                     r"--prefix light`", first)
+    assert found, first
+    drawn = stagedraw.light(int(found.group(1)))
+    assert text == "\n\n".join([first] + [stagedraw.case_text(case) for case in drawn.cases]) + "\n"
 
 
 def test_gate_slews_clear_of_the_index_and_the_development_cases(gate, developed):
