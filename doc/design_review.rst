@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, R71 to R81 from the playback and its review, R82 to R91 from the solver kernel and its review, and R92 onwards from the Liberty of the six cells and its review.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, R71 to R81 from the playback and its review, R82 to R91 from the solver kernel and its review, R92 to R102 from the Liberty of the six cells and its review, and R103 from the light-load misses found after it.
 
 The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
@@ -332,8 +332,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R64
      - Only two of a22oi_1's six input pairs were drawn, and every two-input case sat on a wired net in mid-range. In the review's run a22oi_1 with B1 and B2 falling at 5.6 and 6.1 ps, 0.7 ps apart, into 0.62 fF gave a slew of 42.50 ps against 40.27 ps, 1.10 of the bound, and R14's point (both at 5 ps into 0.5 fF, together) 1.11.
      - high
-     - The second part draws the four other pairs at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost index cell at an offset within 5 ps of zero. The review's probes are committed as tests/cases/stages/review.toml and run by hand. R14's point lies on index points, so it stays out of the gate. Three probes, all a22oi_1 with B1 and B2 falling together at 5 to 6.3 ps into 0.5 to 0.66 fF, miss by 1.09 to 1.11 on the output slew and stand in signoff/pending by name; the other 29 lie within the bound.
-     - The stage gate (tests/cases/stages/gate-more.toml), reports/stage.md. Pending rows stage:review:r14_7, stage:review:mc5 and stage:review:mc6.
+     - The second part draws the four other pairs at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost index cell at an offset within 5 ps of zero. The review's probes are committed as tests/cases/stages/review.toml and run by hand. R14's point lies on index points, so it stays out of the gate. On the models of 9 samples a group all 32 lie within the bound, the three a22oi_1 probes with B1 and B2 falling together at 5 to 6.3 ps into 0.5 to 0.66 fF at 0.36 and 0.37 of it (R103).
+     - The stage gate (tests/cases/stages/gate-more.toml), reports/stage.md, tests/cases/stages/review.toml run by hand.
    * - R65
      - The reader took einvp_1 with TE low as a driver, and the solver's "waveform never falls through 0.9 V" then named no case.
      - medium
@@ -475,9 +475,9 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - The pull is chosen from the output's own capacitance so that the drain of that charge lasts at most 2 ps past the driver's turn-off (R98 gives the rule). With 1.02 kOhm the same arc measured 63.0 to 64.0 ps at the fastest slew over every load, and with the 0.34 kOhm of R98 62.4 to 62.8 ps.
      - tests/test_threestate.py (the pull by hand; both disable arcs against ngspice at 10 ps), the six-cell build (index within 0.50 of the bound).
    * - R93
-     - einvp_1 disable arc of A high: where its end point meets the end of the TE ramp (TE slews of 12 to 30 ps), the TE gate charge stops flowing, the pin current steps up, and the last fall through a tenth jumps by 2 to 3.4 ps. Under 0.34 kOhm ngspice gives 12.73 ps at a 15 ps slew into 2 fF and 10.69 ps at 16 ps, and the solver 12.87 ps and 10.85 ps.
+     - einvp_1 disable arc of A high: where its end point meets the end of the TE ramp (TE slews of 12 to 30 ps), the TE gate charge stops flowing, the pin current steps up, and the last fall through a tenth jumps by 2 to 3.4 ps. Under 0.34 kOhm ngspice gives 12.73 ps at a 15 ps slew into 2 fF and 10.69 ps at 16 ps, and the solver 12.70 ps and 10.75 ps.
      - medium
-     - None in the end point, which the issue fixes. The arc is left out of the Liberty and listed as liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable with its miss, 1.05 of the arc bound on the index that the other arcs refine (1.73 at 1.02 kOhm when it refined the index itself). A listed arc is solved on the index but does not refine it, and the build fails when a listed arc interpolates within the share or names no arc.
+     - None in the end point, which the issue fixes. The arc is left out of the Liberty and listed as liberty-arc:sky130_fd_sc_hd__einvp_1/tt:TE-Z@A/three_state_disable with its miss, 1.09 of the arc bound on the index that the other arcs refine (1.73 at 1.02 kOhm when it refined the index itself). A listed arc is solved on the index but does not refine it, and the build fails when a listed arc interpolates within the share or names no arc.
      - tests/test_library.py (a stepped arc left out when listed, failing when not listed, a stale row and an unknown row failing).
    * - R94
      - A disable arc with cell_rise or cell_fall alone: OpenSTA warns "missing fall_transition" (Warning 1210), which fails the sign-off's liberty check, and the kit's scalar transition of 0 is refused by its table check (a slew of zero or less).
@@ -524,3 +524,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - low
      - The report gives the library's wall time alone and a column of the arcs left out, each with its miss from the log.
      - tests/test_report.py.
+   * - R103
+     - a22oi_1 A1 rising at 167.2 ps into 0.5 fF: output slew 42.30 ps against 38.92 ps (1.69 of the bound). Five samples left the charge grid three inside the rails.
+     - high
+     - The study sees light-load cases and enable edges, at 0.75 of their bounds.
+     - make stage (tests/cases/stages/light.toml), tests/test_threestate.py.

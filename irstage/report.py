@@ -129,7 +129,8 @@ def _characterisation(corner_name, cell_names, build, run, timing):
               f"A group takes the smallest count at which its own error, the cell's current "
               f"error and the cell's worst capacitance case all lie within "
               f"{study['share']:g} of their bounds, and at which the development stage cases "
-              f"that the cell drives lie within {study['stage_share']:g} of the stage bound.", "",
+              f"that the cell drives and its enable edges lie within {study['stage_share']:g} of "
+              f"their bounds.", "",
               "| cell | group | " + " | ".join(f"error at {count}" for count in study["counts"])
               + " | chosen |",
               "|---|---|" + "---|" * len(study["counts"]) + "---|"]
@@ -143,17 +144,21 @@ def _characterisation(corner_name, cell_names, build, run, timing):
                          + f" | {study['chosen'][name][group]} |")
     lines += ["", "| cell | " + " | ".join(f"cell error at {count}" for count in study["counts"])
               + " | " + " | ".join(f"capacitance at {count}" for count in study["counts"])
-              + " | " + " | ".join(f"stage at {count}" for count in study["counts"]) + " |",
-              "|---|" + "---|" * (3 * len(study["counts"]))]
+              + " | " + " | ".join(f"stage at {count}" for count in study["counts"])
+              + " | " + " | ".join(f"enable at {count}" for count in study["counts"]) + " |",
+              "|---|" + "---|" * (4 * len(study["counts"]))]
     for name in models:
         figures = study["figures"][name]
         cell = [f"{figures[str(count)]['cell']:.3f}%" for count in study["counts"]]
         capacitance = [f"{figures[str(count)]['capacitance']:.2f}" for count in study["counts"]]
         stages = [f"{figures[str(count)]['stage']:.2f}" for count in study["counts"]]
-        lines.append(f"| {name} | " + " | ".join(cell + capacitance + stages) + " |")
-    lines += ["", "Capacitance and stage figures are shares of their bounds. The stage figure is "
-              "the worst development stage case that the cell drives, solved on the models of "
-              "the count against one transistor-level run."]
+        enables = [f"{figures[str(count)]['enable']:.2f}" for count in study["counts"]]
+        lines.append(f"| {name} | " + " | ".join(cell + capacitance + stages + enables) + " |")
+    lines += ["", "Capacitance, stage and enable figures are shares of their bounds. The stage "
+              "figure is the worst development stage case that the cell drives, solved on the "
+              "models of the count against one transistor-level run. The enable figure is the "
+              "worst enable edge of a three-state cell at the study's points against ngspice, as "
+              "a share of the arc bound, and 0 for a cell without one."]
 
     lines += ["", "## Leakage", "",
               "One ngspice operating point per input vector, the power drawn from the supply "

@@ -3,7 +3,11 @@ import time
 import tomllib
 from pathlib import Path
 
-from irstage import characterise, currents, model, pincap, spec, stage
+import numpy as np
+
+from irstage import cells, characterise, currents, logic, model, pincap, spec, stage, threestate
+from irstage.ngspice import (GMIN, Chunk, SpiceError, cell_instance, fill, node, number,
+                             run_chunks, template)
 
 # counts whose base step divides the finest refinement step, so that every count refines to
 # the same lattice (13 refined to the supply over 132 and cost more points than 17)
@@ -12,12 +16,17 @@ COUNTS = (5, 9, 17)
 # is left to the gate draw and to the sum of several groups at a pin
 SHARE = 0.5
 UNDECIDED = 1e9           # share written for a figure that could not be made
-# a cell's development stage cases, with the cell as driver, must lie within the stage bound
-# itself; the coarse charge grid of 5 samples put einvp_1's slow edges into light loads past it
-# while its current and capacitance figures passed
-STAGE_SHARE = 1.0
+# a cell's development stage cases, with the cell as driver, must lie within this share of the
+# stage bound. They are a sample, and unseen points next to a development case at 0.99 of the
+# bound missed by 1.04, so the share leaves room for them.
+STAGE_SHARE = 0.75
+# enable edges of the three-state cells, which no stage case switches: (slew, load) at middle and
+# slow slews into the lightest loads, each against ngspice within the same share of the arc bound
+ENABLE_POINTS = ((150e-12, 0.6e-15), (500e-12, 0.6e-15), (1230e-12, 0.5e-15))
+ENABLE_LEAD = 200e-12
+ENABLE_TAIL = 1e-9
 STAGE_CASES = tuple(spec.ROOT / "tests" / "cases" / "stages" / name
-                    for name in ("tried.toml", "development.toml"))
+                    for name in ("tried.toml", "development.toml", "light.toml"))
 
 
 class SamplesError(ValueError):
@@ -26,10 +35,10 @@ class SamplesError(ValueError):
 
 def choose(figures, bound, share=SHARE, stage_share=STAGE_SHARE):
     """smallest count per group whose development errors all lie within share of their
-    bounds, and whose cell's development stage cases lie within stage_share of theirs.
-    figures: count -> {"groups": {group: percent of peak}, "cell": percent of peak,
+    bounds, and whose cell's development stage cases and enable edges lie within stage_share of
+    theirs. figures: count -> {"groups": {group: percent of peak}, "cell": percent of peak,
     "capacitance": worst share of the capacitance bound, "stage": worst share of the stage
-    bound}"""
+    bound, "enable": worst share of the arc bound, 0 for a cell without enable edges}"""
     counts = sorted(figures)
     chosen = {}
     groups = figures[counts[-1]]["groups"]
@@ -38,10 +47,12 @@ def choose(figures, bound, share=SHARE, stage_share=STAGE_SHARE):
             found = figures[count]
             if group not in found["groups"]:
                 raise SamplesError(f"no development figure of {group} at {count} samples")
-            if "stage" not in found:
-                raise SamplesError(f"no development stage figure at {count} samples")
+            for key in ("stage", "enable"):
+                if key not in found:
+                    raise SamplesError(f"no development {key} figure at {count} samples")
             if (found["groups"][group] <= share * bound and found["cell"] <= share * bound
-                    and found["capacitance"] <= share and found["stage"] <= stage_share):
+                    and found["capacitance"] <= share and found["stage"] <= stage_share
+                    and found["enable"] <= stage_share):
                 chosen[group] = count
                 break
         else:
@@ -91,6 +102,7 @@ def study(cell_names, corner_name, build="build", jobs=None, counts=COUNTS, reus
     code_hashes = set()
     cases = stage.read_cases(stage_cases)
     reference = None
+    enable_reference = None
     for count in counts:
         started = time.monotonic()
         place = folder / f"inside{count}"
@@ -122,18 +134,134 @@ def study(cell_names, corner_name, build="build", jobs=None, counts=COUNTS, reus
                                              jobs)
             solved, _ = stage.solve_cases(drives, place, jobs, checked=False)
             shares = stage_shares(drives, solved, reference)
+        if enable_reference is None:
+            enable_reference = enable_transistor(
+                models, corner, spec.writable_folder(folder / "enable-runs"), jobs)
+        enables = enable_shares(models, enable_reference, stage.thresholds_of(corner.name))
         for name in cell_names:
             figures[name][count]["stage"] = shares.get(name, 0.0) if drives else 0.0
+            figures[name][count]["enable"] = enables.get(name, 0.0)
             log(f"{name} at {count}: development stage cases up to "
-                f"{figures[name][count]['stage']:.2f} of the stage bound")
+                f"{figures[name][count]['stage']:.2f} of the stage bound, enable edges up to "
+                f"{figures[name][count]['enable']:.2f} of the arc bound")
         log(f"{corner.name} at {count} samples: {time.monotonic() - started:.0f} s")
     chosen = {name: choose(found, bound) for name, found in figures.items()}
     (folder / "samples.json").write_text(json.dumps(
         {"corner": corner.name, "counts": list(counts), "share": SHARE, "bound_pct": bound,
-         "stage_share": STAGE_SHARE, "stage_cases": [str(path) for path in stage_cases],
+         "stage_share": STAGE_SHARE, "enable_points": [list(point) for point in ENABLE_POINTS],
+         "stage_cases": [str(path) for path in stage_cases],
          "seed": currents.DEVELOPMENT_SEED, "code_hashes": sorted(code_hashes),
          "figures": figures, "chosen": chosen}, indent=1) + "\n")
     return figures, chosen
+
+
+def enable_members(cell_model):
+    """(output, case, slew, load) of every enable edge of a cell at the study's points"""
+    found = []
+    for output in cell_model.outputs:
+        if not logic.three_state(cell_model.cell, output):
+            continue
+        for case, _, kind in threestate.arc_cases(cell_model, output):
+            if kind == threestate.ENABLE:
+                found += [(output, case, slew, load) for slew, load in ENABLE_POINTS]
+    return found
+
+
+def enable_chunk(cell, corner, output, case, slew, load, thresholds, name):
+    """the enable pin's edge over a straight ramp into a capacitor, the output starting at the
+    rail opposite its driven level, measured by ngspice"""
+    vdd = corner.vdd
+    level = threestate.driven_level(cell.name, output, case)
+    output_rising = level == 1
+    ramp = thresholds.ramp_time(slew, case.input_rising)
+    threshold = (thresholds.input_rise if case.input_rising else thresholds.input_fall) / 100 * vdd
+    middle, lower, upper = ((thresholds.output_rise, thresholds.slew_lower_rise,
+                             thresholds.slew_upper_rise) if output_rising
+                            else (thresholds.output_fall, thresholds.slew_lower_fall,
+                                  thresholds.slew_upper_fall))
+    first, last = (0.0, vdd) if case.input_rising else (vdd, 0.0)
+    pins, sources = cell_instance(cell, vdd)
+    for pin in cell.inputs:
+        if pin == case.pin:
+            sources.append(f"v_{pin.lower()} {node(pin)} 0 pwl(0 {number(first)} "
+                           f"{number(ENABLE_LEAD)} {number(first)} "
+                           f"{number(ENABLE_LEAD + ramp)} {number(last)})")
+        else:
+            sources.append(f"v_{pin.lower()} {node(pin)} 0 {number(vdd * case.state[pin])}")
+    deck = fill(template("enable.sp"), cell=cell.name, corner=corner.name,
+                models=spec.model_library(), process=corner.process, temp=number(corner.temp),
+                gmin=number(GMIN), netlist=Path(cell.path).resolve(), pins=pins,
+                sources="\n".join(sources), output=node(output), load=number(load),
+                start=number(vdd * (1 - level)), stop=number(ENABLE_LEAD + ramp + ENABLE_TAIL),
+                before=number(0.75 * ENABLE_LEAD), pin=node(case.pin),
+                threshold=number(threshold), pin_sense="rise" if case.input_rising else "fall",
+                middle=number(middle / 100 * vdd), lower=number(lower / 100 * vdd),
+                upper=number(upper / 100 * vdd), sense="rise" if output_rising else "fall",
+                derate=number(thresholds.derate))
+    return Chunk(name, deck, {"enable.txt": (None, 4)})
+
+
+def enable_result(table, start, where):
+    """delay and transition of an enable deck; wrdata repeats the scalars along the time scale,
+    every row must agree, and the output must have sat at its start rail before the edge"""
+    try:
+        table = np.asarray(table, dtype=float)
+    except ValueError:
+        raise SpiceError(f"{where}: enable.txt rows of unequal length") from None
+    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != 4:
+        raise SpiceError(f"{where}: enable.txt of shape {table.shape}, expected rows of four")
+    if not np.all(np.isfinite(table)) or not (table[:, 1:] == table[0, 1:]).all():
+        raise SpiceError(f"{where}: enable.txt holds a non-finite value or rows that disagree")
+    delay, transition, level = table[0, 1:]
+    if abs(level - start) > 1e-3:
+        raise SpiceError(f"{where}: the output sat at {level:.4f} V before the edge, not at "
+                         f"{start:.4f} V")
+    if transition <= 0:
+        raise SpiceError(f"{where}: transition {transition:g} s is not positive")
+    return float(delay), float(transition)
+
+
+def enable_transistor(models, corner, runs, jobs):
+    """ngspice's delay and transition of each cell's enable members, by cell"""
+    thresholds = stage.thresholds_of(corner.name)
+    chunks = []
+    starts = {}
+    for cell_model in models:
+        cell = cells.read_cell(spec.netlist_path(cell_model.cell), cell_model.cell)
+        for number_, (output, case, slew, load) in enumerate(enable_members(cell_model)):
+            name = f"{cell.name}.enable{number_}"
+            chunks.append(enable_chunk(cell, corner, output, case, slew, load, thresholds, name))
+            level = threestate.driven_level(cell.name, output, case)
+            starts[name] = (cell.name, corner.vdd * (1 - level))
+    found = run_chunks(chunks, runs, jobs) if chunks else {}
+    reference = {}
+    for name, (cell_name, start) in starts.items():
+        reference.setdefault(cell_name, []).append(
+            enable_result(found[name]["enable.txt"], start, runs / name))
+    return reference
+
+
+def enable_shares(models, reference, thresholds):
+    """worst share of the arc bound over each cell's enable members, solver against ngspice"""
+    percent, floor = spec.arc_limits()
+    found = {}
+    for cell_model in models:
+        members = enable_members(cell_model)
+        if not members:
+            continue
+        simulated = reference.get(cell_model.cell)
+        if simulated is None or len(simulated) != len(members):
+            raise SamplesError(f"{cell_model.cell}: no ngspice figure for each enable member")
+        worst = 0.0
+        for output in dict.fromkeys(output for output, _, _, _ in members):
+            picked = [k for k, member in enumerate(members) if member[0] == output]
+            delay, transition, _ = threestate.measure(
+                cell_model, output, [members[k][1:] for k in picked], thresholds)
+            for k, own_delay, own_transition in zip(picked, delay, transition):
+                for own, other in zip((own_delay, own_transition), simulated[k]):
+                    worst = max(worst, abs(own - other) / max(percent / 100 * abs(other), floor))
+        found[cell_model.cell] = worst
+    return found
 
 
 def read_all(path=characterise.COUNTS_PATH):
@@ -153,8 +281,8 @@ def read_all(path=characterise.COUNTS_PATH):
 
 def write(chosen_by_corner, path=characterise.COUNTS_PATH, note=""):
     lines = ["# inside-the-rails sample count of each device group, written by irstage study",
-             "# from the development draw of the current check, the capacitance check and the",
-             "# development stage cases"]
+             "# from the development draw of the current check, the capacitance check, the",
+             "# development stage cases and the enable edges"]
     if note:
         lines.append(f"# {note}")
     for corner_name, cells in chosen_by_corner.items():

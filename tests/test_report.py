@@ -38,11 +38,12 @@ def build(tmp_path, error_ff=0.01):
               "capacitance": {"cases": [worst], "worst": worst, "passed": True}}
     (folder / "checks").mkdir(parents=True)
     (folder / "checks" / f"{CELL}.json").write_text(json.dumps(checks))
-    study = {"seed": 8123, "share": 0.5, "stage_share": 1.0, "counts": [9, 17],
+    study = {"seed": 8123, "share": 0.5, "stage_share": 0.75, "counts": [9, 17],
              "chosen": {CELL: {"n_A_VGND_Y": 9}},
              "figures": {CELL: {str(count): {"groups": {"n_A_VGND_Y": 0.04}, "cell": 0.05,
-                                             "capacitance": 0.01, "stage": stage}
-                                for count, stage in ((9, 0.62), (17, 0.31))}}}
+                                             "capacitance": 0.01, "stage": stage,
+                                             "enable": enable}
+                                for count, stage, enable in ((9, 0.62, 0.93), (17, 0.31, 0.12))}}}
     (folder / "study").mkdir()
     (folder / "study" / "samples.json").write_text(json.dumps(study))
     return tmp_path
@@ -57,8 +58,8 @@ def test_ratio_against_the_reference_by_hand(tmp_path):
     # leakage power: the supply rails at 1.8 V, 3.6 pW with A low and 9.0 pW with A high
     assert f"| {CELL} | 2 | 3.60 pW | 9.00 pW |" in text
     assert "a test run" in text
-    # cell error, capacitance and stage share at 9 and 17 samples
-    assert f"| {CELL} | 0.050% | 0.050% | 0.01 | 0.01 | 0.62 | 0.31 |" in text
+    # cell error, capacitance, stage and enable share at 9 and 17 samples
+    assert f"| {CELL} | 0.050% | 0.050% | 0.01 | 0.01 | 0.62 | 0.31 | 0.93 | 0.12 |" in text
 
 
 def test_cell_without_timing_says_so(tmp_path):
@@ -70,6 +71,9 @@ def test_cell_without_timing_says_so(tmp_path):
     (lambda root: (root / "tt" / "study" / "samples.json").unlink(), "missing"),
     (lambda root: (root / "tt" / "checks" / f"{CELL}.json").write_text("{"), "Expecting"),
     (lambda root: (root / "tt" / "checks" / f"{CELL}.json").write_text('{"current": {}}'),
+     "no entry"),
+    (lambda root: (root / "tt" / "study" / "samples.json").write_text(
+        (root / "tt" / "study" / "samples.json").read_text().replace('"enable"', '"other"')),
      "no entry"),
 ])
 def test_missing_and_garbled_inputs_fail(tmp_path, damage, message):

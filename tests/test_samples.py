@@ -5,8 +5,9 @@ from irstage import cells, characterise, samples, spec
 from irstage.characterise import CharacteriseError, channel_axis, probe_cases, sample_counts
 
 
-def figures(groups_by_count, cell=0.1, capacitance=0.1, stage=0.1):
-    return {count: {"groups": groups, "cell": cell, "capacitance": capacitance, "stage": stage}
+def figures(groups_by_count, cell=0.1, capacitance=0.1, stage=0.1, enable=0.1):
+    return {count: {"groups": groups, "cell": cell, "capacitance": capacitance, "stage": stage,
+                    "enable": enable}
             for count, groups in groups_by_count.items()}
 
 
@@ -32,18 +33,20 @@ def test_cell_and_capacitance_errors_hold_every_group(cell, capacitance, count):
     assert samples.choose(found, 2.0) == {"a": count, "b": count}
 
 
-@pytest.mark.parametrize("stage, count", [(1.001, 13), (1.0, 9)])
-def test_stage_share_holds_every_group(stage, count):
+@pytest.mark.parametrize("key", ["stage", "enable"])
+@pytest.mark.parametrize("share, count", [(0.7501, 13), (0.75, 9)])
+def test_stage_and_enable_shares_hold_every_group(key, share, count):
     found = figures({9: {"a": 0.1, "b": 0.1}, 13: {"a": 0.1, "b": 0.1}})
-    found[9]["stage"] = stage
-    assert samples.STAGE_SHARE == 1.0
+    found[9][key] = share
+    assert samples.STAGE_SHARE == 0.75
     assert samples.choose(found, 2.0) == {"a": count, "b": count}
 
 
-def test_missing_stage_figure_fails():
+@pytest.mark.parametrize("key", ["stage", "enable"])
+def test_missing_stage_or_enable_figure_fails(key):
     found = figures({9: {"a": 0.1}, 17: {"a": 0.1}})
-    del found[9]["stage"]
-    with pytest.raises(samples.SamplesError, match="no development stage figure at 9"):
+    del found[9][key]
+    with pytest.raises(samples.SamplesError, match=f"no development {key} figure at 9"):
         samples.choose(found, 2.0)
 
 

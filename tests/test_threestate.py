@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from irstage import cells, liberty, logic, spec, threestate, timing
-from irstage.ngspice import run_chunks
+from irstage import cells, liberty, logic, samples, spec, threestate, timing
+from irstage.ngspice import SpiceError, run_chunks
 from irstage.timing import Case, Thresholds
 from transistor import disable_chunk, disable_result, pin_charge_chunk
 
@@ -238,6 +238,74 @@ def test_enable_starts_at_the_opposite_rail(einvp_model, monkeypatch):
     assert starts[0].tolist() == [0.0, einvp_model.vdd]
     assert rise.tolist() == [True, False]
     assert np.all(delay > 0) and np.all(transition > 0)
+
+
+# enable edges against ngspice
+
+def test_enable_result_reads_agreeing_rows():
+    table = np.array([[0.0, -35e-12, 119e-12, 1.8], [1e-12, -35e-12, 119e-12, 1.8]])
+    assert samples.enable_result(table, 1.8, "t") == (-35e-12, 119e-12)
+
+
+@pytest.mark.parametrize("table, start", [
+    (np.zeros((0, 4)), 1.8),
+    ([[0.0, -35e-12, 119e-12]], 1.8),
+    ([[0.0, -35e-12, 119e-12, 1.8], [1e-12, -35e-12, 119e-12]], 1.8),
+    ([[0.0, -35e-12, np.nan, 1.8]], 1.8),
+    ([[0.0, -35e-12, 119e-12, 1.8], [1e-12, -34e-12, 119e-12, 1.8]], 1.8),
+    ([[0.0, -35e-12, 119e-12, 1.8]], 0.0),
+    ([[0.0, -35e-12, 119e-12, 1.8]], 1.7985),
+    ([[0.0, -35e-12, 0.0, 1.8]], 1.8),
+])
+def test_enable_result_refuses_a_garbled_table_or_a_wrong_start(table, start):
+    with pytest.raises(SpiceError):
+        samples.enable_result(table, start, "t")
+
+
+def test_enable_members_are_both_levels_of_a_at_every_point():
+    members = samples.enable_members(ThreeStateModel())
+    assert len(members) == 2 * len(samples.ENABLE_POINTS)
+    assert {(case.pin, case.input_rising, case.state["A"]) for _, case, _, _ in members} == {
+        ("TE", True, 0), ("TE", True, 1)}
+    assert {(slew, load) for _, _, slew, load in members} == set(samples.ENABLE_POINTS)
+
+
+@pytest.mark.parametrize("errors", [(0.3, 1.2), (1.2, 0.3)])
+def test_enable_share_is_the_worst_member(monkeypatch, errors):
+    """the solver's figures off ngspice's by a share of the bound in one member each, in both
+    orders; the 2 ps floor sets the bound at these delays"""
+    einvp_model = ThreeStateModel()
+    members = samples.enable_members(einvp_model)[:2]
+    monkeypatch.setattr(samples, "enable_members", lambda model: members)
+    monkeypatch.setattr(threestate, "measure", lambda *arguments: (
+        np.array([10e-12, 10e-12]), np.array([20e-12, 20e-12]), None))
+    reference = {EINVP: [(10e-12 + 2e-12 * error, 20e-12) for error in errors]}
+    found = samples.enable_shares([einvp_model], reference, kit_thresholds())
+    assert found[EINVP] == pytest.approx(1.2)
+    with pytest.raises(samples.SamplesError):
+        samples.enable_shares([einvp_model], {EINVP: reference[EINVP][:1]}, kit_thresholds())
+
+
+@pytest.mark.ngspice
+def test_enable_against_ngspice_at_a_slow_edge_into_the_lightest_load(einvp_model, tmp_path):
+    """delay and transition of both enable edges at a 1.23 ns TE slew into 0.5 fF, the solver's
+    against ngspice's own measures on the cell's netlist, Z starting at the opposite rail"""
+    thresholds = kit_thresholds()
+    cell = cells.read_cell(spec.netlist_path(EINVP), EINVP)
+    corner = spec.corner("tt")
+    slew, load = 1.23e-9, 0.5e-15
+    cases = [Case("TE", {"A": level}, True) for level in (0, 1)]
+    chunks = [samples.enable_chunk(cell, corner, "Z", case, slew, load, thresholds, f"a{number}")
+              for number, case in enumerate(cases)]
+    results = run_chunks(chunks, tmp_path, jobs=2)
+    delay, transition, _ = threestate.measure(einvp_model, "Z",
+                                              [(case, slew, load) for case in cases], thresholds)
+    percent, floor = spec.arc_limits()
+    for number, level in enumerate((0, 1)):
+        simulated = samples.enable_result(results[f"a{number}"]["enable.txt"],
+                                          corner.vdd * level, f"a{number}")
+        for own, other in zip((delay[number], transition[number]), simulated):
+            assert abs(own - other) <= max(percent / 100 * abs(other), floor), (level, own, other)
 
 
 @pytest.mark.ngspice
