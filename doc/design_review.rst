@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, R71 to R81 from the playback and its review, R82 to R91 from the solver kernel and its review, R92 to R102 from the Liberty of the six cells and its review, and R103 from the light-load misses found after it.
+Each finding of the plan's design review is listed with the case that fails without its fix, its severity, the fix in irstage, and the test or run that covers it. Where the part is not built yet, the pending row that holds it is named instead. R17 and R18 come from a second reading of the plan and the specification. R19 to R28 were found while the first two cells were built and reviewed, R29 to R33 come from the review of the changed plan, R34 to R45 from the review of the first landing and the work that followed it, R46 to R57 from the characterisation of the six cells and its review, R58 to R70 from the stage check and its review, R71 to R81 from the playback and its review, R82 to R91 from the solver kernel and its review, R92 to R102 from the Liberty of the six cells and its review, R103 from the light-load misses found after it, and R104 from OpenSTA's reading of einvp_1.
 
 The figures of R1 to R16 come from the plan's design review, which ran scratch ngspice, Yosys and Icarus jobs outside this project, and are quoted from it. Figures marked as a review run come from scratch runs at the review of the first landing (code of 2026-12-19, before commit ba94dea), not from the build. Every other figure names the test, report or commit that made it.
 
@@ -529,3 +529,8 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - high
      - The study sees light-load cases and enable edges, at 0.75 of their bounds.
      - make stage (tests/cases/stages/light.toml), tests/test_threestate.py.
+   * - R104
+     - OpenSTA times einvp_1 A falling at 20 ps into 0.5 fF at 60.37 ps against the table's 32.56 ps (models of ae278c8), reading the load plus Z's 1.60 fF.
+     - medium
+     - Tables unchanged; the manual and README say so.
+     - signoff/pending (plan:liberty:dcalc).

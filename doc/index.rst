@@ -427,7 +427,7 @@ Arcs and pins
 
 The output pin holds one ``timing`` group per input and per side state that makes the input switch the output, leaving out the states that turn a three-state output off. It carries ``timing_sense`` for that state, ``timing_type`` combinational, ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``, and a ``when`` and ``sdf_cond`` for the state. The B arc of nand2_1, for example, has ``when : "A"`` and ``sdf_cond : "A == 1'b1"``. A single-input cell has neither. A pin can have side states of both senses: S of mux2i_1 is non-unate as a pin, and its arc with ``when : "A0&!A1"`` is positive_unate while the one with ``when : "!A0&A1"`` is negative_unate.
 
-A three-state output (Z of einvp_1) has ``three_state : "!TE"`` and its capacitance with the driver off: the largest charge that a 2 ns ramp of Z over its swing draws through the pin with TE low, among the levels of A, divided by the supply, from a solver run that ends 18 ns after the ramp or once settled. The charge is taken from a run rather than from the settled charge of the Z port, because the device gated by A stays on and Z charges the inner stack node behind it: 1.60 fF for einvp_1 at tt, of which the Z port holds 0.85 fF. Its enable pin has a ``three_state_enable`` group (positive_unate, TE rising) and a ``three_state_disable`` group (negative_unate, TE falling) per side state. As in OpenSTA, the rise tables of an enable arc are Z to 1 and of a disable arc 0 to Z, so the enable arc with ``when : "!A"`` and the disable arc with ``when : "A"`` fill the rise tables, and the other two the fall tables.
+A three-state output (Z of einvp_1) has ``three_state : "!TE"`` and its capacitance with the driver off: the largest charge that a 2 ns ramp of Z over its swing draws through the pin with TE low, among the levels of A, divided by the supply, from a solver run that ends 18 ns after the ramp or once settled. The charge is taken from a run rather than from the settled charge of the Z port, because the device gated by A stays on and Z charges the inner stack node behind it: 1.60 fF for einvp_1 at tt, of which the Z port holds 0.85 fF. Its timing tables are indexed by the capacitor on Z alone, while OpenSTA adds Z's own capacitance to the load at which it reads them, so OpenSTA times every einvp_1 arc slow, most at the lightest loads, and does not agree with the solver for einvp_1. Its enable pin has a ``three_state_enable`` group (positive_unate, TE rising) and a ``three_state_disable`` group (negative_unate, TE falling) per side state. As in OpenSTA, the rise tables of an enable arc are Z to 1 and of a disable arc 0 to Z, so the enable arc with ``when : "!A"`` and the disable arc with ``when : "A"`` fill the rise tables, and the other two the fall tables.
 
 An enable arc starts with the output held at the rail opposite the level it is driven to for the DC solution alone, as an initial condition holds a node, because a disabled output sits wherever leakage leaves it. It is then measured as a combinational arc. A disable arc loads the output with its capacitor and with a resistor to that opposite rail, and starts from the operating point with the driver on. Its delay runs from the enable pin's threshold to the last time the current out of the cell at the output falls through a tenth of its enabled value, which the solver takes as minus the tables' current into the cell at the output and the derivative of the cell's charge there, along a record of the run. Its transition is the output's move under the pull, between the slew thresholds of the move from its enabled level to the pulled rail. A disable arc without a pull has no end and fails.
 

@@ -2,7 +2,7 @@
 
 irstage characterises sky130A standard cells as multi-port current source models (MCSM), times a cell driving its load with its own solver, and writes Liberty that OpenSTA and Yosys read. Every table and pin value in the Liberty comes from the project's own ngspice runs on the kit's device models (libs.tech/combined) and the project's own cell netlists in cells/sky130. The header (units, thresholds, operating conditions) is read from the kit's Liberty of the same corner, and the area from the kit's LEF. The method follows "A Multi-port Current Source Model for Multiple Input Switching Effects in CMOS Library Cells" (Amin et al., DAC 2006).
 
-The current release characterises six cells at the tt corner (tt_025C_1v80): sky130_fd_sc_hd__inv_4, nand2_1, nor3_1, a22oi_1, mux2i_1 and einvp_1. Every model is checked against ngspice for its currents at unseen voltage points and for its pin capacitance. Stages of a driver, an RC net and receivers, with one or two inputs switching, are timed by the solver and checked against transistor-level ngspice of the same stage, and played back in ngspice on the same tables to check the solver's integration. The Liberty holds all six, with a `when` and `sdf_cond` per side state and einvp_1's three-state enable and disable arcs; one disable arc of einvp_1 is left out while it misses, and signoff/pending names it with its error. What the plan holds and is not built yet stands in signoff/pending, one row each.
+The current release characterises six cells at the tt corner (tt_025C_1v80): sky130_fd_sc_hd__inv_4, nand2_1, nor3_1, a22oi_1, mux2i_1 and einvp_1. Every model is checked against ngspice for its currents at unseen voltage points and for its pin capacitance. Stages of a driver, an RC net and receivers, with one or two inputs switching, are timed by the solver and checked against transistor-level ngspice of the same stage, and played back in ngspice on the same tables to check the solver's integration. The Liberty holds all six, with a `when` and `sdf_cond` per side state and einvp_1's three-state enable and disable arcs; one disable arc of einvp_1 is left out while it misses, and signoff/pending names it with its error. OpenSTA times einvp_1 slow, because it adds Z's capacitance to the load at which it reads the tables (see the manual). What the plan holds and is not built yet stands in signoff/pending, one row each.
 
 ## Set-up and use
 
