@@ -138,6 +138,11 @@ def case_text(case):
     return "\n".join(lines)
 
 
+def entry(name, driver, inputs, side, net, load, receivers):
+    return {"name": name, "corner": "tt", "driver": driver, "side": side, "load_ff": load * 1e15,
+            "input": inputs, "net": net, "receiver": receivers}
+
+
 class Draw:
     """values of one set of cases, each clear of the index and of the values to avoid"""
 
@@ -197,10 +202,8 @@ class Draw:
         return inside_outer_cell(self.rng, grid, corner, avoid)
 
     def add(self, driver, inputs, side, net, load, receivers):
-        name = f"{self.prefix}{len(self.cases) + self.first:02d}"
-        self.cases.append({"name": name, "corner": "tt", "driver": driver, "side": side,
-                           "load_ff": load * 1e15, "input": inputs, "net": net,
-                           "receiver": receivers})
+        self.cases.append(entry(f"{self.prefix}{len(self.cases) + self.first:02d}", driver,
+                                inputs, side, net, load, receivers))
 
     def corners(self, driver, combos):
         """one case inside each outermost index cell, on no net, the pin and edge in turn"""
@@ -343,10 +346,14 @@ def light(seed, prefix="light"):
     """single edges and pairs at middle slews into the lightest loads; the seed draws only the
     side states"""
     rng = np.random.default_rng(seed)
-    found = Draw.__new__(Draw)
-    found.prefix, found.first, found.cases = prefix, 1, []
+    cases = []
+
+    def add(driver, inputs, side, load):
+        cases.append(entry(f"{prefix}{len(cases) + 1:02d}", driver, inputs, side,
+                           {"kind": "none"}, load * 1e-15, []))
+
     for driver, inputs, side, load in LIGHT_REPORTED:
-        found.add(driver, inputs, side, {"kind": "none"}, load * 1e-15, [])
+        add(driver, inputs, side, load)
     for driver in WIRED:
         inputs = stage._inputs_of(driver)
         output = list(logic.FUNCTIONS[driver])[0]
@@ -354,9 +361,8 @@ def light(seed, prefix="light"):
                   if logic.enabled_side_states(driver, inputs, output, pin)]
         for pin, edge in combos:
             for slew, load in zip(LIGHT_SLEWS, LIGHT_LOADS):
-                side = sensitising(rng, driver, inputs, output, pin)
-                found.add(driver, [(pin, edge, slew, 0.0)], side, {"kind": "none"},
-                          load * 1e-15, [])
+                add(driver, [(pin, edge, slew, 0.0)], sensitising(rng, driver, inputs, output, pin),
+                    load)
     for driver, pairs in MORE_PAIRS.items():
         inputs = stage._inputs_of(driver)
         output = list(logic.FUNCTIONS[driver])[0]
@@ -365,10 +371,9 @@ def light(seed, prefix="light"):
                 states = switching_states(driver, inputs, output, pair, edge == "rise")
                 side = states[rng.integers(len(states))]
                 offset = LIGHT_PAIR_OFFSET if number_ % 2 == 0 else -LIGHT_PAIR_OFFSET
-                found.add(driver, [(pair[0], edge, LIGHT_PAIR_SLEW, 0.0),
-                                   (pair[1], edge, LIGHT_PAIR_SLEW, offset)],
-                          side, {"kind": "none"}, LIGHT_PAIR_LOAD * 1e-15, [])
-    return found
+                add(driver, [(pair[0], edge, LIGHT_PAIR_SLEW, 0.0),
+                             (pair[1], edge, LIGHT_PAIR_SLEW, offset)], side, LIGHT_PAIR_LOAD)
+    return cases
 
 
 def main(argv=None):
@@ -389,9 +394,8 @@ def main(argv=None):
     arguments = top.parse_args(argv)
     command = " ".join(["python -m irstage.stagedraw"] + (argv if argv is not None else sys.argv[1:]))
     if arguments.light:
-        found = light(arguments.seed, arguments.prefix)
         print(f"# written by `{command}`; fixed slews and loads, side states drawn once")
-        for case in found.cases:
+        for case in light(arguments.seed, arguments.prefix):
             print()
             print(case_text(case))
         return 0

@@ -331,7 +331,7 @@ def test_light_cases_are_their_draw_as_written():
                      r"--prefix light`", first)
     assert found, first
     drawn = stagedraw.light(int(found.group(1)))
-    assert text == "\n\n".join([first] + [stagedraw.case_text(case) for case in drawn.cases]) + "\n"
+    assert text == "\n\n".join([first] + [stagedraw.case_text(case) for case in drawn]) + "\n"
 
 
 def test_gate_slews_clear_of_the_index_and_the_development_cases(gate, developed):
