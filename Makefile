@@ -35,6 +35,7 @@ accuracy: $(VENV)/installed
 # the stage gate and the light-load development cases against transistor-level ngspice, and
 # played back in ngspice on the models' own tables
 STAGE_CASES := tests/cases/stages/gate.toml tests/cases/stages/gate-more.toml \
+	tests/cases/stages/gate-light.toml \
 	tests/cases/stages/light.toml
 
 stage: $(VENV)/installed

@@ -322,7 +322,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R62
      - einvp_1's slow edges into light loads missed the stage bound: gate81 (A falling at 1058 ps into 0.579 fF, slew 136.03 ps against 127.57 ps) at 1.33, the development case dev46 (A rising at 1205 ps into 0.684 fF, delay -13.38 ps against -15.47 ps) at 1.05, and four falling cases of the review's run at 1.12 to 1.22. The quasi-static check of einvp_1 A, with the output held from 0.2 to 0.8 of the supply, stayed within 0.94 mV against its 1.77 mV bound, so the DC tables were not the cause. With every group at 9 samples gate81 came to 0.26 and gate55 to 0.49, and at 17 to 0.07 and 0.10, so the cause lay in the charge grid of 5 samples (R53).
      - high
-     - The sample study also solves the development stage cases at each count and holds a cell's groups to the smallest count at which every development case that the cell drives lies within the stage bound. In the study run whose counts cells/sky130/samples.toml now holds, the worst development stage case of each cell at 5, 9 and 17 samples was: inv_4 0.71, 0.30 and 0.05; nand2_1 0.71, 0.42 and 0.11; nor3_1 0.68, 0.27 and 0.38; a22oi_1 0.61, 0.43 and 0.26; mux2i_1 0.86, 0.65 and 0.16; einvp_1 1.05, 0.55 and 0.10 of the stage bound. einvp_1's groups went to 9 samples and the others stayed at 5, whose characterisation cost 221 s against 256 s at 9 for the six cells on four workers. einvp_1's development cases, dev46 among them, came within 0.55 of the bound at 9 samples.
+     - The sample study also solves the development stage cases at each count and holds a cell's groups to the smallest count at which every development case that the cell drives lies within the stage bound. In the study run whose counts cells/sky130/samples.toml now holds, the worst development stage case of each cell at 5, 9 and 17 samples was: inv_4 0.71, 0.30 and 0.05; nand2_1 0.71, 0.42 and 0.11; nor3_1 0.68, 0.27 and 0.38; a22oi_1 0.61, 0.43 and 0.26; mux2i_1 0.86, 0.65 and 0.16; einvp_1 1.05, 0.55 and 0.10 of the stage bound. einvp_1's groups went to 9 samples and the others stayed at 5, whose characterisation cost 221 s against 256 s at 9 for the six cells on four workers. einvp_1's development cases, dev46 among them, came within 0.55 of the bound at 9 samples. The rule and the counts changed again with R103.
      - tests/test_samples.py (a stage figure just past the share and at it, a missing stage figure, the worst case of each driver in both orders), the stage gate (gate55, gate81), reports/characterisation.md (the counts in use).
    * - R63
      - The first part of the gate put one edge only into each outermost index cell (every slow, light case rising, every heavy one falling), so no slow falling input into a light load was drawn, and einvp_1's such cases missed (R62).
@@ -525,10 +525,10 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
      - The report gives the library's wall time alone and a column of the arcs left out, each with its miss from the log.
      - tests/test_report.py.
    * - R103
-     - a22oi_1 A1 rising at 167.2 ps into 0.5 fF: output slew 42.30 ps against 38.92 ps (1.69 of the bound). Five samples left the charge grid three inside the rails.
+     - a22oi_1 A1 rising, 167.2 ps into 0.5 fF: slew 42.30 ps against 38.92 ps (1.69), three charge samples inside the rails.
      - high
-     - The study sees light-load cases and enable edges, at 0.75 of their bounds.
-     - make stage (tests/cases/stages/light.toml), tests/test_threestate.py.
+     - Study sees light-load cases and enable edges, at 0.75 of their bounds.
+     - make stage (light.toml, gate-light.toml), tests/test_threestate.py.
    * - R104
      - OpenSTA times einvp_1 A falling at 20 ps into 0.5 fF at 60.37 ps against the table's 32.56 ps (models of ae278c8), reading the load plus Z's 1.60 fF.
      - medium

@@ -184,7 +184,7 @@ Sample counts
 
 The inside count of each group (samples from ground to the supply, rails included) is read from cells/sky130/samples.toml, which holds a table per corner and cell (``[tt.sky130_fd_sc_hd__nand2_1]``) with one odd count of at least 3 per group name. A missing file, cell or group, or a count that breaks this rule, stops the run before any ngspice run. The file is part of the code hash.
 
-``irstage study`` (irstage/samples.py) writes the file and keeps the counts of cells and corners that it did not study. It characterises the named cells with every group at 5, 9 and 17 samples in turn (13 samples refined to Vdd/132 and cost more DC points than 17, so it is not a candidate), under BUILD/CORNER/study/insideN, and runs the current check on the development draw and the pin-capacitance check on each model. It also solves the development stage cases (tests/cases/stages/tried.toml, development.toml and light.toml) on the models of each count, against one transistor-level run of them, and times the enable edges of the three-state cells (TE rising with A at either level, at 150 ps and 500 ps into 0.6 fF and at 1.23 ns into 0.5 fF) against ngspice runs of the cell's netlist in which Z starts at the rail opposite its driven level. A group takes the smallest count at which its own current error, the cell's current error and the cell's worst capacitance case all lie within half their bounds, and at which every development stage case that the cell drives, and every enable edge, lies within three quarters of its bound (the stage bound, and the arc bound for the enable edges). The other half of the current and capacitance bounds is left to the gate draw and to the sum of several groups at a pin. The stage and enable figures are the same kind of figure as the gate's and the sign-off's, on other points, and a quarter of their bound is left to those points, because points next to a development case at 0.99 of the bound missed by up to 1.04 (design review R62 and R103). The light-load cases in light.toml switch every input of every cell on both edges at 36, 150 and 500 ps into 0.5 fF and 0.6 fF, inside the lightest index cell of every cell, and every pair of nand2_1 and a22oi_1 at 120 ps and offsets of 25 ps, because an output there is loaded mostly by its own capacitance, which the charge grid sets. A point that the model cannot settle, or a capacitance case without a model figure or still settling in ngspice, counts as a miss at that count, and a group that meets the rule at no count stops the study. The figures go to BUILD/CORNER/study/samples.json with the code hashes of the models they came from, and the counts in use with their errors are in reports/characterisation.md. Note that the count mostly sets the charge grid, whose held axes take every second inside sample, and the points at which the refinement lines are held. Inside the rails the current grid is set by the refinement tolerance, so the count moves the current error little, while the capacitance error grows as the count falls.
+``irstage study`` (irstage/samples.py) writes the file and keeps the counts of cells and corners that it did not study. It characterises the named cells with every group at 5, 9 and 17 samples in turn (13 samples refined to Vdd/132 and cost more DC points than 17, so it is not a candidate), under BUILD/CORNER/study/insideN, and runs the current check on the development draw and the pin-capacitance check on each model. It also solves the development stage cases (tests/cases/stages/tried.toml, development.toml and light.toml) on the models of each count, against one transistor-level run of them, and times the enable edges of the three-state cells (TE rising with A at either level, at 150 ps and 500 ps into 0.6 fF and at 1.23 ns into 0.5 fF) against ngspice runs of the cell's netlist in which Z starts at the rail opposite its driven level. A group takes the smallest count at which its own current error, the cell's current error and the cell's worst capacitance case all lie within half their bounds, and at which every development stage case that the cell drives, and every enable edge, lies within three quarters of its bound (the stage bound, and the arc bound for the enable edges). The other half of the current and capacitance bounds is left to the gate draw and to the sum of several groups at a pin. The stage and enable figures are the same kind of figure as the gate's and the sign-off's, on other points, and a quarter of their bound is left to those points, because at 5 samples nand2_1's development cases reached 0.99 of the bound while its Liberty missed by 1.04 at nearby points (design review R103). The light-load cases in light.toml switch every input of every cell but einvp_1's TE on both edges at 36, 150 and 500 ps into 0.5 fF and 0.6 fF, inside the lightest index cell of every cell, and every pair of nand2_1 and a22oi_1 at 120 ps and offsets of 25 ps, because an output there is loaded mostly by its own capacitance, which the charge grid sets. A point that the model cannot settle, or a capacitance case without a model figure or still settling in ngspice, counts as a miss at that count, and a group that meets the rule at no count stops the study. The figures go to BUILD/CORNER/study/samples.json with the code hashes of the models they came from, and the counts in use with their errors are in reports/characterisation.md. Note that the count mostly sets the charge grid, whose held axes take every second inside sample, and the points at which the refinement lines are held. Inside the rails the current grid is set by the refinement tolerance, so the count moves the current error little, while the capacitance error grows as the count falls.
 
 DC current
 ~~~~~~~~~~
@@ -509,7 +509,7 @@ The bound is the specification's playback bound, 1% of each of the four playback
 Gate
 ~~~~
 
-The gate's 102 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in two parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). TE of einvp_1 switches in no gate case: stage cases of the three-state arcs stand in signoff/pending (plan:stage:three-state). The files were drawn from the models of 5 samples a group. Every index and pin capacitance of the models enters the draw, so a draw from today's models gives other cases, and the committed files stay as drawn.
+The gate's 144 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in three parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). tests/cases/stages/gate-light.toml holds 42 more (``--light-gate``, seed 8803), drawn from the models of 9 samples a group (einvp_1 17) after light.toml had set those counts, because no case of the first two parts had a middle slew into the lightest load cell: every input of every cell on both edges and every pair of nand2_1 and a22oi_1 on both edges at an offset drawn from -60 ps to 60 ps, each slew drawn from 20 ps to 800 ps and each load inside the lightest index cell, clear of the development cases of light.toml too. Two values of the first two parts lie within a margin of light.toml's, which came after them: gate03's load (0.588 fF) within 2% of 0.6 fF, and gate98's offset (-20.21 ps) within 1 ps of light04's. TE of einvp_1 switches in no gate case: stage cases of the three-state arcs stand in signoff/pending (plan:stage:three-state). The first two files were drawn from the models of 5 samples a group. Every index and pin capacitance of the models enters the draw, so a draw from today's models gives other cases, and the committed files stay as drawn.
 
 The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. ``make stage`` runs the light-load development cases of tests/cases/stages/light.toml under the same bound and rules, although they are no unseen points, because no gate case has a middle slew into the lightest load cell. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. ``make stage`` also plays every gate case back, and a case whose playback misses its bound fails in the same way unless it stands as ``stage:playback:CASE``. A case whose driver or receiver has a model listed as a miss at its corner is left out and named. A row that names a case of no file in the run, or a case so left out, fails the gate. The solver prints each case as its batch ends and ngspice each chunk as it ends.
 
@@ -526,7 +526,7 @@ make target       action
 ``lib``           ``models``, then write the library of ``LIB_CELLS`` (the six cells) for each of ``CORNERS`` (tt)
 ``models``        characterise ``CELLS`` (the six cells) for each of ``CORNERS``
 ``accuracy``      ``irstage check`` on ``CELLS`` for each of ``CORNERS``, on the models already built
-``stage``         ``irstage stage --gate --playback`` on tests/cases/stages/gate.toml, gate-more.toml and light.toml, on the models already built
+``stage``         ``irstage stage --gate --playback`` on tests/cases/stages/gate.toml, gate-more.toml, gate-light.toml and light.toml, on the models already built
 ``test``          ``pytest -q`` on all tests, one pytest-xdist worker per CPU (or ``JOBS``)
 ``check``         ``lib``, then the tests marked ``ngspice``
 ``signoff``       ``lib``, then ``signoff run signoff/irstage.toml``

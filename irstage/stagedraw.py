@@ -376,6 +376,42 @@ def light(seed, prefix="light"):
     return cases
 
 
+# the gate's light-load part: middle slews into the lightest index cell of every cell
+LIGHT_GATE_SLEWS = (20e-12, 800e-12)
+LIGHT_GATE_SEED = 8803
+
+
+def draw_light(seed, models, thresholds, avoid=(), prefix="gate", first=1):
+    """every input of every cell on both edges and every pair of nand2_1 and a22oi_1 on both
+    edges at a drawn offset, each at drawn middle slews into a load inside the lightest index
+    cell, on no net"""
+    found = Draw(seed, models, thresholds, avoid, prefix, first)
+
+    def slew():
+        return draw_value(found.rng, *LIGHT_GATE_SLEWS, found.avoid_slews) * 1e12
+
+    for driver in WIRED:
+        model = found.models[driver]
+        output = model.outputs[0]
+        combos = [(pin, edge) for pin in model.inputs for edge in ("rise", "fall")
+                  if logic.enabled_side_states(driver, model.inputs, output, pin)]
+        for pin, edge in combos:
+            side = sensitising(found.rng, driver, model.inputs, output, pin)
+            found.add(driver, [(pin, edge, slew(), 0.0)], side, {"kind": "none"},
+                      found.total_load(driver, False), [])
+    for driver, pairs in MORE_PAIRS.items():
+        model = found.models[driver]
+        output = model.outputs[0]
+        for pair in pairs:
+            for edge in ("rise", "fall"):
+                states = switching_states(driver, model.inputs, output, pair, edge == "rise")
+                side = states[found.rng.integers(len(states))]
+                inputs = [(pair[0], edge, slew(), 0.0), (pair[1], edge, slew(), found.offset())]
+                found.add(driver, inputs, side, {"kind": "none"},
+                          found.total_load(driver, False), [])
+    return found
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(prog="python -m irstage.stagedraw",
                                   description="draw the stage cases once, from a seed")
@@ -390,7 +426,10 @@ def main(argv=None):
     top.add_argument("--avoid", action="append", default=[], metavar="CASES",
                      help="case file whose slews and loads the draw keeps clear of")
     top.add_argument("--light", action="store_true",
-                     help="the light-load cases at middle slews, which need no models")
+                     help="the light-load development cases at middle slews, which need no "
+                          "models")
+    top.add_argument("--light-gate", action="store_true",
+                     help="the gate's part at drawn middle slews into the lightest load cell")
     arguments = top.parse_args(argv)
     command = " ".join(["python -m irstage.stagedraw"] + (argv if argv is not None else sys.argv[1:]))
     if arguments.light:
@@ -404,7 +443,10 @@ def main(argv=None):
              for cell in WIRED}
     models = stage._models(paths, "tt")
     avoid = stage.read_cases(arguments.avoid)
-    if arguments.more:
+    if arguments.light_gate:
+        found = draw_light(arguments.seed, models, thresholds, avoid, arguments.prefix,
+                           arguments.first)
+    elif arguments.more:
         found = draw_more(arguments.seed, models, thresholds, avoid, arguments.prefix,
                           arguments.first)
     else:

@@ -172,3 +172,42 @@ def test_probe_runs_every_sensitised_pair():
     cell = cells.read_cell(spec.netlist_path("sky130_fd_sc_hd__mux2i_1"), "sky130_fd_sc_hd__mux2i_1")
     pairs = {tuple(sorted(switching)) for switching, _ in probe_cases(cell) if len(switching) == 2}
     assert pairs == {("A0", "A1"), ("A0", "S"), ("A1", "S")}
+
+
+# the study's figures
+
+def test_study_solves_the_light_cases():
+    assert "light.toml" in {path.name for path in samples.STAGE_CASES}
+    assert all(path.is_file() for path in samples.STAGE_CASES)
+
+
+def test_study_passes_the_enable_figure_to_the_choice(monkeypatch, tmp_path):
+    """every check stubbed to pass at any count, the enable edges over the share at 5 and
+    within it at 9, so the cell takes 9"""
+    from types import SimpleNamespace
+
+    cell = "sky130_fd_sc_hd__einvp_1"
+
+    def models(cell_names, corner, place, count, jobs, reuse, log):
+        return [SimpleNamespace(cell=cell, code_hash="c", samples={
+            "dc_points": 1, "charge_lines": 1, "ngspice_seconds": 1.0})]
+
+    check = SimpleNamespace(groups=[SimpleNamespace(name="g")],
+                            group_bands=[SimpleNamespace(name="g")], points=None, band=None)
+    enables = iter([0.9, 0.2])
+    monkeypatch.setattr(samples, "study_models", models)
+    monkeypatch.setattr(samples.currents, "check_cell", lambda *arguments, **keywords: check)
+    monkeypatch.setattr(samples.pincap, "check_cell", lambda *arguments, **keywords:
+                        SimpleNamespace(worst=SimpleNamespace(share=0.1)))
+    monkeypatch.setattr(samples, "group_worst", lambda comparison: 0.1)
+    monkeypatch.setattr(samples, "capacitance_share", lambda found: 0.1)
+    monkeypatch.setattr(samples, "enable_transistor", lambda *arguments: {})
+    monkeypatch.setattr(samples, "enable_shares",
+                        lambda found, reference, thresholds: {cell: next(enables)})
+    case = tmp_path / "none.toml"
+    case.write_text("")
+    monkeypatch.setattr(samples.stage, "read_cases", lambda paths: [])
+    figures, chosen = samples.study([cell], "tt", tmp_path, 1, counts=(5, 9), log=lambda text: None,
+                                    stage_cases=[case])
+    assert [figures[cell][count]["enable"] for count in (5, 9)] == [0.9, 0.2]
+    assert chosen == {cell: {"g": 9}}

@@ -10,7 +10,9 @@ from irstage import cells, index, pending, report, spec, stage, stagedraw
 
 STAGES = Path(__file__).resolve().parent / "cases" / "stages"
 GATE = STAGES / "gate.toml"
-DEVELOPED = [STAGES / "development.toml", STAGES / "tried.toml", STAGES / "light.toml"]
+DRAWN_BEFORE = [STAGES / "development.toml", STAGES / "tried.toml"]
+DEVELOPED = DRAWN_BEFORE + [STAGES / "light.toml"]
+LIGHT_GATE = STAGES / "gate-light.toml"
 UNIT = STAGES / "unit" / "two_cases.toml"
 INV = "sky130_fd_sc_hd__inv_4"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -199,6 +201,12 @@ def developed():
     return stage.read_cases(DEVELOPED)
 
 
+def gate_parts():
+    """each gate file with the development cases that its draw kept clear of; the first two
+    were drawn before light.toml existed"""
+    return [([GATE, GATE.with_name("gate-more.toml")], DRAWN_BEFORE), ([LIGHT_GATE], DEVELOPED)]
+
+
 def edge(entry):
     return "rise" if entry.rising else "fall"
 
@@ -334,28 +342,76 @@ def test_light_cases_are_their_draw_as_written():
     assert text == "\n\n".join([first] + [stagedraw.case_text(case) for case in drawn]) + "\n"
 
 
-def test_gate_slews_clear_of_the_index_and_the_development_cases(gate, developed):
+@pytest.mark.parametrize("part", range(2))
+def test_gate_slews_clear_of_the_index_and_the_development_cases(part):
+    files, avoided = gate_parts()[part]
     slews = index.slews()
     avoid = (stagedraw.with_midpoints(slews) + stagedraw.developed(slews)
              + list(stagedraw.DEVELOPED_SLEWS)
-             + [entry.slew for case in developed for entry in case.inputs])
+             + [entry.slew for case in stage.read_cases(avoided) for entry in case.inputs])
     assert len(avoid) > 2 * len(slews)
-    for case in gate:
+    for case in stage.read_cases(files):
         for entry in case.inputs:
             near = [point for point in avoid if abs(entry.slew / point - 1) <= stagedraw.MARGIN]
             assert not near, f"{case.name} {entry.pin}: {entry.slew:g} s near {near[0]:g} s"
 
 
-def test_gate_offsets_clear_of_the_development_cases(gate, developed):
-    used = [entry.offset for case in developed for entry in case.inputs]
+@pytest.mark.parametrize("part", range(2))
+def test_gate_offsets_clear_of_the_development_cases(part):
+    files, avoided = gate_parts()[part]
+    used = [entry.offset for case in stage.read_cases(avoided) for entry in case.inputs[1:]]
     assert any(offset != 0 for offset in used)
-    seconds = [case for case in gate if len(case.inputs) > 1]
+    seconds = [case for case in stage.read_cases(files) if len(case.inputs) > 1]
     assert seconds
     for case in seconds:
         offset = case.inputs[1].offset
         near = [other for other in used
                 if abs(offset - other) <= stagedraw.DEVELOPED_OFFSET_PS * PICO]
         assert not near, f"{case.name}: {offset / PICO:g} ps near {near[0] / PICO:g} ps"
+
+
+def test_light_gate_switches_every_pin_and_pair_on_both_edges():
+    cases = stage.read_cases([LIGHT_GATE])
+    switched = defaultdict(set)
+    for case in cases:
+        assert not case.receivers and case.net.kind == "none"
+        switched[case.driver].add(tuple((entry.pin, edge(entry)) for entry in case.inputs))
+        for entry in case.inputs:
+            assert stagedraw.LIGHT_GATE_SLEWS[0] <= entry.slew <= stagedraw.LIGHT_GATE_SLEWS[1]
+    for cell in spec.cell_names():
+        inputs = cells.read_cell(spec.netlist_path(cell), cell).inputs
+        for pin in (pin for pin in inputs if not (cell == EINVP and pin == "TE")):
+            assert {((pin, "rise"),), ((pin, "fall"),)} <= switched[cell], (cell, pin)
+    for cell, pairs in stagedraw.MORE_PAIRS.items():
+        for first, second in pairs:
+            for rising in ("rise", "fall"):
+                assert ((first, rising), (second, rising)) in switched[cell], (cell, first, second)
+
+
+def test_light_gate_loads_inside_the_lightest_load_cell(tt_library):
+    from liberty.parser import parse_liberty
+
+    written = parse_liberty(tt_library.read_text())
+    cases = stage.read_cases([LIGHT_GATE])
+    for cell in spec.cell_names():
+        group = next(group for group in written.get_groups("cell") if group.args[0] == cell)
+        largest = max(float(pin["max_capacitance"]) for pin in group.get_groups("pin")
+                      if "max_capacitance" in pin) * 1e-12
+        loads = index.loads(largest)
+        drives = [case for case in cases if case.driver == cell]
+        assert drives
+        for case in drives:
+            assert loads[0] < case.load < loads[1], (case.name, case.load)
+
+
+def test_light_gate_named_by_its_draw():
+    first = LIGHT_GATE.read_text().splitlines()[0]
+    found = re.match(r"# written by `python -m irstage\.stagedraw --light-gate --seed (\d+) ", first)
+    assert found, first
+    assert int(found.group(1)) == stagedraw.LIGHT_GATE_SEED
+    names = [case.name for case in stage.read_cases([GATE, GATE.with_name("gate-more.toml"),
+                                                     LIGHT_GATE])]
+    assert len(set(names)) == len(names)
 
 
 def test_gate_names_once_and_the_draw_named(gate):

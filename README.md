@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine. The first builds the models and t
     make lib
     make test
 
-`make lib` makes a virtual environment in .venv (Python 3.11, with numpy, scipy, numba, liberty-parser, matplotlib, pytest and pytest-xdist from PyPI; numba compiles the solver's inner loops, the table evaluation and each member's transient, because NumPy alone spent most of a batched solve on call overhead, about 0.8 ms for each small table at each Newton iteration, and pytest-xdist runs the tests in one worker per CPU, because most of their time is ngspice loading the device models), characterises the six cells in ngspice into build/tt/mcsm, and writes build/tt/irstage_tt.lib. `make accuracy` checks the built models against ngspice and writes its figures to build/tt/checks, `make stage` runs the stage gate (tests/cases/stages/gate.toml and gate-more.toml) and the light-load development cases (light.toml) against ngspice and plays every case back in ngspice on the models' tables, and writes build/stage/gate.json and build/stage/playback.json, `make check` runs the tests that simulate against the models just built, and `make signoff` runs the sign-off on what was built. CI runs .ci/run, which does all of this from a clean state and prints signoff/pending.
+`make lib` makes a virtual environment in .venv (Python 3.11, with numpy, scipy, numba, liberty-parser, matplotlib, pytest and pytest-xdist from PyPI; numba compiles the solver's inner loops, the table evaluation and each member's transient, because NumPy alone spent most of a batched solve on call overhead, about 0.8 ms for each small table at each Newton iteration, and pytest-xdist runs the tests in one worker per CPU, because most of their time is ngspice loading the device models), characterises the six cells in ngspice into build/tt/mcsm, and writes build/tt/irstage_tt.lib. `make accuracy` checks the built models against ngspice and writes its figures to build/tt/checks, `make stage` runs the stage gate (tests/cases/stages/gate.toml, gate-more.toml and gate-light.toml) and the light-load development cases (light.toml) against ngspice and plays every case back in ngspice on the models' tables, and writes build/stage/gate.json and build/stage/playback.json, `make check` runs the tests that simulate against the models just built, and `make signoff` runs the sign-off on what was built. CI runs .ci/run, which does all of this from a clean state and prints signoff/pending.
 
 A stage case file (TOML) names the corner, the driver cell, its switching inputs with edge, slew and arrival offset, the side inputs' levels, the net (none, a pi model or an RC ladder), a lumped load at the far end and the receivers. `python -m irstage stage CASE...` prints delay and slew at the driver's output and at the far end, `--transistor` runs the same stages in ngspice and prints both with the error, and `--playback` plays them back in ngspice on the models' own tables beside the solver. reports/stage.md, written by `python -m irstage stage --report RUN`, gives every gate case with its error and the solver's time beside ngspice's, and reports/playback.md, written by `python -m irstage stage --playback --report RUN`, gives every gate case's playback against the solver. reports/liberty.md, written by `python -m irstage liberty-report` from a written library, the sign-off's report of it and the log of `irstage liberty`, gives each cell's index, largest load, worst arc against the sign-off's ngspice runs and kit median. reports/solver-speed.md, written by `python -m irstage speed --run RUN CASE...`, sets the solver's time per stage and per Liberty member, batched and alone, against ngspice's on the same stages.
 
