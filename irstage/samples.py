@@ -17,8 +17,8 @@ COUNTS = (5, 9, 17)
 SHARE = 0.5
 UNDECIDED = 1e9           # share written for a figure that could not be made
 # a cell's development stage cases, with the cell as driver, must lie within this share of the
-# stage bound. They are a sample, and unseen points next to a development case at 0.99 of the
-# bound missed by 1.04, so the share leaves room for them.
+# stage bound. They are a sample: at 5 samples nand2_1's reached 0.99 of the bound while its
+# Liberty missed by 1.04 at nearby points, so the share leaves room for the points between.
 STAGE_SHARE = 0.75
 # enable edges of the three-state cells, which no stage case switches: (slew, load) at middle and
 # slow slews into the lightest loads, each against ngspice within the same share of the arc bound
@@ -174,7 +174,8 @@ def enable_chunk(cell, corner, output, case, slew, load, thresholds, name):
     level = threestate.driven_level(cell.name, output, case)
     output_rising = level == 1
     ramp = thresholds.ramp_time(slew, case.input_rising)
-    threshold = (thresholds.input_rise if case.input_rising else thresholds.input_fall) / 100 * vdd
+    threshold = vdd / 100 * (thresholds.input_rise if case.input_rising
+                             else thresholds.input_fall)
     middle, lower, upper = ((thresholds.output_rise, thresholds.slew_lower_rise,
                              thresholds.slew_upper_rise) if output_rising
                             else (thresholds.output_fall, thresholds.slew_lower_fall,

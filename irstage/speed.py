@@ -155,6 +155,18 @@ def arc_figures(build, run_dir, jobs, log):
             "ngspice_transient_s": sum(transient.values()), "chunks": len(chunks)}
 
 
+def first_round(cell_model, thresholds):
+    """the cell's work and the tasks of its first index round, reached through the tasks that
+    come before it in the Liberty's pool (its largest load, and the pull of a three-state
+    output)"""
+    cell = library.CellWork(0, cell_model, cell_model, thresholds, 1.0, index.slews())
+    tasks = cell.first()
+    cell.outstanding = len(tasks)
+    for what, function, arguments in list(tasks):
+        tasks = cell.take(what, function(*arguments))
+    return cell, tasks
+
+
 def round_figures(build, log):
     """the first index round of every cell in this process, made of the same tasks that the
     Liberty's workers take, with the peak memory that the largest batch of the cell with most
@@ -166,10 +178,7 @@ def round_figures(build, log):
     for name in spec.cell_names():
         cell_model = library.checked_model(Path(build) / corner.name / "mcsm" / f"{name}.npz",
                                            name, corner)
-        cell = library.CellWork(0, cell_model, cell_model, thresholds, 1.0, index.slews())
-        cell.loads = library.index_loads(cell_model, library.largest_load(cell_model,
-                                                                          thresholds))
-        tasks = cell.round()
+        cell, tasks = first_round(cell_model, thresholds)
         members = sum(len(arguments[2]) for _, _, arguments in tasks)
         log(f"solver: the first index round of {name}, {members} members in {len(tasks)} "
             f"batches")

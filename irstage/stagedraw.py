@@ -431,7 +431,8 @@ def main(argv=None):
     top.add_argument("--light-gate", action="store_true",
                      help="the gate's part at drawn middle slews into the lightest load cell")
     arguments = top.parse_args(argv)
-    command = " ".join(["python -m irstage.stagedraw"] + (argv if argv is not None else sys.argv[1:]))
+    given = argv if argv is not None else sys.argv[1:]
+    command = " ".join(["python -m irstage.stagedraw"] + given)
     if arguments.light:
         print(f"# written by `{command}`; fixed slews and loads, side states drawn once")
         for case in light(arguments.seed, arguments.prefix):

@@ -196,3 +196,18 @@ def test_zero_value_has_no_share_and_is_refused(tmp_path, header):
     after = library(tmp_path / "after.lib", header)
     with pytest.raises(speed.SpeedError, match="a value of 0 has no relative change"):
         speed.compare_libraries(before, after)
+
+
+@pytest.mark.ngspice
+def test_first_round_of_a_three_state_cell_carries_the_pull(einvp_model):
+    """the benchmark's first round of einvp_1 as the Liberty's pool reaches it: its disable
+    members are solved under the pull, which the round once left out"""
+    from irstage import stage, threestate
+
+    cell, tasks = speed.first_round(einvp_model, stage.thresholds_of("tt"))
+    assert cell.pull == pytest.approx(threestate.pull_resistance(einvp_model, "Z"))
+    disables = [arguments for _, _, arguments in tasks if arguments[4] == threestate.DISABLE]
+    assert disables and all(arguments[5] == cell.pull for arguments in disables)
+    _, function, arguments = next(task for task in tasks if task[2][4] == threestate.DISABLE)
+    delay, transition, _ = function(*arguments[:2], arguments[2][:2], *arguments[3:])
+    assert np.all(np.isfinite(delay)) and np.all(transition > 0)

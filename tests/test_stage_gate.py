@@ -406,7 +406,8 @@ def test_light_gate_loads_inside_the_lightest_load_cell(tt_library):
 
 def test_light_gate_named_by_its_draw():
     first = LIGHT_GATE.read_text().splitlines()[0]
-    found = re.match(r"# written by `python -m irstage\.stagedraw --light-gate --seed (\d+) ", first)
+    found = re.match(r"# written by `python -m irstage\.stagedraw --light-gate --seed (\d+) ",
+                     first)
     assert found, first
     assert int(found.group(1)) == stagedraw.LIGHT_GATE_SEED
     names = [case.name for case in stage.read_cases([GATE, GATE.with_name("gate-more.toml"),
