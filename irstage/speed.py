@@ -167,6 +167,18 @@ def first_round(cell_model, thresholds):
     return cell, tasks
 
 
+def peak_bytes(task):
+    """peak memory that one pool task allocates while it runs"""
+    _, function, arguments = task
+    tracemalloc.start()
+    try:
+        function(*arguments)
+        _, peak = tracemalloc.get_traced_memory()
+    finally:
+        tracemalloc.stop()
+    return peak
+
+
 def round_figures(build, log):
     """the first index round of every cell in this process, made of the same tasks that the
     Liberty's workers take, with the peak memory that the largest batch of the cell with most
@@ -187,15 +199,11 @@ def round_figures(build, log):
         found.append({"cell": name, "cases": len(cell.cases), "members": members,
                       "batches": len(tasks), "seconds": seconds})
         if largest is None or len(cell_model.ports) > len(largest[0].ports):
-            largest = (cell_model, max((arguments for _, _, arguments in tasks),
-                                       key=lambda arguments: len(arguments[2])))
-    cell_model, arguments = largest
-    tracemalloc.start()
-    measure_members(*arguments)
-    _, peak = tracemalloc.get_traced_memory()
-    tracemalloc.stop()
+            largest = (cell_model, max(tasks, key=lambda task: len(task[2][2])))
+    cell_model, task = largest
+    peak = peak_bytes(task)
     nodes = len(cell_model.ports)
-    batch = len(arguments[2])
+    batch = len(task[2][2])
     return {"cells": found, "largest_batch": library.LARGEST_BATCH,
             "memory": {"cell": cell_model.cell, "members": batch, "peak_bytes": peak,
                        "nodes": nodes, "steps": solver.MAX_STEPS,

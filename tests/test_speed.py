@@ -211,3 +211,12 @@ def test_first_round_of_a_three_state_cell_carries_the_pull(einvp_model):
     _, function, arguments = next(task for task in tasks if task[2][4] == threestate.DISABLE)
     delay, transition, _ = function(*arguments[:2], arguments[2][:2], *arguments[3:])
     assert np.all(np.isfinite(delay)) and np.all(transition > 0)
+
+
+def test_peak_of_a_task_that_takes_the_pools_arguments():
+    """a task of six arguments, as the pool's member tasks are, whose allocation is known"""
+    def task(source, output, members, thresholds, kind, pull):
+        return np.ones(members * 1000)
+
+    assert 8000 <= speed.peak_bytes((("members",), task, (None, "Y", 1, None, "k", None))) < 16000
+    assert speed.peak_bytes((("members",), task, (None, "Y", 10, None, "k", None))) >= 80000
