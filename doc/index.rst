@@ -297,7 +297,7 @@ Solver
 
 A ``Circuit`` holds cell instances, resistors, grounded or floating capacitors and piecewise-linear voltage sources, which hold their last value. A port that is not connected becomes a separate node named after the instance and port. Resistors must be positive, capacitors must not be negative and source times must not descend. The circuit is solved as a batch. All members share the topology, while element values, sources, time and step size are kept per member.
 
-The tables of every model in use are stacked once into one array of axes and one of values, which all circuits of the process index. A circuit's layout holds one row per table of each instance: its kind, its axis count, where its axes and values begin, its grid strides and the circuit node of each axis. One compiled function (``irstage.kernel``, numba) evaluates every table of every instance at a member's node voltages in one pass, finding each cell by bisection and taking the value and exact gradient by nested linear interpolation, and stamps the resistors and capacitors. ``Circuit.evaluate`` applies it to a batch of rows, and the DC solve uses it so. The transient integrates each member in turn, start to end, in another compiled function, so no member waits on another and a batch costs its members' steps and no more. numba compiles both functions on their first call, which took 40 to 60 s on one core of the 2.0 GHz Xeon of the CI runs (reports/solver-speed.md), and keeps them in irstage/__pycache__; ``solver.warm()`` loads or compiles them before a pool forks its workers, so each worker has them.
+The tables of every model in use are stacked once into one array of axes and one of values, which all circuits of the process index. A circuit's layout holds one row per table of each instance: its kind, its axis count, where its axes and values begin, its grid strides and the circuit node of each axis. One compiled function (``irstage.kernel``, numba) evaluates every table of every instance at a member's node voltages in one pass, finding each cell by bisection and taking the value and exact gradient by nested linear interpolation, and stamps the resistors and capacitors. ``Circuit.evaluate`` applies it to a batch of rows, and the DC solve uses it so. The transient integrates each member in turn, start to end, in another compiled function, so no member waits on another and a batch costs its members' steps and no more. numba compiles both functions on their first call, which took 31.8 s in a process of its own in the run of reports/solver-speed.md and 40 to 60 s in earlier CI runs on a 2.0 GHz Xeon, and keeps them in irstage/__pycache__; ``solver.warm()`` loads or compiles them before a pool forks its workers, so each worker has them.
 
 Each node that no source drives obeys KCL. The current into the elements at a node is the sum of the group currents, the resistor currents and the time derivative of the group and capacitor charges. Integration uses BDF2 with variable steps, and the first step is backward Euler. Each step is solved by Newton iteration on the node voltages with the exact Jacobian of the tables, the conductance matrix plus the BDF2 coefficient times the capacitance matrix. The Newton start is a linear extrapolation of the last two points.
 
@@ -451,7 +451,7 @@ Stage check
 
 ``python -m irstage stage [--transistor | --gate] [--playback] [--report RUN] [--only NAME]... CASE...`` reads stage case files and times every case. A case is a driver cell with one or more switching inputs, an RC net from its output to a far end, a lumped load and receivers at the far end. The corner is named by the case, and the models are read from BUILD/CORNER/mcsm, where their netlist and code hashes must match. The command prints delay and slew at the driver's output and at the far end. With ``--transistor`` it runs the same stages in ngspice and prints both forms with the worst error. ``--gate`` does the same, writes BUILD/stage/gate.json and exits 1 when a case misses the stage bound. ``--report RUN`` runs every case batched and alone in both forms, the two-input cases again at zero offset in ngspice, checks every slew and total load against the index found from the models and against the development cases, and writes reports/stage.md and its figures to BUILD/stage/report.json. ``--playback`` plays every case back in ngspice on the models' own tables beside the solver, and with ``--gate`` also judges the playback and writes BUILD/stage/playback.json. ``--playback --report RUN`` writes reports/playback.md and its figures to BUILD/stage/playback-report.json instead of the stage report.
 
-``python -m irstage speed --run RUN [--before LIBRARY WHENCE] CASE...`` is the solver's benchmark. It solves the stage cases in one process on one core, batched by structure and then one case a batch, and runs them in ngspice in the gate's chunks. It does the same with nand2_1's first arc case over the index of BUILD/tt/irstage_tt.lib. It then runs, one after another, the tasks of the first index round of every cell that the Liberty's pool would hand its workers, and measures with Python's tracemalloc the peak memory of the largest batch of the cell with most ports. It also compiles the kernel once in a process of its own with an empty numba cache. ngspice's transient time is the ``rusage trantime`` figure that each process prints before it quits. With ``--before`` the command writes the library of LIBRARY's cells from the build's models to BUILD/speed/irstage_tt.lib and sets every timing table value of it against LIBRARY, written from the same models by the code that WHENCE names. It writes reports/solver-speed.md and its figures to BUILD/speed/speed.json.
+``python -m irstage speed --run RUN [--before LIBRARY WHENCE] CASE...`` is the solver's benchmark. It solves the stage cases in one process on one core, batched by structure and then one case a batch, and runs them in ngspice in the gate's chunks. It does the same with nand2_1's first arc case over the index of BUILD/tt/irstage_tt.lib. It then runs, one after another, the tasks of the first index round of every cell that the Liberty's pool would hand its workers, reached through the tasks that come before them (the cell's largest load and a three-state output's pull), and measures with Python's tracemalloc the peak memory of the largest batch of the cell with most ports. It also compiles the kernel once in a process of its own with an empty numba cache. ngspice's transient time is the ``rusage trantime`` figure that each process prints before it quits. With ``--before`` the command writes the library of LIBRARY's cells from the build's models to BUILD/speed/irstage_tt.lib and sets every timing table value of it against LIBRARY, written from the same models by the code that WHENCE names. It writes reports/solver-speed.md and its figures to BUILD/speed/speed.json.
 
 Case files
 ~~~~~~~~~~

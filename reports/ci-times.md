@@ -1,50 +1,53 @@
 # CI times on two cores
 
-The figures come from one run of .ci/run on 2026-12-21, on a clean clone of commit a0d59bb with a copy of the shared folder beside it, an empty HOME, CI=true and `taskset -c 0,1`, so every step saw two cores and the commands' default worker count was 2. The machine had 8 cores in all (Intel Xeon at 2.0 GHz), and nothing else of this project ran during the run.
+The figures come from one run of .ci/run on 2026-12-21, on a clean clone of commit c9ad24d with a copy of the shared folder beside it, an empty HOME, CI=true and `taskset -c 0,1`, so every step saw two cores and the commands' default worker count was 2. The machine had 8 cores in all (Intel Xeon at 2.1 GHz). The solver benchmark of reports/solver-speed.md ran on four other cores during the run, and nothing else of this project did. The run passed and took 1378 s.
 
 ## Steps
 
-| step | wall time | budget on two cores |
-|---|---|---|
-| install (virtual environment, packages and the first compile of the solver's kernel) | 91 s | 3 min |
-| lib (characterise six cells, Liberty of six, tt only) | 500 s | 6 min + 2 min a corner |
-| accuracy (current and pin-capacitance checks of six cells) | 134 s | counted with characterisation |
-| stage (102 stage cases: solver, ngspice on the cell netlists, and the playback) | 225 s | 6 min for stage, playback and alternatives |
-| test (1155 tests, two pytest-xdist workers) | 244 s | 2 min |
-| signoff run, with the nand2_vout_reversed and mis_offset_flipped faults | 256 s | 10 min for three corners |
+Each step is judged by the plan's line for it. The projection is the three-corner total of that line's part: steps per corner taken three times at their tt cost, the playback once, and the sign-off's faults once with its other checks three times.
 
-The whole run took 1450 s. Characterisation (415.1 s of the lib step) and the tests (241 s within the step) are over their lines, and both stand in signoff/pending with these figures. The run of commit 5e07e37, with the solver benchmark beside it, took 593.1 s and 256 s (1035 tests) for the same two, the run of commit fa7a9ac 489.4 s and 229 s (984 tests), and on the earlier machine the run of commit a0d8bde 216.0 s and 94 s (631 tests then).
+| step | measured at tt | line on two cores | projected, three corners | judged |
+|---|---|---|---|---|
+| install (virtual environment, packages, first compile of the solver's kernel) | 82 s | 1.5 min | 82 s | within |
+| unit tests (1182 tests, two pytest-xdist workers) | 205 s (202.6 s in pytest) | 2 min | 205 s | over |
+| characterise six cells | 412.6 s | 4 min a corner | 1238 s | over |
+| model checks (current and pin capacitance of six cells) | 111 s | 1.5 min a corner | 333 s | over |
+| Liberty of six cells | 45 s | 2 min a corner | 135 s | within |
+| stage gate and light-load cases (246 cases, solver and transistor level) | 180 s (solver 1.9 s, ngspice 178.0 s) | 1.5 min a corner | 540 s | over |
+| playback of the same cases, and the alternatives study (not built) | 126 s (solver 2.0 s, ngspice 123.9 s) | 3 min, tt only | 126 s | within |
+| OpenSTA, Yosys, SDF, Icarus and paths | not built | 5 min | 300 s by its line | not built |
+| signoff run with the nand2_vout_reversed and mis_offset_flipped faults | 208 s (faults 201 s) | 6 min for three corners | 222 s | within |
 
-The signoff step's faults check runs the stage command in fresh copies of the project, and numba compiles the solver's kernel again in each copy, because its cache lives beside the source (its logs under build/signoff/irstage/faults).
+The projected total is 3181 s, 53.0 min, against the 44.5 minutes that the lines add up to and the 60 of the CI limit. The four steps over their lines stand in signoff/pending with these figures. The stage step (307 s) holds the gate, the light-load cases and their playback; the light-load cases are development cases and run there because no other step times them against ngspice.
 
 ## Characterisation at tt
 
-| cell | groups | DC points | charge lines | ngspice time |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | 2 | 6,464 | 24 | 31.2 s |
-| sky130_fd_sc_hd__nand2_1 | 4 | 455,660 | 225 | 70.2 s |
-| sky130_fd_sc_hd__nor3_1 | 6 | 881,844 | 366 | 112.5 s |
-| sky130_fd_sc_hd__a22oi_1 | 8 | 1,843,130 | 788 | 239.3 s |
-| sky130_fd_sc_hd__mux2i_1 | 10 | 1,850,542 | 816 | 225.1 s |
-| sky130_fd_sc_hd__einvp_1 | 6 | 1,072,789 | 482 | 144.3 s |
+| cell | groups | inside count | DC points | charge lines | ngspice time |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_4 | 2 | 9 | 6,656 | 28 | 29.5 s |
+| sky130_fd_sc_hd__nand2_1 | 4 | 9 | 554,098 | 289 | 69.2 s |
+| sky130_fd_sc_hd__nor3_1 | 6 | 9 | 1,123,958 | 482 | 130.4 s |
+| sky130_fd_sc_hd__a22oi_1 | 8 | 9 | 2,294,194 | 1,028 | 217.6 s |
+| sky130_fd_sc_hd__mux2i_1 | 10 | 9 | 2,301,810 | 1,060 | 235.0 s |
+| sky130_fd_sc_hd__einvp_1 | 6 | 17 | 1,207,673 | 762 | 135.9 s |
 
-The six cells took 415.1 s of wall time on two cores against the 6-minute line; the ngspice time is the sum of each cell's processes.
+The six cells took 412.6 s of wall time on two cores; the ngspice time is the sum of each cell's processes, 817.6 s. The run of commit a0d59bb, with every group at 5 samples and einvp_1 at 9, took 415.1 s and 822.6 s.
 
 ## Liberty at tt
 
-The Liberty holds the six cells. `irstage liberty` took 78 s on two workers against the 2-minute line. The solver's kernel was compiled in the install step, which took 91 s with it against 81 s without it in the run of commit 5e07e37. In a fresh folder, where the command compiles the kernel itself, a review run of it took 137 s. reports/liberty.md gives each cell's index, largest load, worst arc against the sign-off's ngspice runs and kit median from this run.
+`irstage liberty` wrote the six cells in 45 s on two workers, the kernel having been compiled in the install step. reports/liberty.md gives each cell's index, largest load, worst arc against the sign-off's ngspice runs and kit median from this run.
 
 | cell | slews | loads | largest load | largest output slew | worst interpolation, share of the arc bound |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_4 | 16 | 17 | 491.0 fF | 1319 ps | 0.41 |
-| sky130_fd_sc_hd__nand2_1 | 15 | 13 | 124.9 fF | 1349 ps | 0.49 |
-| sky130_fd_sc_hd__nor3_1 | 16 | 13 | 41.9 fF | 1385 ps | 0.38 |
-| sky130_fd_sc_hd__a22oi_1 | 15 | 13 | 61.5 fF | 1361 ps | 0.46 |
-| sky130_fd_sc_hd__mux2i_1 | 15 | 13 | 61.7 fF | 1366 ps | 0.42 |
-| sky130_fd_sc_hd__einvp_1 | 18 | 14 | 63.9 fF | 1372 ps | 0.50 |
+| sky130_fd_sc_hd__inv_4 | 16 | 17 | 491.5 fF | 1320 ps | 0.42 |
+| sky130_fd_sc_hd__nand2_1 | 15 | 13 | 124.9 fF | 1348 ps | 0.49 |
+| sky130_fd_sc_hd__nor3_1 | 16 | 13 | 42.0 fF | 1385 ps | 0.39 |
+| sky130_fd_sc_hd__a22oi_1 | 15 | 13 | 61.6 fF | 1362 ps | 0.47 |
+| sky130_fd_sc_hd__mux2i_1 | 15 | 13 | 61.9 fF | 1366 ps | 0.43 |
+| sky130_fd_sc_hd__einvp_1 | 18 | 14 | 63.9 fF | 1371 ps | 0.50 |
 
-einvp_1's disable arc with A high is left out, as signoff/pending lists it, with 1.05 of the arc bound.
+einvp_1's disable arc with A high is left out, as signoff/pending lists it, with 1.09 of the arc bound.
 
 ## Stage gate at tt
 
-The 102 cases of tests/cases/stages/gate.toml and gate-more.toml were solved in 2.8 s on two workers and run at transistor level in 122.8 s, in ngspice processes of up to six cases. All 102 lay within the stage bound. The playback then solved them again at its tolerance in 2.3 s and played them back in 94.3 s, table files included, one ngspice process a case; all 102 lay within the playback bound. The step took 225 s against its 6-minute line, which the alternatives study will share. reports/stage.md gives every case with its error and the solver's time beside ngspice's, and reports/playback.md every case's playback.
+The 144 gate cases of tests/cases/stages/gate.toml, gate-more.toml and gate-light.toml and the 102 light-load cases of light.toml were solved in 1.9 s on two workers and run at transistor level in 178.0 s, in 50 ngspice processes of up to six cases. All 246 lay within the stage bound, the worst gate132 at 0.76. The playback solved them again at its tolerance in 2.0 s and played them back in 123.9 s, one ngspice process a case, table files included; all 246 lay within the playback bound, the worst gate98 at 0.05. reports/stage.md gives every gate case with its error and the solver's time beside ngspice's, and reports/playback.md every gate case's playback.
