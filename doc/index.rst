@@ -509,7 +509,7 @@ The bound is the specification's playback bound, 1% of each of the four playback
 Gate
 ~~~~
 
-The gate's 144 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in three parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). tests/cases/stages/gate-light.toml holds 42 more (``--light-gate``, seed 8803), drawn from the models of 9 samples a group (einvp_1 17) after light.toml had set those counts, because no case of the first two parts had a middle slew into the lightest load cell: every input of every cell on both edges and every pair of nand2_1 and a22oi_1 on both edges at an offset drawn from -60 ps to 60 ps, each slew drawn from 20 ps to 800 ps and each load inside the lightest index cell, clear of the development cases of light.toml too. Two values of the first two parts lie within a margin of light.toml's, which came after them: gate03's load (0.588 fF) within 2% of 0.6 fF, and gate98's offset (-20.21 ps) within 1 ps of light04's. TE of einvp_1 switches in no gate case: stage cases of the three-state arcs stand in signoff/pending (plan:stage:three-state). The first two files were drawn from the models of 5 samples a group. Every index and pin capacitance of the models enters the draw, so a draw from today's models gives other cases, and the committed files stay as drawn.
+The gate's 144 cases were drawn from the tt models by ``python -m irstage.stagedraw`` in three parts, each file saying in its first line how it was made. tests/cases/stages/gate.toml holds the first 58 (seed 8801). For every cell, one case lies inside each of the four outermost cells of the Liberty index (slowest and fastest slew, lightest and heaviest load) on no net. The others drive the cell's net, a pi model or a ladder, into receivers from the six cells, and cover every input pin on both edges with the corner cases. nand2_1 has A and B rising together and falling together, and a22oi_1 the same for A1 with A2 and for A1 with B1, each at three offsets drawn from -60 ps to 60 ps. tests/cases/stages/gate-more.toml holds 44 more (``--more``, seed 8802), drawn after a review found that the first part put one edge only into each outermost cell and two of a22oi_1's six pairs only: every outermost cell of every cell on the other edge, the four remaining pairs of a22oi_1 at three offsets each, and for nand2_1 and a22oi_1 a pair inside each outermost cell at an offset within 5 ps of zero. Every slew and total load (lumped load, net and receiver pin capacitances) lies more than 2% away from every index point, every index midpoint and every value of the development cases (tests/cases/stages/development.toml, drawn with seed 4409 and ``--development``, which draws fewer offsets of each pair, and tests/cases/stages/tried.toml). tests/cases/stages/gate-light.toml holds 42 more (``--light-gate``, seed 8803), drawn from the models of 9 samples a group (einvp_1 17) after light.toml had set those counts, because no case of the first two parts had a middle slew into the lightest load cell: every input of every cell on both edges and every pair of nand2_1 and a22oi_1 on both edges at an offset drawn from -60 ps to 60 ps, each slew drawn from 20 ps to 800 ps and each load inside the lightest index cell, clear of the development cases of light.toml too. Two values of the first two parts lie within a margin of light.toml's, which came after them: gate03's load (0.588 fF) within 2% of 0.6 fF, and gate98's offset (-20.21 ps) within 1 ps of light04's. gate93's total load (7.415 fF) lies within 2% of a midpoint of a22oi_1's index from today's models (7.552 fF). reports/stage.md names every such value of its run. TE of einvp_1 switches in no gate case: stage cases of the three-state arcs stand in signoff/pending (plan:stage:three-state). The first two files were drawn from the models of 5 samples a group. Every index and pin capacitance of the models enters the draw, so a draw from today's models gives other cases, and the committed files stay as drawn.
 
 The bound is the specification's stage bound, 5% of the ngspice figure or 2 ps, whichever is larger, on all four figures of every case. ``make stage`` runs the light-load development cases of tests/cases/stages/light.toml under the same bound and rules, although they are no unseen points, because no gate case has a middle slew into the lightest load cell. A case that misses fails ``make stage`` unless it stands in signoff/pending as ``stage:gate:CASE`` with its measured error; a case so listed that passes fails too. ``make stage`` also plays every gate case back, and a case whose playback misses its bound fails in the same way unless it stands as ``stage:playback:CASE``. A case whose driver or receiver has a model listed as a miss at its corner is left out and named. A row that names a case of no file in the run, or a case so left out, fails the gate. The solver prints each case as its batch ends and ngspice each chunk as it ends.
 
