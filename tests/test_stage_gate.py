@@ -274,19 +274,45 @@ def test_gate_corner_cases_inside_the_outer_slew_cells(gate):
 
 
 @pytest.mark.ngspice
-def test_gate_corner_cases_inside_the_outer_load_cells(tt_library):
-    """each cell's corner cases, in both gate files, lie inside the lightest and the heaviest
-    cell of the index that the written library's largest load gives"""
+def load_grids(library_path):
+    """each cell's load index from the written library's largest load"""
     from liberty.parser import parse_liberty
 
-    written = parse_liberty(tt_library.read_text())
-    corners = [case for case in stage.read_cases([GATE, GATE.with_name("gate-more.toml")])
-               if case.net.kind == "none" and not case.receivers]
+    written = parse_liberty(library_path.read_text())
+    grids = {}
     for cell in spec.cell_names():
         group = next(group for group in written.get_groups("cell") if group.args[0] == cell)
         largest = max(float(pin["max_capacitance"]) for pin in group.get_groups("pin")
                       if "max_capacitance" in pin) * 1e-12
-        loads = index.loads(largest)
+        grids[cell] = index.loads(largest)
+    return grids
+
+
+def assert_every_pin_and_pair_on_both_edges(cases):
+    """no net and no receivers, every input but einvp_1's TE on both edges, and every pair of
+    nand2_1 and a22oi_1 on both edges"""
+    switched = defaultdict(set)
+    for case in cases:
+        assert not case.receivers and case.net.kind == "none", case.name
+        switched[case.driver].add(tuple((entry.pin, edge(entry)) for entry in case.inputs))
+    for cell in spec.cell_names():
+        inputs = cells.read_cell(spec.netlist_path(cell), cell).inputs
+        for pin in (pin for pin in inputs if not (cell == EINVP and pin == "TE")):
+            assert {((pin, "rise"),), ((pin, "fall"),)} <= switched[cell], (cell, pin)
+    for cell, pairs in stagedraw.MORE_PAIRS.items():
+        for first, second in pairs:
+            for rising in ("rise", "fall"):
+                assert ((first, rising), (second, rising)) in switched[cell], (cell, first, second)
+
+
+def test_gate_corner_cases_inside_the_outer_load_cells(tt_library):
+    """each cell's corner cases, in both gate files, lie inside the lightest and the heaviest
+    cell of the index that the written library's largest load gives"""
+    grids = load_grids(tt_library)
+    corners = [case for case in stage.read_cases([GATE, GATE.with_name("gate-more.toml")])
+               if case.net.kind == "none" and not case.receivers]
+    for cell in spec.cell_names():
+        loads = grids[cell]
         met = set()
         for case in (case for case in corners if case.driver == cell):
             if loads[0] < case.load < loads[1]:
@@ -299,37 +325,24 @@ def test_gate_corner_cases_inside_the_outer_load_cells(tt_library):
 
 
 def test_light_cases_switch_every_pin_on_both_edges_and_every_pair():
-    light = stage.read_cases([STAGES / "light.toml"])
-    switched = defaultdict(set)
-    for case in light:
-        assert not case.receivers and case.net.kind == "none"
-        switched[case.driver].add(tuple((entry.pin, edge(entry)) for entry in case.inputs))
+    assert_every_pin_and_pair_on_both_edges(stage.read_cases([STAGES / "light.toml"]))
+
+
+@pytest.mark.parametrize("name, first, inside", [
+    ("light.toml", len(stagedraw.LIGHT_REPORTED), False), ("gate-light.toml", 0, True)])
+def test_light_cases_lie_in_the_lightest_load_cell(tt_library, name, first, inside):
+    """every case of the light-load development file drawn by its rule, after the reported
+    misses, at or inside the lightest cell of its driver's index, and every case of the gate's
+    light-load part strictly inside it"""
+    grids = load_grids(tt_library)
+    cases = stage.read_cases([STAGES / name])[first:]
     for cell in spec.cell_names():
-        inputs = cells.read_cell(spec.netlist_path(cell), cell).inputs
-        for pin in (pin for pin in inputs if not (cell == EINVP and pin == "TE")):
-            assert {((pin, "rise"),), ((pin, "fall"),)} <= switched[cell], (cell, pin)
-    for cell, pairs in stagedraw.MORE_PAIRS.items():
-        for first, second in pairs:
-            for rising in ("rise", "fall"):
-                assert ((first, rising), (second, rising)) in switched[cell], (cell, first, second)
-
-
-def test_light_cases_lie_in_the_lightest_load_cell(tt_library):
-    """every light case drawn by the rule, after the reported misses, at or inside the lightest
-    cell of its driver's index"""
-    from liberty.parser import parse_liberty
-
-    written = parse_liberty(tt_library.read_text())
-    light = stage.read_cases([STAGES / "light.toml"])[len(stagedraw.LIGHT_REPORTED):]
-    for cell in spec.cell_names():
-        group = next(group for group in written.get_groups("cell") if group.args[0] == cell)
-        largest = max(float(pin["max_capacitance"]) for pin in group.get_groups("pin")
-                      if "max_capacitance" in pin) * 1e-12
-        loads = index.loads(largest)
-        drives = [case for case in light if case.driver == cell]
+        loads = grids[cell]
+        drives = [case for case in cases if case.driver == cell]
         assert drives
         for case in drives:
-            assert loads[0] * (1 - 1e-9) <= case.load < loads[1], (case.name, case.load)
+            lowest = loads[0] < case.load if inside else loads[0] * (1 - 1e-9) <= case.load
+            assert lowest and case.load < loads[1], (case.name, case.load)
 
 
 def test_light_cases_are_their_draw_as_written():
@@ -370,38 +383,12 @@ def test_gate_offsets_clear_of_the_development_cases(part):
         assert not near, f"{case.name}: {offset / PICO:g} ps near {near[0] / PICO:g} ps"
 
 
-def test_light_gate_switches_every_pin_and_pair_on_both_edges():
+def test_light_gate_switches_every_pin_and_pair_on_both_edges_at_middle_slews():
     cases = stage.read_cases([LIGHT_GATE])
-    switched = defaultdict(set)
+    assert_every_pin_and_pair_on_both_edges(cases)
     for case in cases:
-        assert not case.receivers and case.net.kind == "none"
-        switched[case.driver].add(tuple((entry.pin, edge(entry)) for entry in case.inputs))
         for entry in case.inputs:
             assert stagedraw.LIGHT_GATE_SLEWS[0] <= entry.slew <= stagedraw.LIGHT_GATE_SLEWS[1]
-    for cell in spec.cell_names():
-        inputs = cells.read_cell(spec.netlist_path(cell), cell).inputs
-        for pin in (pin for pin in inputs if not (cell == EINVP and pin == "TE")):
-            assert {((pin, "rise"),), ((pin, "fall"),)} <= switched[cell], (cell, pin)
-    for cell, pairs in stagedraw.MORE_PAIRS.items():
-        for first, second in pairs:
-            for rising in ("rise", "fall"):
-                assert ((first, rising), (second, rising)) in switched[cell], (cell, first, second)
-
-
-def test_light_gate_loads_inside_the_lightest_load_cell(tt_library):
-    from liberty.parser import parse_liberty
-
-    written = parse_liberty(tt_library.read_text())
-    cases = stage.read_cases([LIGHT_GATE])
-    for cell in spec.cell_names():
-        group = next(group for group in written.get_groups("cell") if group.args[0] == cell)
-        largest = max(float(pin["max_capacitance"]) for pin in group.get_groups("pin")
-                      if "max_capacitance" in pin) * 1e-12
-        loads = index.loads(largest)
-        drives = [case for case in cases if case.driver == cell]
-        assert drives
-        for case in drives:
-            assert loads[0] < case.load < loads[1], (case.name, case.load)
 
 
 def test_light_gate_named_by_its_draw():
