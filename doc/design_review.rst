@@ -282,7 +282,7 @@ The figures of R1 to R16 come from the plan's design review, which ran scratch n
    * - R54
      - The study's reuse took models whatever code made them, so the committed counts came from models of three code hashes.
      - medium
-     - The study writes the code hashes of its models into samples.json, and the counts in use come from one run without reuse on commit 201460a, whose models share one hash.
+     - The study writes the code hashes of its models into samples.json. The counts in use come from the study of commit 034119a, whose models at 5, 9 and 17 samples share one code hash (ec88bbecfb057981), the ones at 5 and 9 reused from an earlier run of the same code.
      - reports/characterisation.md (names the study run).
    * - R55
      - A check in which no point settled printed "failed, over the bound: cell none settled", which the fault entry's text matches, so a crash of every point would have counted as a catch.
